@@ -1,0 +1,57 @@
+# WILO build
+
+SHELL := /bin/bash
+PYTHON := .venv/bin/python
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = TCLLIBPATH=$(CURDIR)/tcl magic -dnull -noconsole -rcfile $(MAGICRC)
+
+LAYOUT_SCRIPTS := $(wildcard layout/wilo_*.tcl)
+CELLS := $(basename $(notdir $(LAYOUT_SCRIPTS)))
+GDS := $(CELLS:%=build/gds/%.gds)
+PACKAGE := $(wildcard tcl/wilo/*.tcl)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv layouts netlists benches check test signoff kit clean
+
+all: venv layouts netlists
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no Magic set-up for ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+
+# Python environment
+venv: .venv/ready
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Layouts
+layouts: $(GDS)
+
+build/gds/%.gds: layout/%.tcl $(PACKAGE) | kit
+	@mkdir -p build/gds build/log
+	@echo "layout $*"
+	@$(MAGIC) $< < /dev/null > build/log/$*.magic.log 2>&1 || { grep -A3 "wilo: error" build/log/$*.magic.log >&2; exit 1; }
+	@test -f $@ || { echo "layout $* wrote no GDS" >&2; exit 1; }
+
+# Netlists from the schematics
+netlists: | kit
+	bash xschem/export.sh build/netlist
+
+# Benches of every configuration
+benches: all
+	@for config in $(CONFIGS); do signoff run $$config --only spec || exit 1; done
+
+# Tests and sign-off
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+# Layout of wilo_pair_n_s
+package require wilo
+wilo::main {wilo::pair::cell n s}

@@ -1,0 +1,3 @@
+# Pair too long for every ring
+package require wilo
+wilo::main {wilo::build wilo_pair_long $env(WILO_OUT) ihp-sg13g2 {wilo::pair::draw n 5.0 0.13 64}}

@@ -1,0 +1,41 @@
+# WILO
+
+WILO is a 2.4 GHz local oscillator for duty-cycled wake-up receivers on the IHP SG13G2 process, together with the Magic Tcl library of layout primitives it is built from. The oscillator is a complementary cross-coupled LC oscillator with a tail current source and a tail capacitor, and a limiting comparator beside it squares the tank swing into a clock. Release 1 is the primitive library: matched MOS pairs, cascode mirrors, switched cap_cmim arrays, npn13G2 pairs and the guard rings that they share.
+
+## Set-up
+
+On a fresh machine you need two commands, run from this folder:
+
+```
+make          # builds every layout, netlist and view from source into build/
+make check    # runs the tests and every sign-off configuration
+```
+
+`make` creates a Python environment in .venv with the packages of requirements.txt, draws every layout with the Magic Tcl generators under tcl/wilo, and exports every schematic under xschem/ to a SPICE netlist. `make layouts`, `make netlists` and `make benches` run one stage each. PDK_ROOT must name the folder that holds the ihp-sg13g2 kit.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic | Layout generators and extraction |
+| xschem | Schematics, symbols and netlist export |
+| ngspice | Benches |
+| KLayout and its Python module | The kit's DRC and LVS decks, and the project's layout checks |
+| netgen | LVS inside the sign-off |
+| signoff | The project's sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlists |
+| Python 3 with NumPy, SciPy and pytest | Measurement code and tests |
+
+The sign-off is `signoff run signoff/NAME.toml` for each configuration in signoff/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending, which CI prints after every run.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| tcl/wilo | The Tcl package: kit rules, device placement, guard rings and pairs |
+| layout | One Magic Tcl script for each top cell |
+| xschem | Schematics and symbols, and the netlist export |
+| benches | Sign-off decks and their Python measurement code |
+| checks | The project's own layout checks |
+| signoff | Sign-off configurations, copies of the locked limits files, and the pending list |
+| docs | Datasheet, design review and run budget |
+| tests | Unit tests, with inputs written here in tests/cases and planted faults in tests/faults |
