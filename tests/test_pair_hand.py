@@ -1,0 +1,124 @@
+"""Pair benches against hand calculations."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from wilo_tools import CASES, ROOT, require
+
+BENCHES = ROOT / "benches"
+NETLISTS = ROOT / "build" / "netlist"
+SAMPLES = 20
+
+# Smallest nmos pair, per device
+WIDTH_UM = 20.0
+LENGTH_UM = 0.5
+BIAS_A = 200e-6
+
+
+def kit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
+    tech = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (tech / "models" / "cornerMOSlv.lib").is_file():
+        raise RuntimeError(f"no ngspice models for ihp-sg13g2 under {tech}")
+    return tech
+
+
+def netlist(cell):
+    path = NETLISTS / f"{cell}.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no schematic netlist at {path}; run make netlists first")
+    return path
+
+
+def run_deck(deck, cells, folder, library="mos_tt", seed=1):
+    """Run a bench deck in folder with the kit's models at 27 C and 1.2 V."""
+    require("ngspice")
+    tech = kit()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Load the kit's compact models, one thread
+    osdi = [f"osdi {path}" for path in sorted((tech / "osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
+
+    # Put models and cells ahead of the deck
+    lines = [f"* {deck.stem} at tt, seed {seed}",
+             f".lib {tech / 'models' / 'cornerMOSlv.lib'} {library}",
+             f".option seed={seed}", ".temp 27", ".param vdd=1.2"]
+    lines += [f'.include "{path}"' for path in cells]
+    lines += deck.read_text().splitlines()[1:]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+    # Run and refuse any error
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise AssertionError(f"ngspice failed in {folder}:\n{log}")
+    return log
+
+
+def printed(output, name):
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+    assert values, f"{name} was not printed"
+    return [float(value) for value in values]
+
+
+def test_source_resistor_offset(tmp_path):
+    case = CASES / "pair" / "source_resistor.spice"
+    resistance = float(re.search(r"^RA\s+\S+\s+\S+\s+(\S+)", case.read_text(), re.M).group(1))
+    others = [netlist(f"wilo_pair_{cell}") for cell in ("n_m", "n_l", "p_s", "p_m", "p_l")]
+
+    # Run the offset bench and its post script
+    print(f"pair bench with {resistance} ohm in the source of device A")
+    run_deck(BENCHES / "pair.sp", [case, *others], tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    post = subprocess.run([sys.executable, str(BENCHES / "pair_post.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    print(post.stdout + post.stderr)
+    assert post.returncode == 0
+
+    # Compare with the drop across the resistor
+    offset_uv = printed(post.stdout, "offset_n_s_uv")[0]
+    drop_uv = BIAS_A * resistance * 1e6
+    ratio = offset_uv / drop_uv
+    print(f"offset {offset_uv:.2f} uV, I*R {drop_uv:.2f} uV, ratio {ratio:.3f}")
+
+    # At fixed current the gate follows the source by 1 + gmb/gm, so the body effect lifts the ratio above 1
+    # but leaves it well short of 2.
+    assert 1.0 < ratio < 1.6
+
+    # Check that the unchanged pairs stay balanced
+    for cell in ("n_m", "n_l", "p_s", "p_m", "p_l"):
+        assert abs(printed(post.stdout, f"offset_{cell}_uv")[0]) < 1.0
+
+
+def test_mismatch_sigma_against_pelgrom(tmp_path):
+    tech = kit()
+    mismatch = (tech / "models" / "sg13g2_moslv_mismatch.lib").read_text()
+    coefficient = float(re.search(r"sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", mismatch).group(1))
+
+    # Hand value from the threshold term alone
+    hand_mv = math.sqrt(2) * coefficient / math.sqrt(WIDTH_UM * LENGTH_UM) * 1e3
+    print(f"Pelgrom sigma {hand_mv:.3f} mV from A_VT {coefficient * 1e3} mV um")
+
+    # Draw the samples
+    samples = []
+    for seed in range(1, SAMPLES + 1):
+        log = run_deck(BENCHES / "pair_mismatch.sp", [netlist("wilo_pair_n_s")],
+                       tmp_path / f"sample_{seed}", library="mos_tt_mismatch", seed=seed)
+        samples.append(printed(log, "sigma_mv")[0])
+        print(f"sample {seed}: {samples[-1]:.4f} mV")
+
+    # Compare the spread with the hand value
+    sigma_mv = float(np.std(samples, ddof=1))
+    ratio = sigma_mv / hand_mv
+    print(f"sigma {sigma_mv:.3f} mV over {SAMPLES} samples, ratio {ratio:.3f}")
+    assert 0.7 < ratio < 1.4

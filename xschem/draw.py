@@ -1,0 +1,120 @@
+"""Schematics and symbols of the pairs and rings."""
+
+import sys
+
+out = sys.argv[1] if len(sys.argv) > 1 else "xschem"
+NOTE = "Written by xschem/draw.py, which is edited in place of this file"
+VER = "v {xschem version=3.4.7 file_version=1.2}\n"
+HEAD = VER + "G {}\nK {}\nV {}\nS {}\nE {}\n"
+
+SIZES = {
+    "s": dict(l="0.5u", units=2, width="20u", fingers=4),
+    "m": dict(l="0.13u", units=4, width="40u", fingers=8),
+    "l": dict(l="0.13u", units=8, width="80u", fingers=16),
+}
+SIZE_WORD = {"s": "small", "m": "medium", "l": "large"}
+count = [0]
+
+def text(s, x, y, size):
+    return f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}\n"
+
+def wire(x1, y1, x2, y2, lab):
+    return f"N {x1} {y1} {x2} {y2} {{lab={lab}}}\n"
+
+def label(x, y, lab, flip):
+    count[0] += 1
+    return f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{count[0]} sig_type=std_logic lab={lab}}}\n"
+
+def device(model, name, x, y, l, m, d, g, s, b):
+    body = (f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw=10u\nng=2\nm={m}\n"
+            f"model={model}\nspiceprefix=X\n}}\n")
+    top, bottom = (d, s) if "nmos" in model else (s, d)
+    body += wire(x + 20, y - 30, x + 20, y - 70, top) + label(x + 20, y - 70, top, 1)
+    body += wire(x + 20, y + 30, x + 20, y + 70, bottom) + label(x + 20, y + 70, bottom, 1)
+    body += wire(x - 20, y, x - 60, y, g) + label(x - 60, y, g, 0)
+    body += wire(x + 20, y, x + 100, y, b) + label(x + 100, y, b, 1)
+    return body
+
+def pair_sch(cell, polarity, size):
+    model = f"sg13_lv_{polarity}mos"
+    p = SIZES[size]
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -260, 0.6)
+    body += text(f"Matched {polarity}mos pair, {SIZE_WORD[size]}: W={p['width']} ({p['fingers']} fingers of 5u) and L={p['l']} for each device", -480, -210, 0.3)
+    body += text("Built of units with ng=2 and w=10u, in the row MD1 A B B A ... MD2", -480, -180, 0.3)
+    body += text("The dummies MD1 and MD2 have every terminal on B", -480, -150, 0.3)
+    body += text(NOTE, -480, -120, 0.3)
+    ports = [("iopin", "DA"), ("iopin", "DB"), ("ipin", "GA"), ("ipin", "GB"), ("iopin", "S"), ("iopin", "B")]
+    for i, (kind, lab) in enumerate(ports):
+        x = -460 if kind == "iopin" else -420
+        body += f"C {{{kind}.sym}} {x} {-40 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += device(model, "MD1", -160, 60, p["l"], 1, "B", "B", "B", "B")
+    body += device(model, "MA", 100, 60, p["l"], p["units"], "DA", "GA", "S", "B")
+    body += device(model, "MB", 360, 60, p["l"], p["units"], "DB", "GB", "S", "B")
+    body += device(model, "MD2", 620, 60, p["l"], 1, "B", "B", "B", "B")
+    return body
+
+def ring_sch(cell, polarity, size):
+    tap = "ptap" if polarity == "p" else "ntap in NWell"
+    body = HEAD
+    body += text(cell, -200, -160, 0.6)
+    body += text(f"Guard ring, {SIZE_WORD[size]}, of {tap}", -200, -110, 0.3)
+    body += text("The ring is a wire on B and holds no device", -200, -80, 0.3)
+    body += text(NOTE, -200, -50, 0.3)
+    body += "C {iopin.sym} -180 0 0 0 {name=p1 lab=B}\n"
+    return body
+
+def sym_header():
+    return (VER + "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
+            "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n")
+
+def box(x1, y1, x2, y2):
+    return "".join(f"L 4 {a} {b} {c} {d} {{}}\n" for (a, b, c, d) in
+                   [(x1, y1, x2, y1), (x2, y1, x2, y2), (x2, y2, x1, y2), (x1, y2, x1, y1)])
+
+def pins(table):
+    body = ""
+    for (name, x, y, direction, ex, ey, tx, ty, flip) in table:
+        body += f"L 4 {x} {y} {ex} {ey} {{}}\n"
+        body += f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction}}}\n"
+    for (name, x, y, direction, ex, ey, tx, ty, flip) in table:
+        body += f"T {{{name}}} {tx} {ty} 0 {flip} 0.15 0.15 {{layer=7}}\n"
+    return body
+
+def pair_sym(polarity):
+    drain, source = (-80, 80) if polarity == "n" else (80, -80)
+    drain_text, source_text = (-57.5, 42.5) if polarity == "n" else (42.5, -57.5)
+    body = sym_header() + box(-60, -60, 60, 60)
+    body += pins([
+        ("DA", -20, drain, "inout", -20, drain * 3 // 4, -17.5, drain_text, 1),
+        ("DB", 20, drain, "inout", 20, drain * 3 // 4, 17.5, drain_text, 0),
+        ("GA", -80, -20, "in", -60, -20, -57.5, -27.5, 0),
+        ("GB", -80, 20, "in", -60, 20, -57.5, 12.5, 0),
+        ("S", 0, source, "inout", 0, source * 3 // 4, 2.5, source_text, 0),
+        ("B", 80, 0, "inout", 60, 0, 57.5, -7.5, 1),
+    ])
+    body += "T {@symname} 0 -10 0 0 0.2 0.2 {hcenter=true}\n"
+    body += "T {@name} 65 -75 0 0 0.2 0.2 {}\n"
+    return body
+
+def ring_sym():
+    body = sym_header() + box(-40, -20, 80, -20 + 40)
+    body += pins([("B", -60, 0, "inout", -40, 0, -37.5, -7.5, 0)])
+    body += "T {@symname} 20 -5 0 0 0.2 0.2 {hcenter=true}\n"
+    body += "T {@name} -40 -40 0 0 0.2 0.2 {}\n"
+    return body
+
+# Write every cell
+for polarity in "np":
+    for size in "sml":
+        cell = f"wilo_pair_{polarity}_{size}"
+        print(f"draw: {cell}")
+        open(f"{out}/{cell}.sch", "w").write(pair_sch(cell, polarity, size))
+        open(f"{out}/{cell}.sym", "w").write(pair_sym(polarity))
+for polarity in "pn":
+    for size in "sml":
+        cell = f"wilo_ring_{polarity}_{size}"
+        print(f"draw: {cell}")
+        open(f"{out}/{cell}.sch", "w").write(ring_sch(cell, polarity, size))
+        open(f"{out}/{cell}.sym", "w").write(ring_sym())
