@@ -37,8 +37,11 @@ build/gds/%.gds: layout/%.tcl $(PACKAGE) | kit
 	@test -f $@ || { echo "layout $* wrote no GDS" >&2; exit 1; }
 
 # Netlists from the schematics
-netlists: | kit
+netlists: build/netlist/exported
+
+build/netlist/exported: $(wildcard xschem/*.sch xschem/*.sym) xschem/export.sh | kit
 	bash xschem/export.sh build/netlist
+	touch $@
 
 # Benches of every configuration
 benches: all

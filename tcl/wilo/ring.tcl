@@ -10,7 +10,7 @@ namespace eval wilo::ring {
     # tap width, contact strip width, metal1 width
     variable widths {
         p {0.46 0.16 0.36}
-        n {1.00 0.70 0.90}
+        n {0.46 0.16 0.36}
     }
 }
 
@@ -30,15 +30,6 @@ proc wilo::ring::fit {width height} {
         }
     }
     error "a block of [format %.2f $width] x [format %.2f $height] um fits no guard ring size ([dict keys $sizes])"
-}
-
-proc wilo::ring::outer {type} {
-    variable widths
-    lassign [dict get $widths $type] tap
-    if {$type eq "n"} {
-        set tap [expr {$tap + [wilo::rules::get nwell_enclose_p]}]
-    }
-    return $tap
 }
 
 # Draw a ring around the clear box centred on the origin
@@ -71,7 +62,7 @@ proc wilo::ring::draw {type size} {
     wilo::ring_rects $cut [expr {-$x - $inset}] [expr {-$y - $inset}] [expr {$x + $inset}] [expr {$y + $inset}] $contact
 
     # Cover the ring and its contents with NWell
-    set edge [expr {$tap + ($type eq "n" ? [wilo::rules::get nwell_enclose_p] : 0.0)}]
+    set edge [expr {$tap + ($type eq "n" ? [wilo::rules::get nwell_enclose_tie] : 0.0)}]
     set x2 [expr {$x + $edge}]
     set y2 [expr {$y + $edge}]
     if {$type eq "n"} {
