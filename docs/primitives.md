@@ -77,4 +77,4 @@ The systematic offset is measured on the extracted netlist with wiring resistanc
 
 The largest magnitude is 19.18 uV against the specification's 200 uV. The random offset of wilo_pair_n_s over the 20 fixed-seed mismatch samples at tt has a standard deviation of 1.64 mV against the 2.0 mV stretch row. Pelgrom's law with the kit's coefficient of 3.9 mV um gives 1.74 mV for this pair.
 
-Every figure in this section comes from `signoff run signoff/primitives.toml` (signoff 1.6c) run by .ci/run on a clean clone of commit 699c7e2, on 2026-12-24.
+Every figure in this section comes from `signoff run signoff/primitives.toml` (signoff 1.6c) run by .ci/run on a clean clone of commit ded96ff, on 2026-12-24.
