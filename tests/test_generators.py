@@ -9,7 +9,7 @@ REFUSED = [
     ("ring_nokit.tcl", "unknown kit 'nokit'"),
     ("pair_short_gate.tcl", "below the kit's minimum of 0.13 um (Gat.a1"),
     ("pair_narrow_activ.tcl", "below the kit's minimum Activ width of 0.15 um (Act.a"),
-    ("pair_crowded.tcl", "leaves no room for the three source and drain buses"),
+    ("pair_crowded.tcl", "leaves no room for the source and drain buses"),
     ("pair_odd_fingers.tcl", "fingers must be an even number"),
     ("pair_garbled.tcl", "l must be a number, not '0.l3'"),
     ("pair_too_long.tcl", "fits no guard ring size"),
@@ -24,7 +24,7 @@ def test_refused_with_no_output(tmp_path, script, message):
     result = run_magic(CASES / "generators" / script, tmp_path)
     assert result.returncode != 0, result.stdout[-2000:]
     assert message in result.stderr, result.stderr
-    assert not list(tmp_path.glob("*.gds*")), "a refused build left a file"
+    assert not list(tmp_path.iterdir()), "a refused build left a file"
 
 
 def test_minimum_gate_builds(tmp_path):

@@ -8,10 +8,7 @@ namespace eval wilo::ring {
         l {34.0 8.0}
     }
     # tap width, contact strip width, metal1 width
-    variable widths {
-        p {0.46 0.16 0.36}
-        n {0.46 0.16 0.36}
-    }
+    variable widths {0.46 0.16 0.36}
 }
 
 proc wilo::ring::check_type {type} {
@@ -32,18 +29,23 @@ proc wilo::ring::fit {width height} {
     error "a block of [format %.2f $width] x [format %.2f $height] um fits no guard ring size ([dict keys $sizes])"
 }
 
-# Draw a ring around the clear box centred on the origin
-#
-# Returns the outer box of everything drawn, NWell included.
+# Draw a ring of one of the library's sizes around the origin
 proc wilo::ring::draw {type size} {
     variable sizes
-    variable widths
-    check_type $type
     if {![dict exists $sizes $size]} {
         error "unknown guard ring size '$size'; use [join [dict keys $sizes] {, }]"
     }
-    lassign [dict get $sizes $size] inner_width inner_height
-    lassign [dict get $widths $type] tap contact metal
+    wilo::ring::draw_box $type {*}[dict get $sizes $size]
+}
+
+# Draw a ring around a clear box centred on the origin
+#
+# Returns a dict with the outer box of everything drawn, NWell included, and
+# the x of the middle of the left and right sides.
+proc wilo::ring::draw_box {type inner_width inner_height} {
+    variable widths
+    check_type $type
+    lassign $widths tap contact metal
     set x [expr {$inner_width / 2.0}]
     set y [expr {$inner_height / 2.0}]
 
@@ -70,10 +72,10 @@ proc wilo::ring::draw {type size} {
     }
 
     # Label the bulk port on the left side
-    set middle [expr {-$x - $tap / 2.0}]
+    set middle [expr {$x + $tap / 2.0}]
     set half [expr {$metal / 2.0}]
-    wilo::pin B metal1 [expr {$middle - $half}] -1.0 [expr {$middle + $half}] 1.0
-    return [list -$x2 -$y2 $x2 $y2]
+    wilo::pin B metal1 [expr {-$middle - $half}] -1.0 [expr {-$middle + $half}] 1.0
+    dict create box [list -$x2 -$y2 $x2 $y2] left -$middle right $middle
 }
 
 # Stand-alone ring cell
@@ -82,5 +84,6 @@ proc wilo::ring::cell {type size {outdir build/gds} {kit ihp-sg13g2}} {
     set name wilo_ring_${type}_$size
     wilo::build $name $outdir $kit {
         wilo::ring::draw $type $size
+        list
     }
 }

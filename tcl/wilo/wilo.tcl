@@ -8,7 +8,7 @@ namespace eval wilo {
     variable grid 0.005
 }
 
-foreach part {rules draw ring pair} {
+foreach part {rules draw groups ring row pair} {
     source [file join $wilo::here $part.tcl]
 }
 
@@ -27,19 +27,27 @@ proc wilo::check_kit {kit} {
 # Build one cell into a GDS file
 #
 # The GDS is written to a temporary name and renamed, so a generator that
-# fails part-way leaves no output file behind.
+# fails part-way leaves no output file behind. The body returns the cell's
+# matched groups, which are written beside the GDS for the layout check.
 proc wilo::build {cell outdir kit body} {
     check_kit $kit
     file mkdir $outdir
     set target [file join $outdir $cell.gds]
-    file delete -force $target
     set partial $target.partial
+    set listing [file join $outdir $cell.groups.json]
+    file delete -force $target $listing
 
     load $cell -silent
     select top cell
-    uplevel 1 $body
-    select clear
-    gds write $partial
+    if {[catch {
+        set groups [uplevel 1 $body]
+        select clear
+        gds write $partial
+        groups::write $listing $cell $groups
+    } message options]} {
+        file delete -force $partial $listing
+        return -options $options $message
+    }
     file rename -force $partial $target
     return $target
 }
