@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 PACKAGE := $(wildcard tcl/wilo/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layouts netlists benches check test signoff kit clean
+.PHONY: all venv layouts netlists benches check check-layout test signoff kit clean
 
 all: venv layouts netlists
 
@@ -47,6 +47,10 @@ build/netlist/exported: $(wildcard xschem/*.sch xschem/*.sym) xschem/export.sh |
 benches: all
 	@for config in $(CONFIGS); do signoff run $$config --only spec || exit 1; done
 
+# Matched groups against their guard rings and dummies
+check-layout: venv layouts
+	$(PYTHON) checks/layout_check.py $(GDS)
+
 # Tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -54,7 +58,7 @@ test: all
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test check-layout signoff
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Schematics and symbols of the pairs and rings."""
+"""Schematics and symbols of the pairs, mirrors and rings."""
 
 import sys
 
@@ -13,6 +13,13 @@ SIZES = {
     "l": dict(l="0.13u", units=8, width="80u", fingers=16),
 }
 SIZE_WORD = {"s": "small", "m": "medium", "l": "large"}
+MIRROR_SIZES = {
+    "s": dict(reference=2, output=2),
+    "m": dict(reference=2, output=8),
+    "l": dict(reference=1, output=16),
+}
+MIRROR_L = "1u"
+CASCODE_L = "0.5u"
 count = [0]
 
 def text(s, x, y, size):
@@ -53,6 +60,36 @@ def pair_sch(cell, polarity, size):
     body += device(model, "MA", 100, 60, p["l"], p["units"], "DA", "GA", "S", "B")
     body += device(model, "MB", 360, 60, p["l"], p["units"], "DB", "GB", "S", "B")
     body += device(model, "MD2", 620, 60, p["l"], 1, "B", "B", "B", "B")
+    return body
+
+def mirror_sch(cell, size):
+    model = "sg13_lv_nmos"
+    p = MIRROR_SIZES[size]
+    ratio = p["output"] // p["reference"]
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -460, 0.6)
+    body += text(f"Low-voltage nmos cascode mirror, {SIZE_WORD[size]}, ratio 1:{ratio}: "
+                 f"M1 and M3 of {p['reference']} units, M2 and M4 of {p['output']} units", -480, -410, 0.3)
+    body += text(f"Units of ng=2 and w=10u, the mirror row at L={MIRROR_L} and the cascode row at L={CASCODE_L}", -480, -380, 0.3)
+    body += text("The dummies MD1 to MD4 end the two rows and have every terminal on VSS", -480, -350, 0.3)
+    body += text(NOTE, -480, -320, 0.3)
+    ports = [("iopin", "IREF"), ("iopin", "IOUT"), ("ipin", "VCAS"), ("iopin", "VSS")]
+    for i, (kind, lab) in enumerate(ports):
+        x = -460 if kind == "iopin" else -420
+        body += f"C {{{kind}.sym}} {x} {-240 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+
+    # Cascode row
+    body += device(model, "MD3", -160, -100, CASCODE_L, 1, "VSS", "VSS", "VSS", "VSS")
+    body += device(model, "M3", 100, -100, CASCODE_L, p["reference"], "IREF", "VCAS", "X1", "VSS")
+    body += device(model, "M4", 360, -100, CASCODE_L, p["output"], "IOUT", "VCAS", "X2", "VSS")
+    body += device(model, "MD4", 620, -100, CASCODE_L, 1, "VSS", "VSS", "VSS", "VSS")
+
+    # Mirror row
+    body += device(model, "MD1", -160, 160, MIRROR_L, 1, "VSS", "VSS", "VSS", "VSS")
+    body += device(model, "M1", 100, 160, MIRROR_L, p["reference"], "X1", "IREF", "VSS", "VSS")
+    body += device(model, "M2", 360, 160, MIRROR_L, p["output"], "X2", "IREF", "VSS", "VSS")
+    body += device(model, "MD2", 620, 160, MIRROR_L, 1, "VSS", "VSS", "VSS", "VSS")
     return body
 
 def ring_sch(cell, polarity, size):
@@ -98,6 +135,18 @@ def pair_sym(polarity):
     body += "T {@name} 65 -75 0 0 0.2 0.2 {}\n"
     return body
 
+def mirror_sym():
+    body = sym_header() + box(-60, -60, 60, 60)
+    body += pins([
+        ("IREF", -20, -80, "inout", -20, -60, -17.5, -57.5, 1),
+        ("IOUT", 20, -80, "inout", 20, -60, 17.5, -57.5, 0),
+        ("VCAS", -80, 0, "in", -60, 0, -57.5, -7.5, 0),
+        ("VSS", 0, 80, "inout", 0, 60, 2.5, 42.5, 0),
+    ])
+    body += "T {@symname} 0 10 0 0 0.2 0.2 {hcenter=true}\n"
+    body += "T {@name} 65 -75 0 0 0.2 0.2 {}\n"
+    return body
+
 def ring_sym():
     body = sym_header() + box(-40, -20, 80, -20 + 40)
     body += pins([("B", -60, 0, "inout", -40, 0, -37.5, -7.5, 0)])
@@ -112,6 +161,11 @@ for polarity in "np":
         print(f"draw: {cell}")
         open(f"{out}/{cell}.sch", "w").write(pair_sch(cell, polarity, size))
         open(f"{out}/{cell}.sym", "w").write(pair_sym(polarity))
+for size in "sml":
+    cell = f"wilo_mirror_{size}"
+    print(f"draw: {cell}")
+    open(f"{out}/{cell}.sch", "w").write(mirror_sch(cell, size))
+    open(f"{out}/{cell}.sym", "w").write(mirror_sym())
 for polarity in "pn":
     for size in "sml":
         cell = f"wilo_ring_{polarity}_{size}"

@@ -40,9 +40,10 @@ proc wilo::ring::draw {type size} {
 
 # Draw a ring around a clear box centred on the origin
 #
-# Returns a dict with the outer box of everything drawn, NWell included, and
-# the x of the middle of the left and right sides.
-proc wilo::ring::draw_box {type inner_width inner_height} {
+# Returns a dict with the outer box of everything drawn, NWell included, the
+# x of the middle of the left and right sides and the y of the middle of the
+# bottom side.
+proc wilo::ring::draw_box {type inner_width inner_height {port B}} {
     variable widths
     check_type $type
     lassign $widths tap contact metal
@@ -74,8 +75,9 @@ proc wilo::ring::draw_box {type inner_width inner_height} {
     # Label the bulk port on the left side
     set middle [expr {$x + $tap / 2.0}]
     set half [expr {$metal / 2.0}]
-    wilo::pin B metal1 [expr {-$middle - $half}] -1.0 [expr {-$middle + $half}] 1.0
-    dict create box [list -$x2 -$y2 $x2 $y2] left -$middle right $middle
+    wilo::pin $port metal1 [expr {-$middle - $half}] -1.0 [expr {-$middle + $half}] 1.0
+    dict create box [list -$x2 -$y2 $x2 $y2] left -$middle right $middle \
+        bottom [expr {-$y - $tap / 2.0}]
 }
 
 # Stand-alone ring cell

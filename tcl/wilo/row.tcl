@@ -12,6 +12,7 @@ namespace eval wilo::row {
     variable gate_pad_half 0.215
     variable gate_metal1_bottom 0.115
     variable gate_metal1_top 0.325
+    variable rail_inset 0.03
 
     # Clear space between units and between buses
     variable unit_space 0.40
@@ -59,8 +60,9 @@ proc wilo::row::geometry {w l count} {
 # Each unit is {role drain source gate}, where role D marks a dummy that is
 # tied to the bulk through metal2. The source and drain nets in buses get a
 # metal3 bus each, from top to bottom. The gate nets top and bottom get a
-# metal3 bus above and below the row, and an empty name draws none.
-proc wilo::row::draw {name kind w l units buses top bottom y} {
+# metal3 bus above and below the row, and an empty name draws none. A rail
+# {net y} runs the metal1 source strips of that net straight down to y.
+proc wilo::row::draw {name kind w l units buses top bottom y {rail {}}} {
     variable pad_bottom
     variable pad_top
     variable strip_end
@@ -68,6 +70,7 @@ proc wilo::row::draw {name kind w l units buses top bottom y} {
     variable gate_pad_half
     variable gate_metal1_bottom
     variable gate_metal1_top
+    variable rail_inset
     variable bus_gap
     check $w $l
 
@@ -95,7 +98,7 @@ proc wilo::row::draw {name kind w l units buses top bottom y} {
     #
     # The kit's generator leaves them 0.08 um apart at short gate lengths,
     # which is a metal1 notch.
-    set pad_x [expr {$pitch / 2.0 + $gate_pad_half}]
+    set pad_x [expr {$pitch / 2.0 + max($gate_pad_half, $l / 2.0 - 0.06)}]
     foreach x $xs {
         foreach sign {1 -1} {
             set ya [expr {$y + $sign * ($half_w + $gate_metal1_bottom)}]
@@ -135,6 +138,29 @@ proc wilo::row::draw {name kind w l units buses top bottom y} {
         set y2 [expr {$y1 - $bus_gap}]
     }
 
+    # Run source strips down to the rail
+    #
+    # Only the outer part of each source strip runs down, because the kit's
+    # gate pads reach to within 0.1 um of the strip at long gates.
+    if {$rail ne ""} {
+        lassign $rail rail_net rail_y
+        set clear [expr {$pitch - $rail_inset - $pad_x}]
+        set space [wilo::rules::get metal1_space]
+        if {$clear < $space - 1e-9} {
+            error "gate length $l um leaves [format %.3f $clear] um beside the gate pads, too little for a source rail ([wilo::rules::cite metal1_space])"
+        }
+        foreach x $xs unit $units {
+            lassign $unit role drain source
+            if {$role ne "D" && $source eq $rail_net} {
+                foreach sign {-1 1} {
+                    set inner [expr {$x + $sign * ($pitch - $rail_inset)}]
+                    set outer [expr {$x + $sign * ($pitch + 0.15)}]
+                    wilo::rect metal1 [expr {min($inner, $outer)}] $rail_y [expr {max($inner, $outer)}] [expr {$y - $half_w + 0.1}]
+                }
+            }
+        }
+    }
+
     # Drop vias from each strip to its bus
     foreach x $xs unit $units {
         lassign $unit role drain source
@@ -142,6 +168,9 @@ proc wilo::row::draw {name kind w l units buses top bottom y} {
             continue
         }
         foreach offset [list -$pitch 0.0 $pitch] net [list $source $drain $source] {
+            if {$rail ne "" && $net eq [lindex $rail 0] && $offset != 0.0} {
+                continue
+            }
             if {![dict exists $bus $net]} {
                 error "row $name has no bus for net $net"
             }

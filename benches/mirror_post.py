@@ -1,0 +1,92 @@
+"""Cascode mirror ratio figures."""
+
+import decimal
+import os
+import pathlib
+import sys
+
+RATIOS = {"s": 1, "m": 4, "l": 16}
+LOW = "mirror_low.txt"
+TOP = "mirror_top.txt"
+STEP = decimal.Decimal("0.000001")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_row(path):
+    if not path.is_file():
+        raise BenchError(f"no currents at {path}, which the deck writes")
+
+    # Separate the names from the values
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) != 2:
+        raise BenchError(f"{path} holds {len(rows)} rows, where one row of names and one of values were expected")
+    names, values = rows
+    if len(names) != len(values):
+        raise BenchError(f"{path} has {len(names)} names but {len(values)} values")
+
+    # Read every value as an exact decimal
+    row = {}
+    for name, text in zip(names, values):
+        try:
+            value = decimal.Decimal(text)
+        except decimal.InvalidOperation:
+            raise BenchError(f"{path} gives {name} as '{text}', which is not a number") from None
+        if not value.is_finite():
+            raise BenchError(f"{path} gives {name} as {text}")
+        row[name] = value
+    return row
+
+
+def take(row, names, path):
+    missing = [name for name in names if name not in row]
+    if missing:
+        raise BenchError(f"{path} lacks {' and '.join(missing)}")
+    return [row[name] for name in names]
+
+
+def ratio_errors(row, path):
+    errors = {}
+    for cell, ratio in RATIOS.items():
+        reference, output = take(row, (f"iref_{cell}", f"iout_{cell}"), path)
+        if reference <= 0:
+            raise BenchError(f"{path} gives iref_{cell} as {float(reference):g}, where a positive reference current was expected")
+
+        # Round away from zero, so that no figure can be printed under its limit
+        error = (output / (ratio * reference) - 1).scaleb(2)
+        errors[cell] = error.quantize(STEP, rounding=decimal.ROUND_UP)
+    return errors
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("mirror_post: SIGNOFF_DIR is not set, so the run folder is unknown", file=sys.stderr)
+        return 1
+
+    # Read both operating points
+    low_path = pathlib.Path(folder) / LOW
+    top_path = pathlib.Path(folder) / TOP
+    print(f"mirror_post: reading {low_path} and {top_path}")
+    try:
+        low = read_row(low_path)
+        low_errors = ratio_errors(low, low_path)
+        drains = {cell: take(low, (f"vds_m2_{cell}",), low_path)[0] for cell in RATIOS}
+        top_errors = ratio_errors(read_row(top_path), top_path)
+    except BenchError as error:
+        print(f"mirror_post: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures of each cell
+    for cell in RATIOS:
+        print(f"ratio_error_{cell}_pct = {low_errors[cell]:f}")
+        print(f"ratio_error_pct = {abs(low_errors[cell]):f}")
+        print(f"ratio_error_{cell}_top_pct = {top_errors[cell]:f}")
+        print(f"vds_m2_{cell}_mv = {drains[cell].scaleb(3):f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

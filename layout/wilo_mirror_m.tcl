@@ -1,0 +1,3 @@
+# Layout of wilo_mirror_m
+package require wilo
+wilo::main {wilo::mirror::cell m}

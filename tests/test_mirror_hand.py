@@ -1,0 +1,162 @@
+"""Mirror bench against hand estimates."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+from wilo_tools import CASES, ROOT, require
+
+BENCH = ROOT / "benches" / "mirror.sp"
+POST = ROOT / "benches" / "mirror_post.py"
+NETLISTS = ROOT / "build" / "netlist"
+TEMPERATURES = {"tt": 27, "ff": 0, "ss": 85}
+RATIOS = {"s": 1, "m": 4, "l": 16}
+MARGIN_V = 0.05
+
+
+def kit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
+    tech = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (tech / "models" / "cornerMOSlv.lib").is_file():
+        raise RuntimeError(f"no ngspice models for ihp-sg13g2 under {tech}")
+    return tech
+
+
+def netlists(**replaced):
+    paths = []
+    for cell in RATIOS:
+        path = replaced.get(cell, NETLISTS / f"wilo_mirror_{cell}.spice")
+        if not path.is_file():
+            raise RuntimeError(f"no netlist at {path}; run make netlists first")
+        paths.append(path)
+    return paths
+
+
+def run_spice(body, cells, folder, corner="tt"):
+    """Run deck lines after a header of the kit's models at the corner and 1.2 V."""
+    require("ngspice")
+    tech = kit()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Load the kit's compact models, one thread
+    osdi = [f"osdi {path}" for path in sorted((tech / "osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
+
+    # Put models and cells ahead of the deck
+    lines = [f"* mirror at {corner}",
+             f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_{corner}",
+             ".option seed=1", f".temp {TEMPERATURES[corner]}", ".param vdd=1.2"]
+    lines += [f'.include "{path}"' for path in cells]
+    (folder / "run.sp").write_text("\n".join(lines + body) + "\n")
+
+    # Run and refuse any error
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise AssertionError(f"ngspice failed in {folder}:\n{log}")
+    return log
+
+
+def run_bench(cells, folder):
+    """Run the bench deck and its post script at tt, and return the figures."""
+    print(f"mirror bench in {folder}")
+    run_spice(BENCH.read_text().splitlines()[1:], cells, folder)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    post = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    print(post.stdout + post.stderr)
+    assert post.returncode == 0
+    return {name: float(value) for name, value in re.findall(r"^(ratio_error_\w+_pct) = (\S+)$", post.stdout, re.M)}
+
+
+def operating_point(cells, folder, corner="tt", balanced=False):
+    """Device values of each mirror at the bench's bias, or with its output at V(IREF)."""
+    circuit = BENCH.read_text().split(".control")[0].splitlines()[1:]
+    control = [".control", "op"]
+
+    # Move each output to its own reference voltage
+    if balanced:
+        for cell in RATIOS:
+            control += [f"let balance_{cell} = v(ref_{cell})", f"alter vo{cell} dc = $&balance_{cell}"]
+        control.append("op")
+
+    # Echo currents, voltages and device values
+    for cell in RATIOS:
+        control += [f"let output_{cell} = -i(vo{cell})", f"echo output_{cell} = $&output_{cell}",
+                    f"let reference_{cell} = i(vr{cell})", f"echo reference_{cell} = $&reference_{cell}",
+                    f"echo viref_{cell} = $&v(ref_{cell})", f"echo vout_{cell} = $&v(out_{cell})"]
+        for device in ("m1", "m2", "m4"):
+            for value in ("gm", "gmb", "gds", "vds", "vdss"):
+                name = f"{device}_{value}_{cell}"
+                control += [f"let {name} = @n.x{cell}.x{device}.nsg13_lv_nmos[{value}]", f"echo {name} = $&{name}"]
+    log = run_spice(circuit + control + [".endc", ".end"], cells, folder, corner)
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
+
+
+def output_conductance(point, cell):
+    """Conductance into the drain of M4, with M2 as its source degeneration."""
+    gds2 = point[f"m2_gds_{cell}"]
+    gds4 = point[f"m4_gds_{cell}"]
+    return gds2 * gds4 / (point[f"m4_gm_{cell}"] + point[f"m4_gmb_{cell}"] + gds4 + gds2)
+
+
+def test_error_against_output_conductance(tmp_path):
+    figures = run_bench(netlists(), tmp_path / "bench")
+    low = operating_point(netlists(), tmp_path / "low")
+    balanced = operating_point(netlists(), tmp_path / "balanced", balanced=True)
+
+    for cell, ratio in RATIOS.items():
+        # Check that the output at V(IREF) balances the mirror
+        balance_pct = (balanced[f"output_{cell}"] / (ratio * balanced[f"reference_{cell}"]) - 1) * 100
+        print(f"{cell}: error {balance_pct:.5f} % with the output at V(IREF) = {balanced[f'viref_{cell}']:.4f} V")
+        assert abs(balance_pct) < 0.01
+
+        # Integrate the output conductance from V(IREF) down to the bench's output voltage
+        step = low[f"vout_{cell}"] - low[f"viref_{cell}"]
+        conductance = (output_conductance(low, cell) + output_conductance(balanced, cell)) / 2
+        estimate_pct = step * conductance / low[f"output_{cell}"] * 100
+        figure_pct = figures[f"ratio_error_{cell}_pct"]
+        print(f"{cell}: bench {figure_pct:.4f} %, estimate {estimate_pct:.4f} % from {step * 1e3:.1f} mV "
+              f"and {conductance * 1e6:.2f} uS")
+        assert 0.9 < figure_pct / estimate_pct < 1.1
+
+
+def test_source_resistor_shift(tmp_path):
+    case = CASES / "mirror" / "source_resistor.spice"
+    resistance = float(re.search(r"^RS2\s+\S+\s+\S+\s+(\S+)", case.read_text(), re.M).group(1))
+
+    # Run the bench with and without the resistor
+    print(f"mirror bench with {resistance} ohm in the source of M2 of wilo_mirror_l")
+    straight = run_bench(netlists(), tmp_path / "straight")
+    degenerated = run_bench(netlists(l=case), tmp_path / "degenerated")
+    point = operating_point(netlists(), tmp_path / "point")
+
+    # The source rise lowers the gate drive by gm, the back gate by gmb and the drain by gds
+    conductance = point["m2_gm_l"] + point["m2_gmb_l"] + point["m2_gds_l"]
+    hand_pct = -100 * conductance * resistance / (1 + conductance * resistance)
+    shift_pct = degenerated["ratio_error_l_pct"] - straight["ratio_error_l_pct"]
+    ratio = shift_pct / hand_pct
+    print(f"shift {shift_pct:.4f} %, hand {hand_pct:.4f} % from {conductance * 1e3:.2f} mS, ratio {ratio:.3f}")
+    assert 0.9 < ratio < 1.1
+
+    # Check that the other mirrors are unchanged
+    for cell in ("s", "m"):
+        assert degenerated[f"ratio_error_{cell}_pct"] == straight[f"ratio_error_{cell}_pct"]
+
+
+@pytest.mark.parametrize("corner", list(TEMPERATURES))
+def test_mirror_devices_saturated(corner, tmp_path):
+    point = operating_point(netlists(), tmp_path, corner)
+    for cell in RATIOS:
+        for device in ("m1", "m2"):
+            margin = point[f"{device}_vds_{cell}"] - point[f"{device}_vdss_{cell}"]
+            print(f"{corner} {cell} {device.upper()}: VDS {point[f'{device}_vds_{cell}'] * 1e3:.1f} mV, "
+                  f"VDSAT {point[f'{device}_vdss_{cell}'] * 1e3:.1f} mV, margin {margin * 1e3:.1f} mV")
+            assert margin >= MARGIN_V
