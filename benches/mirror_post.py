@@ -5,46 +5,12 @@ import os
 import pathlib
 import sys
 
+from wrdata import BenchError, read_row, take
+
 RATIOS = {"s": 1, "m": 4, "l": 16}
 LOW = "mirror_low.txt"
 TOP = "mirror_top.txt"
 STEP = decimal.Decimal("0.000001")
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_row(path):
-    if not path.is_file():
-        raise BenchError(f"no currents at {path}, which the deck writes")
-
-    # Separate the names from the values
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(rows) != 2:
-        raise BenchError(f"{path} holds {len(rows)} rows, where one row of names and one of values were expected")
-    names, values = rows
-    if len(names) != len(values):
-        raise BenchError(f"{path} has {len(names)} names but {len(values)} values")
-
-    # Read every value as an exact decimal
-    row = {}
-    for name, text in zip(names, values):
-        try:
-            value = decimal.Decimal(text)
-        except decimal.InvalidOperation:
-            raise BenchError(f"{path} gives {name} as '{text}', which is not a number") from None
-        if not value.is_finite():
-            raise BenchError(f"{path} gives {name} as {text}")
-        row[name] = value
-    return row
-
-
-def take(row, names, path):
-    missing = [name for name in names if name not in row]
-    if missing:
-        raise BenchError(f"{path} lacks {' and '.join(missing)}")
-    return [row[name] for name in names]
 
 
 def ratio_errors(row, path):
@@ -71,10 +37,10 @@ def main():
     top_path = pathlib.Path(folder) / TOP
     print(f"mirror_post: reading {low_path} and {top_path}")
     try:
-        low = read_row(low_path)
+        low = read_row(low_path, "currents")
         low_errors = ratio_errors(low, low_path)
         drains = {cell: take(low, (f"vds_m2_{cell}",), low_path)[0] for cell in RATIOS}
-        top_errors = ratio_errors(read_row(top_path), top_path)
+        top_errors = ratio_errors(read_row(top_path, "currents"), top_path)
     except BenchError as error:
         print(f"mirror_post: {error}", file=sys.stderr)
         return 1

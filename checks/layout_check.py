@@ -8,12 +8,7 @@ import sys
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+from layers import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, region
 
 TAP_NAMES = {"p": "ptap", "n": "ntap"}
 
@@ -24,13 +19,6 @@ class CellError(Exception):
 
 class Garbled(CellError):
     pass
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 # Group list

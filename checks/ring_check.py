@@ -6,24 +6,11 @@ import sys
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-NWELL = (31, 0)
-PSD = (14, 0)
+from layers import ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, NWELL, PSD, region
 
 
 class RingError(Exception):
     pass
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def closed_loop(found, name):

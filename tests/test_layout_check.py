@@ -1,7 +1,6 @@
 """Matched group layout check."""
 
 import contextlib
-import importlib.util
 import io
 import json
 import shutil
@@ -21,15 +20,10 @@ PAIRS = [f"wilo_pair_{kind}_{size}" for kind in "np" for size in "sml"]
 RINGS = [f"wilo_ring_{kind}_{size}" for kind in "pn" for size in "sml"]
 MIRRORS = [f"wilo_mirror_{size}" for size in "sml"]
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-
-spec = importlib.util.spec_from_file_location("layout_check", CHECK)
-layout_check = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(layout_check)
+# Load the check and its layer table from checks/
+sys.path.insert(0, str(CHECK.parent))
+import layout_check  # noqa: E402
+from layers import ACTIV, CONT, METAL1, NWELL, PSD  # noqa: E402
 
 
 # Running the check

@@ -1,14 +1,10 @@
 """Mirror bench against hand estimates."""
 
-import os
-import pathlib
 import re
-import subprocess
-import sys
 
 import pytest
 
-from wilo_tools import CASES, ROOT, require
+from wilo_tools import CASES, ROOT, run_ngspice, run_post
 
 BENCH = ROOT / "benches" / "mirror.sp"
 POST = ROOT / "benches" / "mirror_post.py"
@@ -16,16 +12,6 @@ NETLISTS = ROOT / "build" / "netlist"
 TEMPERATURES = {"tt": 27, "ff": 0, "ss": 85}
 RATIOS = {"s": 1, "m": 4, "l": 16}
 MARGIN_V = 0.05
-
-
-def kit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
-    tech = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (tech / "models" / "cornerMOSlv.lib").is_file():
-        raise RuntimeError(f"no ngspice models for ihp-sg13g2 under {tech}")
-    return tech
 
 
 def netlists(**replaced):
@@ -39,39 +25,14 @@ def netlists(**replaced):
 
 
 def run_spice(body, cells, folder, corner="tt"):
-    """Run deck lines after a header of the kit's models at the corner and 1.2 V."""
-    require("ngspice")
-    tech = kit()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Load the kit's compact models, one thread
-    osdi = [f"osdi {path}" for path in sorted((tech / "osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
-
-    # Put models and cells ahead of the deck
-    lines = [f"* mirror at {corner}",
-             f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_{corner}",
-             ".option seed=1", f".temp {TEMPERATURES[corner]}", ".param vdd=1.2"]
-    lines += [f'.include "{path}"' for path in cells]
-    (folder / "run.sp").write_text("\n".join(lines + body) + "\n")
-
-    # Run and refuse any error
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise AssertionError(f"ngspice failed in {folder}:\n{log}")
-    return log
+    return run_ngspice("mirror", body, cells, folder, f"mos_{corner}", TEMPERATURES[corner])
 
 
 def run_bench(cells, folder):
     """Run the bench deck and its post script at tt, and return the figures."""
     print(f"mirror bench in {folder}")
     run_spice(BENCH.read_text().splitlines()[1:], cells, folder)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    post = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    print(post.stdout + post.stderr)
+    post = run_post(POST, folder)
     assert post.returncode == 0
     return {name: float(value) for name, value in re.findall(r"^(ratio_error_\w+_pct) = (\S+)$", post.stdout, re.M)}
 

@@ -1,12 +1,10 @@
 """Pair offset post script."""
 
-import os
-import subprocess
-import sys
 
 import pytest
 
-from wilo_tools import CASES, ROOT
+import wilo_tools
+from wilo_tools import CASES, ROOT, figures
 
 POST = ROOT / "benches" / "pair_post.py"
 PAIR_CASES = CASES / "pair"
@@ -14,24 +12,7 @@ LIMIT_UV = 200.0
 
 
 def run_post(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    print(f"post on {folder}")
-    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    print(result.stdout + result.stderr)
-    return result
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            found.setdefault(name, []).append(float(value))
-    return found
+    return wilo_tools.run_post(POST, folder)
 
 
 def test_past_limit_stays_past():

@@ -1,15 +1,11 @@
 """Pair benches against hand calculations."""
 
 import math
-import os
-import pathlib
 import re
-import subprocess
-import sys
 
 import numpy as np
 
-from wilo_tools import CASES, ROOT, require
+from wilo_tools import CASES, ROOT, ngspice_models, run_ngspice, run_post
 
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
@@ -21,16 +17,6 @@ LENGTH_UM = 0.5
 BIAS_A = 200e-6
 
 
-def kit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
-    tech = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (tech / "models" / "cornerMOSlv.lib").is_file():
-        raise RuntimeError(f"no ngspice models for ihp-sg13g2 under {tech}")
-    return tech
-
-
 def netlist(cell):
     path = NETLISTS / f"{cell}.spice"
     if not path.is_file():
@@ -40,29 +26,7 @@ def netlist(cell):
 
 def run_deck(deck, cells, folder, library="mos_tt", seed=1):
     """Run a bench deck in folder with the kit's models at 27 C and 1.2 V."""
-    require("ngspice")
-    tech = kit()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Load the kit's compact models, one thread
-    osdi = [f"osdi {path}" for path in sorted((tech / "osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
-
-    # Put models and cells ahead of the deck
-    lines = [f"* {deck.stem} at tt, seed {seed}",
-             f".lib {tech / 'models' / 'cornerMOSlv.lib'} {library}",
-             f".option seed={seed}", ".temp 27", ".param vdd=1.2"]
-    lines += [f'.include "{path}"' for path in cells]
-    lines += deck.read_text().splitlines()[1:]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-
-    # Run and refuse any error
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise AssertionError(f"ngspice failed in {folder}:\n{log}")
-    return log
+    return run_ngspice(deck.stem, deck.read_text().splitlines()[1:], cells, folder, library, 27, seed)
 
 
 def printed(output, name):
@@ -79,10 +43,7 @@ def test_source_resistor_offset(tmp_path):
     # Run the offset bench and its post script
     print(f"pair bench with {resistance} ohm in the source of device A")
     run_deck(BENCHES / "pair.sp", [case, *others], tmp_path)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    post = subprocess.run([sys.executable, str(BENCHES / "pair_post.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    print(post.stdout + post.stderr)
+    post = run_post(BENCHES / "pair_post.py", tmp_path)
     assert post.returncode == 0
 
     # Compare with the drop across the resistor
@@ -101,7 +62,7 @@ def test_source_resistor_offset(tmp_path):
 
 
 def test_mismatch_sigma_against_pelgrom(tmp_path):
-    tech = kit()
+    tech = ngspice_models()
     mismatch = (tech / "models" / "sg13g2_moslv_mismatch.lib").read_text()
     coefficient = float(re.search(r"sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", mismatch).group(1))
 

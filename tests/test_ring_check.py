@@ -1,6 +1,5 @@
 """Guard ring check."""
 
-import pathlib
 import subprocess
 import sys
 

@@ -2,8 +2,10 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -34,3 +36,63 @@ def run_magic(script, outdir, timeout=120):
         ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
         cwd=outdir, env=environment, stdin=subprocess.DEVNULL,
         capture_output=True, text=True, timeout=timeout)
+
+
+def run_post(script, folder):
+    """Run a bench's post script on a run folder, or with SIGNOFF_DIR unset when folder is None."""
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    print(f"{script.name} on {folder}")
+    result = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def figures(output):
+    """Return every 'name = value' line of a post script's output, values in order."""
+    found = {}
+    for line in output.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def ngspice_models():
+    """Return the kit's ngspice folder, or fail naming what is missing."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
+    tech = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (tech / "models" / "cornerMOSlv.lib").is_file():
+        raise RuntimeError(f"no ngspice models for ihp-sg13g2 under {tech}")
+    return tech
+
+
+def run_ngspice(title, body, cells, folder, library="mos_tt", temperature=27, seed=1):
+    """Run deck lines in folder after the kit's models, the cells and a 1.2 V supply; return the log."""
+    require("ngspice")
+    tech = ngspice_models()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Load the kit's compact models, one thread
+    osdi = [f"osdi {path}" for path in sorted((tech / "osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
+
+    # Put models and cells ahead of the deck
+    lines = [f"* {title}, {library} at {temperature} C, seed {seed}",
+             f".lib {tech / 'models' / 'cornerMOSlv.lib'} {library}",
+             f".option seed={seed}", f".temp {temperature}", ".param vdd=1.2"]
+    lines += [f'.include "{path}"' for path in cells]
+    (folder / "run.sp").write_text("\n".join(lines + list(body)) + "\n")
+
+    # Run and refuse any error
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise AssertionError(f"ngspice failed in {folder}:\n{log}")
+    return log

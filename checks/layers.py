@@ -1,0 +1,20 @@
+"""SG13G2 GDS layers that the project's checks read, and a merged-region reader."""
+
+import klayout.db as db
+
+# Layer and datatype of each drawing layer
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+
+def region(layout, cell, layer):
+    """Return the merged shapes of a layer in a cell and its children, empty when the layer is absent."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()

@@ -1,6 +1,6 @@
 # Design review
 
-The plan was reviewed against the specification before any block was built. Each finding below names the failing case in short, the fix that the plan carries, the test or run that must show it, and its state. A finding is closed only when that test or run passes in CI.
+The plan was read against the specification before any block was built. Each finding below names the failing case in short, the fix that the plan carries, the test or run that must show it, and its state. A finding is closed only when that test or run passes in CI.
 
 ## Findings of the first review
 
@@ -14,7 +14,7 @@ The plan was reviewed against the specification before any block was built. Each
 | R6 halved_tail may pass phase_noise | Half the tail current costs about 6 dB from about -115 dBc/Hz | The core is not weakened, and both figures are recorded | The halved_tail fault run | Open, the phase-noise bench is not built |
 | R7 Stray band_low rows | Every run of the primitives and comparator configurations | The rows were removed from those locked files | `signoff run signoff/primitives.toml` with no band_low item | Closed by the primitives run in CI, which reports no band_low item |
 | R8 Operating points on the extracted netlist | phase_noise, because devices are renumbered | A command bench that finds the devices by their terminal nets | phase_noise on the extracted netlist at tt, and a parser test | Open, the phase-noise bench is not built |
-| R9 CI time on two cores | About 200 core-minutes by estimate | A run budget of at most 45 minutes on two cores | The run budget with measured times | Open, the run budget holds the primitives' times and the oscillator's estimate |
+| R9 CI time on two cores | About 200 core-minutes by estimate | A run budget of at most 45 minutes on two cores | The run budget with measured times | Open, the run budget holds the measured times of the fifteen primitive cells and the oscillator's estimate |
 | R10 The npn comparator is off at the tank's common mode | clock_swing at ss and 0 degrees Celsius | AC-coupled inputs biased near 1.0 V, rppd loads, self-biased CMOS stages | The clock bench at ss and 0 degrees Celsius | Open, the comparator is not built |
 | R11 Two faults of the specification dropped | cut_cap_spacing and swapped_enable_vdd unbuilt and not pending | Both restored beside the plan's own faults | Both caught in the sign-off's faults check | Open, both are on the pending list |
 

@@ -4,17 +4,22 @@ CI must finish within 60 minutes on a machine with two cores, and the sign-off r
 
 ## Measured
 
-The times were measured on 2026-12-24 on a clean clone of commit ded96ff with every process pinned to two cores (`taskset -c 0,1`).
+The times were measured on 2026-12-24 on a clean clone of commit 0a44568 (fifteen cells: rings, pairs and mirrors) with every process pinned to two cores (`taskset -c 0,1`). The whole .ci/run was timed first, then each stage again on its own in the same clone.
 
 | Configuration | Stage or bench | Runs | Time on two cores |
 |---|---|---|---|
-| all | `make layouts`, twelve Magic generator runs | 12 | 2.8 s |
-| all | `make netlists`, twelve xschem exports | 12 | 0.3 s |
-| all | unit tests (`pytest tests`), including the two ngspice hand checks | 25 tests | 4.2 s |
-| primitives | whole `signoff run`: DRC, LVS, extraction with wiring resistance, both benches, faults | see below | 9.5 s |
-| primitives | bench pair, six pairs in one operating point at each corner | 3 | part of the 9.5 s |
-| primitives | bench pair_mismatch, wilo_pair_n_s at tt | 20 samples | part of the 9.5 s |
-| all | whole .ci/run, including the Python environment | | 26 s |
+| all | `make layouts`, fifteen Magic generator runs | 15 | 6.3 s |
+| all | `make netlists`, fifteen xschem exports | 15 | 0.6 s |
+| all | unit tests (`pytest tests`), including the ngspice hand checks of the pair and mirror benches | 107 tests | 9.7 s |
+| all | `make check-layout`, the matched-group check of fifteen GDS files | 15 | 0.2 s |
+| primitives | whole `signoff run`: DRC, LVS, extraction with wiring resistance, three benches, two faults | see below | 24.8 s |
+| primitives | bench pair, six pairs in one operating point at each corner | 3 | part of 14.1 s (`--only spec`) |
+| primitives | bench pair_mismatch, wilo_pair_n_s at tt | 20 samples | part of 14.1 s |
+| primitives | bench mirror, three mirrors in two operating points at each corner | 3 | part of 14.1 s |
+| primitives | faults missing_guard_ring and missing_dummy, each rebuilding the fifteen layouts | 2 | 9.3 s (`--only faults`) |
+| all | whole .ci/run, including the Python environment | | 49 s |
+
+The sign-off stages run side by side, so the stage times do not add up to the whole run.
 
 ## Estimated for the oscillator
 
