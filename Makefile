@@ -30,11 +30,14 @@ venv: .venv/ready
 # Layouts
 layouts: $(GDS)
 
-build/gds/%.gds: layout/%.tcl $(PACKAGE) | kit
+# Magic writes rhigh resistors without nSD and EXTBlock, which a KLayout
+# script adds to the GDS before anything reads it.
+build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/rhigh_layers.py | kit .venv/ready
 	@mkdir -p build/gds build/log
 	@echo "layout $*"
 	@$(MAGIC) $< < /dev/null > build/log/$*.magic.log 2>&1 || { grep -A3 "wilo: error" build/log/$*.magic.log >&2; exit 1; }
 	@test -f $@ || { echo "layout $* wrote no GDS" >&2; exit 1; }
+	@$(PYTHON) layout/rhigh_layers.py $@ > build/log/$*.layers.log 2>&1 || { cat build/log/$*.layers.log >&2; rm -f $@; exit 1; }
 
 # Netlists from the schematics
 netlists: build/netlist/exported

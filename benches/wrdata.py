@@ -39,3 +39,33 @@ def take(row, names, path):
     if missing:
         raise BenchError(f"{path} lacks {' and '.join(missing)}")
     return [row[name] for name in names]
+
+
+def read_table(path, what):
+    """Return the rows of a table of many rows, each as names and exact decimal values."""
+    if not path.is_file():
+        raise BenchError(f"no {what} at {path}, which the deck writes")
+
+    # Separate the names from the rows of values
+    lines = [(number, line.split()) for number, line in
+             enumerate(path.read_text(errors="replace").splitlines(), start=1) if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path} holds {len(lines)} rows, where a row of names and rows of values were expected")
+    names = lines[0][1]
+
+    # Read every value as an exact decimal
+    table = []
+    for number, values in lines[1:]:
+        if len(values) != len(names):
+            raise BenchError(f"{path} has {len(names)} names but {len(values)} values on line {number}")
+        row = {}
+        for name, text in zip(names, values):
+            try:
+                value = decimal.Decimal(text)
+            except decimal.InvalidOperation:
+                raise BenchError(f"{path} gives {name} as '{text}' on line {number}, which is not a number") from None
+            if not value.is_finite():
+                raise BenchError(f"{path} gives {name} as {text} on line {number}")
+            row[name] = value
+        table.append(row)
+    return table

@@ -15,6 +15,15 @@ REFUSED = [
     ("pair_too_long.tcl", "fits no guard ring size"),
     ("ring_bad_type.tcl", "unknown guard ring type 'x'"),
     ("ring_bad_size.tcl", "unknown guard ring size 'xl'"),
+    ("caparray_nokit.tcl", "unknown kit 'nokit'"),
+    ("caparray_bad_size.tcl", "unknown cap array size 'xl'"),
+    ("caparray_narrow_cap.tcl", "cap 1.13 um is below the kit's minimum of 1.14 um (MIM.a"),
+    ("caparray_thin_resistor.tcl", "resistor_w 0.495 um is below the kit's minimum of 0.50 um (Rhi.a"),
+    ("caparray_short_switch.tcl", "switch_l 0.125 um is below the kit's minimum of 0.13 um (Gat.a1"),
+    ("caparray_bad_grid.tcl", "a grid of 2 x 3 holds 6 units, not the 8 of 3 bits"),
+    ("caparray_unknown_parameter.tcl", "unknown unit parameter 'spacing'"),
+    ("caparray_garbled.tcl", "cap must be a number, not '2.2x'"),
+    ("caparray_one_bit.tcl", "an array takes 2 to 7 bits, not 1"),
 ]
 
 

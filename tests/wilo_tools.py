@@ -28,10 +28,11 @@ def magicrc():
     return path
 
 
-def run_magic(script, outdir, timeout=120):
-    """Run a layout script in batch Magic with the wilo package on its path."""
+def run_magic(script, outdir, timeout=120, library=None):
+    """Run a layout script in batch Magic with the wilo package, or another copy of it, on its path."""
     require("magic")
-    environment = dict(os.environ, TCLLIBPATH=str(ROOT / "tcl"), WILO_OUT=str(outdir))
+    library = ROOT / "tcl" if library is None else library
+    environment = dict(os.environ, TCLLIBPATH=str(library), WILO_OUT=str(outdir))
     return subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
         cwd=outdir, env=environment, stdin=subprocess.DEVNULL,

@@ -1,4 +1,4 @@
-"""Schematics and symbols of the pairs, mirrors and rings."""
+"""Schematics and symbols of the primitives."""
 
 import sys
 
@@ -18,6 +18,16 @@ MIRROR_SIZES = {
     "m": dict(reference=2, output=8),
     "l": dict(reference=1, output=16),
 }
+CAPARRAY_BITS = {"s": 3, "m": 5, "l": 7}
+CAPARRAY_GRID = {"s": (2, 4), "m": (2, 16), "l": (2, 64)}
+UNIT_CAP = "2.2u"
+SWITCH_W = "3u"
+SWITCH_L = "0.13u"
+BIAS_W = "0.5u"
+BIAS_L = "17u"
+INVERTER_N_W = "1u"
+INVERTER_P_W = "2u"
+INVERTER_L = "0.13u"
 MIRROR_L = "1u"
 CASCODE_L = "0.5u"
 count = [0]
@@ -32,8 +42,8 @@ def label(x, y, lab, flip):
     count[0] += 1
     return f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{count[0]} sig_type=std_logic lab={lab}}}\n"
 
-def device(model, name, x, y, l, m, d, g, s, b):
-    body = (f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw=10u\nng=2\nm={m}\n"
+def device(model, name, x, y, l, m, d, g, s, b, w="10u", ng=2):
+    body = (f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm={m}\n"
             f"model={model}\nspiceprefix=X\n}}\n")
     top, bottom = (d, s) if "nmos" in model else (s, d)
     body += wire(x + 20, y - 30, x + 20, y - 70, top) + label(x + 20, y - 70, top, 1)
@@ -102,6 +112,107 @@ def ring_sch(cell, polarity, size):
     body += "C {iopin.sym} -180 0 0 0 {name=p1 lab=B}\n"
     return body
 
+def part(symbol, name, x, y, attributes, top, bottom):
+    lines = "".join(f"{a}\n" for a in attributes)
+    body = f"C {{{symbol}}} {x} {y} 0 0 {{name={name}\n{lines}}}\n"
+    body += wire(x, y - 30, x, y - 70, top) + label(x, y - 70, top, 1)
+    body += wire(x, y + 30, x, y + 70, bottom) + label(x, y + 70, bottom, 1)
+    return body
+
+def caparray_unit_sch(cell):
+    capacitor = ["model=cap_cmim", f"w={UNIT_CAP}", f"l={UNIT_CAP}", "m=1", "spiceprefix=X"]
+    resistor = ["model=rhigh", f"w={BIAS_W}", f"l={BIAS_L}", "body=VSS", "b=0", "m=1", "spiceprefix=X"]
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -260, 0.6)
+    body += text(f"Switched capacitor unit of the cmim capacitors C1 and C2, {UNIT_CAP} x {UNIT_CAP} each, "
+                 f"in series through the nmos switch M of W={SWITCH_W} and L={SWITCH_L}", -480, -210, 0.3)
+    body += text(f"The switch nodes A and B are each biased to GB through two rhigh segments of "
+                 f"{BIAS_W} x {BIAS_L}, about 100 kOhm in all", -480, -180, 0.3)
+    body += text("P and N take the top plates, and a high G turns the switch on", -480, -150, 0.3)
+    body += text(NOTE, -480, -120, 0.3)
+    ports = [("iopin", "P"), ("iopin", "N"), ("ipin", "G"), ("ipin", "GB"), ("iopin", "VSS")]
+    for i, (kind, lab) in enumerate(ports):
+        x = -460 if kind == "iopin" else -420
+        body += f"C {{{kind}.sym}} {x} {-40 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+
+    # Capacitors and switch
+    body += part("sg13g2_pr/cap_cmim.sym", "C1", -100, 60, capacitor, "P", "A")
+    body += part("sg13g2_pr/cap_cmim.sym", "C2", 100, 60, capacitor, "N", "B")
+    body += device("sg13_lv_nmos", "M", 300, 60, SWITCH_L, 1, "A", "G", "B", "VSS", w=SWITCH_W, ng=1)
+
+    # Bias resistors
+    for side, y in (("A", 300), ("B", 500)):
+        nets = [side, f"R{side}1", "GB"]
+        for i in range(2):
+            body += part("sg13g2_pr/rhigh.sym", f"R{side}{i + 1}", -100 + 200 * i, y, resistor, nets[i], nets[i + 1])
+    return body
+
+def unit_instance(name, x, y, p, n, g, gb, vss):
+    body = f"C {{wilo_caparray_unit.sym}} {x} {y} 0 0 {{name={name}}}\n"
+    body += wire(x - 20, y - 80, x - 20, y - 110, p) + label(x - 20, y - 110, p, 0)
+    body += wire(x + 20, y - 80, x + 20, y - 110, n) + label(x + 20, y - 110, n, 1)
+    body += wire(x - 100, y - 20, x - 130, y - 20, g) + label(x - 130, y - 20, g, 0)
+    body += wire(x - 100, y + 20, x - 130, y + 20, gb) + label(x - 130, y + 20, gb, 0)
+    body += wire(x, y + 80, x, y + 110, vss) + label(x, y + 110, vss, 1)
+    return body
+
+def caparray_sch(cell, size):
+    bits = CAPARRAY_BITS[size]
+    rows, columns = CAPARRAY_GRID[size]
+    active = 2 ** bits - 1
+    dummies = (rows + 2) * (columns + 2) - active - 1
+    per_row = columns + 2
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -390, 0.6)
+    body += text(f"Switched capacitor array, {SIZE_WORD[size]}, of {bits} bits. Bit k is the 2^k units "
+                 f"XUk_1 and on, with G on Dk and GB on DBk", -480, -340, 0.3)
+    body += text(f"{active} active units, the spare unit XS and the {dummies} dummy units XD1 to XD{dummies} "
+                 f"fill a grid of {rows + 2} x {columns + 2} in the layout", -480, -310, 0.3)
+    body += text("Here the units are drawn in rows by bit, not in their places in the layout", -480, -280, 0.3)
+    body += text(f"Each bit has an inverter from Dk to DBk, nmos W={INVERTER_N_W} and pmos W={INVERTER_P_W} "
+                 f"at L={INVERTER_L}", -480, -250, 0.3)
+    body += text(f"XD1 to XD{2 * rows} end the active rows and, like the spare unit XS in the grid place that mirrors "
+                 "bit 0, have their top plates on P and N and their switches held off. The other dummies, above and "
+                 "below the grid, have every terminal on VSS", -480, -220, 0.3)
+    body += text(NOTE, -480, -190, 0.3)
+    ports = [("ipin", f"D{k}") for k in range(bits)]
+    ports += [("iopin", "P"), ("iopin", "N"), ("iopin", "VDD"), ("iopin", "VSS")]
+    for i, (kind, lab) in enumerate(ports):
+        x = -460 if kind == "iopin" else -420
+        body += f"C {{{kind}.sym}} {x} {-120 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+
+    # Inverters
+    for k in range(bits):
+        x = 300 * k
+        body += device("sg13_lv_pmos", f"MP{k}", x, 0, INVERTER_L, 1, f"DB{k}", f"D{k}", "VDD", "VDD",
+                       w=INVERTER_P_W, ng=1)
+        body += device("sg13_lv_nmos", f"MN{k}", x, 200, INVERTER_L, 1, f"DB{k}", f"D{k}", "VSS", "VSS",
+                       w=INVERTER_N_W, ng=1)
+
+    # Active units, each bit from a new row
+    y = 600 + 40 * bits
+    for k in range(bits):
+        body += text(f"Bit {k}", -480, y - 20, 0.4)
+        for i in range(2 ** k):
+            x = 100 + 300 * (i % per_row)
+            row = y + 300 * (i // per_row)
+            body += unit_instance(f"XU{k}_{i + 1}", x, row, "P", "N", f"D{k}", f"DB{k}", "VSS")
+        y += 300 * ((2 ** k - 1) // per_row + 1)
+
+    # Spare and dummy units
+    body += text("Spare", -480, y - 20, 0.4)
+    body += unit_instance("XS", 100, y, "P", "N", "VSS", "VSS", "VSS")
+    y += 300
+    body += text("Dummies", -480, y - 20, 0.4)
+    for i in range(dummies):
+        x = 100 + 300 * (i % per_row)
+        row = y + 300 * (i // per_row)
+        p, n = ("P", "N") if i < 2 * rows else ("VSS", "VSS")
+        body += unit_instance(f"XD{i + 1}", x, row, p, n, "VSS", "VSS", "VSS")
+    return body
+
 def sym_header():
     return (VER + "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
             "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n")
@@ -154,6 +265,38 @@ def ring_sym():
     body += "T {@name} -40 -40 0 0 0.2 0.2 {}\n"
     return body
 
+def caparray_unit_sym():
+    body = sym_header() + box(-80, -60, 80, 60)
+    body += pins([
+        ("P", -20, -80, "inout", -20, -60, -17.5, -57.5, 1),
+        ("N", 20, -80, "inout", 20, -60, 17.5, -57.5, 0),
+        ("G", -100, -20, "in", -80, -20, -77.5, -27.5, 0),
+        ("GB", -100, 20, "in", -80, 20, -77.5, 12.5, 0),
+        ("VSS", 0, 80, "inout", 0, 60, 2.5, 42.5, 0),
+    ])
+    body += "T {@symname} 0 10 0 0 0.2 0.2 {hcenter=true}\n"
+    body += "T {@name} 85 -75 0 0 0.2 0.2 {}\n"
+    return body
+
+def caparray_sym(size):
+    bits = CAPARRAY_BITS[size]
+    half = 60 if bits <= 5 else 80
+    body = sym_header() + box(-80, -half, 80, half)
+    table = []
+    for k in range(bits):
+        y = -10 * (bits - 1) + 20 * k
+        table.append((f"D{k}", -100, y, "in", -80, y, -77.5, y - 7.5, 0))
+    table += [
+        ("P", 100, -20, "inout", 80, -20, 77.5, -27.5, 1),
+        ("N", 100, 20, "inout", 80, 20, 77.5, 12.5, 1),
+        ("VDD", 0, -half - 20, "inout", 0, -half, 2.5, -half + 2.5, 0),
+        ("VSS", 0, half + 20, "inout", 0, half, 2.5, half - 17.5, 0),
+    ]
+    body += pins(table)
+    body += "T {@symname} 0 -30 0 0 0.2 0.2 {hcenter=true}\n"
+    body += f"T {{@name}} 85 {-half - 15} 0 0 0.2 0.2 {{}}\n"
+    return body
+
 # Write every cell
 for polarity in "np":
     for size in "sml":
@@ -172,3 +315,12 @@ for polarity in "pn":
         print(f"draw: {cell}")
         open(f"{out}/{cell}.sch", "w").write(ring_sch(cell, polarity, size))
         open(f"{out}/{cell}.sym", "w").write(ring_sym())
+cell = "wilo_caparray_unit"
+print(f"draw: {cell}")
+open(f"{out}/{cell}.sch", "w").write(caparray_unit_sch(cell))
+open(f"{out}/{cell}.sym", "w").write(caparray_unit_sym())
+for size in "sml":
+    cell = f"wilo_caparray_{size}"
+    print(f"draw: {cell}")
+    open(f"{out}/{cell}.sch", "w").write(caparray_sch(cell, size))
+    open(f"{out}/{cell}.sym", "w").write(caparray_sym(size))

@@ -25,6 +25,10 @@ if ! command -v xschem >/dev/null; then
   exit 1
 fi
 
+# Put xschem/ on the kit's user library path, so that a schematic here finds
+# the symbols of the other cells here.
+library=$(pwd)/xschem
+
 # Create the user folder first, because xschem under an empty HOME can exit 1 without a netlist.
 mkdir -p "$HOME/.xschem" "$out"
 log=$(mktemp)
@@ -51,6 +55,7 @@ for symbol in xschem/*.sym; do
     failed=1
     continue
   fi
+  XSCHEM_USER_LIBRARY_PATH="$library${XSCHEM_USER_LIBRARY_PATH:+:$XSCHEM_USER_LIBRARY_PATH}" \
   xschem -n -s -q -x --rcfile "$rcfile" \
     --tcl 'set undo_type memory; set top_is_subckt 1' \
     -o "$out" "$schematic" >"$log" 2>&1
@@ -68,6 +73,11 @@ for symbol in xschem/*.sym; do
     echo "export: no netlist for $cell ($netlist)" >&2
     failed=1
     continue
+  fi
+  if grep -q "IS MISSING" "$netlist"; then
+    grep "IS MISSING" "$netlist" | head -3 >&2
+    echo "export: $netlist names a symbol that xschem did not find" >&2
+    failed=1
   fi
   found=$(awk '$1 == ".subckt" { $1 = $1; print; exit }' "$netlist")
   if [ "$found" != "$expected" ]; then

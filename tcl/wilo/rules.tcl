@@ -1,7 +1,9 @@
 # Kit rule values
 #
-# Every value is in micrometres and is taken from SG13G2 Layout Rules
-# (Rev. 0.4), the section given beside it.
+# Every value is in micrometres, or square micrometres for an area, and is
+# taken from SG13G2 Layout Rules (Rev. 0.4), the section given beside it.
+# The Rhigh rules are cited by their table, whose section number the kit's
+# rule decks do not give.
 
 namespace eval wilo::rules {
     variable value
@@ -39,9 +41,17 @@ namespace eval wilo::rules {
         via_space          0.22  Vn.b   5.20
         via_space_array    0.29  Vn.b1  5.20
         nbulay_width       1.00  NBL.a  5.3
+        mim_width          1.14  MIM.a  6.11
+        mim_space          0.60  MIM.b  6.11
+        mim_area           1.30  MIM.f  6.11
+        rhigh_width        0.50  Rhi.a  Rhigh
     } {
         set value($name) $number
-        set source($name) "$rule, SG13G2 Layout Rules section $section"
+        if {[string is double -strict $section]} {
+            set source($name) "$rule, SG13G2 Layout Rules section $section"
+        } else {
+            set source($name) "$rule, SG13G2 Layout Rules, $section rules"
+        }
     }
 }
 

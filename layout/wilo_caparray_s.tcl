@@ -1,0 +1,3 @@
+# Layout of wilo_caparray_s
+package require wilo
+wilo::main {wilo::caparray::cell s}

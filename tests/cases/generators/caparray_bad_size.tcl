@@ -1,0 +1,3 @@
+# Cap array of an unknown size
+package require wilo
+wilo::main {wilo::caparray::cell xl $env(WILO_OUT)}

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=D0 dir=in}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=D1 dir=in}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=D2 dir=in}
+L 4 100 -20 80 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=P dir=inout}
+L 4 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=N dir=inout}
+L 4 0 -80 0 -60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+L 4 0 80 0 60 {}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {D0} -77.5 -27.5 0 0 0.15 0.15 {layer=7}
+T {D1} -77.5 -7.5 0 0 0.15 0.15 {layer=7}
+T {D2} -77.5 12.5 0 0 0.15 0.15 {layer=7}
+T {P} 77.5 -27.5 0 1 0.15 0.15 {layer=7}
+T {N} 77.5 12.5 0 1 0.15 0.15 {layer=7}
+T {VDD} 2.5 -57.5 0 0 0.15 0.15 {layer=7}
+T {VSS} 2.5 42.5 0 0 0.15 0.15 {layer=7}
+T {@symname} 0 -30 0 0 0.2 0.2 {hcenter=true}
+T {@name} 85 -75 0 0 0.2 0.2 {}
