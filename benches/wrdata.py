@@ -1,4 +1,4 @@
-"""Reader of the one-row tables that ngspice's wrdata writes."""
+"""Reader of the tables that ngspice's wrdata writes."""
 
 import decimal
 
@@ -9,28 +9,10 @@ class BenchError(Exception):
 
 def read_row(path, what):
     """Return the names and exact decimal values of a table of one row."""
-    if not path.is_file():
-        raise BenchError(f"no {what} at {path}, which the deck writes")
-
-    # Separate the names from the values
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(rows) != 2:
-        raise BenchError(f"{path} holds {len(rows)} rows, where one row of names and one of values were expected")
-    names, values = rows
-    if len(names) != len(values):
-        raise BenchError(f"{path} has {len(names)} names but {len(values)} values")
-
-    # Read every value as an exact decimal
-    row = {}
-    for name, text in zip(names, values):
-        try:
-            value = decimal.Decimal(text)
-        except decimal.InvalidOperation:
-            raise BenchError(f"{path} gives {name} as '{text}', which is not a number") from None
-        if not value.is_finite():
-            raise BenchError(f"{path} gives {name} as {text}")
-        row[name] = value
-    return row
+    table = read_table(path, what)
+    if len(table) != 1:
+        raise BenchError(f"{path} holds {len(table) + 1} rows, where one row of names and one of values were expected")
+    return table[0]
 
 
 def take(row, names, path):

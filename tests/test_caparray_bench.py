@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 import wilo_tools
-from wilo_tools import CASES, ROOT, figures
+from wilo_tools import CASES, ROOT, assert_refused, figures
 
 POST = ROOT / "benches" / "caparray_post.py"
 TABLE = "caparray_codes.txt"
@@ -124,30 +124,22 @@ def test_worst_carry_found_either_way(case, carry, errors):
 ])
 def test_broken_input_fails(case, message):
     result = run_post(CAPARRAY_CASES / case)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert figures(result.stdout) == {}
+    assert_refused(result, message)
 
 
 def test_repeated_code_fails(tmp_path):
     lines = (CAPARRAY_CASES / "clean" / TABLE).read_text().splitlines()
     (tmp_path / TABLE).write_text("\n".join(lines + [lines[4]]) + "\n")
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "gives code 4 twice" in result.stderr
-    assert figures(result.stdout) == {}
+    assert_refused(result, "gives code 4 twice")
 
 
 def test_missing_table_fails(tmp_path):
     shutil.copy(CAPARRAY_CASES / "clean" / TABLE, tmp_path / "caparray.txt")
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "no admittance table at" in result.stderr
-    assert figures(result.stdout) == {}
+    assert_refused(result, "no admittance table at")
 
 
 def test_unknown_run_folder_fails():
     result = run_post(None)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR is not set" in result.stderr
-    assert figures(result.stdout) == {}
+    assert_refused(result, "SIGNOFF_DIR is not set")

@@ -4,7 +4,7 @@
 import pytest
 
 import wilo_tools
-from wilo_tools import CASES, ROOT, figures
+from wilo_tools import CASES, ROOT, assert_refused, figures
 
 POST = ROOT / "benches" / "mirror_post.py"
 MIRROR_CASES = CASES / "mirror"
@@ -57,20 +57,14 @@ def test_swapped_errors_flip_sign():
 ])
 def test_broken_input_fails(case, message):
     result = run_post(MIRROR_CASES / case)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert figures(result.stdout) == {}
+    assert_refused(result, message)
 
 
 def test_missing_currents_fail(tmp_path):
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "no currents at" in result.stderr
-    assert figures(result.stdout) == {}
+    assert_refused(result, "no currents at")
 
 
 def test_unknown_run_folder_fails():
     result = run_post(None)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR is not set" in result.stderr
-    assert figures(result.stdout) == {}
+    assert_refused(result, "SIGNOFF_DIR is not set")

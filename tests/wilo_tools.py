@@ -62,6 +62,13 @@ def figures(output):
     return found
 
 
+def assert_refused(result, message):
+    """Require a post script to fail with the message and print no figure."""
+    assert result.returncode != 0, result.stdout
+    assert message in result.stderr, result.stderr
+    assert figures(result.stdout) == {}
+
+
 def ngspice_models():
     """Return the kit's ngspice folder, or fail naming what is missing."""
     pdk_root = os.environ.get("PDK_ROOT")

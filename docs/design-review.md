@@ -8,7 +8,7 @@ The plan was read against the specification before any block was built. Each fin
 |---|---|---|---|---|
 | R1 Tail current above core_current | A 2 to 3 nH coil needs 2.1 to 4.4 mA at the edge of the current-limited regime | A 4 to 6 nH coil, R_eq of at least 500 ohms at ss and 85 degrees Celsius, a tail of at most 1.8 mA | A sizing-code test that refuses a 2.5 nH tank, and the tail sweep study at tt | Open, the sizing code and the oscillator are not built |
 | R2 No headroom for the tail at 1.2 V | Start-up and every row at ss and 0 degrees Celsius | Wide pairs near moderate inversion, 0.15 V across the tail at tt, loop gain of 2.5 at ss | A schematic run of start-up and tuning at ss and 0 degrees Celsius | Open, the oscillator is not built |
-| R3 Code step above 4.0 MHz | code_step near 2.4835 GHz with a 0.2 percent LSB | A 0.118 percent LSB, every bit built from identical unit cells, carries measured directly | The tuning bench's carry codes at every corner, and a superposition test | Open, the cap arrays and the tuning bench are not built |
+| R3 Code step above 4.0 MHz | code_step near 2.4835 GHz with a 0.2 percent LSB | A 0.118 percent LSB, every bit built from identical unit cells, carries measured directly | The tuning bench's carry codes at every corner, and a superposition test | Open. The cap arrays are built, and the caparray bench gives the l bank a unit bit of 0.116 percent at tt and carry errors within 0.0061 LSB at tt, ff and ss (clean clone of bf14e2c). The tuning bench is not built |
 | R4 Power-down leakage of the lv tail | powerdown at ff and 85 degrees Celsius | A footer switch under the tail and the boost branch, a 0.5 uA budget | The power-down bench on the schematic at ff and 85 degrees Celsius | Open, the oscillator is not built |
 | R5 A dead oscillator passes band_low | open_cross_gate, with f_low_ghz printed as 0 | Every figure takes its value over an empty set, and faults patch the generator and the schematic together | A measurement test on a non-oscillating waveform, and open_cross_gate caught | Open, the tuning bench is not built |
 | R6 halved_tail may pass phase_noise | Half the tail current costs about 6 dB from about -115 dBc/Hz | The core is not weakened, and both figures are recorded | The halved_tail fault run | Open, the phase-noise bench is not built |

@@ -2,7 +2,7 @@
 
 The primitive library holds the matched devices that the oscillator and the comparator are built from. Every cell is drawn by a Magic Tcl generator in the wilo package, placed inside its own guard ring, and labelled on metal in the top cell. Each cell also has an xschem schematic and symbol under xschem/, drawn apart from the generator, whose exported netlist is the reference for LVS.
 
-This page covers the guard rings, the matched MOS pairs and the cascode mirrors. The switched cap_cmim arrays and the npn13G2 pairs are not built yet and stay on the pending list.
+This page covers the guard rings, the matched MOS pairs, the cascode mirrors and the switched cap_cmim arrays. The npn13G2 pairs are not built yet and stay on the pending list.
 
 ## Calling the generators
 
@@ -19,10 +19,11 @@ package require wilo
 wilo::pair::cell n s build/gds
 wilo::ring::cell p m build/gds
 wilo::mirror::cell l build/gds
+wilo::caparray::cell l build/gds
 wilo::build my_pair build/gds ihp-sg13g2 {wilo::pair::draw p 5.0 0.25 8}
 ```
 
-`wilo::pair::cell TYPE SIZE ?OUTDIR? ?KIT?`, `wilo::ring::cell TYPE SIZE ?OUTDIR? ?KIT?` and `wilo::mirror::cell SIZE ?OUTDIR? ?KIT?` build the library's cells. `wilo::pair::draw TYPE W L FINGERS` draws a pair of any size inside the current cell, where W is the finger width in um, L the gate length in um and FINGERS the even number of fingers of each device. `wilo::mirror::draw W MIRROR_L CASCODE_L REFERENCE RATIO` draws a mirror whose reference side has REFERENCE two-finger units (1 or 2) and whose output has RATIO times as many. A parameter below the kit's rules, an unknown kit or a pair that fits no guard ring stops the generator with a message, and no GDS is written. The kit's rule values are kept in tcl/wilo/rules.tcl, each with its rule name and its section of the SG13G2 Layout Rules.
+`wilo::pair::cell TYPE SIZE ?OUTDIR? ?KIT?`, `wilo::ring::cell TYPE SIZE ?OUTDIR? ?KIT?`, `wilo::mirror::cell SIZE ?OUTDIR? ?KIT?` and `wilo::caparray::cell SIZE ?OUTDIR? ?KIT?` build the library's cells. `wilo::pair::draw TYPE W L FINGERS` draws a pair of any size inside the current cell, where W is the finger width in um, L the gate length in um and FINGERS the even number of fingers of each device. `wilo::mirror::draw W MIRROR_L CASCODE_L REFERENCE RATIO` draws a mirror whose reference side has REFERENCE two-finger units (1 or 2) and whose output has RATIO times as many. `wilo::caparray::draw BITS ROWS COLUMNS ?UNIT?` draws a bank of BITS bits (2 to 7) on an active grid of ROWS x COLUMNS places, which must hold exactly 2^BITS places with ROWS even, and UNIT is an optional dict that overrides cap, switch_w, switch_l, resistor_w or resistor_l of the unit. A parameter below the kit's rules, an unknown kit or a pair that fits no guard ring stops the generator with a message, and no GDS is written. The kit's rule values are kept in tcl/wilo/rules.tcl, each with its rule name and its section of the SG13G2 Layout Rules.
 
 ## Guard rings
 
@@ -125,9 +126,70 @@ Two hand checks in tests/test_mirror_hand.py run the bench on the schematic netl
 
 Every figure in this section, except the hand checks, comes from `signoff run signoff/primitives.toml` (signoff 1.6c) run by .ci/run on a clean clone of commit 0a44568, on 2026-12-24. The hand checks come from `pytest tests/test_mirror_hand.py` at the same commit.
 
+## Switched capacitor arrays
+
+Each array is a binary-weighted bank of identical unit cells between the bank terminals P and N. A unit is two 2.2 x 2.2 um cap_cmim units in series with an sg13_lv_nmos switch between them: C1 from P to node A, the switch from A to B, and C2 from B to N. A high Dk turns on the switches of bit k, whose inverter then pulls A and B to 0 V through their bias resistors. A low Dk turns the switches off, and the inverter holds A and B at VDD, so the junctions are reverse biased and the off capacitance is low. Each bias resistor is two 17 um rhigh segments of 0.5 um in series, about 100 kOhm. Bit k is 2^k units, each with its own capacitors, switch and resistors, so switch resistance, off capacitance and local wiring scale with the weight.
+
+| Port | Description |
+|---|---|
+| D0 to Dn-1 | Bit inputs, CMOS level, a high bit adds its capacitance |
+| P, N | Bank terminals, the tank nodes |
+| VDD | Supply of the bit inverters, 1.2 V |
+| VSS | Ground, substrate and the ptap guard ring |
+
+The subcircuit's port order is the order of this table.
+
+| Cell | Bits | Active grid | Active units | Spare | Dummies | Outside (um) | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| wilo_caparray_s | 3 | 2 x 4 | 7 | 1 | 16 | 46.92 x 194.98 | 9148.5 |
+| wilo_caparray_m | 5 | 2 x 16 | 31 | 1 | 40 | 100.12 x 194.98 | 19521 |
+| wilo_caparray_l | 7 | 2 x 64 | 127 | 1 | 136 | 310.52 x 194.98 | 60545 |
+
+The l array is the oscillator's seven-bit bank. The s and m arrays are smaller banks of the same unit.
+
+### Layout
+
+A unit cell is 4.3 um wide and 48.2 um tall. C2 sits at the bottom and C1 at the top, the switch lies across the middle, and the two resistors fill the space between the switch and the plates. Metal5 straps join A and B to their bottom plates, and Metal5 strips on every edge of the cell shield the plates from their neighbours and carry VSS. The units stand side by side in two rows, the upper row flipped, so that one TopMetal1 bus along the middle joins the N plates of both rows and an outer bus along each row joins its P plates. A P bus never runs beside an N bus, which keeps the capacitance between P and N low. Each bus carries a TopMetal2 strap joined to it in every column, and TopMetal2 rails join the P buses on the right and the N buses on the left. P and N are labelled on the rails at mid height.
+
+Places are paired through the centre of the grid, and both places of a pair belong to one bit, so every bit has its centroid at the centre. Bit 0 takes the pair nearest the centre, with the spare unit in the other place of its pair, and the pairs of the other bits are dealt out in bit-reversed order so that each bit is spread along the rows. A row of dummy units above and below the grid has every plate on VSS. A dummy unit at each end of both rows has its plates on the buses and its switch held off, like the spare, so that the outer active units have the same neighbours as the inner ones. The spare and these end dummies add five off units of fixed capacitance to the bank. The bit tracks run along each row on Metal3 (gates) and Metal4 (bias), and the inverters and bit buses stand outside the guard ring on the left.
+
+Magic writes the rhigh segments with pSD alone. The build runs layout/rhigh_layers.py on every GDS after Magic, which copies the pSD of each rhigh body onto nSD and EXTBlock as the kit's rules ask, and fails on a body without pSD.
+
+### Figures
+
+The bench drives P and N with 0.5 V each in antiphase at 2.44 GHz, with P and N at 0.6 V DC, and takes C and Q of the differential admittance into P at each code on the extracted netlist with wiring resistance. The unit bit is C(1) minus C(0). The ratio error of bit k is its capacitance step against 2^k unit bits, minus one. The carry error of the l bank is the step across the carry to Dk (from code 2^k - 1 to 2^k) in unit bits, minus one.
+
+| Figure | Corner | s | m | l |
+|---|---|---|---|---|
+| Largest ratio error (%) | tt, 27 C | -0.044 (bit 1) | -0.057 (bit 1) | -0.100 (bit 6) |
+| | ff, 0 C | -0.042 (bit 1) | -0.054 (bit 1) | -0.031 (bit 1) |
+| | ss, 85 C | -0.047 (bit 1) | -0.057 (bit 1) | -0.107 (bit 6) |
+| Unit bit (fF) | tt, 27 C | 1.904 | 1.900 | 1.898 |
+| | ff, 0 C | 1.647 | 1.644 | 1.641 |
+| | ss, 85 C | 2.164 | 2.160 | 2.157 |
+| Bank per active unit, all bits on (fF) | tt, 27 C | 7.620 | 5.308 | 4.798 |
+| Bank per active unit, all bits off (fF) | tt, 27 C | 5.720 | 3.413 | 2.906 |
+| Q, all bits on | tt, 27 C | 58.1 | 61.9 | 57.1 |
+| | ss, 85 C | 51.4 | 51.5 | 47.0 |
+| Q, all bits off | tt, 27 C | 38.4 | 33.0 | 30.8 |
+
+The largest ratio error is 0.107 % against the specification's 1 %. The largest carry error of the l bank is 0.0055 LSB at tt, 0.0041 LSB at ff and 0.0061 LSB at ss (the D4, D5 and D6 carries, both sides), against the 0.2 LSB that the oscillator's code step needs. The bank per unit includes the bank's share of the buses, rails, spare and end dummies, which is why it is higher in the small arrays. The l bank is 369 fF with all bits off and 609 fF with all bits on at tt, a ratio of 1.65.
+
+The unit bit of 1.9 fF at tt gives 0.116 % of frequency, or 2.9 MHz, at 2.4835 GHz in a tank of 0.82 pF, and 2.16 fF at ss gives 3.3 MHz. The bank spans 241 fF at tt. With the capacitor corners and the inductance tolerance of the oscillator's design rules, the tank needs a ratio of about 1.45 between all bits on and all bits off, so the capacitance outside the bank (pairs, coil, wiring, fixed capacitor and load) must stay below about 170 fF. This is tight, and the oscillator's sizing must show it.
+
+At full code the bank's Q is set by the switches and by a few hundred milliohms of wiring in series, as read from the extracted resistors of P and N. In one run of an earlier version of this layout, not kept, the l bank with every wiring resistor set to 1 mohm reached Q = 81 at full code, as the unit's schematic does, against 34 with its wiring. The TopMetal2 straps and wider rails were added for that reason. With all bits off, the distributed capacitance of the rhigh segments makes them lossier at 2.44 GHz than their resistance suggests. Longer resistors do not help, because the lossy part is the first few micrometres of each segment.
+
+A hand check in tests/test_caparray_hand.py simulates the unit of the schematic netlist with its switch on and compares it with two cap_cmim units in series from the kit's 1.5 fF/um2 and 0.04 fF/um. The hand figure is 3.806 fF and the simulation gives 3.805 fF, and the test fails outside 2 %.
+
+Every figure in this section, except the hand check, comes from `signoff run signoff/primitives.toml` (signoff 1.6c) run by .ci/run on a clean clone of commit bf14e2c, on 2026-12-24. The hand check comes from `pytest tests/test_caparray_hand.py` at the same commit.
+
+### Planted fault
+
+The fault cut_cap_spacing (tests/faults/cut_cap_spacing.patch) places the unit cells 2.70 um apart in place of 4.3 um, so neighbouring cap_cmim units come 0.5 um apart, below the kit's 0.6 um (MIM.b). In the run named above its rebuilt layouts fail MIM.b in all three arrays, but the sign-off's faults check reports it as not caught. A cell that fails DRC is reported as one item for each broken rule (CELL/RULE) in place of its CELL item, and the check looks for an item of the same name that went from pass to fail. The item therefore stays on the pending list with a reason that starts with 'tool:', and tests/test_cut_cap_spacing.py stands in. It applies the patch to a copy of the package, rebuilds wilo_caparray_s, and requires cap_cmim units closer than 0.6 um in the rebuilt layout and none in the clean one.
+
 ## Layout check
 
-`make check-layout` runs checks/layout_check.py, a KLayout Python check, on every built GDS. Each generator writes beside its GDS a list of its matched groups (NAME.groups.json): for each group the ring type it needs and its rows, each row a list of units with a role (A, B, R, O or D for a dummy) and a box. The check fails, naming the cell, the group and the row, when
+`make check-layout` runs checks/layout_check.py, a KLayout Python check, on every built GDS. Each generator writes beside its GDS a list of its matched groups (NAME.groups.json): for each group the ring type it needs and its rows, each row a list of units with a role (A, B, R, O, Bk for a cap array unit of bit k, or D for a dummy) and a box. The check fails, naming the cell, the group and the row, when
 
 - no closed tap of the group's type (ptap outside NWell, or ntap in NWell) encloses all of the group's units, or the closed tap carries no contact under Metal1,
 - a row does not end in a dummy on either side, or a listed dummy or inner unit has no gate in its box,

@@ -4,22 +4,21 @@ CI must finish within 60 minutes on a machine with two cores, and the sign-off r
 
 ## Measured
 
-The times were measured on 2026-12-24 on a clean clone of commit 0a44568 (fifteen cells: rings, pairs and mirrors) with every process pinned to two cores (`taskset -c 0,1`). The whole .ci/run was timed first, then each stage again on its own in the same clone.
+The times were measured on 2026-12-24 by .ci/run on a clean clone of commit bf14e2c (eighteen cells: rings, pairs, mirrors and cap arrays), with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME. The stage times are those that the sign-off prints for its checks.
 
 | Configuration | Stage or bench | Runs | Time on two cores |
 |---|---|---|---|
-| all | `make layouts`, fifteen Magic generator runs | 15 | 6.3 s |
-| all | `make netlists`, fifteen xschem exports | 15 | 0.6 s |
-| all | unit tests (`pytest tests`), including the ngspice hand checks of the pair and mirror benches | 107 tests | 9.7 s |
-| all | `make check-layout`, the matched-group check of fifteen GDS files | 15 | 0.2 s |
-| primitives | whole `signoff run`: DRC, LVS, extraction with wiring resistance, three benches, two faults | see below | 24.8 s |
-| primitives | bench pair, six pairs in one operating point at each corner | 3 | part of 14.1 s (`--only spec`) |
-| primitives | bench pair_mismatch, wilo_pair_n_s at tt | 20 samples | part of 14.1 s |
-| primitives | bench mirror, three mirrors in two operating points at each corner | 3 | part of 14.1 s |
-| primitives | faults missing_guard_ring and missing_dummy, each rebuilding the fifteen layouts | 2 | 9.3 s (`--only faults`) |
-| all | whole .ci/run, including the Python environment | | 49 s |
+| all | unit tests (`pytest tests`), including the ngspice hand checks and the rebuild of wilo_caparray_s with and without the cut_cap_spacing fault | 142 tests | 12.6 s |
+| primitives | drc, eighteen cells | 18 | 17 s |
+| primitives | lvs, eighteen cells | 18 | 33 s |
+| primitives | pex, extraction with wiring resistance | 18 | 39 s |
+| primitives | spec: bench pair at three corners, pair_mismatch with 20 samples, mirror at three corners, caparray with 12 codes at three corners | 3 + 20 + 3 + 3 | 156 s |
+| primitives | faults missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the eighteen layouts | 3 | 35 s |
+| all | whole .ci/run, including the Python environment, layouts and netlists | | 3 min 48 s |
 
-The sign-off stages run side by side, so the stage times do not add up to the whole run.
+The sign-off stages run side by side, so the stage times do not add up to the whole run. The caparray bench dominates the spec stage: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver. With the default sparse solver a first run had not finished the operating point of the l array after eight minutes.
+
+The earlier measurement with fifteen cells (clean clone of 0a44568) took 49 s for the whole .ci/run and 24.8 s for the sign-off.
 
 ## Estimated for the oscillator
 
