@@ -39,6 +39,16 @@ build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/rhigh_layers.py | kit .venv/read
 	@test -f $@ || { echo "layout $* wrote no GDS" >&2; exit 1; }
 	@$(PYTHON) layout/rhigh_layers.py $@ > build/log/$*.layers.log 2>&1 || { cat build/log/$*.layers.log >&2; rm -f $@; exit 1; }
 
+# npn13G2 cells from the kit's PCells, which the npn pair generator reads
+NPN_DEVICES := $(foreach count,1 2 4,build/gds/npn/wilo_npn13g2_nx$(count).gds)
+
+build/gds/npn/wilo_npn13g2_nx%.gds: layout/npn_devices.py | kit
+	@mkdir -p build/gds/npn build/log
+	@WILO_NPN_NX=$* WILO_OUT=build/gds/npn klayout -b -r layout/npn_devices.py > build/log/npn_nx$*.log 2>&1 || { cat build/log/npn_nx$*.log >&2; exit 1; }
+	@test -f $@ || { cat build/log/npn_nx$*.log >&2; echo "layout/npn_devices.py wrote no $@" >&2; exit 1; }
+
+build/gds/wilo_npnpair_s.gds build/gds/wilo_npnpair_m.gds build/gds/wilo_npnpair_l.gds: $(NPN_DEVICES)
+
 # Netlists from the schematics
 netlists: build/netlist/exported
 

@@ -24,6 +24,14 @@ REFUSED = [
     ("caparray_unknown_parameter.tcl", "unknown unit parameter 'spacing'"),
     ("caparray_garbled.tcl", "cap must be a number, not '2.2x'"),
     ("caparray_one_bit.tcl", "an array takes 2 to 7 bits, not 1"),
+    ("npnpair_nokit.tcl", "unknown kit 'nokit'"),
+    ("npnpair_bad_size.tcl", "unknown npn pair size 'xl'"),
+    ("npnpair_no_emitter.tcl", "an npn13G2 takes 1 to 10 emitters in the kit's PCell, not 0"),
+    ("npnpair_too_many.tcl", "an npn13G2 takes 1 to 10 emitters in the kit's PCell, not 11"),
+    ("npnpair_garbled.tcl", "emitters must be a whole number, not '1x'"),
+    ("mirror_short_gate.tcl", "gate length 0.125 um is below the kit's minimum of 0.13 um (Gat.a1"),
+    ("mirror_nokit.tcl", "unknown kit 'nokit'"),
+    ("mirror_bad_size.tcl", "unknown mirror size 'xl'"),
 ]
 
 

@@ -19,6 +19,7 @@ MIRROR_SIZES = {
     "l": dict(reference=1, output=16),
 }
 CAPARRAY_BITS = {"s": 3, "m": 5, "l": 7}
+NPN_EMITTERS = {"s": 1, "m": 2, "l": 4}
 CAPARRAY_GRID = {"s": (2, 4), "m": (2, 16), "l": (2, 64)}
 UNIT_CAP = "2.2u"
 SWITCH_W = "3u"
@@ -110,6 +111,32 @@ def ring_sch(cell, polarity, size):
     body += text("The ring is a wire on B and holds no device", -200, -80, 0.3)
     body += text(NOTE, -200, -50, 0.3)
     body += "C {iopin.sym} -180 0 0 0 {name=p1 lab=B}\n"
+    return body
+
+def npn(name, x, y, emitters, c, b, e, substrate):
+    body = (f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 {{name={name}\nmodel=npn13G2\nspiceprefix=X\n"
+            f"Nx={emitters}\n}}\n")
+    body += wire(x + 20, y - 30, x + 20, y - 70, c) + label(x + 20, y - 70, c, 1)
+    body += wire(x - 20, y, x - 60, y, b) + label(x - 60, y, b, 0)
+    body += wire(x + 20, y + 30, x + 20, y + 70, e) + label(x + 20, y + 70, e, 1)
+    body += wire(x + 20, y, x + 100, y, substrate) + label(x + 100, y, substrate, 1)
+    return body
+
+def npnpair_sch(cell, size):
+    emitters = NPN_EMITTERS[size]
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -260, 0.6)
+    body += text(f"Emitter-coupled npn13G2 pair, {SIZE_WORD[size]}: {emitters} emitter{'s' if emitters > 1 else ''} "
+                 "of 0.9 x 0.07 um in each device", -480, -210, 0.3)
+    body += text("QA and QB share the emitter node E, and their substrate is VSS", -480, -180, 0.3)
+    body += text(NOTE, -480, -150, 0.3)
+    ports = [("iopin", "CA"), ("iopin", "CB"), ("ipin", "BA"), ("ipin", "BB"), ("iopin", "E"), ("iopin", "VSS")]
+    for i, (kind, lab) in enumerate(ports):
+        x = -460 if kind == "iopin" else -420
+        body += f"C {{{kind}.sym}} {x} {-40 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += npn("QA", 0, 60, emitters, "CA", "BA", "E", "VSS")
+    body += npn("QB", 300, 60, emitters, "CB", "BB", "E", "VSS")
     return body
 
 def part(symbol, name, x, y, attributes, top, bottom):
@@ -265,6 +292,20 @@ def ring_sym():
     body += "T {@name} -40 -40 0 0 0.2 0.2 {}\n"
     return body
 
+def npnpair_sym():
+    body = sym_header() + box(-60, -60, 60, 60)
+    body += pins([
+        ("CA", -20, -80, "inout", -20, -60, -17.5, -57.5, 1),
+        ("CB", 20, -80, "inout", 20, -60, 17.5, -57.5, 0),
+        ("BA", -80, -20, "in", -60, -20, -57.5, -27.5, 0),
+        ("BB", -80, 20, "in", -60, 20, -57.5, 12.5, 0),
+        ("E", 0, 80, "inout", 0, 60, 2.5, 42.5, 0),
+        ("VSS", 80, 0, "inout", 60, 0, 57.5, -7.5, 1),
+    ])
+    body += "T {@symname} 0 -10 0 0 0.2 0.2 {hcenter=true}\n"
+    body += "T {@name} 65 -75 0 0 0.2 0.2 {}\n"
+    return body
+
 def caparray_unit_sym():
     body = sym_header() + box(-80, -60, 80, 60)
     body += pins([
@@ -324,3 +365,8 @@ for size in "sml":
     print(f"draw: {cell}")
     open(f"{out}/{cell}.sch", "w").write(caparray_sch(cell, size))
     open(f"{out}/{cell}.sym", "w").write(caparray_sym(size))
+for size in "sml":
+    cell = f"wilo_npnpair_{size}"
+    print(f"draw: {cell}")
+    open(f"{out}/{cell}.sch", "w").write(npnpair_sch(cell, size))
+    open(f"{out}/{cell}.sym", "w").write(npnpair_sym())

@@ -1,0 +1,3 @@
+# npn pair of an unknown size
+package require wilo
+wilo::main {wilo::npnpair::cell xl $env(WILO_OUT)}

@@ -20,7 +20,7 @@ make check    # runs the tests and every sign-off configuration
 | Magic | Layout generators and extraction |
 | xschem | Schematics, symbols and netlist export |
 | ngspice | Benches |
-| KLayout and its Python module | The kit's DRC and LVS decks, and the project's layout checks |
+| KLayout and its Python module | The kit's DRC and LVS decks, the kit's npn13G2 PCell (layout/npn_devices.py, run as `klayout -b -r`), the rhigh implant step (layout/rhigh_layers.py) and the project's layout checks |
 | netgen | LVS inside the sign-off |
 | signoff | The project's sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlists |
 | Python 3 with NumPy, SciPy and pytest | Measurement code and tests |

@@ -2,7 +2,7 @@
 
 The primitive library holds the matched devices that the oscillator and the comparator are built from. Every cell is drawn by a Magic Tcl generator in the wilo package, placed inside its own guard ring, and labelled on metal in the top cell. Each cell also has an xschem schematic and symbol under xschem/, drawn apart from the generator, whose exported netlist is the reference for LVS.
 
-This page covers the guard rings, the matched MOS pairs, the cascode mirrors and the switched cap_cmim arrays. The npn13G2 pairs are not built yet and stay on the pending list.
+This page is the datasheet of the library: the guard rings, the matched MOS pairs, the cascode mirrors, the switched cap_cmim arrays and the npn13G2 pairs.
 
 ## Calling the generators
 
@@ -20,10 +20,11 @@ wilo::pair::cell n s build/gds
 wilo::ring::cell p m build/gds
 wilo::mirror::cell l build/gds
 wilo::caparray::cell l build/gds
+wilo::npnpair::cell m build/gds
 wilo::build my_pair build/gds ihp-sg13g2 {wilo::pair::draw p 5.0 0.25 8}
 ```
 
-`wilo::pair::cell TYPE SIZE ?OUTDIR? ?KIT?`, `wilo::ring::cell TYPE SIZE ?OUTDIR? ?KIT?`, `wilo::mirror::cell SIZE ?OUTDIR? ?KIT?` and `wilo::caparray::cell SIZE ?OUTDIR? ?KIT?` build the library's cells. `wilo::pair::draw TYPE W L FINGERS` draws a pair of any size inside the current cell, where W is the finger width in um, L the gate length in um and FINGERS the even number of fingers of each device. `wilo::mirror::draw W MIRROR_L CASCODE_L REFERENCE RATIO` draws a mirror whose reference side has REFERENCE two-finger units (1 or 2) and whose output has RATIO times as many. `wilo::caparray::draw BITS ROWS COLUMNS ?UNIT?` draws a bank of BITS bits (2 to 7) on an active grid of ROWS x COLUMNS places, which must hold exactly 2^BITS places with ROWS even, and UNIT is an optional dict that overrides cap, switch_w, switch_l, resistor_w or resistor_l of the unit. A parameter below the kit's rules, an unknown kit or a pair that fits no guard ring stops the generator with a message, and no GDS is written. The kit's rule values are kept in tcl/wilo/rules.tcl, each with its rule name and its section of the SG13G2 Layout Rules.
+`wilo::pair::cell TYPE SIZE ?OUTDIR? ?KIT?`, `wilo::ring::cell TYPE SIZE ?OUTDIR? ?KIT?`, `wilo::mirror::cell SIZE ?OUTDIR? ?KIT?`, `wilo::caparray::cell SIZE ?OUTDIR? ?KIT?` and `wilo::npnpair::cell SIZE ?OUTDIR? ?KIT?` build the library's cells. `wilo::pair::draw TYPE W L FINGERS` draws a pair of any size inside the current cell, where W is the finger width in um, L the gate length in um and FINGERS the even number of fingers of each device. `wilo::mirror::draw W MIRROR_L CASCODE_L REFERENCE RATIO` draws a mirror whose reference side has REFERENCE two-finger units (1 or 2) and whose output has RATIO times as many. `wilo::caparray::draw BITS ROWS COLUMNS ?UNIT?` draws a bank of BITS bits (2 to 7) on an active grid of ROWS x COLUMNS places, which must hold exactly 2^BITS places with ROWS even, and UNIT is an optional dict that overrides cap, switch_w, switch_l, resistor_w or resistor_l of the unit. `wilo::npnpair::draw EMITTERS` draws an npn pair whose devices have EMITTERS emitters (1 to 10); it reads the device cell that `make layouts` writes to build/gds/npn, or to the folder in WILO_NPN_DIR. A parameter below the kit's rules, an unknown kit or a pair that fits no guard ring stops the generator with a message, and no GDS is written. The kit's rule values are kept in tcl/wilo/rules.tcl, each with its rule name and its section of the SG13G2 Layout Rules.
 
 ## Guard rings
 
@@ -185,7 +186,56 @@ Every figure in this section, except the hand check, comes from `signoff run sig
 
 ### Planted fault
 
-The fault cut_cap_spacing (tests/faults/cut_cap_spacing.patch) places the unit cells 2.70 um apart in place of 4.3 um, so neighbouring cap_cmim units come 0.5 um apart, below the kit's 0.6 um (MIM.b). In the run named above its rebuilt layouts fail MIM.b in all three arrays, but the sign-off's faults check reports it as not caught. A cell that fails DRC is reported as one item for each broken rule (CELL/RULE) in place of its CELL item, and the check looks for an item of the same name that went from pass to fail. The item therefore stays on the pending list with a reason that starts with 'tool:', and tests/test_cut_cap_spacing.py stands in. It applies the patch to a copy of the package, rebuilds wilo_caparray_s, and requires cap_cmim units closer than 0.6 um in the rebuilt layout and none in the clean one.
+The fault cut_cap_spacing (tests/faults/cut_cap_spacing.patch) places the unit cells 2.70 um apart in place of 4.3 um, so neighbouring cap_cmim units come 0.5 um apart, below the kit's 0.6 um (MIM.b). The sign-off's faults check applies it to a copy, rebuilds the layouts and runs DRC, which then fails MIM.b and other rules in all three arrays. tests/test_cut_cap_spacing.py also applies the patch to a copy of the package, rebuilds wilo_caparray_s, and requires cap_cmim units closer than 0.6 um in the rebuilt layout and none in the clean one.
+
+The faults check counts the fault as caught only when the whole DRC check passes without it. At bf14e2c, with the npn pairs still missing, DRC was open and the check reported that no item went from pass to fail. From the commit that added the npn pairs on, it reports the fault caught.
+
+## npn13G2 pairs
+
+Each pair holds two npn13G2 devices, QA and QB, whose emitters are joined. QA stands on the left and QB, its mirror image, on the right, inside a ptap guard ring on VSS. The emitters meet on Metal2 between the devices, where E is labelled, and each collector runs up and each base runs down on Metal1 to its label.
+
+| Port | Description |
+|---|---|
+| CA, CB | Collectors of QA and QB |
+| BA, BB | Bases of QA and QB |
+| E | Shared emitter |
+| VSS | Substrate and the ptap guard ring |
+
+Magic's own npn13G2 layout is refused by the kit's DRC deck. The build therefore runs layout/npn_devices.py in KLayout (`klayout -b -r`), which instantiates the kit's npn13G2 PCell with the emitter count of each size and writes it as a cell of its own under build/gds/npn. The generator reads that cell into Magic after `gds readonly true`, so Magic writes the kit's layers back unchanged.
+
+| Cell | Emitters per device, 0.9 x 0.07 um each | Emitter area per device | Bench current per device | Outside (um) | Area (um2) |
+|---|---|---|---|---|---|
+| wilo_npnpair_s | 1 | 0.063 um2 | 50 uA | 16.58 x 14.14 | 234.44 |
+| wilo_npnpair_m | 2 | 0.126 um2 | 100 uA | 20.28 x 14.14 | 286.76 |
+| wilo_npnpair_l | 4 | 0.252 um2 | 200 uA | 27.68 x 14.14 | 391.40 |
+
+The plan leaves the comparator's tail current open. At 50 uA per emitter, or about 0.8 mA per um2, the three sizes serve tails of about 100, 200 and 400 uA, below the kit's maximum collector current of 3 mA per um2 of emitter at 2 V.
+
+### Offset
+
+The bench diode-connects both devices of each pair, ties E and VSS to ground, forces the bench current into each collector, and takes V(BA) minus V(BB).
+
+| Cell | tt, 27 C (uV) | ff, 0 C (uV) | ss, 85 C (uV) |
+|---|---|---|---|
+| wilo_npnpair_s | 0.000 | 0.000 | 0.000 |
+| wilo_npnpair_m | 0.000 | 0.000 | 0.000 |
+| wilo_npnpair_l | 0.000 | 0.000 | 0.000 |
+
+The offset is 0 at the bench's ten printed digits, against the specification's 200 uV. The sign-off's extraction gives the wires of a cell that holds npn13G2 devices no resistance, so this figure sees the devices, their connections and the wiring capacitance, but no IR drop. Because QB is the mirror image of QA and E is labelled on the axis, a resistive extraction would also see equal paths, but this was not simulated.
+
+A hand check in tests/test_npnpair_hand.py runs the same bench on the schematic netlists with 10 ohm added in the emitter of QA of wilo_npnpair_s (tests/cases/npnpair/emitter_resistor.spice). The whole forced current of 50 uA flows in that resistor, so the offset must be I times R, 500 uV. The bench gives 500.00 uV, and the test fails outside 0.95 to 1.05 times the hand figure, which a doubled current or a swapped sign cannot meet.
+
+Every figure in this section, except the hand check, comes from `signoff run signoff/primitives.toml` (signoff 1.6c) run by .ci/run on a clean clone of commit NPNCOMMIT, on 2026-12-25. The hand check comes from `pytest tests/test_npnpair_hand.py` at the same commit.
+
+## Sign-off of the library
+
+With all 21 cells built, `signoff run signoff/primitives.toml` passes lock, DRC, extraction, the specification and the faults, and ends SIGNOFF OPEN. The one open item is the LVS of the six guard rings, which the sign-off refuses because their schematics hold no device (a 'tool:' row on the pending list, with checks/ring_check.py standing in). `signoff run signoff/primitives.toml --release` therefore ends with the line
+
+```
+SIGNOFF FAIL primitives (not signed off): 5 passed; failed: lvs; not applicable: lef, rebuilt, goals
+```
+
+which was recorded from a run at commit NPNCOMMIT. The library is not signed off until that item closes.
 
 ## Layout check
 
@@ -195,7 +245,7 @@ The fault cut_cap_spacing (tests/faults/cut_cap_spacing.patch) places the unit c
 - a row does not end in a dummy on either side, or a listed dummy or inner unit has no gate in its box,
 - the GDS or the group list is missing, unreadable or garbled, or the list names another cell.
 
-It prints one pass line for each cell that passes and exits with 1 if any cell fails. Its tests in tests/test_layout_check.py cut 1 nm and 5 nm gaps through the ring, remove the dummy at the left and at the right end (in both orders), check that clean built cells pass and that a missing GDS or a garbled group list fails.
+It prints one pass line for each cell that passes and exits with 1 if any cell fails. The rings and the npn pairs list no matched groups, because the check reads MOS rows with dummies, so for these cells it checks only that the GDS and the list can be read. Its tests in tests/test_layout_check.py cut 1 nm and 5 nm gaps through the ring, remove the dummy at the left and at the right end (in both orders), check that clean built cells pass and that a missing GDS or a garbled group list fails.
 
 Two known misses stay in the tests as strict expected failures:
 
