@@ -225,7 +225,7 @@ The offset is 0 at the bench's ten printed digits, against the specification's 2
 
 A hand check in tests/test_npnpair_hand.py runs the same bench on the schematic netlists with 10 ohm added in the emitter of QA of wilo_npnpair_s (tests/cases/npnpair/emitter_resistor.spice). The whole forced current of 50 uA flows in that resistor, so the offset must be I times R, 500 uV. The bench gives 500.00 uV, and the test fails outside 0.95 to 1.05 times the hand figure, which a doubled current or a swapped sign cannot meet.
 
-Every figure in this section, except the hand check, comes from `signoff run signoff/primitives.toml` (signoff 1.6c) run by .ci/run on a clean clone of commit NPNCOMMIT, on 2026-12-25. The hand check comes from `pytest tests/test_npnpair_hand.py` at the same commit.
+Every figure in this section, except the hand check, comes from `signoff run signoff/primitives.toml` (signoff 1.6c) run by .ci/run on a clean clone of commit 54be68b, on 2026-12-25. The hand check comes from `pytest tests/test_npnpair_hand.py` at the same commit.
 
 ## Sign-off of the library
 
@@ -235,7 +235,7 @@ With all 21 cells built, `signoff run signoff/primitives.toml` passes lock, DRC,
 SIGNOFF FAIL primitives (not signed off): 5 passed; failed: lvs; not applicable: lef, rebuilt, goals
 ```
 
-which was recorded from a run at commit NPNCOMMIT. The library is not signed off until that item closes.
+which was recorded from a run at commit 54be68b. The library is not signed off until that item closes.
 
 ## Layout check
 

@@ -4,21 +4,21 @@ CI must finish within 60 minutes on a machine with two cores, and the sign-off r
 
 ## Measured
 
-The times were measured on 2026-12-24 by .ci/run on a clean clone of commit bf14e2c (eighteen cells: rings, pairs, mirrors and cap arrays), with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME. The stage times are those that the sign-off prints for its checks.
+The times were measured on 2026-12-25 by .ci/run on a clean clone of commit 54be68b (all 21 cells of the library), with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME. The stage times are those that the sign-off prints for its checks.
 
 | Configuration | Stage or bench | Runs | Time on two cores |
 |---|---|---|---|
-| all | unit tests (`pytest tests`), including the ngspice hand checks and the rebuild of wilo_caparray_s with and without the cut_cap_spacing fault | 142 tests | 12.6 s |
-| primitives | drc, eighteen cells | 18 | 17 s |
-| primitives | lvs, eighteen cells | 18 | 33 s |
-| primitives | pex, extraction with wiring resistance | 18 | 39 s |
-| primitives | spec: bench pair at three corners, pair_mismatch with 20 samples, mirror at three corners, caparray with 12 codes at three corners | 3 + 20 + 3 + 3 | 156 s |
-| primitives | faults missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the eighteen layouts | 3 | 35 s |
-| all | whole .ci/run, including the Python environment, layouts and netlists | | 3 min 48 s |
+| all | unit tests (`pytest tests`), including the ngspice hand checks, the generator refusals and the rebuild of wilo_caparray_s with and without the cut_cap_spacing fault | 158 tests | 15.6 s |
+| primitives | drc, 21 cells | 21 | 15 s |
+| primitives | lvs, 21 cells | 21 | 28 s |
+| primitives | pex, extraction with wiring resistance | 21 | 31 s |
+| primitives | spec: pair and mirror at three corners, pair_mismatch with 20 samples, caparray with 12 codes at three corners, npnpair at three corners | 3 + 3 + 20 + 3 + 3 | 141 s |
+| primitives | faults missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the 21 layouts | 3 | 50 s |
+| all | whole .ci/run, including the Python environment, layouts and netlists | | 3 min 58 s |
 
 The sign-off stages run side by side, so the stage times do not add up to the whole run. The caparray bench dominates the spec stage: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver. With the default sparse solver a first run had not finished the operating point of the l array after eight minutes.
 
-The earlier measurement with fifteen cells (clean clone of 0a44568) took 49 s for the whole .ci/run and 24.8 s for the sign-off.
+Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), and 3 min 48 s with eighteen cells (clean clone of bf14e2c).
 
 ## Estimated for the oscillator
 
