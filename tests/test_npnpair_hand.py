@@ -2,24 +2,10 @@
 
 import re
 
-from wilo_tools import CASES, ROOT, ngspice_models, run_ngspice, run_post
+from wilo_tools import CASES, ROOT, netlist, ngspice_models, printed, run_ngspice, run_post
 
 BENCHES = ROOT / "benches"
-NETLISTS = ROOT / "build" / "netlist"
 BIAS_A = 50e-6
-
-
-def netlist(cell):
-    path = NETLISTS / f"{cell}.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no schematic netlist at {path}; run make netlists first")
-    return path
-
-
-def printed(output, name):
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
-    assert values, f"{name} was not printed"
-    return [float(value) for value in values]
 
 
 def test_emitter_resistor_offset(tmp_path):

@@ -5,10 +5,9 @@ import re
 
 import numpy as np
 
-from wilo_tools import CASES, ROOT, ngspice_models, run_ngspice, run_post
+from wilo_tools import CASES, ROOT, netlist, ngspice_models, printed, run_ngspice, run_post
 
 BENCHES = ROOT / "benches"
-NETLISTS = ROOT / "build" / "netlist"
 SAMPLES = 20
 
 # Smallest nmos pair, per device
@@ -17,22 +16,9 @@ LENGTH_UM = 0.5
 BIAS_A = 200e-6
 
 
-def netlist(cell):
-    path = NETLISTS / f"{cell}.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no schematic netlist at {path}; run make netlists first")
-    return path
-
-
 def run_deck(deck, cells, folder, library="mos_tt", seed=1):
     """Run a bench deck in folder with the kit's models at 27 C and 1.2 V."""
     return run_ngspice(deck.stem, deck.read_text().splitlines()[1:], cells, folder, library, 27, seed)
-
-
-def printed(output, name):
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
-    assert values, f"{name} was not printed"
-    return [float(value) for value in values]
 
 
 def test_source_resistor_offset(tmp_path):

@@ -39,6 +39,21 @@ def run_magic(script, outdir, timeout=120, library=None):
         capture_output=True, text=True, timeout=timeout)
 
 
+def netlist(cell):
+    """Return the schematic netlist of a cell, or fail if the build has not exported it."""
+    path = ROOT / "build" / "netlist" / f"{cell}.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no schematic netlist at {path}; run make netlists first")
+    return path
+
+
+def printed(output, name):
+    """Return every value printed under a name, or fail if there is none."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+    assert values, f"{name} was not printed"
+    return [float(value) for value in values]
+
+
 def run_post(script, folder):
     """Run a bench's post script on a run folder, or with SIGNOFF_DIR unset when folder is None."""
     environment = dict(os.environ)
