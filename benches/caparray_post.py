@@ -1,11 +1,9 @@
 """Switched capacitor array figures."""
 
 import decimal
-import os
-import pathlib
 import sys
 
-from wrdata import BenchError, read_table, take
+from wrdata import BenchError, read_table, run_folder, take
 
 BITS = {"s": 3, "m": 5, "l": 7}
 CODES = (0, 1, 2, 4, 8, 16, 32, 64, 15, 31, 63, 127)
@@ -104,15 +102,10 @@ def array_figures(rows, size, path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("caparray_post: SIGNOFF_DIR is not set, so the run folder is unknown", file=sys.stderr)
-        return 1
-
     # Read every code and work out all figures before printing any
-    path = pathlib.Path(folder) / TABLE
-    print(f"caparray_post: reading {path}")
     try:
+        path = run_folder() / TABLE
+        print(f"caparray_post: reading {path}")
         rows = rows_by_code(read_table(path, "admittance table"), path)
         figures = [figure for size in BITS for figure in array_figures(rows, size, path)]
     except BenchError as error:

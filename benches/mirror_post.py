@@ -1,11 +1,9 @@
 """Cascode mirror ratio figures."""
 
 import decimal
-import os
-import pathlib
 import sys
 
-from wrdata import BenchError, read_row, take
+from wrdata import BenchError, read_row, run_folder, take
 
 RATIOS = {"s": 1, "m": 4, "l": 16}
 LOW = "mirror_low.txt"
@@ -27,16 +25,11 @@ def ratio_errors(row, path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("mirror_post: SIGNOFF_DIR is not set, so the run folder is unknown", file=sys.stderr)
-        return 1
-
     # Read both operating points
-    low_path = pathlib.Path(folder) / LOW
-    top_path = pathlib.Path(folder) / TOP
-    print(f"mirror_post: reading {low_path} and {top_path}")
     try:
+        low_path = run_folder() / LOW
+        top_path = run_folder() / TOP
+        print(f"mirror_post: reading {low_path} and {top_path}")
         low = read_row(low_path, "currents")
         low_errors = ratio_errors(low, low_path)
         drains = {cell: take(low, (f"vds_m2_{cell}",), low_path)[0] for cell in RATIOS}

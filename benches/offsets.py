@@ -1,10 +1,8 @@
 """Offset figures of a pair from the voltages of its two inputs."""
 
-import os
-import pathlib
 import sys
 
-from wrdata import BenchError, read_row, take
+from wrdata import BenchError, read_row, run_folder, take
 
 
 def offsets(row, path, cells, first, second):
@@ -20,15 +18,10 @@ def offsets(row, path, cells, first, second):
 
 def report(script, table, what, cells, first, second):
     """Read a bench's table in the run folder and print its offsets; return the exit status."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"{script}: SIGNOFF_DIR is not set, so the run folder is unknown", file=sys.stderr)
-        return 1
-
     # Read the run
-    path = pathlib.Path(folder) / table
-    print(f"{script}: reading {path}")
     try:
+        path = run_folder() / table
+        print(f"{script}: reading {path}")
         figures = offsets(read_row(path, what), path, cells, first, second)
     except BenchError as error:
         print(f"{script}: {error}", file=sys.stderr)

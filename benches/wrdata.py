@@ -1,10 +1,20 @@
 """Reader of the tables that ngspice's wrdata writes."""
 
 import decimal
+import os
+import pathlib
 
 
 class BenchError(Exception):
     pass
+
+
+def run_folder():
+    """Return the run folder that the sign-off names in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return pathlib.Path(folder)
 
 
 def read_row(path, what):
