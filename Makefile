@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 PACKAGE := $(wildcard tcl/wilo/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layouts netlists benches check check-layout test signoff kit clean
+.PHONY: all venv layouts netlists benches check check-layout check-rules test signoff kit clean
 
 all: venv layouts netlists
 
@@ -30,14 +30,14 @@ venv: .venv/ready
 # Layouts
 layouts: $(GDS)
 
-# Magic writes rhigh resistors without nSD and EXTBlock, which a KLayout
-# script adds to the GDS before anything reads it.
-build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/rhigh_layers.py | kit .venv/ready
+# Magic writes rhigh and rppd resistors without their nSD and EXTBlock,
+# which a KLayout script adds to the GDS before anything reads it.
+build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/resistor_layers.py | kit .venv/ready
 	@mkdir -p build/gds build/log
 	@echo "layout $*"
 	@$(MAGIC) $< < /dev/null > build/log/$*.magic.log 2>&1 || { grep -A3 "wilo: error" build/log/$*.magic.log >&2; exit 1; }
 	@test -f $@ || { echo "layout $* wrote no GDS" >&2; exit 1; }
-	@$(PYTHON) layout/rhigh_layers.py $@ > build/log/$*.layers.log 2>&1 || { cat build/log/$*.layers.log >&2; rm -f $@; exit 1; }
+	@$(PYTHON) layout/resistor_layers.py $@ > build/log/$*.layers.log 2>&1 || { cat build/log/$*.layers.log >&2; rm -f $@; exit 1; }
 
 # npn13G2 cells from the kit's PCells, which the npn pair generator reads
 NPN_DEVICES := $(foreach count,1 2 4,build/gds/npn/wilo_npn13g2_nx$(count).gds)
@@ -64,6 +64,11 @@ benches: all
 check-layout: venv layouts
 	$(PYTHON) checks/layout_check.py $(GDS)
 
+# Latch-up distance and wide-line spaces of every built layout
+check-rules: venv layouts $(NPN_DEVICES)
+	@mkdir -p build/rules
+	$(PYTHON) checks/rule_measure.py --json build/rules/rules.json $(GDS) $(NPN_DEVICES)
+
 # Tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -71,7 +76,7 @@ test: all
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test check-layout signoff
+check: test check-layout check-rules signoff
 
 clean:
 	rm -rf build

@@ -7,9 +7,9 @@ VDD vdd 0 {vdd}
 .option reltol=1e-6
 
 * Mirrors
-XS ref_s out_s cas_s 0 wilo_mirror_s
-XM ref_m out_m cas_m 0 wilo_mirror_m
-XL ref_l out_l cas_l 0 wilo_mirror_l
+XS ref_s out_s 0 wilo_mirror_s
+XM ref_m out_m 0 wilo_mirror_m
+XL ref_l out_l 0 wilo_mirror_l
 
 * Reference currents from the supply
 IRS vdd feed_s 50u
@@ -19,14 +19,9 @@ VRS feed_s ref_s 0
 VRM feed_m ref_m 0
 VRL feed_l ref_l 0
 
-* Start the reference nodes near their gate voltage, because from zero the first
-* iteration finds the matrix singular and falls back on gmin stepping.
-.nodeset v(ref_s)=0.35 v(ref_m)=0.35 v(ref_l)=0.5
-
-* Cascode bias
-VCS cas_s 0 0.65
-VCM cas_m 0 0.65
-VCL cas_l 0 0.88
+* Start the reference nodes near their cascode gate voltage, because from zero
+* the first iteration finds the matrix singular and falls back on gmin stepping.
+.nodeset v(ref_s)=0.55 v(ref_m)=0.55 v(ref_l)=0.75
 
 * Outputs at the lowest voltage of the datasheet
 VOS out_s 0 0.33

@@ -32,6 +32,9 @@ REFUSED = [
     ("mirror_short_gate.tcl", "gate length 0.125 um is below the kit's minimum of 0.13 um (Gat.a1"),
     ("mirror_nokit.tcl", "unknown kit 'nokit'"),
     ("mirror_bad_size.tcl", "unknown mirror size 'xl'"),
+    ("mirror_thin_resistor.tcl", "resistor_w 0.495 um is below the kit's minimum rppd width of 0.50 um (Rppd.a"),
+    ("mirror_long_resistor.tcl", "resistor_l 40.005 um is outside the 2.0 to 40.0 um that the mirror cell holds"),
+    ("mirror_garbled_resistor.tcl", "resistor_l must be a number, not '13u'"),
 ]
 
 
@@ -42,6 +45,13 @@ def test_refused_with_no_output(tmp_path, script, message):
     assert result.returncode != 0, result.stdout[-2000:]
     assert message in result.stderr, result.stderr
     assert not list(tmp_path.iterdir()), "a refused build left a file"
+
+
+def test_longest_mirror_resistor_builds(tmp_path):
+    print("running mirror_longest_resistor.tcl")
+    result = run_magic(CASES / "generators" / "mirror_longest_resistor.tcl", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "wilo_mirror_longest.gds").stat().st_size > 1000
 
 
 def test_minimum_gate_builds(tmp_path):

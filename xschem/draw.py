@@ -14,9 +14,9 @@ SIZES = {
 }
 SIZE_WORD = {"s": "small", "m": "medium", "l": "large"}
 MIRROR_SIZES = {
-    "s": dict(reference=2, output=2),
-    "m": dict(reference=2, output=8),
-    "l": dict(reference=1, output=16),
+    "s": dict(reference=2, output=2, resistor_l="13u"),
+    "m": dict(reference=2, output=8, resistor_l="13u"),
+    "l": dict(reference=1, output=16, resistor_l="10u"),
 }
 CAPARRAY_BITS = {"s": 3, "m": 5, "l": 7}
 NPN_EMITTERS = {"s": 1, "m": 2, "l": 4}
@@ -31,6 +31,7 @@ INVERTER_P_W = "2u"
 INVERTER_L = "0.13u"
 MIRROR_L = "1u"
 CASCODE_L = "0.5u"
+MIRROR_RESISTOR_W = "1u"
 count = [0]
 
 def text(s, x, y, size):
@@ -77,29 +78,35 @@ def mirror_sch(cell, size):
     model = "sg13_lv_nmos"
     p = MIRROR_SIZES[size]
     ratio = p["output"] // p["reference"]
+    resistor = ["model=rppd", f"w={MIRROR_RESISTOR_W}", f"l={p['resistor_l']}", "body=VSS", "b=0", "m=1",
+                "spiceprefix=X"]
     count[0] = 0
     body = HEAD
     body += text(cell, -480, -460, 0.6)
     body += text(f"Low-voltage nmos cascode mirror, {SIZE_WORD[size]}, ratio 1:{ratio}: "
                  f"M1 and M3 of {p['reference']} units, M2 and M4 of {p['output']} units", -480, -410, 0.3)
     body += text(f"Units of ng=2 and w=10u, the mirror row at L={MIRROR_L} and the cascode row at L={CASCODE_L}", -480, -380, 0.3)
-    body += text("The dummies MD1 to MD4 end the two rows and have every terminal on VSS", -480, -350, 0.3)
-    body += text(NOTE, -480, -320, 0.3)
-    ports = [("iopin", "IREF"), ("iopin", "IOUT"), ("ipin", "VCAS"), ("iopin", "VSS")]
+    body += text(f"IREF biases the cascode gates, and the rppd R1 of {MIRROR_RESISTOR_W} x {p['resistor_l']} "
+                 "drops it to G, the mirror gates and the drain of M3", -480, -350, 0.3)
+    body += text("The dummies MD1 to MD4 end the two rows and have every terminal on VSS", -480, -320, 0.3)
+    body += text(NOTE, -480, -290, 0.3)
+    ports = [("iopin", "IREF"), ("iopin", "IOUT"), ("iopin", "VSS")]
     for i, (kind, lab) in enumerate(ports):
-        x = -460 if kind == "iopin" else -420
-        body += f"C {{{kind}.sym}} {x} {-240 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+        body += f"C {{{kind}.sym}} -460 {-240 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+
+    # Cascode bias
+    body += part("sg13g2_pr/rppd.sym", "R1", 880, -100, resistor, "IREF", "G")
 
     # Cascode row
     body += device(model, "MD3", -160, -100, CASCODE_L, 1, "VSS", "VSS", "VSS", "VSS")
-    body += device(model, "M3", 100, -100, CASCODE_L, p["reference"], "IREF", "VCAS", "X1", "VSS")
-    body += device(model, "M4", 360, -100, CASCODE_L, p["output"], "IOUT", "VCAS", "X2", "VSS")
+    body += device(model, "M3", 100, -100, CASCODE_L, p["reference"], "G", "IREF", "X1", "VSS")
+    body += device(model, "M4", 360, -100, CASCODE_L, p["output"], "IOUT", "IREF", "X2", "VSS")
     body += device(model, "MD4", 620, -100, CASCODE_L, 1, "VSS", "VSS", "VSS", "VSS")
 
     # Mirror row
     body += device(model, "MD1", -160, 160, MIRROR_L, 1, "VSS", "VSS", "VSS", "VSS")
-    body += device(model, "M1", 100, 160, MIRROR_L, p["reference"], "X1", "IREF", "VSS", "VSS")
-    body += device(model, "M2", 360, 160, MIRROR_L, p["output"], "X2", "IREF", "VSS", "VSS")
+    body += device(model, "M1", 100, 160, MIRROR_L, p["reference"], "X1", "G", "VSS", "VSS")
+    body += device(model, "M2", 360, 160, MIRROR_L, p["output"], "X2", "G", "VSS", "VSS")
     body += device(model, "MD2", 620, 160, MIRROR_L, 1, "VSS", "VSS", "VSS", "VSS")
     return body
 
@@ -278,7 +285,6 @@ def mirror_sym():
     body += pins([
         ("IREF", -20, -80, "inout", -20, -60, -17.5, -57.5, 1),
         ("IOUT", 20, -80, "inout", 20, -60, 17.5, -57.5, 0),
-        ("VCAS", -80, 0, "in", -60, 0, -57.5, -7.5, 0),
         ("VSS", 0, 80, "inout", 0, 60, 2.5, 42.5, 0),
     ])
     body += "T {@symname} 0 10 0 0 0.2 0.2 {hcenter=true}\n"

@@ -2,7 +2,7 @@
 #
 # Every value is in micrometres, or square micrometres for an area, and is
 # taken from SG13G2 Layout Rules (Rev. 0.4), the section given beside it.
-# The Rhigh rules are cited by their table, whose section number the kit's
+# The Rhigh and Rppd rules are cited by their tables, whose section number the kit's
 # rule decks do not give.
 
 namespace eval wilo::rules {
@@ -45,6 +45,7 @@ namespace eval wilo::rules {
         mim_space          0.60  MIM.b  6.11
         mim_area           1.30  MIM.f  6.11
         rhigh_width        0.50  Rhi.a  Rhigh
+        rppd_width         0.50  Rppd.a Rppd
     } {
         set value($name) $number
         if {[string is double -strict $section]} {

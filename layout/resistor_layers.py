@@ -1,4 +1,4 @@
-"""Implant layers of rhigh resistors."""
+"""Implant and block layers of poly resistors."""
 
 import argparse
 import os
@@ -11,6 +11,7 @@ PSD = (14, 0)
 NSD = (7, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
+ADDED = {"rhigh": (NSD, EXTBLOCK), "rppd": (EXTBLOCK,)}
 
 
 class LayerError(Exception):
@@ -25,28 +26,32 @@ def shapes(layout, cell, layer):
 
 
 def add_layers(path):
-    """Give every rhigh body of a GDS its nSD and EXTBlock; return the count of bodies."""
+    """Give every rhigh body of a GDS nSD and EXTBlock, and every rppd body EXTBlock; return the count of bodies."""
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
         raise LayerError(f"{path} cannot be read: {error}") from error
 
-    # Copy the pSD of each body onto nSD and EXTBlock
+    # Copy the pSD of each body onto the missing layers
     #
-    # Magic writes an rhigh with pSD alone, where the kit's rules ask for
-    # identical pSD and nSD and an EXTBlock over the body and its heads.
+    # Magic writes rhigh and rppd alike, with pSD alone, so the kind is told
+    # by the generator's cell name. The kit's rules and Magic's GDS reader
+    # ask for an EXTBlock over both and for nSD beside pSD over an rhigh.
     bodies = 0
     for cell in layout.each_cell():
         resistors = shapes(layout, cell, POLYRES)
         if resistors.is_empty():
             continue
+        kind = next((name for name in ADDED if cell.name.startswith(name)), None)
+        if kind is None:
+            raise LayerError(f"{path}: cell {cell.name} holds a PolyRes body but is neither an rhigh nor an rppd cell")
         implant = shapes(layout, cell, PSD).merged().interacting(resistors)
         uncovered = resistors - implant
         if not uncovered.is_empty():
             box = uncovered.bbox().to_dtype(layout.dbu)
-            raise LayerError(f"{path}: cell {cell.name} has an rhigh body at {box} without pSD over it")
-        for layer in (NSD, EXTBLOCK):
+            raise LayerError(f"{path}: cell {cell.name} has an {kind} body at {box} without pSD over it")
+        for layer in ADDED[kind]:
             cell.shapes(layout.layer(*layer)).insert(implant)
         bodies += resistors.merged().count()
 
@@ -58,20 +63,20 @@ def add_layers(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Add nSD and EXTBlock over the rhigh resistors of GDS files.")
+    parser = argparse.ArgumentParser(description="Add the implant and block layers of the poly resistors of GDS files.")
     parser.add_argument("gds", nargs="+", type=pathlib.Path)
     arguments = parser.parse_args(argv)
 
     for path in arguments.gds:
         if not path.is_file():
-            print(f"rhigh_layers: no GDS at {path}", file=sys.stderr)
+            print(f"resistor_layers: no GDS at {path}", file=sys.stderr)
             return 1
         try:
             bodies = add_layers(path)
         except LayerError as error:
-            print(f"rhigh_layers: {error}", file=sys.stderr)
+            print(f"resistor_layers: {error}", file=sys.stderr)
             return 1
-        print(f"rhigh_layers: {path}: {bodies} rhigh bodies given nSD and EXTBlock")
+        print(f"resistor_layers: {path}: {bodies} resistor bodies given their layers")
     return 0
 
 

@@ -1,0 +1,220 @@
+Design review
+=============
+
+The plan was read against the specification before any block was built,
+and again after the first landing. Each finding below gives the failing
+case in short, its severity, the fix or the reason for none, the test or
+run that covers it, and its state. A finding is closed only when that test
+or run passes in CI.
+
+The severity tells you what the finding would cost if it were left:
+
+High
+   A row of the specification fails at a locked corner, a planted fault of
+   the specification goes uncaught, or no release of a configuration can
+   pass.
+
+Medium
+   A row fails only at a crossing of the specification's ranges outside the
+   locked corners, a check of the project's own is weaker than it should
+   be, or the run budget is at risk.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 7 22 18 21
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - R1 Tail current above core_current
+     - A 2 to 3 nH coil needs 2.1 to 4.4 mA at the edge of the
+       current-limited regime.
+     - High
+     - A 4 to 6 nH coil, R_eq of at least 500 ohms at ss and 85 degrees
+       Celsius, and a tail of at most 1.8 mA. The sizing code refuses a
+       tank that needs more.
+     - A sizing-code test that refuses a 2.5 nH tank, and the tail sweep
+       study at tt.
+     - Open. The sizing code and the oscillator are not built.
+   * - R2 No headroom for the tail at 1.2 V
+     - Start-up and every row at ss and 0 degrees Celsius.
+     - High
+     - Wide pairs near moderate inversion, 0.15 V across the tail at tt,
+       and a loop gain of 2.5 at ss at both temperatures.
+     - A schematic run of start-up and tuning at ss and 0 degrees Celsius.
+     - Open. The oscillator is not built.
+   * - R3 Code step above 4.0 MHz
+     - code_step near 2.4835 GHz with an LSB of 0.2 percent.
+     - High
+     - An LSB of 0.118 percent, every bit built from identical unit cells,
+       and the carries measured directly.
+     - The tuning bench's carry codes at every corner, and a superposition
+       test.
+     - Open. The caparray bench gives wilo_caparray_l a unit bit of
+       0.116 percent at tt and carry errors within 0.0061 LSB at tt, ff and
+       ss (clean clone of bf14e2c). The tuning bench is not built.
+   * - R4 Power-down leakage of the lv tail
+     - powerdown at ff and 85 degrees Celsius.
+     - High
+     - A footer switch under the tail and the boost branch, and a leakage
+       budget of 0.5 uA.
+     - The power-down bench on the schematic at ff and 85 degrees Celsius.
+     - Open. The oscillator is not built.
+   * - R5 A dead oscillator passes band_low
+     - open_cross_gate, with f_low_ghz printed as 0.
+     - High
+     - Every figure takes its value over an empty set, and a fault patches
+       the generator and the schematic together.
+     - A measurement test on a waveform that does not oscillate, and
+       open_cross_gate caught by the sign-off.
+     - Open. The tuning bench is not built.
+   * - R6 halved_tail may pass phase_noise
+     - Half the tail current costs about 6 dB from about -115 dBc/Hz,
+       which still meets the row.
+     - Medium
+     - None to the design, because the core is not weakened to catch a
+       fault. Both figures are recorded, and a fault that is not caught
+       stays listed as a miss.
+     - The halved_tail fault run.
+     - Open. The phase-noise bench is not built.
+   * - R7 Stray band_low rows
+     - Every run of the primitives and comparator configurations.
+     - High
+     - The rows were removed from those locked files.
+     - ``signoff run signoff/primitives.toml`` with no band_low item.
+     - Closed. The primitives run in CI reports no band_low item.
+   * - R8 Operating points on the extracted netlist
+     - phase_noise, because the sign-off renumbers the extracted devices.
+     - High
+     - A command bench that finds the devices by their terminal nets.
+     - phase_noise on the extracted netlist at tt, and a parser test with a
+       garbled netlist.
+     - Open. The phase-noise bench is not built.
+   * - R9 CI time on two cores
+     - About 200 core-minutes by estimate for the oscillator.
+     - Medium
+     - A run budget of at most 45 minutes on two cores, with every run
+       size set by a count.
+     - The run budget with measured times.
+     - Open. The run budget holds the measured times of the 21 primitive
+       cells and the oscillator's estimate.
+   * - R10 The npn comparator is off at the tank's common mode
+     - clock_swing at ss and 0 degrees Celsius.
+     - High
+     - AC-coupled inputs biased near 1.0 V, rppd loads and self-biased CMOS
+       stages.
+     - The clock bench at ss and 0 degrees Celsius.
+     - Open. The comparator is not built.
+   * - R11 Two faults of the specification dropped
+     - cut_cap_spacing and swapped_enable_vdd unbuilt and not pending.
+     - Medium
+     - Both restored beside the plan's own faults.
+     - Both caught in the sign-off's faults check.
+     - Half closed. cut_cap_spacing is caught by the primitives run in CI.
+       swapped_enable_vdd waits for the first oscillator layout.
+   * - R12 Seven bits cannot cover the band
+     - code_step and band_high at ss with the inductance 5 percent high and
+       50 fF on each tank node.
+     - High
+     - Eight bits (D0 to D7), and a bank unit with an on-to-off ratio of at
+       least 3 and an on-state quality factor of at least 40 at 2.48 GHz.
+     - The tank budget at every corner and both tolerance ends, the bank
+       unit's bench, and the tuning bench with and without the load.
+     - Open. The library's wilo_caparray_l reaches 609 fF on and 369 fF
+       off at tt (clean clone of bf14e2c), a ratio of 1.65. The tank budget
+       is not built.
+   * - R13 The cascode mirrors miss their ratio when fast and hot
+     - mirror_ratio at ff and 85 degrees Celsius: 1.82 percent for
+       wilo_mirror_s and wilo_mirror_m with VCAS held at 0.65 V.
+     - Medium
+     - The cascode gates now take IREF, and an rppd inside the cell drops
+       it to the mirror gates, so the cascode bias tracks V_GS of the
+       mirror devices at every corner. VCAS is no longer a port.
+     - The row mirror_ratio_hot of signoff/primitives.toml, which runs the
+       mirror bench at ff and 85 degrees Celsius in CI.
+     - Closed. On the extracted cells the row gives 0.432, 0.386 and
+       0.008 percent for s, m and l, and mirror_ratio stays within
+       0.552 percent at tt, ff and ss (``signoff run
+       signoff/primitives.toml --only spec``, 2026-12-25). The corner
+       crossings give at most 0.628 percent (studies/crossings).
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan and the specification, and each
+was checked by the hand calculation in its row or, for S3, by reading the
+circuit. None of the blocks concerned is built yet, so no simulation could
+show them. The rule that each adds is written into the description of its
+block, and each stays on the pending list until a bench shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 7 22 16 17
+
+   * - Case
+     - Failing case and hand check
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S1 Bare tank ports
+     - band_high with the comparator on the tank. 2.4835 GHz with 5 nH needs
+       0.82 pF. A load of 50 fF a side adds 25 fF across the tank,
+       3 percent, and lowers the frequency by 1.5 percent, so code 0 at
+       2.490 GHz falls to 2.453 GHz.
+     - High
+     - OUTP and OUTN carry at most 50 fF each, the comparator's extracted
+       input included. The load is charged to the capacitance budget, and
+       every oscillator bench runs both unloaded and loaded.
+     - The rows band_low_loaded and band_high_loaded of the tuning bench.
+     - Open, pending as oscillator:spec:band_high_loaded and
+       oscillator:spec:band_low_loaded.
+   * - S2 Common-mode, tail and bias noise
+     - phase_noise. With 20 MHz/mA of pushing, 0.55 nA/sqrt(Hz) of tail
+       noise gives 11 Hz/sqrt(Hz) of frequency noise, or -102 dBc/Hz at
+       1 MHz. A bias diode at a mirror ratio of 16 adds 16 times the tail's
+       own thermal noise power. A differential ISF has no DC or even terms,
+       so it scores this path as zero.
+     - High
+     - The phase-noise bench takes the ISF of every noise source between
+       its own terminals over a full period, includes the tail, the bias
+       diode and flicker noise, and sums the contributions.
+     - The row phase_noise_per_source of the phase-noise bench.
+     - Open, pending as oscillator:spec:phase_noise_per_source.
+   * - S3 Comparator disabled after running
+     - comparator_powerdown after a running period. The AC-coupled first
+       inverter holds its input near the trip point after EN falls, so
+       both of its transistors conduct far above 1 uA.
+     - High
+     - With EN low the first inverter's input is clamped to VSS, both
+       inverters stay powered, and the clock is driven low.
+     - The power-down bench measured after a running period.
+     - Open, pending as comparator:spec:powerdown_after_run.
+   * - S4 Inductance error
+     - band_low, band_high and code_step at the ends of the inductance
+       tolerance. The bank tunes 15 percent, the capacitor corners take
+       10 percent and the band 3.4 percent, which leaves 0.8 percent of
+       frequency each way, or 1.6 percent of inductance.
+     - High
+     - The inductor model carries a stated tolerance that covers the
+       closed-form model and the leads. The band and step rows run at both
+       ends of it, and the bank's range and segmentation are sized for
+       them.
+     - The row band_inductance_tolerance of the tuning bench.
+     - Open, pending as oscillator:spec:band_inductance_tolerance.
+   * - S5 Unloaded clock output
+     - clock_swing, duty_cycle and comparator_current with a real load. A
+       1.08 V swing into 100 fF within a 201 ps half period needs 0.54 mA
+       on average, and C V f at 2.4835 GHz is 0.3 mA of supply current.
+     - High
+     - The comparator's port table states the largest clock load, and the
+       clock bench drives it for clock_swing, duty_cycle and
+       comparator_current.
+     - The row clock_loaded of the clock bench.
+     - Open, pending as comparator:spec:clock_loaded.

@@ -1,0 +1,3 @@
+# Mirror rppd with a garbled length
+package require wilo
+wilo::main {wilo::build wilo_mirror_garbled $env(WILO_OUT) ihp-sg13g2 {wilo::mirror::draw 5.0 1.0 0.5 2 1 1.0 13u}}

@@ -11,7 +11,7 @@ make          # builds every layout, netlist and view from source into build/
 make check    # runs the tests and every sign-off configuration
 ```
 
-`make` creates a Python environment in .venv with the packages of requirements.txt, draws every layout with the Magic Tcl generators under tcl/wilo, and exports every schematic under xschem/ to a SPICE netlist. `make layouts`, `make netlists` and `make benches` run one stage each. PDK_ROOT must name the folder that holds the ihp-sg13g2 kit.
+`make` creates a Python environment in .venv with the packages of requirements.txt, draws every layout with the Magic Tcl generators under tcl/wilo, and exports every schematic under xschem/ to a SPICE netlist. `make layouts`, `make netlists` and `make benches` run one stage each, and `make check-layout` and `make check-rules` run the project's own layout checks. PDK_ROOT must name the folder that holds the ihp-sg13g2 kit.
 
 ## Tools
 
@@ -20,7 +20,7 @@ make check    # runs the tests and every sign-off configuration
 | Magic | Layout generators and extraction |
 | xschem | Schematics, symbols and netlist export |
 | ngspice | Benches |
-| KLayout and its Python module | The kit's DRC and LVS decks, the kit's npn13G2 PCell (layout/npn_devices.py, run as `klayout -b -r`), the rhigh implant step (layout/rhigh_layers.py) and the project's layout checks |
+| KLayout and its Python module | The kit's DRC and LVS decks, the kit's npn13G2 PCell (layout/npn_devices.py, run as `klayout -b -r`), the poly resistor layer step (layout/resistor_layers.py) and the project's layout checks |
 | netgen | LVS inside the sign-off |
 | signoff | The project's sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlists |
 | Python 3 with NumPy, SciPy and pytest | Measurement code and tests |
@@ -35,7 +35,8 @@ The sign-off is `signoff run signoff/NAME.toml` for each configuration in signof
 | layout | One Magic Tcl script for each top cell |
 | xschem | Schematics and symbols, and the netlist export |
 | benches | Sign-off decks and their Python measurement code |
-| checks | The project's own layout checks |
+| checks | The project's own layout checks and the measurement of two kit rules (LU.b and the wide-line spaces) |
 | signoff | Sign-off configurations, copies of the locked limits files, and the pending list |
-| docs | Datasheet, design review and run budget |
+| doc | Datasheets, the design review (doc/design_review.rst) and the run budget |
+| studies | Runs made outside CI, each with its script and report, such as the corner crossings |
 | tests | Unit tests, with inputs written here in tests/cases and planted faults in tests/faults |
