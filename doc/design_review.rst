@@ -103,7 +103,8 @@ Findings
        size set by a count.
      - The run budget with measured times.
      - Open. The run budget holds the measured times of the 21 primitive
-       cells and the oscillator's estimate.
+       cells (5 min 36 s for .ci/run at d0974a6) and the oscillator's
+       estimate.
    * - R10 The npn comparator is off at the tank's common mode
      - clock_swing at ss and 0 degrees Celsius.
      - High
@@ -140,9 +141,9 @@ Findings
        mirror bench at ff and 85 degrees Celsius in CI.
      - Closed. On the extracted cells the row gives 0.432, 0.386 and
        0.008 percent for s, m and l, and mirror_ratio stays within
-       0.552 percent at tt, ff and ss (``signoff run
-       signoff/primitives.toml --only spec``, 2026-12-25). The corner
-       crossings give at most 0.628 percent (studies/crossings).
+       0.552 percent at tt, ff and ss (.ci/run on a clean clone of
+       d0974a6). The corner crossings give at most 0.628 percent
+       (studies/crossings/run.sh at d0974a6).
 
 Cases of the second review
 --------------------------

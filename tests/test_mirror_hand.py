@@ -12,6 +12,9 @@ NETLISTS = ROOT / "build" / "netlist"
 TEMPERATURES = {"tt": 27, "ff": 0, "ss": 85}
 RESISTORS = {"tt": "typ", "ff": "bcs", "ss": "wcs"}
 RATIOS = {"s": 1, "m": 4, "l": 16}
+
+# R1 from the kit's 260 ohm per square, 13 and 10 squares
+RESISTANCE = {"s": 3380.0, "m": 3380.0, "l": 2600.0}
 MARGIN_V = 0.05
 
 
@@ -54,7 +57,8 @@ def operating_point(cells, folder, corner="tt", balanced=False):
     for cell in RATIOS:
         control += [f"let output_{cell} = -i(vo{cell})", f"echo output_{cell} = $&output_{cell}",
                     f"let reference_{cell} = i(vr{cell})", f"echo reference_{cell} = $&reference_{cell}",
-                    f"echo vgate_{cell} = $&v(x{cell}.g)", f"echo vout_{cell} = $&v(out_{cell})"]
+                    f"echo vgate_{cell} = $&v(x{cell}.g)", f"echo vout_{cell} = $&v(out_{cell})",
+                    f"echo viref_{cell} = $&v(ref_{cell})"]
         for device in ("m1", "m2", "m4"):
             for value in ("gm", "gmb", "gds", "vds", "vdss"):
                 name = f"{device}_{value}_{cell}"
@@ -76,6 +80,11 @@ def test_error_against_output_conductance(tmp_path):
     balanced = operating_point(netlists(), tmp_path / "balanced", balanced=True)
 
     for cell, ratio in RATIOS.items():
+        # Report the input voltage and the rppd's resistance
+        resistance = (low[f"viref_{cell}"] - low[f"vgate_{cell}"]) / low[f"reference_{cell}"]
+        print(f"{cell}: V(IREF) {low[f'viref_{cell}']:.4f} V, V(G) {low[f'vgate_{cell}']:.4f} V, R1 {resistance:.0f} ohm")
+        assert 0.5 * RESISTANCE[cell] < resistance < 2 * RESISTANCE[cell]
+
         # Check that the output at V(G) balances the mirror
         balance_pct = (balanced[f"output_{cell}"] / (ratio * balanced[f"reference_{cell}"]) - 1) * 100
         print(f"{cell}: error {balance_pct:.5f} % with the output at V(G) = {balanced[f'vgate_{cell}']:.4f} V")

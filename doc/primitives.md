@@ -100,7 +100,7 @@ Every device is built of two-finger units of 5 um fingers, so one unit is 10 um 
 | wilo_mirror_m | 2 | 8 | 1:4 | 20/1.0, 80/1.0 | 20/0.5, 80/0.5 | 1/13, 3.41 kOhm | 50 uA | 0.53 V | 0.33 V | 43.30 x 18.04 | 781.13 |
 | wilo_mirror_l | 1 | 16 | 1:16 | 10/1.0, 160/1.0 | 10/0.5, 160/0.5 | 1/10, 2.64 kOhm | 100 uA | 0.75 V | 0.47 V | 67.52 x 18.04 | 1218.1 |
 
-R1 is sized for the IREF of the table, so use each mirror at that current. The resistances are those of the schematic at tt, from the drop across R1 divided by IREF. The l mirror has the oscillator's bias ratio of 16: 100 uA into it gives the 1.6 mA tail of the plan's schematic sketch (WILO architecture, Oscillator, Sizing). The m mirror (1:4) and the s mirror (1:1) are for smaller bias branches, such as the mirrored tail of the limiting comparator, whose current the plan does not fix yet.
+R1 is sized for the IREF of the table, so use each mirror at that current. The resistances and V(IREF) are those of the schematic at tt at the bench's bias, printed by the hand check in tests/test_mirror_hand.py (`pytest -s`, 2026-12-25), which also requires R1 within a factor of 2 of the 3.38 and 2.60 kOhm that the kit's 260 ohm per square gives for 13 and 10 squares. The l mirror has the oscillator's bias ratio of 16: 100 uA into it gives the 1.6 mA tail of the plan's schematic sketch (WILO architecture, Oscillator, Sizing). The m mirror (1:4) and the s mirror (1:1) are for smaller bias branches, such as the mirrored tail of the limiting comparator, whose current the plan does not fix yet.
 
 The lowest output voltage is the output at which the ratio error is specified. Note that M1 and M2 sit within a few millivolts of the saturation voltage that the model reports (3.6 mV above it at tt, 0.8 mV at ff and 4.2 mV below it at ss for wilo_mirror_s), not 50 mV beyond it, because V_GS1 is shared between M1 and M3 and R1 gives M3 the room it needs when the devices are fast and hot. The drains of M1 and M2 stay equal, so the ratio holds. This is kept as a listed miss in tests/test_mirror_hand.py.
 
@@ -126,7 +126,7 @@ As the output rises, drain-induced barrier lowering in M4 lifts the drain of M2 
 
 Two hand checks in tests/test_mirror_hand.py run the bench on the schematic netlists at tt and compare it with figures from the schematic's operating point. The output conductance of the cascode, integrated from the output voltage at which the mirror balances (V(G), the drain of M3) down to the bench's output voltage, predicts -0.131 %, -0.131 % and -0.067 % for s, m and l, where the bench gives -0.131 %, -0.131 % and -0.067 %. A 0.5 ohm resistor added in the source of M2 of wilo_mirror_l (tests/cases/mirror/source_resistor.spice) shifts the figure by -0.684 %, and the hand estimate from gm, gmb and gds of M2 is -0.715 %. Both checks fail outside 0.9 to 1.1 times the hand figure.
 
-The figures of the tables come from `signoff run signoff/primitives.toml --only spec` (signoff 1.6c) on 2026-12-25, in the tree of the commit that made the cascode bias self-biased. The hand checks come from `pytest tests/test_mirror_hand.py` in the same tree.
+The figures of the tables come from `signoff run signoff/primitives.toml` (signoff 1.6c) run by .ci/run on a clean clone of commit d0974a6, on 2026-12-25. The hand checks come from `pytest tests/test_mirror_hand.py` at the same commit.
 
 ## Switched capacitor arrays
 
@@ -278,6 +278,8 @@ The layers follow the kit's deck, where PWell is the area outside NWell and PWel
 | wilo_npnpair_m, _l | 2.100 um | 17.900 um | 2.040 um on Metal1 | M1.e | 1.820 um |
 | wilo_npnpair_s | 2.100 um | 17.900 um | no wide line with a neighbour over a long enough run | | |
 | wilo_ring_n and wilo_ring_p, all sizes | no N+ area outside NWell | | no wide line with a neighbour over a long enough run | | |
+| wilo_npn13g2_nx2, _nx4 (device cells) | 2.100 um | 17.900 um | 2.040 um on Metal1 | M1.e | 1.820 um |
+| wilo_npn13g2_nx1 (device cell) | 2.100 um | 17.900 um | no wide line with a neighbour over a long enough run | | |
 
 The cap arrays come closest to a wide-line rule, with 10 nm to spare on Metal5, where the shield grid runs beside the straps. They hold the most N+ area of the library, and every unit carries its own tie, so their LU.b figure is the smallest of the MOS cells. The mirrors' figure is set by the centre of the rows, which lies about 8 um from the ring.
 
@@ -288,4 +290,28 @@ The tests in tests/test_rule_measure.py build their layouts from tests/cases/rul
 
 Note also that the kit's own LU.b check is looser than the rule's wording. It flags an N+ shape only when no part of it lies near a tie, and its octagonal sizing reaches up to about 8 % past 20 um, so it passes a layout 20.005 um away that this script fails.
 
-The figures of this section come from `make check-rules` on 2026-12-25, in the tree of the commit that added the script.
+The figures of this section come from `make check-rules` run by .ci/run on a clean clone of commit d0974a6, on 2026-12-25.
+
+## Corner crossings
+
+The locked corners pair fast devices with cold and best-case passives, and slow devices with hot and worst-case passives. The specification's ranges also allow the crossings of these, so every primitive bench was run once, outside CI, at each of them on the extracted cells:
+
+| Crossing | Devices | Passives (res, cap, hbt) | Temperature |
+|---|---|---|---|
+| ss_cold | ss | wcs | 0 C |
+| ff_hot | ff | bcs | 85 C |
+| ff_wcs | ff | wcs | 0 C and 85 C |
+| ss_bcs | ss | bcs | 0 C and 85 C |
+
+`bash studies/crossings/run.sh` runs them with `signoff sim` on studies/crossings/primitives.toml, which adds the corners ff_wcs and ss_bcs to the library's configuration, and writes studies/crossings/report.md. The worst magnitude of each row over every cell and temperature of a crossing is:
+
+| Row | Limit | ss_cold | ff_hot | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|
+| pair_offset | 200 uV | 18.96 uV | 19.38 uV | 19.38 uV | 19.18 uV |
+| pair_random_offset (sigma of 20 samples) | 2 mV | 1.617 mV | 1.677 mV | 1.677 mV | 1.674 mV |
+| mirror_ratio | 1 % | 0.347 % | 0.432 % | 0.466 % | 0.628 % |
+| cap_ratio | 1 % | 0.138 % | 0.051 % | 0.050 % | 0.170 % |
+| npn_offset | 200 uV | 0 uV | 0 uV | 0 uV | 0 uV |
+
+Every row is met at every crossing. The mirrors' largest error is 0.628 % (ss devices with best-case passives at 85 C), where the low rppd leaves M1 and M2 the least drain voltage. Before the cascode bias was taken from the rppd, ff_hot gave 1.82 % for wilo_mirror_s and wilo_mirror_m, which is why the configuration keeps that crossing as the row mirror_ratio_hot. The cap arrays' figures move by about 0.02 points from one run to the next, as they do at the locked corners. The figures come from `CORES=4 bash studies/crossings/run.sh` at commit d0974a6, on 2026-12-25.
+

@@ -4,21 +4,24 @@ CI must finish within 60 minutes on a machine with two cores, and the sign-off r
 
 ## Measured
 
-The times were measured on 2026-12-25 by .ci/run on a clean clone of commit 54be68b (all 21 cells of the library), with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME. The stage times are those that the sign-off prints for its checks.
+The times were measured on 2026-12-25 by .ci/run on a clean clone of commit d0974a6 (all 21 cells of the library), with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME. The stage times are those that the sign-off prints for its checks.
 
 | Configuration | Stage or bench | Runs | Time on two cores |
 |---|---|---|---|
-| all | unit tests (`pytest tests`), including the ngspice hand checks, the generator refusals and the rebuild of wilo_caparray_s with and without the cut_cap_spacing fault | 158 tests | 15.6 s |
-| primitives | drc, 21 cells | 21 | 15 s |
-| primitives | lvs, 21 cells | 21 | 28 s |
-| primitives | pex, extraction with wiring resistance | 21 | 31 s |
-| primitives | spec: pair and mirror at three corners, pair_mismatch with 20 samples, caparray with 12 codes at three corners, npnpair at three corners | 3 + 3 + 20 + 3 + 3 | 141 s |
-| primitives | faults missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the 21 layouts | 3 | 50 s |
-| all | whole .ci/run, including the Python environment, layouts and netlists | | 3 min 58 s |
+| all | unit tests (`pytest tests`), including the ngspice hand checks, the generator refusals, the rule measure's layouts and the rebuild of wilo_caparray_s with and without the cut_cap_spacing fault | 221 tests | 29.4 s |
+| all | `make check-rules` on 24 GDS files | 24 | 32 s |
+| primitives | drc, 21 cells | 21 | 22 s |
+| primitives | lvs, 21 cells | 21 | 42 s |
+| primitives | pex, extraction with wiring resistance | 21 | 47 s |
+| primitives | spec: pair and mirror at three corners, mirror again at ff and 85 C, pair_mismatch with 20 samples, caparray with 12 codes at three corners, npnpair at three corners | 3 + 4 + 20 + 3 + 3 | 182 s |
+| primitives | faults missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the 21 layouts | 3 | 56 s |
+| all | whole .ci/run, including the Python environment, layouts and netlists | | 5 min 36 s |
 
 The sign-off stages run side by side, so the stage times do not add up to the whole run. The caparray bench dominates the spec stage: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver. With the default sparse solver a first run had not finished the operating point of the l array after eight minutes.
 
-Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), and 3 min 48 s with eighteen cells (clean clone of bf14e2c).
+The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
+
+Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), 3 min 48 s with eighteen cells (bf14e2c) and 3 min 58 s with 21 cells before the rule measure (54be68b).
 
 ## Estimated for the oscillator
 
