@@ -6,14 +6,15 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = TCLLIBPATH=$(CURDIR)/tcl magic -dnull -noconsole -rcfile $(MAGICRC)
 
 LAYOUT_SCRIPTS := $(wildcard layout/wilo_*.tcl)
-CELLS := $(basename $(notdir $(LAYOUT_SCRIPTS)))
+CELLS := $(basename $(notdir $(LAYOUT_SCRIPTS))) wilo_coil
 GDS := $(CELLS:%=build/gds/%.gds)
+MODELS := build/models/inductor2.spice build/extracted/wilo_coil.spice
 PACKAGE := $(wildcard tcl/wilo/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layouts netlists benches check check-layout check-rules test signoff kit clean
+.PHONY: all venv layouts netlists models benches check check-layout check-rules test signoff kit clean
 
-all: venv layouts netlists
+all: venv layouts netlists models
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2" >&2; exit 1; }
@@ -48,6 +49,26 @@ build/gds/npn/wilo_npn13g2_nx%.gds: layout/npn_devices.py | kit
 	@test -f $@ || { cat build/log/npn_nx$*.log >&2; echo "layout/npn_devices.py wrote no $@" >&2; exit 1; }
 
 build/gds/wilo_npnpair_s.gds build/gds/wilo_npnpair_m.gds build/gds/wilo_npnpair_l.gds: $(NPN_DEVICES)
+
+# Coil from the kit's inductor2 PCell, with pads and a substrate ring
+build/gds/wilo_coil.gds: layout/inductor2.py layout/coil.json | kit
+	@mkdir -p build/gds build/log
+	@echo "layout wilo_coil"
+	@WILO_COIL=layout/coil.json WILO_OUT=build/gds klayout -b -r layout/inductor2.py > build/log/wilo_coil.log 2>&1 || { cat build/log/wilo_coil.log >&2; exit 1; }
+	@test -f $@ || { cat build/log/wilo_coil.log >&2; echo "layout/inductor2.py wrote no $@" >&2; exit 1; }
+
+# Closed-form model of the coil, which the kit does not have, and the
+# coil's extraction from it
+models: $(MODELS)
+
+build/models/inductor2.spice: models/inductor2.tcl layout/coil.json $(PACKAGE)
+	@mkdir -p build/models
+	TCLLIBPATH=$(CURDIR)/tcl tclsh models/inductor2.tcl layout/coil.json $@
+
+# The coil's own extraction, from the same model
+build/extracted/wilo_coil.spice: models/wilo_coil.tcl layout/coil.json $(PACKAGE)
+	@mkdir -p build/extracted
+	TCLLIBPATH=$(CURDIR)/tcl tclsh models/wilo_coil.tcl layout/coil.json $@
 
 # Netlists from the schematics
 netlists: build/netlist/exported

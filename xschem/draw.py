@@ -1,5 +1,7 @@
-"""Schematics and symbols of the primitives."""
+"""Schematics and symbols of the primitives and the coil."""
 
+import json
+import pathlib
 import sys
 
 out = sys.argv[1] if len(sys.argv) > 1 else "xschem"
@@ -32,6 +34,7 @@ INVERTER_L = "0.13u"
 MIRROR_L = "1u"
 CASCODE_L = "0.5u"
 MIRROR_RESISTOR_W = "1u"
+COIL = json.loads((pathlib.Path(__file__).resolve().parent.parent / "layout" / "coil.json").read_text())
 count = [0]
 
 def text(s, x, y, size):
@@ -344,6 +347,35 @@ def caparray_sym(size):
     body += f"T {{@name}} 85 {-half - 15} 0 0 0.2 0.2 {{}}\n"
     return body
 
+def coil_sch(cell):
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -260, 0.6)
+    body += text(f"Octagonal coil of the kit's inductor2 PCell: w={COIL['w']}u, s={COIL['s']}u, d={COIL['d']}u and "
+                 f"{COIL['nr_r']} turns", -480, -210, 0.3)
+    body += text("The kit has no inductor model: simulations use the closed-form model that tcl/wilo/inductor.tcl writes", -480, -180, 0.3)
+    body += text("VSS is the substrate under the coil and the ptap ring around it", -480, -150, 0.3)
+    body += text(NOTE, -480, -120, 0.3)
+    for i, lab in enumerate(("LA", "LB", "VSS")):
+        body += f"C {{iopin.sym}} -460 {-40 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += (f"C {{sg13g2_pr/inductor.sym}} 100 60 0 0 {{name=L1\nm=1\nspiceprefix=X\ndevice=inductor2\n"
+             f"w={COIL['w']}u\ns={COIL['s']}u\nd={COIL['d']}u\nnr_r={COIL['nr_r']}\n}}\n")
+    body += wire(100, 30, 100, -10, "LA") + label(100, -10, "LA", 1)
+    body += wire(100, 90, 100, 130, "LB") + label(100, 130, "LB", 1)
+    body += wire(130, 90, 200, 90, "VSS") + label(200, 90, "VSS", 1)
+    return body
+
+def coil_sym():
+    body = sym_header() + box(-40, -40, 40, 40)
+    body += pins([
+        ("LA", 0, -60, "inout", 0, -40, 2.5, -37.5, 0),
+        ("LB", 0, 60, "inout", 0, 40, 2.5, 27.5, 0),
+        ("VSS", 60, 0, "inout", 40, 0, 37.5, -7.5, 1),
+    ])
+    body += "T {@symname} 0 -10 0 0 0.2 0.2 {hcenter=true}\n"
+    body += "T {@name} 45 -55 0 0 0.2 0.2 {}\n"
+    return body
+
 # Write every cell
 for polarity in "np":
     for size in "sml":
@@ -376,3 +408,7 @@ for size in "sml":
     print(f"draw: {cell}")
     open(f"{out}/{cell}.sch", "w").write(npnpair_sch(cell, size))
     open(f"{out}/{cell}.sym", "w").write(npnpair_sym())
+cell = "wilo_coil"
+print(f"draw: {cell}")
+open(f"{out}/{cell}.sch", "w").write(coil_sch(cell))
+open(f"{out}/{cell}.sym", "w").write(coil_sym())

@@ -1,6 +1,6 @@
 # wilo_osc
 
-wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with a fixed cap_cmim capacitor and a seven-bit bank of switched cap_cmim units. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block is not built yet. This page holds the rules that its design and benches must keep.
+wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with a fixed cap_cmim capacitor and an eight-bit bank of switched cap_cmim units. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block is not built yet. Its coil and the coil's model are built, and this page also holds the rules that the rest of its design and benches must keep.
 
 ## Ports
 
@@ -10,7 +10,7 @@ wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is 
 | VSS | supply | Ground and substrate |
 | EN | input | High enables the oscillator |
 | IBIAS | input | Reference current from the platform |
-| D0 to D6 | input | Cap-bank code, D6 is the most significant bit |
+| D0 to D7 | input | Cap-bank code, D7 is the most significant bit, a high bit adds capacitance |
 | OUTP, OUTN | output | Tank nodes, each loaded by at most 50 fF |
 
 ## Load on the tank
@@ -24,3 +24,70 @@ The coil's lumped model comes from closed-form expressions, and Magic extracts n
 ## Phase noise
 
 The phase-noise bench takes the impulse sensitivity function of every noise source between its own terminals over a full period, not only across the tank. The tail, the bias diode and the flicker noise of every device are among the sources, and their contributions are summed. A common-mode injection has DC and even terms that a differential injection cannot show, and these carry flicker noise and tail noise near 2f0 into phase noise.
+
+## Coil
+
+The coil is the kit's inductor2 PCell, an octagonal spiral on TopMetal2 with its leads brought out on TopMetal1. layout/inductor2.py draws it with `klayout -b -r` from the geometry in layout/coil.json, extends each lead by a 10 x 10 um TopMetal2 pad outside the IND marker, and places a ptap ring 5 um outside the coil and its pads. The cell is wilo_coil.
+
+| Port | Description |
+|---|---|
+| LA, LB | The two ends of the spiral, on the TopMetal2 pads |
+| VSS | Substrate under the coil, on the ptap ring's Metal1 |
+
+| Parameter | Value |
+|---|---|
+| Width w | 10 um |
+| Space s | 2.1 um |
+| Inner diameter d | 160 um |
+| Turns nr_r | 4 |
+| Outer diameter of the spiral | 252.6 um |
+| Cell, ring included | 324.24 x 335.24 um, 108,700 um2 |
+
+signoff/oscillator.toml checks wilo_coil with the kit's DRC deck, and its LVS with the kit's KLayout deck, which recognises inductor2. Magic cannot extract an inductor, so the cell's extracted netlist (build/extracted/wilo_coil.spice) is written from the model by models/wilo_coil.tcl: the model with its oxide and substrate branches drawn out as elements, and the capacitance of the two pads. It holds 134 fF of capacitance against the 101 fF that Magic finds on the coil's metal, and the sign-off requires at least half of Magic's figure. In `signoff run signoff/oscillator.toml` the coil passes drc, lvs and pex.
+
+## Inductor model
+
+The kit has no inductor model, and no field solver is installed. tcl/wilo/inductor.tcl therefore writes a lumped model of inductor2 from closed-form expressions, and every figure of this section is a figure of that model, not of a measurement or a field solution. `make models` writes it to build/models/inductor2.spice as a subcircuit named inductor2, with the kit symbol's ports (p, m and the substrate) and parameters (w, s, d, nr_r). The subcircuit evaluates the same expressions from its parameters, so a bench can change the geometry. The parameter ltol moves the inductance by a fraction, and a bench sets it to -0.05 or +0.05 for the two ends of the model's stated tolerance of plus and minus 5 percent.
+
+The model is the usual pi model: the inductance L in series with the resistance R between the ports, the underpass capacitance across them, and at each port half of the oxide capacitance in series with the substrate's resistance and capacitance in parallel.
+
+| Element | Expression | Source |
+|---|---|---|
+| Inductance | L = K1 mu0 n^2 d_avg / (1 + K2 rho), with K1 = 2.25 and K2 = 3.55 for an octagon, d_avg the mean of the inner and outer diameters and rho their difference over their sum | Simple Accurate Expressions for Planar Spiral Inductances (Mohan, Hershenson, Boyd and Lee), Section II, the modified Wheeler expression and its table of coefficients |
+| Second estimate of the inductance | L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2), with c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19 for an octagon | The same paper, Section III, the current-sheet expression |
+| Conductor length | l = 8 tan(pi / 8) d_avg n, the perimeter of an octagon at the mean diameter | Geometry |
+| Series resistance | R = rho_m l / (w delta (1 - exp(-t / delta))), with delta = sqrt(rho_m / (pi f0 mu0)), rho_m = R_sheet t (1 + TCR (T - 27 C)), R_sheet = 11 mohm per square and t = 3 um | Physical Modeling of Spiral Inductors on Silicon (Yue and Wong), Section II, for the skin effect; the kit's Magic extraction rules for TopMetal2's sheet resistance; the kit's resistor model library (subcircuit Rparasitic) for TCR = 3.53e-3 per kelvin |
+| Oxide capacitance | C_ox = 3.233 aF/um2 times l w, plus 31.175 aF/um along the outer edge of the outer turn and the inner edge of the inner turn, half at each port | Yue and Wong, Section II; the kit's Magic extraction rules for TopMetal2's area and perimeter capacitance to substrate |
+| Underpass capacitance | C_s = (n - 1) w^2 times 12.965 aF/um2 | Yue and Wong, Section II; the kit's Magic extraction rules for TopMetal2 over TopMetal1 |
+| Substrate | C_sub = eps_si l w / h and R_sub = rho_sub h / (l w), halved and doubled at each port, with rho_sub = 50 ohm cm and h = 100 um | Yue and Wong, Section II. The resistivity and depth are assumptions of this model and were not checked against the kit |
+
+The temperature enters through the resistance alone. The subcircuit gives R1 its value at 27 degrees Celsius and a linear temperature coefficient fitted through 27 and 85 degrees Celsius, so it is exact at both and 0.16 percent above the closed form at 0 degrees Celsius.
+
+### Figures of the chosen coil
+
+The figures are those of the model at 2.44 GHz, with the substrate grounded and the ports driven differentially. L and R are the reactance over omega and the resistance of that impedance, so the oxide and substrate branches are included.
+
+| Temperature | ltol | L (nH) | R (ohm) | Q | Self-resonance (GHz) |
+|---|---|---|---|---|---|
+| 0 C | -0.05 | 4.993 | 6.327 | 12.10 | 22.88 |
+| 0 C | 0 | 5.259 | 6.391 | 12.62 | 22.30 |
+| 0 C | +0.05 | 5.526 | 6.458 | 13.12 | 21.76 |
+| 27 C | -0.05 | 4.993 | 6.746 | 11.35 | 22.88 |
+| 27 C | 0 | 5.259 | 6.810 | 11.84 | 22.29 |
+| 27 C | +0.05 | 5.526 | 6.878 | 12.32 | 21.76 |
+| 85 C | -0.05 | 4.992 | 7.625 | 10.04 | 22.87 |
+| 85 C | 0 | 5.258 | 7.691 | 10.48 | 22.29 |
+| 85 C | +0.05 | 5.525 | 7.760 | 10.91 | 21.76 |
+
+The series inductance is 5.194 nH by the modified Wheeler expression and 5.176 nH by the current-sheet expression, 0.35 percent apart. The series resistance is 6.077 ohm at 2.44 GHz and 3.008 ohm at DC (27 degrees Celsius). These figures come from `make models`, which prints them, on 2026-12-25 in the tree of the commit that added the model.
+
+Three comparisons check the model:
+
+- tests/test_inductor_model.py works out the modified Wheeler expression by hand for this coil (d_out = 252.6 um, 5.1943 nH) and requires the model within 1 percent, and the current-sheet estimate within 5 percent.
+- The same test runs ngspice on the written subcircuit at 2.44 GHz and over 1 to 100 GHz, at 27 and 85 degrees Celsius, and requires L within 1 percent, Q within 2 percent and the self-resonance within 2 percent of the closed form. At 27 degrees Celsius ngspice gives 5.2590 nH, Q = 11.839 and 22.26 GHz against 5.2590 nH, 11.839 and 22.29 GHz (`pytest -s tests/test_inductor_model.py`, 2026-12-25), so a factor of 2 or a resistance in the wrong branch shows. A second run checks that ltol = 0.05 moves the inductance by 5 percent.
+- For the PCell's smallest geometry (w = 2 um, s = 2.1 um, d = 15.48 um, one turn) the kit's PCell states an estimate of 33.3 pH, and the model gives 35 pH.
+
+The tolerance of plus and minus 5 percent covers the difference between the two expressions, a few percent of error that Mohan and others give for the modified Wheeler expression, and about 0.1 nH of leads to the core and the bank that no extraction gives. The substrate branch is the weakest part of the model, because the kit gives no substrate parameters, and it sets much of the loss at 85 degrees Celsius.
+
+The model's tests refuse a width below 2.0 um, a space below 2.1 um, an inner diameter below the PCell's own minimum for the width, space and turns, a turn count that is not a whole number of at least 1, a garbled number and the made-up kit name nokit, each with a message that names the rule.
+
