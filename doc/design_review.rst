@@ -41,7 +41,11 @@ Findings
        tank that needs more.
      - A sizing-code test that refuses a 2.5 nH tank, and the tail sweep
        study at tt.
-     - Open. The sizing code and the oscillator are not built.
+     - Open. The coil is chosen (w = 10 um, s = 2.1 um, d = 160 um, four
+       turns), and its model gives 5.26 nH with Q = 10.5 at 2.44 GHz and
+       85 degrees Celsius, a parallel resistance of 845 ohms for the coil
+       alone (doc/oscillator.md, Inductor model). The bank's losses, the
+       sizing code and the oscillator are not built.
    * - R2 No headroom for the tail at 1.2 V
      - Start-up and every row at ss and 0 degrees Celsius.
      - High
@@ -128,8 +132,10 @@ Findings
      - The tank budget at every corner and both tolerance ends, the bank
        unit's bench, and the tuning bench with and without the load.
      - Open. The library's wilo_caparray_l reaches 609 fF on and 369 fF
-       off at tt (clean clone of bf14e2c), a ratio of 1.65. The tank budget
-       is not built.
+       off at tt (clean clone of bf14e2c), a ratio of 1.65. The coil and
+       its model are built, and a first hand budget asks for a ratio of
+       1.63 to 1.91 (doc/oscillator.md, Tank budget). The re-sized bank
+       unit and the eight-bit bank are not built (R14).
    * - R13 The cascode mirrors miss their ratio when fast and hot
      - mirror_ratio at ff and 85 degrees Celsius: 1.82 percent for
        wilo_mirror_s and wilo_mirror_m with VCAS held at 0.65 V.
@@ -144,6 +150,22 @@ Findings
        0.552 percent at tt, ff and ss (.ci/run on a clean clone of
        d0974a6). The corner crossings give at most 0.628 percent
        (studies/crossings/run.sh at d0974a6).
+
+   * - R14 A ratio of 3 with an on-state Q of 40 is beyond the bank
+       switch
+     - The bank unit of R12. At schematic level the product of (ratio - 1)
+       and the on-state Q is 38 to 109 with a MOS bias, below the 80 that
+       the target needs at every corner. The rhigh bias reaches higher
+       ratios only by a Q of 3 to 8 with the bit off, which would set R_eq
+       at code 0.
+     - High
+     - A MOS-biased unit sized for a ratio of about 2, which the hand
+       budget allows when the pairs, wiring and fixed capacitor stay
+       within about 0.3 pF.
+     - studies/bank_unit/explore.py and its report, and the extracted
+       unit's bench that is still to come.
+     - Open. Found in this project's own study of the unit
+       (doc/oscillator.md, Bank unit). The extracted unit is not built.
 
 Cases of the second review
 --------------------------
@@ -208,7 +230,10 @@ block, and each stays on the pending list until a bench shows it.
        ends of it, and the bank's range and segmentation are sized for
        them.
      - The row band_inductance_tolerance of the tuning bench.
-     - Open, pending as oscillator:spec:band_inductance_tolerance.
+     - Open, pending as oscillator:spec:band_inductance_tolerance. The
+       inductor model carries the tolerance as its parameter ltol, which a
+       bench sets to -0.05 or +0.05 (tests/test_inductor_model.py checks
+       that it moves the inductance by 5 percent in ngspice).
    * - S5 Unloaded clock output
      - clock_swing, duty_cycle and comparator_current with a real load. A
        1.08 V swing into 100 fF within a 201 ps half period needs 0.54 mA

@@ -79,7 +79,7 @@ The figures are those of the model at 2.44 GHz, with the substrate grounded and 
 | 85 C | 0 | 5.258 | 7.691 | 10.48 | 22.29 |
 | 85 C | +0.05 | 5.525 | 7.760 | 10.91 | 21.76 |
 
-The series inductance is 5.194 nH by the modified Wheeler expression and 5.176 nH by the current-sheet expression, 0.35 percent apart. The series resistance is 6.077 ohm at 2.44 GHz and 3.008 ohm at DC (27 degrees Celsius). These figures come from `make models`, which prints them, on 2026-12-25 in the tree of the commit that added the model.
+The coil alone gives a parallel resistance Q omega L of 845 ohms at 85 degrees Celsius and 955 ohms at 27 degrees Celsius, before the bank's losses and the core's load are added. The series inductance is 5.194 nH by the modified Wheeler expression and 5.176 nH by the current-sheet expression, 0.35 percent apart. The series resistance is 6.077 ohm at 2.44 GHz and 3.008 ohm at DC (27 degrees Celsius). These figures come from `make models`, which prints them, on 2026-12-25 in the tree of the commit that added the model.
 
 Three comparisons check the model:
 
@@ -90,4 +90,42 @@ Three comparisons check the model:
 The tolerance of plus and minus 5 percent covers the difference between the two expressions, a few percent of error that Mohan and others give for the modified Wheeler expression, and about 0.1 nH of leads to the core and the bank that no extraction gives. The substrate branch is the weakest part of the model, because the kit gives no substrate parameters, and it sets much of the loss at 85 degrees Celsius.
 
 The model's tests refuse a width below 2.0 um, a space below 2.1 um, an inner diameter below the PCell's own minimum for the width, space and turns, a turn count that is not a whole number of at least 1, a garbled number and the made-up kit name nokit, each with a message that names the rule.
+
+## Tank budget, first pass
+
+The tank must reach 2.4835 GHz with code 0 at ss (capacitors 10 percent high), with the inductance at the high end of its tolerance and 50 fF on each tank node, and 2.400 GHz with the all-ones code at ff (capacitors 10 percent low), with the inductance at its low end and no load. With the series inductance of 5.194 nH from the coil's model, these two ends ask for:
+
+| End | Condition | Total differential capacitance |
+|---|---|---|
+| Code 0 | ss, L = 5.454 nH, 25 fF of load across the tank | at most 0.753 pF, so at most 0.662 pF of the tank's own at tt |
+| All-ones code | ff, L = 4.934 nH, no load | at least 0.891 pF, so at least 0.990 pF at tt |
+
+The bank must therefore swing at least 0.328 pF at tt. Over 255 steps that is a step of 1.29 fF, or 2.34 MHz at 2.4835 GHz with the capacitors at their high end, which meets the 4.0 MHz of the code_step row with room for carry errors and mismatch. The bank's off capacitance and the rest of the tank (the pairs, the coil, the wiring and a fixed capacitor) share the 0.662 pF of code 0:
+
+| Part | Differential capacitance at tt | Source |
+|---|---|---|
+| Coil | 9.8 fF | The model's self-resonance of 22.3 GHz with 5.194 nH |
+| Load | 0 or 25 fF | 50 fF on each tank node |
+| Pairs, wiring and fixed capacitor | R | Not sized yet |
+| Bank, all off | at most 0.662 pF minus R | |
+| Bank, all on | the off capacitance plus at least 0.328 pF | |
+
+The bank's on-to-off ratio must then be at least 1.63 if R is 0.14 pF, 1.71 if R is 0.20 pF and 1.91 if R is 0.30 pF. These figures are a hand calculation from the model's inductance, with each corner taken as 10 percent on every capacitance and the coil's own capacitance left at its tt value. The sizing code of the core replaces R with its own figure.
+
+## Bank unit
+
+The bank unit of the primitive library reaches an on-to-off ratio of 1.65 in the l array and a quality factor of about 31 with every bit off, where the ratio of the unit's schematic is about 3. The layout adds about 1.5 fF of wiring to each unit, and the distributed capacitance of the rhigh bias resistors loads the switch nodes. At 2.48 GHz an rhigh resistor behaves as a distributed RC line, whose first few micrometres set its loss whatever its length, so it also sets the unit's Q with the bit off.
+
+studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models at 2.48 GHz, at tt and at ss and ff with 0 and 85 degrees Celsius, and writes studies/bank_unit/report.md. It compares the rhigh bias with a MOS bias, in which a long sg13_lv_pmos pulls each switch node to VDD while the bit is off and a small sg13_lv_nmos pulls it to VSS while the bit is on. The least figures over the five corners are:
+
+| Unit | MIM side | Switch W | Ratio | Q, bit on | Q, bit off |
+|---|---|---|---|---|---|
+| Library unit, rhigh bias | 2.2 um | 3.0 um | 2.85 | 61.6 | 5.4 |
+| rhigh bias | 1.6 um | 1.0 um | 2.67 | 34.9 | 3.2 |
+| rhigh bias | 1.8 um | 1.5 um | 2.81 | 43.2 | 3.7 |
+| MOS bias | 1.6 um | 1.0 um | 1.88 | 35.0 | 39.3 |
+| MOS bias | 1.8 um | 1.5 um | 2.01 | 43.3 | 40.7 |
+| MOS bias | 2.2 um | 3.0 um | 2.18 | 61.6 | 48.3 |
+
+Two things follow. With either bias, the switch's junctions bound the product of (ratio - 1) and the on-state Q, because a wider switch lowers its resistance and adds junction capacitance in the same proportion. With the MOS bias the product is 38 to 109, and a ratio of 3 with a Q of 40 needs 80 at every corner, which no point of the sweep reaches. The rhigh bias shows higher ratios only because its resistors absorb part of the switch nodes' capacitance, and that costs a Q of 3 to 8 with the bit off. At code 0 the whole bank is off, so such a bank would lower the tank's R_eq far more than the coil does. The MOS bias keeps Q above 39 with the bit off. The next step is therefore a MOS-biased unit sized for a ratio of about 2, which the hand budget above allows when the rest of the tank stays within about 0.3 pF, measured on its extracted layout at tt, ff and ss. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` on 2026-12-25, and the extracted unit, the eight-bit bank and the loaded R_eq are not built yet.
 

@@ -1,0 +1,46 @@
+# Bank unit study
+
+Written by studies/bank_unit/explore.py, which is run in place of editing this file, at commit 3f644f4. Every figure is of the unit's schematic with the kit's models at 2.48 GHz, with no layout parasitics, and (ratio - 1) Q on is the switch's figure of merit.
+
+| Design | MIM side (um) | Switch W (um) | Bias | Corner | C on (fF) | Q on | C off (fF) | Q off | Ratio | (ratio - 1) Q on |
+|---|---|---|---|---|---|---|---|---|---|---|
+| library unit | 2.2 | 3.0 | rhigh 2 x 17.0 um | tt 27 C | 3.805 | 78.9 | 1.233 | 6.8 | 3.09 | 165 |
+| library unit | 2.2 | 3.0 | rhigh 2 x 17.0 um | ss 85 C | 4.168 | 61.6 | 1.277 | 7.1 | 3.26 | 139 |
+| library unit | 2.2 | 3.0 | rhigh 2 x 17.0 um | ss 0 C | 4.167 | 72.2 | 1.260 | 7.9 | 3.31 | 167 |
+| library unit | 2.2 | 3.0 | rhigh 2 x 17.0 um | ff 0 C | 3.442 | 92.0 | 1.194 | 6.1 | 2.88 | 173 |
+| library unit | 2.2 | 3.0 | rhigh 2 x 17.0 um | ff 85 C | 3.443 | 78.2 | 1.209 | 5.4 | 2.85 | 144 |
+| rhigh, small MIM | 1.6 | 1.0 | rhigh 2 x 17.0 um | tt 27 C | 2.046 | 45.0 | 0.687 | 3.9 | 2.98 | 89 |
+| rhigh, small MIM | 1.6 | 1.0 | rhigh 2 x 17.0 um | ss 85 C | 2.238 | 34.9 | 0.704 | 4.0 | 3.18 | 76 |
+| rhigh, small MIM | 1.6 | 1.0 | rhigh 2 x 17.0 um | ss 0 C | 2.238 | 40.6 | 0.688 | 4.3 | 3.25 | 91 |
+| rhigh, small MIM | 1.6 | 1.0 | rhigh 2 x 17.0 um | ff 0 C | 1.855 | 53.2 | 0.677 | 3.6 | 2.74 | 93 |
+| rhigh, small MIM | 1.6 | 1.0 | rhigh 2 x 17.0 um | ff 85 C | 1.855 | 45.4 | 0.693 | 3.2 | 2.67 | 76 |
+| rhigh, small MIM | 1.6 | 2.0 | rhigh 2 x 17.0 um | tt 27 C | 2.048 | 95.0 | 0.843 | 6.1 | 2.43 | 136 |
+| rhigh, small MIM | 1.6 | 2.0 | rhigh 2 x 17.0 um | ss 85 C | 2.240 | 74.2 | 0.876 | 6.3 | 2.56 | 115 |
+| rhigh, small MIM | 1.6 | 2.0 | rhigh 2 x 17.0 um | ss 0 C | 2.239 | 86.7 | 0.863 | 6.9 | 2.60 | 138 |
+| rhigh, small MIM | 1.6 | 2.0 | rhigh 2 x 17.0 um | ff 0 C | 1.856 | 111.2 | 0.816 | 5.6 | 2.27 | 142 |
+| rhigh, small MIM | 1.6 | 2.0 | rhigh 2 x 17.0 um | ff 85 C | 1.856 | 94.7 | 0.828 | 5.0 | 2.24 | 118 |
+| rhigh, small MIM | 1.8 | 1.5 | rhigh 2 x 17.0 um | tt 27 C | 2.573 | 55.5 | 0.831 | 4.5 | 3.10 | 116 |
+| rhigh, small MIM | 1.8 | 1.5 | rhigh 2 x 17.0 um | ss 85 C | 2.815 | 43.2 | 0.855 | 4.7 | 3.29 | 99 |
+| rhigh, small MIM | 1.8 | 1.5 | rhigh 2 x 17.0 um | ss 0 C | 2.815 | 50.4 | 0.838 | 5.2 | 3.36 | 119 |
+| rhigh, small MIM | 1.8 | 1.5 | rhigh 2 x 17.0 um | ff 0 C | 2.330 | 65.2 | 0.814 | 4.1 | 2.86 | 121 |
+| rhigh, small MIM | 1.8 | 1.5 | rhigh 2 x 17.0 um | ff 85 C | 2.330 | 55.6 | 0.830 | 3.7 | 2.81 | 101 |
+| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | tt 27 C | 2.046 | 45.2 | 1.031 | 43.1 | 1.98 | 45 |
+| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | ss 85 C | 2.237 | 35.0 | 1.069 | 53.0 | 2.09 | 38 |
+| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | ss 0 C | 2.238 | 40.8 | 1.070 | 39.3 | 2.09 | 45 |
+| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | ff 0 C | 1.855 | 53.5 | 0.987 | 40.6 | 1.88 | 47 |
+| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | ff 85 C | 1.855 | 45.5 | 0.986 | 53.1 | 1.88 | 40 |
+| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | tt 27 C | 2.048 | 95.2 | 1.122 | 56.6 | 1.82 | 79 |
+| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | ss 85 C | 2.240 | 74.2 | 1.173 | 70.0 | 1.91 | 68 |
+| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | ss 0 C | 2.239 | 86.9 | 1.173 | 51.8 | 1.91 | 79 |
+| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | ff 0 C | 1.856 | 111.5 | 1.066 | 53.1 | 1.74 | 82 |
+| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | ff 85 C | 1.856 | 94.8 | 1.066 | 69.6 | 1.74 | 70 |
+| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | tt 27 C | 2.573 | 55.7 | 1.209 | 44.3 | 2.13 | 63 |
+| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | ss 85 C | 2.815 | 43.3 | 1.252 | 54.9 | 2.25 | 54 |
+| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | ss 0 C | 2.815 | 50.6 | 1.253 | 40.7 | 2.25 | 63 |
+| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | ff 0 C | 2.330 | 65.5 | 1.160 | 41.4 | 2.01 | 66 |
+| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | ff 85 C | 2.330 | 55.7 | 1.159 | 54.2 | 2.01 | 56 |
+| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | tt 27 C | 3.805 | 79.0 | 1.642 | 52.4 | 2.32 | 104 |
+| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | ss 85 C | 4.168 | 61.6 | 1.702 | 65.9 | 2.45 | 89 |
+| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | ss 0 C | 4.167 | 72.4 | 1.702 | 48.6 | 2.45 | 105 |
+| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | ff 0 C | 3.442 | 92.2 | 1.575 | 48.3 | 2.18 | 109 |
+| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | ff 85 C | 3.443 | 78.3 | 1.576 | 63.4 | 2.18 | 93 |
