@@ -134,7 +134,8 @@ Findings
      - Open. The library's wilo_caparray_l reaches 609 fF on and 369 fF
        off at tt (clean clone of bf14e2c), a ratio of 1.65. The coil and
        its model are built, and a first hand budget asks for a ratio of
-       1.63 to 1.91 (doc/oscillator.md, Tank budget). The re-sized bank
+       1.63 to 1.91 with 0.14 to 0.30 pF in the rest of the tank
+       (doc/oscillator.md, Tank budget). The re-sized bank
        unit and the eight-bit bank are not built (R14).
    * - R13 The cascode mirrors miss their ratio when fast and hot
      - mirror_ratio at ff and 85 degrees Celsius: 1.82 percent for
@@ -151,17 +152,19 @@ Findings
        d0974a6). The corner crossings give at most 0.628 percent
        (studies/crossings/run.sh at d0974a6).
 
-   * - R14 A ratio of 3 with an on-state Q of 40 is beyond the bank
-       switch
-     - The bank unit of R12. At schematic level the product of (ratio - 1)
-       and the on-state Q is 38 to 109 with a MOS bias, below the 80 that
-       the target needs at every corner. The rhigh bias reaches higher
-       ratios only by a Q of 3 to 8 with the bit off, which would set R_eq
-       at code 0.
+   * - R14 A ratio of 3 with an on-state Q of 40 at the step that eight
+       bits need
+     - The bank unit of R12. At schematic level the rhigh bias gives a Q
+       of 3 to 8 with the bit off, which would set R_eq at code 0. With an
+       nmos source-follower bias the unit reaches a ratio of 3.29 with a Q
+       of 39.9, but only with 2.2 um plates, whose step of 2.4 to 3.4 fF is
+       twice the 1.3 fF that eight bits need. At that step the least ratio
+       is 2.57 to 2.65.
      - High
-     - A MOS-biased unit sized for a ratio of about 2, which the hand
-       budget allows when the pairs, wiring and fixed capacitor stay
-       within about 0.3 pF.
+     - An nmos-biased unit of about 1.6 um plates and a 1.2 um switch,
+       whose ratio of about 2.6 the hand budget allows while the pairs,
+       wiring and fixed capacitor stay within about 0.4 pF, and a layout
+       that keeps the wiring of each unit well below the library's 1.5 fF.
      - studies/bank_unit/explore.py and its report, and the extracted
        unit's bench that is still to come.
      - Open. Found in this project's own study of the unit

@@ -15,8 +15,12 @@ PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 MIN_MIM = 1.14
 MIN_GATE = 0.13
 
-# Design points: MIM side, switch width, bias kind (rhigh segment length, or
-# the pull-up and pull-down lengths of the MOS bias) in um
+# Design points: MIM side, switch width, bias kind and its length in um
+#
+# The rhigh bias ties each switch node to GB through two segments. The mos
+# bias pulls each node to VDD through a pmos whose gate is G, and the nmos
+# bias through an nmos source follower whose gate is GB. Both pull the node
+# to VSS through a small nmos whose gate is G.
 POINTS = [
     ("library unit", 2.2, 3.0, "rhigh", 17.0),
     ("rhigh, small MIM", 1.6, 1.0, "rhigh", 17.0),
@@ -26,6 +30,12 @@ POINTS = [
     ("MOS bias", 1.6, 2.0, "mos", 5.0),
     ("MOS bias", 1.8, 1.5, "mos", 5.0),
     ("MOS bias", 2.2, 3.0, "mos", 5.0),
+    ("NMOS bias", 1.5, 1.2, "nmos", 5.0),
+    ("NMOS bias", 1.6, 1.2, "nmos", 5.0),
+    ("NMOS bias", 1.7, 1.4, "nmos", 5.0),
+    ("NMOS bias", 2.0, 1.6, "nmos", 5.0),
+    ("NMOS bias", 2.2, 2.0, "nmos", 5.0),
+    ("NMOS bias", 2.2, 3.0, "nmos", 5.0),
 ]
 
 
@@ -61,8 +71,12 @@ def unit_lines(mim, switch_w, bias, length):
         for node in ("A", "B"):
             lines += [f"XP{node} {node} G VDD VDD sg13_lv_pmos w=0.15u l={length}u ng=1 m=1",
                       f"XN{node} {node} G VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1"]
+    elif bias == "nmos":
+        for node in ("A", "B"):
+            lines += [f"XU{node} VDD GB {node} VSS sg13_lv_nmos w=0.15u l={length}u ng=1 m=1",
+                      f"XN{node} {node} G VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1"]
     else:
-        raise StudyError(f"unknown bias kind {bias!r}; use rhigh or mos")
+        raise StudyError(f"unknown bias kind {bias!r}; use rhigh, mos or nmos")
     return lines + [".ends"]
 
 
@@ -144,7 +158,8 @@ def main(argv=None):
                 rows.append((where, result))
                 print(f"explore: {name} {mim} {switch_w} {bias} at {where}: ratio {result['ratio']:.2f}, Q on {result['on_q']:.1f}")
             pick = worst(rows)
-            bias_text = f"rhigh 2 x {length} um" if bias == "rhigh" else f"MOS, pull-up L {length} um"
+            bias_text = {"rhigh": f"rhigh 2 x {length} um", "mos": f"pmos pull-up, L {length} um",
+                         "nmos": f"nmos pull-up, L {length} um"}[bias]
             for where, result in rows:
                 lines.append(f"| {name} | {mim} | {switch_w} | {bias_text} | {where} | {result['on_c'] * 1e15:.3f} | "
                              f"{result['on_q']:.1f} | {result['off_c'] * 1e15:.3f} | {result['off_q']:.1f} | "

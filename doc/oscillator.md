@@ -110,22 +110,24 @@ The bank must therefore swing at least 0.328 pF at tt. Over 255 steps that is a 
 | Bank, all off | at most 0.662 pF minus R | |
 | Bank, all on | the off capacitance plus at least 0.328 pF | |
 
-The bank's on-to-off ratio must then be at least 1.63 if R is 0.14 pF, 1.71 if R is 0.20 pF and 1.91 if R is 0.30 pF. These figures are a hand calculation from the model's inductance, with each corner taken as 10 percent on every capacitance and the coil's own capacitance left at its tt value. The sizing code of the core replaces R with its own figure.
+The bank's on-to-off ratio must then be at least 1.63 if R is 0.14 pF, 1.71 if R is 0.20 pF, 1.91 if R is 0.30 pF and 2.25 if R is 0.40 pF. These figures are a hand calculation from the model's inductance, with each corner taken as 10 percent on every capacitance and the coil's own capacitance left at its tt value. The sizing code of the core replaces R with its own figure.
 
 ## Bank unit
 
 The bank unit of the primitive library reaches an on-to-off ratio of 1.65 in the l array and a quality factor of about 31 with every bit off, where the ratio of the unit's schematic is about 3. The layout adds about 1.5 fF of wiring to each unit, and the distributed capacitance of the rhigh bias resistors loads the switch nodes. At 2.48 GHz an rhigh resistor behaves as a distributed RC line, whose first few micrometres set its loss whatever its length, so it also sets the unit's Q with the bit off.
 
-studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models at 2.48 GHz, at tt and at ss and ff with 0 and 85 degrees Celsius, and writes studies/bank_unit/report.md. It compares the rhigh bias with a MOS bias, in which a long sg13_lv_pmos pulls each switch node to VDD while the bit is off and a small sg13_lv_nmos pulls it to VSS while the bit is on. The least figures over the five corners are:
+studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models at 2.48 GHz, at tt and at ss and ff with 0 and 85 degrees Celsius, and writes studies/bank_unit/report.md. Besides the rhigh bias it tries two MOS biases, in which each switch node is pulled to VSS through a small sg13_lv_nmos while the bit is on, and pulled up while the bit is off either by a long sg13_lv_pmos whose gate is G (pmos bias) or by an sg13_lv_nmos source follower from VDD whose gate is GB (nmos bias). The least figures over the five corners are:
 
-| Unit | MIM side | Switch W | Ratio | Q, bit on | Q, bit off |
-|---|---|---|---|---|---|
-| Library unit, rhigh bias | 2.2 um | 3.0 um | 2.85 | 61.6 | 5.4 |
-| rhigh bias | 1.6 um | 1.0 um | 2.67 | 34.9 | 3.2 |
-| rhigh bias | 1.8 um | 1.5 um | 2.81 | 43.2 | 3.7 |
-| MOS bias | 1.6 um | 1.0 um | 1.88 | 35.0 | 39.3 |
-| MOS bias | 1.8 um | 1.5 um | 2.01 | 43.3 | 40.7 |
-| MOS bias | 2.2 um | 3.0 um | 2.18 | 61.6 | 48.3 |
+| Unit | MIM side | Switch W | Ratio | Q, bit on | Q, bit off | Step on minus off |
+|---|---|---|---|---|---|---|
+| Library unit, rhigh bias | 2.2 um | 3.0 um | 2.85 | 61.6 | 5.4 | 2.2 to 2.9 fF |
+| rhigh bias | 1.6 um | 1.0 um | 2.67 | 34.9 | 3.2 | 1.2 to 1.5 fF |
+| pmos bias | 1.8 um | 1.5 um | 2.01 | 43.3 | 40.7 | 1.2 to 1.6 fF |
+| pmos bias | 2.2 um | 3.0 um | 2.18 | 61.6 | 48.3 | 1.9 to 2.5 fF |
+| nmos bias | 1.6 um | 1.2 um | 2.57 | 42.7 | 461 | 1.1 to 1.7 fF |
+| nmos bias | 1.7 um | 1.4 um | 2.65 | 44.9 | 484 | 1.3 to 1.9 fF |
+| nmos bias | 2.2 um | 2.0 um | 3.29 | 39.9 | 518 | 2.4 to 3.4 fF |
 
-Two things follow. With either bias, the switch's junctions bound the product of (ratio - 1) and the on-state Q, because a wider switch lowers its resistance and adds junction capacitance in the same proportion. With the MOS bias the product is 38 to 109, and a ratio of 3 with a Q of 40 needs 80 at every corner, which no point of the sweep reaches. The rhigh bias shows higher ratios only because its resistors absorb part of the switch nodes' capacitance, and that costs a Q of 3 to 8 with the bit off. At code 0 the whole bank is off, so such a bank would lower the tank's R_eq far more than the coil does. The MOS bias keeps Q above 39 with the bit off. The next step is therefore a MOS-biased unit sized for a ratio of about 2, which the hand budget above allows when the rest of the tank stays within about 0.3 pF, measured on its extracted layout at tt, ff and ss. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` on 2026-12-25, and the extracted unit, the eight-bit bank and the loaded R_eq are not built yet.
+Three things follow. The rhigh bias shows its ratio only because its resistors absorb part of the switch nodes' capacitance, and that costs a Q of 3 to 8 with the bit off. At code 0 the whole bank is off, so such a bank would lower the tank's R_eq far more than the coil does. The pmos bias keeps the Q with the bit off, but its conducting channel loads the switch nodes and halves the ratio. The nmos bias sits in weak inversion once the node has risen to about VDD minus a threshold, so it loads the node least: its Q with the bit off is above 450, and its product of (ratio - 1) and the on-state Q is 87 to 141, against 38 to 109 for the pmos bias.
 
+A ratio of 3 with an on-state Q of 40 is reached by the nmos bias with 2.2 um plates and a 2.0 um switch (3.29 and 39.9), but that unit steps by 2.4 to 3.4 fF, where eight bits over the budget's 0.328 pF need about 1.3 fF. At that step (1.6 to 1.7 um plates) the least ratio is 2.57 to 2.65 with an on-state Q of 43 to 45, which the hand budget above allows as long as the pairs, wiring and fixed capacitor stay within about 0.4 pF. The next step is therefore an nmos-biased unit of about 1.6 um plates and a 1.2 um switch, measured on its extracted layout at tt, ff and ss. Its layout must keep the wiring of each unit well below the 1.5 fF of the library's, which would otherwise bring the ratio back under 2. Note that the kit's Magic generator draws no cap_cmim smaller than 2.0 um a side (its lmin and wmin), and the library's unit cell refuses a smaller plate for that reason, so plates of 1.6 to 1.7 um must be drawn by the project's own code and checked by the kit's deck. With 2.0 um plates and the nmos bias the unit steps by 2.5 fF at tt and 2.8 fF at ss (the same sweep, for a 1.6 um switch), so the largest step at 2.4835 GHz would be about 4.6 MHz, above the 4.0 MHz of the code_step row. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` on 2026-12-25, and the extracted unit, the eight-bit bank and the loaded R_eq are not built yet.

@@ -1,6 +1,6 @@
 # Bank unit study
 
-Written by studies/bank_unit/explore.py, which is run in place of editing this file, at commit 3f644f4. Every figure is of the unit's schematic with the kit's models at 2.48 GHz, with no layout parasitics, and (ratio - 1) Q on is the switch's figure of merit.
+Written by studies/bank_unit/explore.py, which is run in place of editing this file, at commit 52c6de3. Every figure is of the unit's schematic with the kit's models at 2.48 GHz, with no layout parasitics, and (ratio - 1) Q on is the switch's figure of merit.
 
 | Design | MIM side (um) | Switch W (um) | Bias | Corner | C on (fF) | Q on | C off (fF) | Q off | Ratio | (ratio - 1) Q on |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -24,23 +24,48 @@ Written by studies/bank_unit/explore.py, which is run in place of editing this f
 | rhigh, small MIM | 1.8 | 1.5 | rhigh 2 x 17.0 um | ss 0 C | 2.815 | 50.4 | 0.838 | 5.2 | 3.36 | 119 |
 | rhigh, small MIM | 1.8 | 1.5 | rhigh 2 x 17.0 um | ff 0 C | 2.330 | 65.2 | 0.814 | 4.1 | 2.86 | 121 |
 | rhigh, small MIM | 1.8 | 1.5 | rhigh 2 x 17.0 um | ff 85 C | 2.330 | 55.6 | 0.830 | 3.7 | 2.81 | 101 |
-| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | tt 27 C | 2.046 | 45.2 | 1.031 | 43.1 | 1.98 | 45 |
-| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | ss 85 C | 2.237 | 35.0 | 1.069 | 53.0 | 2.09 | 38 |
-| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | ss 0 C | 2.238 | 40.8 | 1.070 | 39.3 | 2.09 | 45 |
-| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | ff 0 C | 1.855 | 53.5 | 0.987 | 40.6 | 1.88 | 47 |
-| MOS bias | 1.6 | 1.0 | MOS, pull-up L 5.0 um | ff 85 C | 1.855 | 45.5 | 0.986 | 53.1 | 1.88 | 40 |
-| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | tt 27 C | 2.048 | 95.2 | 1.122 | 56.6 | 1.82 | 79 |
-| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | ss 85 C | 2.240 | 74.2 | 1.173 | 70.0 | 1.91 | 68 |
-| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | ss 0 C | 2.239 | 86.9 | 1.173 | 51.8 | 1.91 | 79 |
-| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | ff 0 C | 1.856 | 111.5 | 1.066 | 53.1 | 1.74 | 82 |
-| MOS bias | 1.6 | 2.0 | MOS, pull-up L 5.0 um | ff 85 C | 1.856 | 94.8 | 1.066 | 69.6 | 1.74 | 70 |
-| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | tt 27 C | 2.573 | 55.7 | 1.209 | 44.3 | 2.13 | 63 |
-| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | ss 85 C | 2.815 | 43.3 | 1.252 | 54.9 | 2.25 | 54 |
-| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | ss 0 C | 2.815 | 50.6 | 1.253 | 40.7 | 2.25 | 63 |
-| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | ff 0 C | 2.330 | 65.5 | 1.160 | 41.4 | 2.01 | 66 |
-| MOS bias | 1.8 | 1.5 | MOS, pull-up L 5.0 um | ff 85 C | 2.330 | 55.7 | 1.159 | 54.2 | 2.01 | 56 |
-| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | tt 27 C | 3.805 | 79.0 | 1.642 | 52.4 | 2.32 | 104 |
-| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | ss 85 C | 4.168 | 61.6 | 1.702 | 65.9 | 2.45 | 89 |
-| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | ss 0 C | 4.167 | 72.4 | 1.702 | 48.6 | 2.45 | 105 |
-| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | ff 0 C | 3.442 | 92.2 | 1.575 | 48.3 | 2.18 | 109 |
-| MOS bias | 2.2 | 3.0 | MOS, pull-up L 5.0 um | ff 85 C | 3.443 | 78.3 | 1.576 | 63.4 | 2.18 | 93 |
+| MOS bias | 1.6 | 1.0 | pmos pull-up, L 5.0 um | tt 27 C | 2.046 | 45.2 | 1.031 | 43.1 | 1.98 | 45 |
+| MOS bias | 1.6 | 1.0 | pmos pull-up, L 5.0 um | ss 85 C | 2.237 | 35.0 | 1.069 | 53.0 | 2.09 | 38 |
+| MOS bias | 1.6 | 1.0 | pmos pull-up, L 5.0 um | ss 0 C | 2.238 | 40.8 | 1.070 | 39.3 | 2.09 | 45 |
+| MOS bias | 1.6 | 1.0 | pmos pull-up, L 5.0 um | ff 0 C | 1.855 | 53.5 | 0.987 | 40.6 | 1.88 | 47 |
+| MOS bias | 1.6 | 1.0 | pmos pull-up, L 5.0 um | ff 85 C | 1.855 | 45.5 | 0.986 | 53.1 | 1.88 | 40 |
+| MOS bias | 1.6 | 2.0 | pmos pull-up, L 5.0 um | tt 27 C | 2.048 | 95.2 | 1.122 | 56.6 | 1.82 | 79 |
+| MOS bias | 1.6 | 2.0 | pmos pull-up, L 5.0 um | ss 85 C | 2.240 | 74.2 | 1.173 | 70.0 | 1.91 | 68 |
+| MOS bias | 1.6 | 2.0 | pmos pull-up, L 5.0 um | ss 0 C | 2.239 | 86.9 | 1.173 | 51.8 | 1.91 | 79 |
+| MOS bias | 1.6 | 2.0 | pmos pull-up, L 5.0 um | ff 0 C | 1.856 | 111.5 | 1.066 | 53.1 | 1.74 | 82 |
+| MOS bias | 1.6 | 2.0 | pmos pull-up, L 5.0 um | ff 85 C | 1.856 | 94.8 | 1.066 | 69.6 | 1.74 | 70 |
+| MOS bias | 1.8 | 1.5 | pmos pull-up, L 5.0 um | tt 27 C | 2.573 | 55.7 | 1.209 | 44.3 | 2.13 | 63 |
+| MOS bias | 1.8 | 1.5 | pmos pull-up, L 5.0 um | ss 85 C | 2.815 | 43.3 | 1.252 | 54.9 | 2.25 | 54 |
+| MOS bias | 1.8 | 1.5 | pmos pull-up, L 5.0 um | ss 0 C | 2.815 | 50.6 | 1.253 | 40.7 | 2.25 | 63 |
+| MOS bias | 1.8 | 1.5 | pmos pull-up, L 5.0 um | ff 0 C | 2.330 | 65.5 | 1.160 | 41.4 | 2.01 | 66 |
+| MOS bias | 1.8 | 1.5 | pmos pull-up, L 5.0 um | ff 85 C | 2.330 | 55.7 | 1.159 | 54.2 | 2.01 | 56 |
+| MOS bias | 2.2 | 3.0 | pmos pull-up, L 5.0 um | tt 27 C | 3.805 | 79.0 | 1.642 | 52.4 | 2.32 | 104 |
+| MOS bias | 2.2 | 3.0 | pmos pull-up, L 5.0 um | ss 85 C | 4.168 | 61.6 | 1.702 | 65.9 | 2.45 | 89 |
+| MOS bias | 2.2 | 3.0 | pmos pull-up, L 5.0 um | ss 0 C | 4.167 | 72.4 | 1.702 | 48.6 | 2.45 | 105 |
+| MOS bias | 2.2 | 3.0 | pmos pull-up, L 5.0 um | ff 0 C | 3.442 | 92.2 | 1.575 | 48.3 | 2.18 | 109 |
+| MOS bias | 2.2 | 3.0 | pmos pull-up, L 5.0 um | ff 85 C | 3.443 | 78.3 | 1.576 | 63.4 | 2.18 | 93 |
+| NMOS bias | 1.5 | 1.2 | nmos pull-up, L 5.0 um | tt 27 C | 1.807 | 62.3 | 0.483 | 14178.2 | 3.74 | 171 |
+| NMOS bias | 1.5 | 1.2 | nmos pull-up, L 5.0 um | ss 85 C | 1.975 | 48.4 | 0.505 | 13314.5 | 3.91 | 141 |
+| NMOS bias | 1.5 | 1.2 | nmos pull-up, L 5.0 um | ss 0 C | 1.975 | 56.5 | 0.496 | 170787.0 | 3.98 | 169 |
+| NMOS bias | 1.5 | 1.2 | nmos pull-up, L 5.0 um | ff 0 C | 1.638 | 73.5 | 0.479 | 3675.9 | 3.42 | 178 |
+| NMOS bias | 1.5 | 1.2 | nmos pull-up, L 5.0 um | ff 85 C | 1.638 | 62.5 | 0.685 | 485.0 | 2.39 | 87 |
+| NMOS bias | 1.6 | 1.2 | nmos pull-up, L 5.0 um | tt 27 C | 2.047 | 55.0 | 0.499 | 13732.8 | 4.10 | 171 |
+| NMOS bias | 1.6 | 1.2 | nmos pull-up, L 5.0 um | ss 85 C | 2.238 | 42.7 | 0.521 | 12914.0 | 4.30 | 141 |
+| NMOS bias | 1.6 | 1.2 | nmos pull-up, L 5.0 um | ss 0 C | 2.238 | 49.9 | 0.511 | 165741.0 | 4.38 | 168 |
+| NMOS bias | 1.6 | 1.2 | nmos pull-up, L 5.0 um | ff 0 C | 1.855 | 64.9 | 0.496 | 3550.2 | 3.74 | 178 |
+| NMOS bias | 1.6 | 1.2 | nmos pull-up, L 5.0 um | ff 85 C | 1.855 | 55.2 | 0.721 | 461.2 | 2.57 | 87 |
+| NMOS bias | 1.7 | 1.4 | nmos pull-up, L 5.0 um | tt 27 C | 2.302 | 57.7 | 0.562 | 15369.5 | 4.10 | 179 |
+| NMOS bias | 1.7 | 1.4 | nmos pull-up, L 5.0 um | ss 85 C | 2.519 | 44.9 | 0.586 | 14471.9 | 4.30 | 148 |
+| NMOS bias | 1.7 | 1.4 | nmos pull-up, L 5.0 um | ss 0 C | 2.518 | 52.4 | 0.576 | 178609.0 | 4.37 | 177 |
+| NMOS bias | 1.7 | 1.4 | nmos pull-up, L 5.0 um | ff 0 C | 2.086 | 68.0 | 0.556 | 3960.4 | 3.75 | 187 |
+| NMOS bias | 1.7 | 1.4 | nmos pull-up, L 5.0 um | ff 85 C | 2.086 | 57.8 | 0.786 | 483.8 | 2.65 | 96 |
+| NMOS bias | 2.2 | 2.0 | nmos pull-up, L 5.0 um | tt 27 C | 3.804 | 51.2 | 0.787 | 19172.4 | 4.84 | 197 |
+| NMOS bias | 2.2 | 2.0 | nmos pull-up, L 5.0 um | ss 85 C | 4.166 | 39.9 | 0.818 | 18171.3 | 5.09 | 163 |
+| NMOS bias | 2.2 | 2.0 | nmos pull-up, L 5.0 um | ss 0 C | 4.166 | 46.7 | 0.806 | 197091.0 | 5.17 | 195 |
+| NMOS bias | 2.2 | 2.0 | nmos pull-up, L 5.0 um | ff 0 C | 3.441 | 60.1 | 0.776 | 4905.7 | 4.44 | 206 |
+| NMOS bias | 2.2 | 2.0 | nmos pull-up, L 5.0 um | ff 85 C | 3.442 | 51.1 | 1.048 | 517.7 | 3.29 | 117 |
+| NMOS bias | 2.2 | 3.0 | nmos pull-up, L 5.0 um | tt 27 C | 3.805 | 79.0 | 1.027 | 28389.9 | 3.71 | 214 |
+| NMOS bias | 2.2 | 3.0 | nmos pull-up, L 5.0 um | ss 85 C | 4.168 | 61.6 | 1.072 | 27023.8 | 3.89 | 178 |
+| NMOS bias | 2.2 | 3.0 | nmos pull-up, L 5.0 um | ss 0 C | 4.167 | 72.4 | 1.060 | 231780.0 | 3.93 | 212 |
+| NMOS bias | 2.2 | 3.0 | nmos pull-up, L 5.0 um | ff 0 C | 3.442 | 92.2 | 0.999 | 7398.0 | 3.45 | 225 |
+| NMOS bias | 2.2 | 3.0 | nmos pull-up, L 5.0 um | ff 85 C | 3.443 | 78.3 | 1.231 | 711.8 | 2.80 | 141 |
