@@ -43,7 +43,7 @@ The coil is the kit's inductor2 PCell, an octagonal spiral on TopMetal2 with its
 | Outer diameter of the spiral | 252.6 um |
 | Cell, ring included | 324.24 x 335.24 um, 108,700 um2 |
 
-signoff/oscillator.toml checks wilo_coil with the kit's DRC deck, and its LVS with the kit's KLayout deck, which recognises inductor2. Magic cannot extract an inductor, so the cell's extracted netlist (build/extracted/wilo_coil.spice) is written from the model by models/wilo_coil.tcl: the model with its oxide and substrate branches drawn out as elements, and the capacitance of the two pads. It holds 134 fF of capacitance against the 101 fF that Magic finds on the coil's metal, and the sign-off requires at least half of Magic's figure. In `signoff run signoff/oscillator.toml` the coil passes drc, lvs and pex.
+signoff/oscillator.toml checks wilo_coil with the kit's DRC deck, and its LVS with the kit's KLayout deck, which recognises inductor2. Magic cannot extract an inductor, so the cell's extracted netlist (build/extracted/wilo_coil.spice) is written from the model by models/wilo_coil.tcl: the model with its oxide and substrate branches drawn out as elements, and the capacitance of the two pads. It holds 134 fF of capacitance against the 101 fF that Magic finds on the coil's metal, and the sign-off requires at least half of Magic's figure. In `signoff run signoff/oscillator.toml`, run by .ci/run on a clean clone of commit 3f644f4, the coil passes drc, lvs and pex, and the configuration ends SIGNOFF OPEN because the rest of the oscillator is not built.
 
 ## Inductor model
 
@@ -79,7 +79,7 @@ The figures are those of the model at 2.44 GHz, with the substrate grounded and 
 | 85 C | 0 | 5.258 | 7.691 | 10.48 | 22.29 |
 | 85 C | +0.05 | 5.525 | 7.760 | 10.91 | 21.76 |
 
-The coil alone gives a parallel resistance Q omega L of 845 ohms at 85 degrees Celsius and 955 ohms at 27 degrees Celsius, before the bank's losses and the core's load are added. The series inductance is 5.194 nH by the modified Wheeler expression and 5.176 nH by the current-sheet expression, 0.35 percent apart. The series resistance is 6.077 ohm at 2.44 GHz and 3.008 ohm at DC (27 degrees Celsius). These figures come from `make models`, which prints them, on 2026-12-25 in the tree of the commit that added the model.
+The coil alone gives a parallel resistance Q omega L of 845 ohms at 85 degrees Celsius and 955 ohms at 27 degrees Celsius, before the bank's losses and the core's load are added. The series inductance is 5.194 nH by the modified Wheeler expression and 5.176 nH by the current-sheet expression, 0.35 percent apart. The series resistance is 6.077 ohm at 2.44 GHz and 3.008 ohm at DC (27 degrees Celsius). These figures come from `make models`, which prints them, at commit 3f644f4 on 2026-12-25.
 
 Three comparisons check the model:
 
@@ -130,4 +130,4 @@ studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models a
 
 Three things follow. The rhigh bias shows its ratio only because its resistors absorb part of the switch nodes' capacitance, and that costs a Q of 3 to 8 with the bit off. At code 0 the whole bank is off, so such a bank would lower the tank's R_eq far more than the coil does. The pmos bias keeps the Q with the bit off, but its conducting channel loads the switch nodes and halves the ratio. The nmos bias sits in weak inversion once the node has risen to about VDD minus a threshold, so it loads the node least: its Q with the bit off is above 450, and its product of (ratio - 1) and the on-state Q is 87 to 141, against 38 to 109 for the pmos bias.
 
-A ratio of 3 with an on-state Q of 40 is reached by the nmos bias with 2.2 um plates and a 2.0 um switch (3.29 and 39.9), but that unit steps by 2.4 to 3.4 fF, where eight bits over the budget's 0.328 pF need about 1.3 fF. At that step (1.6 to 1.7 um plates) the least ratio is 2.57 to 2.65 with an on-state Q of 43 to 45, which the hand budget above allows as long as the pairs, wiring and fixed capacitor stay within about 0.4 pF. The next step is therefore an nmos-biased unit of about 1.6 um plates and a 1.2 um switch, measured on its extracted layout at tt, ff and ss. Its layout must keep the wiring of each unit well below the 1.5 fF of the library's, which would otherwise bring the ratio back under 2. Note that the kit's Magic generator draws no cap_cmim smaller than 2.0 um a side (its lmin and wmin), and the library's unit cell refuses a smaller plate for that reason, so plates of 1.6 to 1.7 um must be drawn by the project's own code and checked by the kit's deck. With 2.0 um plates and the nmos bias the unit steps by 2.5 fF at tt and 2.8 fF at ss (the same sweep, for a 1.6 um switch), so the largest step at 2.4835 GHz would be about 4.6 MHz, above the 4.0 MHz of the code_step row. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` on 2026-12-25, and the extracted unit, the eight-bit bank and the loaded R_eq are not built yet.
+A ratio of 3 with an on-state Q of 40 is reached by the nmos bias with 2.2 um plates and a 2.0 um switch (3.29 and 39.9), but that unit steps by 2.4 to 3.4 fF, where eight bits over the budget's 0.328 pF need about 1.3 fF. At that step (1.6 to 1.7 um plates) the least ratio is 2.57 to 2.65 with an on-state Q of 43 to 45, which the hand budget above allows as long as the pairs, wiring and fixed capacitor stay within about 0.4 pF. The next step is therefore an nmos-biased unit of about 1.6 um plates and a 1.2 um switch, measured on its extracted layout at tt, ff and ss. Its layout must keep the wiring of each unit well below the 1.5 fF of the library's, which would otherwise bring the ratio back under 2. Note that the kit's Magic generator draws no cap_cmim smaller than 2.0 um a side (its lmin and wmin), and the library's unit cell refuses a smaller plate for that reason, so plates of 1.6 to 1.7 um must be drawn by the project's own code and checked by the kit's deck. With 2.0 um plates and the nmos bias the unit steps by 2.5 fF at tt and 2.8 fF at ss (the same sweep, with a 1.6 um switch), so the largest step at 2.4835 GHz would be about 4.6 MHz, above the 4.0 MHz of the code_step row. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit ada9cc0 on 2026-12-25, and the extracted unit, the eight-bit bank and the loaded R_eq are not built yet.

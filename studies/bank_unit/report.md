@@ -1,6 +1,6 @@
 # Bank unit study
 
-Written by studies/bank_unit/explore.py, which is run in place of editing this file, at commit 52c6de3. Every figure is of the unit's schematic with the kit's models at 2.48 GHz, with no layout parasitics, and (ratio - 1) Q on is the switch's figure of merit.
+Written by studies/bank_unit/explore.py, which is run in place of editing this file, at commit ada9cc0. Every figure is of the unit's schematic with the kit's models at 2.48 GHz, with no layout parasitics, and (ratio - 1) Q on is the switch's figure of merit.
 
 | Design | MIM side (um) | Switch W (um) | Bias | Corner | C on (fF) | Q on | C off (fF) | Q off | Ratio | (ratio - 1) Q on |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -59,6 +59,11 @@ Written by studies/bank_unit/explore.py, which is run in place of editing this f
 | NMOS bias | 1.7 | 1.4 | nmos pull-up, L 5.0 um | ss 0 C | 2.518 | 52.4 | 0.576 | 178609.0 | 4.37 | 177 |
 | NMOS bias | 1.7 | 1.4 | nmos pull-up, L 5.0 um | ff 0 C | 2.086 | 68.0 | 0.556 | 3960.4 | 3.75 | 187 |
 | NMOS bias | 1.7 | 1.4 | nmos pull-up, L 5.0 um | ff 85 C | 2.086 | 57.8 | 0.786 | 483.8 | 2.65 | 96 |
+| NMOS bias | 2.0 | 1.6 | nmos pull-up, L 5.0 um | tt 27 C | 3.158 | 48.6 | 0.655 | 16192.9 | 4.82 | 186 |
+| NMOS bias | 2.0 | 1.6 | nmos pull-up, L 5.0 um | ss 85 C | 3.457 | 37.8 | 0.681 | 15301.8 | 5.07 | 154 |
+| NMOS bias | 2.0 | 1.6 | nmos pull-up, L 5.0 um | ss 0 C | 3.457 | 44.2 | 0.670 | 181295.0 | 5.16 | 184 |
+| NMOS bias | 2.0 | 1.6 | nmos pull-up, L 5.0 um | ff 0 C | 2.858 | 57.1 | 0.649 | 4147.8 | 4.41 | 195 |
+| NMOS bias | 2.0 | 1.6 | nmos pull-up, L 5.0 um | ff 85 C | 2.858 | 48.6 | 0.913 | 471.9 | 3.13 | 104 |
 | NMOS bias | 2.2 | 2.0 | nmos pull-up, L 5.0 um | tt 27 C | 3.804 | 51.2 | 0.787 | 19172.4 | 4.84 | 197 |
 | NMOS bias | 2.2 | 2.0 | nmos pull-up, L 5.0 um | ss 85 C | 4.166 | 39.9 | 0.818 | 18171.3 | 5.09 | 163 |
 | NMOS bias | 2.2 | 2.0 | nmos pull-up, L 5.0 um | ss 0 C | 4.166 | 46.7 | 0.806 | 197091.0 | 5.17 | 195 |
