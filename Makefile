@@ -43,7 +43,7 @@ build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/resistor_layers.py | kit .venv/r
 # npn13G2 cells from the kit's PCells, which the npn pair generator reads
 NPN_DEVICES := $(foreach count,1 2 4,build/gds/npn/wilo_npn13g2_nx$(count).gds)
 
-build/gds/npn/wilo_npn13g2_nx%.gds: layout/npn_devices.py | kit
+build/gds/npn/wilo_npn13g2_nx%.gds: layout/npn_devices.py layout/kit_pcells.py | kit
 	@mkdir -p build/gds/npn build/log
 	@WILO_NPN_NX=$* WILO_OUT=build/gds/npn klayout -b -r layout/npn_devices.py > build/log/npn_nx$*.log 2>&1 || { cat build/log/npn_nx$*.log >&2; exit 1; }
 	@test -f $@ || { cat build/log/npn_nx$*.log >&2; echo "layout/npn_devices.py wrote no $@" >&2; exit 1; }
@@ -51,7 +51,7 @@ build/gds/npn/wilo_npn13g2_nx%.gds: layout/npn_devices.py | kit
 build/gds/wilo_npnpair_s.gds build/gds/wilo_npnpair_m.gds build/gds/wilo_npnpair_l.gds: $(NPN_DEVICES)
 
 # Coil from the kit's inductor2 PCell, with pads and a substrate ring
-build/gds/wilo_coil.gds: layout/inductor2.py layout/coil.json | kit
+build/gds/wilo_coil.gds: layout/inductor2.py layout/kit_pcells.py layout/coil.json | kit
 	@mkdir -p build/gds build/log
 	@echo "layout wilo_coil"
 	@WILO_COIL=layout/coil.json WILO_OUT=build/gds klayout -b -r layout/inductor2.py > build/log/wilo_coil.log 2>&1 || { cat build/log/wilo_coil.log >&2; exit 1; }

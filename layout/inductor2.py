@@ -9,16 +9,12 @@ import pya
 
 # Load the kit's PCell library
 #
-# Run this with `klayout -b -r`, whose Python has pya. The kit registers its
-# library SG13_dev on import, as its own start-up macro does.
-try:
-    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-except KeyError:
-    print("inductor2: PDK_ROOT is not set", file=sys.stderr)
-    sys.exit(1)
-sys.path.append(str(kit))
-sys.path.append(str(kit / "pycell4klayout-api" / "source" / "python"))
-import sg13g2_pycell_lib  # noqa: E402,F401
+# Run this with `klayout -b -r`, whose Python has pya but does not put this
+# folder on its path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit_pcells  # noqa: E402
+
+kit_pcells.load("inductor2")
 
 TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)

@@ -1,6 +1,5 @@
 # inductor2 model file
 package require wilo
-package require json
 if {[catch {
     if {[llength $argv] != 2} {
         error "usage: tclsh models/inductor2.tcl COIL_JSON PATH"
@@ -10,13 +9,8 @@ if {[catch {
     puts "inductor2: wrote the model to $path"
 
     # Report the model's figures for the chosen coil
-    set handle [open $source]
-    set geometry [json::json2dict [read $handle]]
-    close $handle
+    set geometry [wilo::inductor::read_geometry $source]
     foreach key {w s d nr_r} {
-        if {![dict exists $geometry $key]} {
-            error "$source gives no $key"
-        }
         set $key [dict get $geometry $key]
     }
     wilo::inductor::check $w $s $d $nr_r

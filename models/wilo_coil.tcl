@@ -1,19 +1,11 @@
 # Extraction of the coil cell from its model
 package require wilo
-package require json
 if {[catch {
     if {[llength $argv] != 2} {
         error "usage: tclsh models/wilo_coil.tcl COIL_JSON PATH"
     }
     lassign $argv source path
-    set handle [open $source]
-    set geometry [json::json2dict [read $handle]]
-    close $handle
-    foreach key {w s d nr_r} {
-        if {![dict exists $geometry $key]} {
-            error "$source gives no $key"
-        }
-    }
+    set geometry [wilo::inductor::read_geometry $source]
 
     # Pads of 10 x 10 um on TopMetal2, as layout/inductor2.py draws them
     set width [dict get $geometry w]

@@ -225,6 +225,31 @@ proc wilo::inductor::figures {w s d turns {temperature 27.0} {tolerance_end 0.0}
         l_wheeler [dict get $parts l] l_sheet [dict get $parts l_sheet] r_series [dict get $parts r]
 }
 
+# Write lines to a file through a temporary name
+proc wilo::inductor::write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    set handle [open $partial w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $partial $path
+    return $path
+}
+
+# Read a coil geometry from a JSON file of w, s, d and nr_r
+proc wilo::inductor::read_geometry {source} {
+    package require json
+    set handle [open $source]
+    set geometry [json::json2dict [read $handle]]
+    close $handle
+    foreach key {w s d nr_r} {
+        if {![dict exists $geometry $key]} {
+            error "$source gives no $key"
+        }
+    }
+    return $geometry
+}
+
 # Write the model as a SPICE subcircuit
 #
 # The subcircuit evaluates the same expressions from its parameters, so a
@@ -286,13 +311,7 @@ proc wilo::inductor::write {path {kit ihp-sg13g2}} {
         "CSUBM xm sub {csub}" \
         "RSUBM xm sub {rsub}" \
         ".ends inductor2"]
-    file mkdir [file dirname $path]
-    set partial $path.partial
-    set handle [open $partial w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $partial $path
-    return $path
+    write_lines $path $lines
 }
 
 # Write the project's own extraction of a coil cell
@@ -319,11 +338,5 @@ proc wilo::inductor::write_extracted {path cell w s d turns pad_area pad_perimet
             [format "CPAD%s %s VSS %.6g" $port $port $pad]
     }
     lappend lines ".ends $cell"
-    file mkdir [file dirname $path]
-    set partial $path.partial
-    set handle [open $partial w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $partial $path
-    return $path
+    write_lines $path $lines
 }
