@@ -174,14 +174,14 @@ proc wilo::inductor::impedance {parts frequency} {
         [list [expr {1 - $omega ** 2 * [dict get $parts l] * [dict get $parts cs]}] \
             [expr {$omega * [dict get $parts r] * [dict get $parts cs]}]]] series_re series_im
 
-    # Shunt branch at each end: oxide in series with substrate R parallel C
+    # Shunt branch at each end, the oxide in series with the substrate
     set g [expr {1.0 / [dict get $parts rsub]}]
     set b [expr {$omega * [dict get $parts csub]}]
     lassign [complex_div {1 0} [list $g $b]] sub_re sub_im
     set shunt_re $sub_re
     set shunt_im [expr {$sub_im - 1.0 / ($omega * [dict get $parts cox])}]
 
-    # Differential: the ports see the series branch with both shunts in series across it
+    # Take the series branch with both shunts in series across it
     set across_re [expr {2 * $shunt_re}]
     set across_im [expr {2 * $shunt_im}]
     complex_div [list [expr {$series_re * $across_re - $series_im * $across_im}] \
