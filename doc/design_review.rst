@@ -135,8 +135,9 @@ Findings
        off at tt (clean clone of bf14e2c), a ratio of 1.65. The coil and
        its model are built, and a first hand budget asks for a ratio of
        1.63 to 1.91 with 0.14 to 0.30 pF in the rest of the tank
-       (doc/oscillator.md, Tank budget). The re-sized bank
-       unit and the eight-bit bank are not built (R14).
+       (doc/oscillator.md, Tank budget). A first nmos-biased unit is
+       extracted with a ratio of 1.71 to 2.06 and an on-state Q of at
+       least 40.2 (R14). The eight-bit bank is not built.
    * - R13 The cascode mirrors miss their ratio when fast and hot
      - mirror_ratio at ff and 85 degrees Celsius: 1.82 percent for
        wilo_mirror_s and wilo_mirror_m with VCAS held at 0.65 V.
@@ -165,10 +166,14 @@ Findings
        whose ratio of about 2.6 the hand budget allows while the pairs,
        wiring and fixed capacitor stay within about 0.4 pF, and a layout
        that keeps the wiring of each unit well below the library's 1.5 fF.
-     - studies/bank_unit/explore.py and its report, and the extracted
-       unit's bench that is still to come.
-     - Open. Found in this project's own study of the unit
-       (doc/oscillator.md, Bank unit). The extracted unit is not built.
+     - studies/bank_unit/explore.py and its report, and the rows
+       bank_unit_q_on and bank_unit_ratio of signoff/oscillator.toml on
+       the extracted wilo_bank_unit.
+     - Open. The extracted nmos-biased unit (1.6 um plates, 1.2 um switch)
+       meets bank_unit_q_on (least 40.2 at ss and 85 degrees Celsius) and
+       reaches a ratio of 1.71 to 2.06, which stays pending with its best
+       figure (doc/oscillator.md, The extracted unit). The eight-bit bank
+       is not built.
 
 Cases of the second review
 --------------------------

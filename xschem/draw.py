@@ -34,6 +34,11 @@ INVERTER_L = "0.13u"
 MIRROR_L = "1u"
 CASCODE_L = "0.5u"
 MIRROR_RESISTOR_W = "1u"
+BANK_CAP = "1.6u"
+BANK_SWITCH_W = "1.2u"
+BANK_BIAS_W = "0.3u"
+BANK_PULLUP_L = "5u"
+BANK_PULLDOWN_L = "2u"
 COIL = json.loads((pathlib.Path(__file__).resolve().parent.parent / "layout" / "coil.json").read_text())
 count = [0]
 
@@ -376,6 +381,49 @@ def coil_sym():
     body += "T {@name} 45 -55 0 0 0.2 0.2 {}\n"
     return body
 
+def bank_unit_sch(cell):
+    capacitor = ["model=cap_cmim", f"w={BANK_CAP}", f"l={BANK_CAP}", "m=1", "spiceprefix=X"]
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -290, 0.6)
+    body += text(f"Switched capacitor unit of the oscillator's bank: cmim capacitors C1 and C2, {BANK_CAP} x {BANK_CAP} each, "
+                 f"in series through the nmos switch M of W={BANK_SWITCH_W} and L={SWITCH_L}", -480, -240, 0.3)
+    body += text(f"While G is high, MDA and MDB ({BANK_BIAS_W}/{BANK_PULLDOWN_L}) pull A and B to VSS. While GB is high, "
+                 f"the source followers MUA and MUB ({BANK_BIAS_W}/{BANK_PULLUP_L}) pull them up from VDD", -480, -210, 0.3)
+    body += text("P and N take the top plates, and a high G with a low GB turns the bit on", -480, -180, 0.3)
+    body += text(NOTE, -480, -150, 0.3)
+    ports = [("iopin", "P"), ("iopin", "N"), ("ipin", "G"), ("ipin", "GB"), ("iopin", "VDD"), ("iopin", "VSS")]
+    for i, (kind, lab) in enumerate(ports):
+        x = -460 if kind == "iopin" else -420
+        body += f"C {{{kind}.sym}} {x} {-60 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+
+    # Capacitors and switch
+    body += part("sg13g2_pr/cap_cmim.sym", "C1", -100, 60, capacitor, "P", "A")
+    body += part("sg13g2_pr/cap_cmim.sym", "C2", 100, 60, capacitor, "N", "B")
+    body += device("sg13_lv_nmos", "M", 300, 60, SWITCH_L, 1, "A", "G", "B", "VSS", w=BANK_SWITCH_W, ng=1)
+
+    # Bias devices
+    for i, node in enumerate(("A", "B")):
+        body += device("sg13_lv_nmos", f"MD{node}", -100 + 400 * i, 300, BANK_PULLDOWN_L, 1, node, "G", "VSS", "VSS",
+                       w=BANK_BIAS_W, ng=1)
+        body += device("sg13_lv_nmos", f"MU{node}", 100 + 400 * i, 300, BANK_PULLUP_L, 1, "VDD", "GB", node, "VSS",
+                       w=BANK_BIAS_W, ng=1)
+    return body
+
+def bank_unit_sym():
+    body = sym_header() + box(-80, -60, 80, 60)
+    body += pins([
+        ("P", -20, -80, "inout", -20, -60, -17.5, -57.5, 1),
+        ("N", 20, -80, "inout", 20, -60, 17.5, -57.5, 0),
+        ("G", -100, -20, "in", -80, -20, -77.5, -27.5, 0),
+        ("GB", -100, 20, "in", -80, 20, -77.5, 12.5, 0),
+        ("VDD", 100, 0, "inout", 80, 0, 77.5, -7.5, 1),
+        ("VSS", 0, 80, "inout", 0, 60, 2.5, 42.5, 0),
+    ])
+    body += "T {@symname} 0 10 0 0 0.2 0.2 {hcenter=true}\n"
+    body += "T {@name} 85 -75 0 0 0.2 0.2 {}\n"
+    return body
+
 # Write every cell
 for polarity in "np":
     for size in "sml":
@@ -412,3 +460,7 @@ cell = "wilo_coil"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(coil_sch(cell))
 open(f"{out}/{cell}.sym", "w").write(coil_sym())
+cell = "wilo_bank_unit"
+print(f"draw: {cell}")
+open(f"{out}/{cell}.sch", "w").write(bank_unit_sch(cell))
+open(f"{out}/{cell}.sym", "w").write(bank_unit_sym())

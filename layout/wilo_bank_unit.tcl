@@ -1,0 +1,3 @@
+# Layout of wilo_bank_unit
+package require wilo
+wilo::main {wilo::bankunit::cell unit}

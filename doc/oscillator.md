@@ -131,3 +131,39 @@ studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models a
 Three things follow. The rhigh bias shows its ratio only because its resistors absorb part of the switch nodes' capacitance, and that costs a Q of 3 to 8 with the bit off. At code 0 the whole bank is off, so such a bank would lower the tank's R_eq far more than the coil does. The pmos bias keeps the Q with the bit off, but its conducting channel loads the switch nodes and halves the ratio. The nmos bias sits in weak inversion once the node has risen to about VDD minus a threshold, so it loads the node least: its Q with the bit off is above 450, and its product of (ratio - 1) and the on-state Q is 87 to 141, against 38 to 109 for the pmos bias.
 
 A ratio of 3 with an on-state Q of 40 is reached by the nmos bias with 2.2 um plates and a 2.0 um switch (3.29 and 39.9), but that unit steps by 2.4 to 3.4 fF, where eight bits over the budget's 0.328 pF need about 1.3 fF. At that step (1.6 to 1.7 um plates) the least ratio is 2.57 to 2.65 with an on-state Q of 43 to 45, which the hand budget above allows as long as the pairs, wiring and fixed capacitor stay within about 0.4 pF. The next step is therefore an nmos-biased unit of about 1.6 um plates and a 1.2 um switch, measured on its extracted layout at tt, ff and ss. Its layout must keep the wiring of each unit well below the 1.5 fF of the library's, which would otherwise bring the ratio back under 2. Note that the kit's Magic generator draws no cap_cmim smaller than 2.0 um a side (its lmin and wmin), and the library's unit cell refuses a smaller plate for that reason, so plates of 1.6 to 1.7 um must be drawn by the project's own code and checked by the kit's deck. With 2.0 um plates and the nmos bias the unit steps by 2.5 fF at tt and 2.8 fF at ss (the same sweep, with a 1.6 um switch), so the largest step at 2.4835 GHz would be about 4.6 MHz, above the 4.0 MHz of the code_step row. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit ada9cc0 on 2026-12-25, and the extracted unit, the eight-bit bank and the loaded R_eq are not built yet.
+
+### The extracted unit
+
+wilo_bank_unit is the first layout of the nmos-biased unit, drawn by tcl/wilo/bankunit.tcl with 1.6 um plates and a 1.2 um switch. Its plates are drawn by the kit's Magic generator with the generator's own minimum lowered to the 1.14 um of MIM.a, and the kit's deck passes them.
+
+| Port | Description |
+|---|---|
+| P, N | Top plates of C1 and C2, on TopMetal1 |
+| G | High turns the bit on, on Metal3 |
+| GB | High while the bit is off, on Metal3 |
+| VDD | Drains of the pull-up followers, on Metal3 |
+| VSS | Substrate tie and the pull-down sources, on Metal1 |
+
+| Device | W/L (um) | Between |
+|---|---|---|
+| C1, C2 | 1.6 x 1.6 cap_cmim | P and A, N and B |
+| M | 1.2/0.13 | A and B, gate G |
+| MDA, MDB | 0.3/2 | A or B and VSS, gate G |
+| MUA, MUB | 0.3/5 | VDD and A or B, gate GB |
+
+The plates stand side by side above the switch, and metal5 straps join their bottom plates to the switch's nodes. The nodes run down to the bias devices 2 um apart, because any capacitance between A and B adds to the unit's capacitance with the bit off. A first layout of this session, not kept, ran them 0.31 um apart and gave a ratio of 1.79 at tt, against 1.97 for the layout kept. The cell is 148.6 um2.
+
+benches/bank_unit.sp drives one unit on and one off with 0.5 V in antiphase around 0.6 V and takes C and Q of the admittance into P at 2.48 GHz, on the extracted netlist with wiring resistance. The rows bank_unit_q_on (at least 40) and bank_unit_ratio (at least 3) of signoff/oscillator.toml hold it to the design review's target at every corner and at 0 and 85 degrees Celsius:
+
+| Corner | C on (fF) | C off (fF) | Ratio | Q on |
+|---|---|---|---|---|
+| tt, 0 C | 2.288 | 1.160 | 1.97 | 53.2 |
+| tt, 85 C | 2.288 | 1.194 | 1.92 | 46.3 |
+| tt, 27 C | 2.288 | 1.163 | 1.97 | 51.2 |
+| ff, 0 C | 2.096 | 1.117 | 1.88 | 60.2 |
+| ff, 85 C | 2.096 | 1.227 | 1.71 | 52.1 |
+| ss, 0 C | 2.479 | 1.204 | 2.06 | 46.3 |
+| ss, 85 C | 2.479 | 1.213 | 2.04 | 40.2 |
+
+The on-state Q meets its target with 0.25 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner and stays on the pending list (R14), with 1.71 as its least figure. With the bit off the unit's Q is 696 to 1471, against about 31 for the library's l bank as a whole. The extracted unit holds about 0.6 fF more with the bit off than its schematic (0.572 fF at tt in tests/test_bank_unit_hand.py, which also checks the on-state capacitance of the schematic, 2.047 fF, against 2.048 fF from the kit's 1.5 fF/um2 and 0.04 fF/um). The ratio of 1.71 to 2.06 is within the 1.63 to 2.25 that the hand budget asks for only if the rest of the tank stays small, so the next steps are a unit layout with less wiring on A and B, and the eight-bit bank built from it. The table comes from `signoff run signoff/oscillator.toml` and `signoff sim signoff/oscillator.toml bank_unit` on 2026-12-25, in the tree of the commit that adds the unit, and the rows' figures are printed again by every CI run.
+
