@@ -165,5 +165,5 @@ benches/bank_unit.sp drives one unit on and one off with 0.5 V in antiphase arou
 | ss, 0 C | 2.479 | 1.204 | 2.06 | 46.3 |
 | ss, 85 C | 2.479 | 1.213 | 2.04 | 40.2 |
 
-The on-state Q meets its target with 0.25 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner and stays on the pending list (R14), with 1.71 as its least figure. With the bit off the unit's Q is 696 to 1471, against about 31 for the library's l bank as a whole. The extracted unit holds about 0.6 fF more with the bit off than its schematic (0.572 fF at tt in tests/test_bank_unit_hand.py, which also checks the on-state capacitance of the schematic, 2.047 fF, against 2.048 fF from the kit's 1.5 fF/um2 and 0.04 fF/um). The ratio of 1.71 to 2.06 is within the 1.63 to 2.25 that the hand budget asks for only if the rest of the tank stays small, so the next steps are a unit layout with less wiring on A and B, and the eight-bit bank built from it. The table comes from `signoff run signoff/oscillator.toml` and `signoff sim signoff/oscillator.toml bank_unit` on 2026-12-25, in the tree of the commit that adds the unit, and the rows' figures are printed again by every CI run.
+The on-state Q meets its target with 0.25 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner and stays on the pending list (R14), with 1.71 as its least figure. A third layout of this session, also not kept, left the switch's source and drain strips on Metal1 alone, as the generator's Metal2 over both strips adds about 0.3 fF between A and B in Magic's extraction of the bare switch. It raised the ratio to 1.74 to 2.11 but lowered the on-state Q to 39.8 at ss and 85 degrees Celsius, under its target, so the kept layout has the Metal2. With the bit off the unit's Q is 696 to 1471, against about 31 for the library's l bank as a whole. The extracted unit holds about 0.6 fF more with the bit off than its schematic (0.572 fF at tt in tests/test_bank_unit_hand.py, which also checks the on-state capacitance of the schematic, 2.047 fF, against 2.048 fF from the kit's 1.5 fF/um2 and 0.04 fF/um). The ratio of 1.71 to 2.06 is within the 1.63 to 2.25 that the hand budget asks for only if the rest of the tank stays small, so the next steps are a unit layout with less wiring on A and B, and the eight-bit bank built from it. The ratio and Q columns at 0 and 85 degrees Celsius come from `signoff run signoff/oscillator.toml` run by .ci/run on a clean clone of commit b18c260, on 2026-12-25, and every CI run prints them again. The capacitances and the row at 27 degrees Celsius come from `signoff sim signoff/oscillator.toml bank_unit --corner CORNER --at temp=T` on the same layout.
 

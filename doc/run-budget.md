@@ -15,12 +15,12 @@ The times were measured on 2026-12-25 by .ci/run on a clean clone of commit d097
 | primitives | pex, extraction with wiring resistance | 21 | 47 s |
 | primitives | spec: pair and mirror at three corners, mirror again at ff and 85 C, pair_mismatch with 20 samples, caparray with 12 codes at three corners, npnpair at three corners | 3 + 4 + 20 + 3 + 3 | 182 s |
 | primitives | faults missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the 21 layouts | 3 | 56 s |
-| oscillator | drc, lvs and pex of wilo_coil (measured at 3f644f4); the oscillator's rows and faults are listed as open and run nothing yet | 1 | 10 s |
+| oscillator | drc, lvs and pex of wilo_coil and wilo_bank_unit, and the bank unit's bench at three corners and two temperatures (measured at b18c260); the oscillator's other rows and faults are listed as open and run nothing yet | 2 + 6 | 16 s |
 | all | whole .ci/run, including the Python environment, layouts and netlists | | 5 min 36 s |
 
 The sign-off stages run side by side, so the stage times do not add up to the whole run. The caparray bench dominates the spec stage: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver. With the default sparse solver a first run had not finished the operating point of the l array after eight minutes.
 
-The whole .ci/run took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and pytest took 34 s for 241 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
+The whole .ci/run took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and 5 min 12 s at b18c260 with the bank unit, where pytest took 31 s for 256 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
 
 Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), 3 min 48 s with eighteen cells (bf14e2c) and 3 min 58 s with 21 cells before the rule measure (54be68b).
 
