@@ -52,6 +52,14 @@ def label(x, y, lab, flip):
     count[0] += 1
     return f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{count[0]} sig_type=std_logic lab={lab}}}\n"
 
+def port_pins(ports, y0):
+    """Port symbols down the left edge, inputs indented, from y0 in steps of 40."""
+    body = ""
+    for i, (kind, lab) in enumerate(ports):
+        x = -460 if kind == "iopin" else -420
+        body += f"C {{{kind}.sym}} {x} {y0 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    return body
+
 def device(model, name, x, y, l, m, d, g, s, b, w="10u", ng=2):
     body = (f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm={m}\n"
             f"model={model}\nspiceprefix=X\n}}\n")
@@ -73,9 +81,7 @@ def pair_sch(cell, polarity, size):
     body += text("The dummies MD1 and MD2 have every terminal on B", -480, -150, 0.3)
     body += text(NOTE, -480, -120, 0.3)
     ports = [("iopin", "DA"), ("iopin", "DB"), ("ipin", "GA"), ("ipin", "GB"), ("iopin", "S"), ("iopin", "B")]
-    for i, (kind, lab) in enumerate(ports):
-        x = -460 if kind == "iopin" else -420
-        body += f"C {{{kind}.sym}} {x} {-40 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += port_pins(ports, -40)
     body += device(model, "MD1", -160, 60, p["l"], 1, "B", "B", "B", "B")
     body += device(model, "MA", 100, 60, p["l"], p["units"], "DA", "GA", "S", "B")
     body += device(model, "MB", 360, 60, p["l"], p["units"], "DB", "GB", "S", "B")
@@ -99,8 +105,7 @@ def mirror_sch(cell, size):
     body += text("The dummies MD1 to MD4 end the two rows and have every terminal on VSS", -480, -320, 0.3)
     body += text(NOTE, -480, -290, 0.3)
     ports = [("iopin", "IREF"), ("iopin", "IOUT"), ("iopin", "VSS")]
-    for i, (kind, lab) in enumerate(ports):
-        body += f"C {{{kind}.sym}} -460 {-240 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += port_pins(ports, -240)
 
     # Cascode bias
     body += part("sg13g2_pr/rppd.sym", "R1", 880, -100, resistor, "IREF", "G")
@@ -147,9 +152,7 @@ def npnpair_sch(cell, size):
     body += text("QA and QB share the emitter node E, and their substrate is VSS", -480, -180, 0.3)
     body += text(NOTE, -480, -150, 0.3)
     ports = [("iopin", "CA"), ("iopin", "CB"), ("ipin", "BA"), ("ipin", "BB"), ("iopin", "E"), ("iopin", "VSS")]
-    for i, (kind, lab) in enumerate(ports):
-        x = -460 if kind == "iopin" else -420
-        body += f"C {{{kind}.sym}} {x} {-40 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += port_pins(ports, -40)
     body += npn("QA", 0, 60, emitters, "CA", "BA", "E", "VSS")
     body += npn("QB", 300, 60, emitters, "CB", "BB", "E", "VSS")
     return body
@@ -174,9 +177,7 @@ def caparray_unit_sch(cell):
     body += text("P and N take the top plates, and a high G turns the switch on", -480, -150, 0.3)
     body += text(NOTE, -480, -120, 0.3)
     ports = [("iopin", "P"), ("iopin", "N"), ("ipin", "G"), ("ipin", "GB"), ("iopin", "VSS")]
-    for i, (kind, lab) in enumerate(ports):
-        x = -460 if kind == "iopin" else -420
-        body += f"C {{{kind}.sym}} {x} {-40 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += port_pins(ports, -40)
 
     # Capacitors and switch
     body += part("sg13g2_pr/cap_cmim.sym", "C1", -100, 60, capacitor, "P", "A")
@@ -221,9 +222,7 @@ def caparray_sch(cell, size):
     body += text(NOTE, -480, -190, 0.3)
     ports = [("ipin", f"D{k}") for k in range(bits)]
     ports += [("iopin", "P"), ("iopin", "N"), ("iopin", "VDD"), ("iopin", "VSS")]
-    for i, (kind, lab) in enumerate(ports):
-        x = -460 if kind == "iopin" else -420
-        body += f"C {{{kind}.sym}} {x} {-120 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += port_pins(ports, -120)
 
     # Inverters
     for k in range(bits):
@@ -361,8 +360,7 @@ def coil_sch(cell):
     body += text("The kit has no inductor model: simulations use the closed-form model that tcl/wilo/inductor.tcl writes", -480, -180, 0.3)
     body += text("VSS is the substrate under the coil and the ptap ring around it", -480, -150, 0.3)
     body += text(NOTE, -480, -120, 0.3)
-    for i, lab in enumerate(("LA", "LB", "VSS")):
-        body += f"C {{iopin.sym}} -460 {-40 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += port_pins([("iopin", "LA"), ("iopin", "LB"), ("iopin", "VSS")], -40)
     body += (f"C {{sg13g2_pr/inductor.sym}} 100 60 0 0 {{name=L1\nm=1\nspiceprefix=X\ndevice=inductor2\n"
              f"w={COIL['w']}u\ns={COIL['s']}u\nd={COIL['d']}u\nnr_r={COIL['nr_r']}\n}}\n")
     body += wire(100, 30, 100, -10, "LA") + label(100, -10, "LA", 1)
@@ -393,9 +391,7 @@ def bank_unit_sch(cell):
     body += text("P and N take the top plates, and a high G with a low GB turns the bit on", -480, -180, 0.3)
     body += text(NOTE, -480, -150, 0.3)
     ports = [("iopin", "P"), ("iopin", "N"), ("ipin", "G"), ("ipin", "GB"), ("iopin", "VDD"), ("iopin", "VSS")]
-    for i, (kind, lab) in enumerate(ports):
-        x = -460 if kind == "iopin" else -420
-        body += f"C {{{kind}.sym}} {x} {-60 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}\n"
+    body += port_pins(ports, -60)
 
     # Capacitors and switch
     body += part("sg13g2_pr/cap_cmim.sym", "C1", -100, 60, capacitor, "P", "A")
