@@ -164,8 +164,14 @@ def part(symbol, name, x, y, attributes, top, bottom):
     body += wire(x, y + 30, x, y + 70, bottom) + label(x, y + 70, bottom, 1)
     return body
 
+def switched_plates(side, switch_w):
+    """cmim plates C1 (P to A) and C2 (N to B) and the switch M between A and B."""
+    capacitor = ["model=cap_cmim", f"w={side}", f"l={side}", "m=1", "spiceprefix=X"]
+    body = part("sg13g2_pr/cap_cmim.sym", "C1", -100, 60, capacitor, "P", "A")
+    body += part("sg13g2_pr/cap_cmim.sym", "C2", 100, 60, capacitor, "N", "B")
+    return body + device("sg13_lv_nmos", "M", 300, 60, SWITCH_L, 1, "A", "G", "B", "VSS", w=switch_w, ng=1)
+
 def caparray_unit_sch(cell):
-    capacitor = ["model=cap_cmim", f"w={UNIT_CAP}", f"l={UNIT_CAP}", "m=1", "spiceprefix=X"]
     resistor = ["model=rhigh", f"w={BIAS_W}", f"l={BIAS_L}", "body=VSS", "b=0", "m=1", "spiceprefix=X"]
     count[0] = 0
     body = HEAD
@@ -180,9 +186,7 @@ def caparray_unit_sch(cell):
     body += port_pins(ports, -40)
 
     # Capacitors and switch
-    body += part("sg13g2_pr/cap_cmim.sym", "C1", -100, 60, capacitor, "P", "A")
-    body += part("sg13g2_pr/cap_cmim.sym", "C2", 100, 60, capacitor, "N", "B")
-    body += device("sg13_lv_nmos", "M", 300, 60, SWITCH_L, 1, "A", "G", "B", "VSS", w=SWITCH_W, ng=1)
+    body += switched_plates(UNIT_CAP, SWITCH_W)
 
     # Bias resistors
     for side, y in (("A", 300), ("B", 500)):
@@ -380,7 +384,6 @@ def coil_sym():
     return body
 
 def bank_unit_sch(cell):
-    capacitor = ["model=cap_cmim", f"w={BANK_CAP}", f"l={BANK_CAP}", "m=1", "spiceprefix=X"]
     count[0] = 0
     body = HEAD
     body += text(cell, -480, -290, 0.6)
@@ -394,9 +397,7 @@ def bank_unit_sch(cell):
     body += port_pins(ports, -60)
 
     # Capacitors and switch
-    body += part("sg13g2_pr/cap_cmim.sym", "C1", -100, 60, capacitor, "P", "A")
-    body += part("sg13g2_pr/cap_cmim.sym", "C2", 100, 60, capacitor, "N", "B")
-    body += device("sg13_lv_nmos", "M", 300, 60, SWITCH_L, 1, "A", "G", "B", "VSS", w=BANK_SWITCH_W, ng=1)
+    body += switched_plates(BANK_CAP, BANK_SWITCH_W)
 
     # Bias devices
     for i, node in enumerate(("A", "B")):
