@@ -41,6 +41,11 @@ REFUSED = [
     ("bankunit_garbled.tcl", "switch_w must be a number, not '1.2u'"),
     ("bankunit_nokit.tcl", "unknown kit 'nokit'"),
     ("bankunit_bad_size.tcl", "unknown bank unit size 'xl'"),
+    ("bank_nokit.tcl", "unknown kit 'nokit'"),
+    ("bank_bad_size.tcl", "unknown bank size 'xl'"),
+    ("bank_odd_columns.tcl", "a bank takes a power of 2 of at least 4 columns, not 12"),
+    ("bank_few_bits.tcl", "a bank of 16 columns takes 5 to 10 bits, not 4"),
+    ("bank_garbled.tcl", "bits must be a whole number of at least 1, not '8x'"),
 ]
 
 

@@ -34,11 +34,13 @@ INVERTER_L = "0.13u"
 MIRROR_L = "1u"
 CASCODE_L = "0.5u"
 MIRROR_RESISTOR_W = "1u"
-BANK_CAP = "1.6u"
-BANK_SWITCH_W = "1.2u"
+BANK_CAP = "1.7u"
+BANK_SWITCH_W = "1.4u"
 BANK_BIAS_W = "0.3u"
 BANK_PULLUP_L = "5u"
 BANK_PULLDOWN_L = "2u"
+BANK_BITS = 8
+BANK_COLUMNS = 16
 COIL = json.loads((pathlib.Path(__file__).resolve().parent.parent / "layout" / "coil.json").read_text())
 count = [0]
 
@@ -204,6 +206,27 @@ def unit_instance(name, x, y, p, n, g, gb, vss):
     body += wire(x, y + 80, x, y + 110, vss) + label(x, y + 110, vss, 1)
     return body
 
+def bit_inverters(bits):
+    """One inverter from Dk to DBk for every bit."""
+    body = ""
+    for k in range(bits):
+        x = 300 * k
+        body += device("sg13_lv_pmos", f"MP{k}", x, 0, INVERTER_L, 1, f"DB{k}", f"D{k}", "VDD", "VDD",
+                       w=INVERTER_P_W, ng=1)
+        body += device("sg13_lv_nmos", f"MN{k}", x, 200, INVERTER_L, 1, f"DB{k}", f"D{k}", "VSS", "VSS",
+                       w=INVERTER_N_W, ng=1)
+    return body
+
+def bit_units(bits, per_row, y, instance):
+    """The 2^k units of every bit k, each bit from a new row; returns the drawing and the next free y."""
+    body = ""
+    for k in range(bits):
+        body += text(f"Bit {k}", -480, y - 20, 0.4)
+        for i in range(2 ** k):
+            body += instance(f"XU{k}_{i + 1}", 100 + 300 * (i % per_row), y + 300 * (i // per_row), k)
+        y += 300 * ((2 ** k - 1) // per_row + 1)
+    return body, y
+
 def caparray_sch(cell, size):
     bits = CAPARRAY_BITS[size]
     rows, columns = CAPARRAY_GRID[size]
@@ -228,23 +251,11 @@ def caparray_sch(cell, size):
     ports += [("iopin", "P"), ("iopin", "N"), ("iopin", "VDD"), ("iopin", "VSS")]
     body += port_pins(ports, -120)
 
-    # Inverters
-    for k in range(bits):
-        x = 300 * k
-        body += device("sg13_lv_pmos", f"MP{k}", x, 0, INVERTER_L, 1, f"DB{k}", f"D{k}", "VDD", "VDD",
-                       w=INVERTER_P_W, ng=1)
-        body += device("sg13_lv_nmos", f"MN{k}", x, 200, INVERTER_L, 1, f"DB{k}", f"D{k}", "VSS", "VSS",
-                       w=INVERTER_N_W, ng=1)
-
-    # Active units, each bit from a new row
+    body += bit_inverters(bits)
     y = 600 + 40 * bits
-    for k in range(bits):
-        body += text(f"Bit {k}", -480, y - 20, 0.4)
-        for i in range(2 ** k):
-            x = 100 + 300 * (i % per_row)
-            row = y + 300 * (i // per_row)
-            body += unit_instance(f"XU{k}_{i + 1}", x, row, "P", "N", f"D{k}", f"DB{k}", "VSS")
-        y += 300 * ((2 ** k - 1) // per_row + 1)
+    units, y = bit_units(bits, per_row, y, lambda name, x, row, k: unit_instance(
+        name, x, row, "P", "N", f"D{k}", f"DB{k}", "VSS"))
+    body += units
 
     # Spare and dummy units
     body += text("Spare", -480, y - 20, 0.4)
@@ -336,8 +347,7 @@ def caparray_unit_sym():
     body += "T {@name} 85 -75 0 0 0.2 0.2 {}\n"
     return body
 
-def caparray_sym(size):
-    bits = CAPARRAY_BITS[size]
+def caparray_sym(bits):
     half = 60 if bits <= 5 else 80
     body = sym_header() + box(-80, -half, 80, half)
     table = []
@@ -421,6 +431,62 @@ def bank_unit_sym():
     body += "T {@name} 85 -75 0 0 0.2 0.2 {}\n"
     return body
 
+def bank_unit_instance(name, x, y, p, n, g, gb):
+    body = f"C {{wilo_bank_unit.sym}} {x} {y} 0 0 {{name={name}}}\n"
+    body += wire(x - 20, y - 80, x - 20, y - 110, p) + label(x - 20, y - 110, p, 0)
+    body += wire(x + 20, y - 80, x + 20, y - 110, n) + label(x + 20, y - 110, n, 1)
+    body += wire(x - 100, y - 20, x - 130, y - 20, g) + label(x - 130, y - 20, g, 0)
+    body += wire(x - 100, y + 20, x - 130, y + 20, gb) + label(x - 130, y + 20, gb, 0)
+    body += wire(x + 100, y, x + 130, y, "VDD") + label(x + 130, y, "VDD", 1)
+    body += wire(x, y + 80, x, y + 110, "VSS") + label(x, y + 110, "VSS", 1)
+    return body
+
+def bank_dummies():
+    """Bits whose lines each dummy unit of the layout shares, two to a row."""
+    low = BANK_COLUMNS.bit_length() - 1
+    bits = [low - 1] * 2
+    for k in range(low, BANK_BITS):
+        bits += [k] * (2 * (2 ** k // BANK_COLUMNS))
+    return bits
+
+def bank_sch(cell):
+    active = 2 ** BANK_BITS - 1
+    dummies = bank_dummies()
+    per_row = 16
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -390, 0.6)
+    body += text(f"Switched capacitor bank of the oscillator, {BANK_BITS} bits of wilo_bank_unit. Bit k is the 2^k units "
+                 "XUk_1 and on, with G on Dk and GB on DBk", -480, -340, 0.3)
+    body += text(f"{active} active units and the spare unit XS fill {BANK_COLUMNS} columns of the layout, and the "
+                 f"{len(dummies)} dummy units XD1 to XD{len(dummies)} end its rows", -480, -310, 0.3)
+    body += text("Here the units are drawn in rows by bit, not in their places in the layout", -480, -280, 0.3)
+    body += text(f"Each bit has an inverter from Dk to DBk, nmos W={INVERTER_N_W} and pmos W={INVERTER_P_W} "
+                 f"at L={INVERTER_L}", -480, -250, 0.3)
+    body += text("The spare unit has its plates on P and N and is held off. Each dummy has its plates on VSS and "
+                 "shares the lines of the bit beside it", -480, -220, 0.3)
+    body += text(NOTE, -480, -190, 0.3)
+    ports = [("ipin", f"D{k}") for k in range(BANK_BITS)]
+    ports += [("iopin", "P"), ("iopin", "N"), ("iopin", "VDD"), ("iopin", "VSS")]
+    body += port_pins(ports, -120)
+
+    body += bit_inverters(BANK_BITS)
+    y = 600 + 40 * BANK_BITS
+    units, y = bit_units(BANK_BITS, per_row, y, lambda name, x, row, k: bank_unit_instance(
+        name, x, row, "P", "N", f"D{k}", f"DB{k}"))
+    body += units
+
+    # Spare and dummy units
+    body += text("Spare", -480, y - 20, 0.4)
+    body += bank_unit_instance("XS", 100, y, "P", "N", "VSS", "VDD")
+    y += 300
+    body += text("Dummies", -480, y - 20, 0.4)
+    for i, k in enumerate(dummies):
+        x = 100 + 300 * (i % per_row)
+        row = y + 300 * (i // per_row)
+        body += bank_unit_instance(f"XD{i + 1}", x, row, "VSS", "VSS", f"D{k}", f"DB{k}")
+    return body
+
 # Write every cell
 for polarity in "np":
     for size in "sml":
@@ -447,7 +513,7 @@ for size in "sml":
     cell = f"wilo_caparray_{size}"
     print(f"draw: {cell}")
     open(f"{out}/{cell}.sch", "w").write(caparray_sch(cell, size))
-    open(f"{out}/{cell}.sym", "w").write(caparray_sym(size))
+    open(f"{out}/{cell}.sym", "w").write(caparray_sym(CAPARRAY_BITS[size]))
 for size in "sml":
     cell = f"wilo_npnpair_{size}"
     print(f"draw: {cell}")
@@ -461,3 +527,7 @@ cell = "wilo_bank_unit"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(bank_unit_sch(cell))
 open(f"{out}/{cell}.sym", "w").write(bank_unit_sym())
+cell = "wilo_bank"
+print(f"draw: {cell}")
+open(f"{out}/{cell}.sch", "w").write(bank_sch(cell))
+open(f"{out}/{cell}.sym", "w").write(caparray_sym(BANK_BITS))

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {wilo_bank_unit} -480 -290 0 0 0.6 0.6 {}
-T {Switched capacitor unit of the oscillator's bank: cmim capacitors C1 and C2, 1.6u x 1.6u each, in series through the nmos switch M of W=1.2u and L=0.13u} -480 -240 0 0 0.3 0.3 {}
+T {Switched capacitor unit of the oscillator's bank: cmim capacitors C1 and C2, 1.7u x 1.7u each, in series through the nmos switch M of W=1.4u and L=0.13u} -480 -240 0 0 0.3 0.3 {}
 T {While G is high, MDA and MDB (0.3u/2u) pull A and B to VSS. While GB is high, the source followers MUA and MUB (0.3u/5u) pull them up from VDD} -480 -210 0 0 0.3 0.3 {}
 T {P and N take the top plates, and a high G with a low GB turns the bit on} -480 -180 0 0 0.3 0.3 {}
 T {Written by xschem/draw.py, which is edited in place of this file} -480 -150 0 0 0.3 0.3 {}
@@ -17,8 +17,8 @@ C {iopin.sym} -460 100 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -460 140 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -100 60 0 0 {name=C1
 model=cap_cmim
-w=1.6u
-l=1.6u
+w=1.7u
+l=1.7u
 m=1
 spiceprefix=X
 }
@@ -28,8 +28,8 @@ N -100 90 -100 130 {lab=A}
 C {lab_pin.sym} -100 130 0 1 {name=l2 sig_type=std_logic lab=A}
 C {sg13g2_pr/cap_cmim.sym} 100 60 0 0 {name=C2
 model=cap_cmim
-w=1.6u
-l=1.6u
+w=1.7u
+l=1.7u
 m=1
 spiceprefix=X
 }
@@ -39,7 +39,7 @@ N 100 90 100 130 {lab=B}
 C {lab_pin.sym} 100 130 0 1 {name=l4 sig_type=std_logic lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M
 l=0.13u
-w=1.2u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -2,7 +2,7 @@
 
 namespace eval wilo::bankunit {
     # Plate side and switch width in um, and the ranges that the cell holds
-    variable sizes {unit {cap 1.6 switch_w 1.2}}
+    variable sizes {unit {cap 1.7 switch_w 1.4}}
     variable cap_range {1.14 2.0}
     variable switch_range {0.6 2.0}
 
@@ -22,6 +22,17 @@ namespace eval wilo::bankunit {
     variable y_tap -6.6
     variable x_vss 4.6
     variable x_stack 2.0
+
+    # Width of the cell, and the gap that the G, GB and VDD lines and the
+    # tap strip leave at each side edge, which an array closes between the
+    # units of one bit and leaves open between bits
+    variable pitch 13.6
+    variable line_gap 0.2
+
+    # Columns on metal4 at which an array drops a unit's G and GB to the
+    # tracks below it
+    variable x_drop_g -1.5
+    variable x_drop_gb 1.5
 
     # Terminal offsets of the kit generator's narrow devices: the source and
     # drain pads sit 0.19 um beyond the gate ends, from 0.24 um below the
@@ -106,7 +117,12 @@ proc wilo::bankunit::draw {cap switch_w} {
     variable pad_high
     variable gate_low
     variable gate_high
+    variable pitch
+    variable line_gap
+    variable x_drop_g
+    variable x_drop_gb
     check $cap $switch_w
+    set x_line_end [expr {$pitch / 2.0 - $line_gap}]
 
     # Place the switch, whose source and drain strips carry A and B
     wilo::device sg13_lv_nmos switch 0.0 0.0 [list w $switch_w l 0.13 nf 1 guard 0 topc 1 botc 0]
@@ -166,21 +182,21 @@ proc wilo::bankunit::draw {cap switch_w} {
     wilo::rect metal2 -0.15 [expr {$y_switch_gate - 0.2}] 0.15 [expr {$y_switch_gate + 0.3}]
     via via2 0.0 $y_switch_gate
     wilo::rect metal3 -0.15 [expr {$y_g - 0.15}] 0.15 [expr {$y_switch_gate + 0.2}]
-    wilo::rect metal3 [expr {-$x_pulldown - 0.2}] [expr {$y_g - 0.15}] [expr {$x_pulldown + 0.2}] [expr {$y_g + 0.15}]
+    wilo::rect metal3 -$x_line_end [expr {$y_g - 0.15}] $x_line_end [expr {$y_g + 0.15}]
     foreach side {-1 1} {
         via via2 [expr {$side * $x_pulldown}] $y_g
     }
 
     # Run GB across the pull-up gates on metal3
     set y_gb [expr {$y_pullup + ($gate_low + $gate_high) / 2.0}]
-    wilo::rect metal3 [expr {-$x_pullup - 0.2}] [expr {$y_gb - 0.15}] [expr {$x_pullup + 0.2}] [expr {$y_gb + 0.15}]
+    wilo::rect metal3 -$x_line_end [expr {$y_gb - 0.15}] $x_line_end [expr {$y_gb + 0.15}]
     foreach side {-1 1} {
         via via2 [expr {$side * $x_pullup}] $y_gb
     }
 
     # Drop the pull-up drains to the VDD rail on metal3
     set x_drain [expr {$x_pullup + $pullup_l / 2.0 + $terminal_reach}]
-    wilo::rect metal3 [expr {-$x_drain - 0.1}] [expr {$y_vdd - 0.15}] [expr {$x_drain + 0.1}] [expr {$y_vdd + 0.15}]
+    wilo::rect metal3 -$x_line_end [expr {$y_vdd - 0.15}] $x_line_end [expr {$y_vdd + 0.15}]
     foreach side {-1 1} {
         set x [expr {$side * $x_drain}]
         wilo::rect metal2 [expr {$x - 0.1}] [expr {$y_vdd - 0.2}] [expr {$x + 0.1}] [expr {$y_up_pad + 0.1}]
@@ -188,15 +204,20 @@ proc wilo::bankunit::draw {cap switch_w} {
     }
 
     # Tie the pull-down sources to the tap strip through metal4
+    #
+    # The stack from metal2 sits 0.4 um below the source pad, so that its
+    # metal3 pad keeps clear of the G line.
     set x_source [expr {$x_pulldown + $pulldown_l / 2.0 + $terminal_reach}]
-    wilo::rect psubdiff [expr {-$x_drain - 0.3}] [expr {$y_tap - 0.23}] [expr {$x_drain + 0.3}] [expr {$y_tap + 0.23}]
-    wilo::rect psubdiffcont [expr {-$x_drain - 0.15}] [expr {$y_tap - 0.08}] [expr {$x_drain + 0.15}] [expr {$y_tap + 0.08}]
-    wilo::rect metal1 [expr {-$x_drain - 0.25}] [expr {$y_tap - 0.18}] [expr {$x_drain + 0.25}] [expr {$y_tap + 0.18}]
+    wilo::rect psubdiff -$x_line_end [expr {$y_tap - 0.23}] $x_line_end [expr {$y_tap + 0.23}]
+    wilo::rect psubdiffcont -$x_drain [expr {$y_tap - 0.08}] $x_drain [expr {$y_tap + 0.08}]
+    wilo::rect metal1 -$x_line_end [expr {$y_tap - 0.18}] $x_line_end [expr {$y_tap + 0.18}]
+    set y_vss_stack [expr {$y_down_pad - 0.4}]
     foreach side {-1 1} {
         set x [expr {$side * $x_vss}]
         wilo::rect metal2 [expr {min($x, $side * $x_source) - 0.1}] $y_down_pad [expr {max($x, $side * $x_source) + 0.1}] [expr {$y_down_pad + 0.2}]
-        stack $x [expr {$y_down_pad + 0.1}] metal2 metal4
-        wilo::rect metal4 [expr {$x - 0.2}] $y_tap [expr {$x + 0.2}] [expr {$y_down_pad + 0.1}]
+        wilo::rect metal2 [expr {$x - 0.2}] $y_vss_stack [expr {$x + 0.2}] [expr {$y_down_pad + 0.2}]
+        stack $x $y_vss_stack metal2 metal4
+        wilo::rect metal4 [expr {$x - 0.2}] $y_tap [expr {$x + 0.2}] $y_vss_stack
         stack $x $y_tap metal1 metal4
     }
 
@@ -209,7 +230,8 @@ proc wilo::bankunit::draw {cap switch_w} {
     wilo::pin GB metal3 -0.5 [expr {$y_gb - 0.1}] 0.5 [expr {$y_gb + 0.1}]
     wilo::pin VDD metal3 -0.5 [expr {$y_vdd - 0.15}] 0.5 [expr {$y_vdd + 0.15}]
     wilo::pin VSS metal1 -0.5 [expr {$y_tap - 0.18}] 0.5 [expr {$y_tap + 0.18}]
-    list
+    dict create x_cap $x_cap y_cap $y_cap plate $plate y_g $y_g y_gb $y_gb y_vdd $y_vdd y_tap $y_tap \
+        x_line_end $x_line_end x_drop_g $x_drop_g x_drop_gb $x_drop_gb pitch $pitch
 }
 
 # Stand-alone unit cell
@@ -221,5 +243,6 @@ proc wilo::bankunit::cell {size {outdir build/gds} {kit ihp-sg13g2}} {
     set parameters [dict get $sizes $size]
     wilo::build wilo_bank_$size $outdir $kit {
         wilo::bankunit::draw [dict get $parameters cap] [dict get $parameters switch_w]
+        list
     }
 }

@@ -280,6 +280,37 @@ proc wilo::caparray::inverter_cell {name} {
     wilo::rect metal1 0.2 4.8 0.5 5.9
 }
 
+# Place the bit inverters in a row left of a guard ring
+#
+# Their VSS strip runs to the ring's metal1 and their VDD rail carries the
+# VDD port. Returns the x of every inverter, the left end of the rails and
+# the y of the VDD rail.
+proc wilo::caparray::inverters {bits ring_x1 x_ring_left y_inverter} {
+    variable inverter_pitch
+    set x_inverters {}
+    for {set k 0} {$k < $bits} {incr k} {
+        set x [expr {$ring_x1 - 2.2 - $k * $inverter_pitch}]
+        lappend x_inverters $x
+        box 0 0 0 0
+        getcell wilo_caparray_inv child 0 0 parent [wilo::um $x] [wilo::um $y_inverter]
+        select clear
+    }
+    set x_far [expr {[lindex $x_inverters end] - 0.9}]
+    set x_near [expr {[lindex $x_inverters 0] + 1.5}]
+
+    # Draw the inverter rails
+    wilo::rect psubdiff [expr {$x_far + 0.3}] $y_inverter [expr {$x_near - 0.3}] [expr {$y_inverter + 0.4}]
+    wilo::rect psubdiffcont [expr {$x_far + 0.45}] [expr {$y_inverter + 0.12}] [expr {$x_near - 0.45}] [expr {$y_inverter + 0.28}]
+    wilo::rect metal1 [expr {$x_far + 0.35}] [expr {$y_inverter + 0.02}] [expr {$x_ring_left + 0.18}] [expr {$y_inverter + 0.38}]
+    set y_rail [expr {$y_inverter + 5.5}]
+    wilo::rect nwell $x_far [expr {$y_inverter + 2.66}] $x_near [expr {$y_rail + 0.7}]
+    wilo::rect nsubdiff [expr {$x_far + 0.3}] $y_rail [expr {$x_near - 0.3}] [expr {$y_rail + 0.4}]
+    wilo::rect nsubdiffcont [expr {$x_far + 0.45}] [expr {$y_rail + 0.12}] [expr {$x_near - 0.45}] [expr {$y_rail + 0.28}]
+    wilo::rect metal1 [expr {$x_far + 0.35}] [expr {$y_rail + 0.02}] [expr {$x_near - 0.35}] [expr {$y_rail + 0.38}]
+    wilo::pin VDD metal1 [expr {$x_far + 0.35}] [expr {$y_rail + 0.02}] [expr {$x_far + 1.0}] [expr {$y_rail + 0.38}]
+    dict create x $x_inverters x_far $x_far y_rail $y_rail
+}
+
 # Draw an array centred on the origin
 #
 # Units stand side by side in rows, and the rows alternate in orientation,
@@ -363,27 +394,8 @@ proc wilo::caparray::draw {bits rows columns {options {}}} {
 
     # Place the inverters left of the ring
     set y_inverter [expr {$y0 + 2.0}]
-    set x_inverters {}
-    for {set k 0} {$k < $bits} {incr k} {
-        set x [expr {$ring_x1 - 2.2 - $k * $inverter_pitch}]
-        lappend x_inverters $x
-        box 0 0 0 0
-        getcell wilo_caparray_inv child 0 0 parent [wilo::um $x] [wilo::um $y_inverter]
-        select clear
-    }
-    set x_far [expr {[lindex $x_inverters end] - 0.9}]
-    set x_near [expr {[lindex $x_inverters 0] + 1.5}]
-
-    # Draw the inverter rails
-    wilo::rect psubdiff [expr {$x_far + 0.3}] $y_inverter [expr {$x_near - 0.3}] [expr {$y_inverter + 0.4}]
-    wilo::rect psubdiffcont [expr {$x_far + 0.45}] [expr {$y_inverter + 0.12}] [expr {$x_near - 0.45}] [expr {$y_inverter + 0.28}]
-    wilo::rect metal1 [expr {$x_far + 0.35}] [expr {$y_inverter + 0.02}] [expr {$x_ring_left + 0.18}] [expr {$y_inverter + 0.38}]
-    set y_rail [expr {$y_inverter + 5.5}]
-    wilo::rect nwell $x_far [expr {$y_inverter + 2.66}] $x_near [expr {$y_rail + 0.7}]
-    wilo::rect nsubdiff [expr {$x_far + 0.3}] $y_rail [expr {$x_near - 0.3}] [expr {$y_rail + 0.4}]
-    wilo::rect nsubdiffcont [expr {$x_far + 0.45}] [expr {$y_rail + 0.12}] [expr {$x_near - 0.45}] [expr {$y_rail + 0.28}]
-    wilo::rect metal1 [expr {$x_far + 0.35}] [expr {$y_rail + 0.02}] [expr {$x_near - 0.35}] [expr {$y_rail + 0.38}]
-    wilo::pin VDD metal1 [expr {$x_far + 0.35}] [expr {$y_rail + 0.02}] [expr {$x_far + 1.0}] [expr {$y_rail + 0.38}]
+    set inverters [inverters $bits $ring_x1 $x_ring_left $y_inverter]
+    set x_inverters [dict get $inverters x]
 
     # Track centres in a unit, counted from its N end
     set half_track [expr {$track_width / 2.0}]
@@ -561,5 +573,356 @@ proc wilo::caparray::cell {size {outdir build/gds} {kit ihp-sg13g2}} {
     set parameters [dict get $sizes $size]
     wilo::build wilo_caparray_$size $outdir $kit {
         wilo::caparray::draw {*}[lmap key {bits rows columns} {dict get $parameters $key}]
+    }
+}
+
+# Oscillator bank of nmos-biased units
+namespace eval wilo::caparray {
+    # bits and active columns
+    variable bank_sizes {bank {bits 8 columns 16}}
+
+    # Space between rows, the pitch and width of the tracks below the
+    # shared row, the empty band above the ring's lower side that holds the
+    # inverters, and the width of the P and N rails
+    variable bank_row_gap 1.2
+    variable bank_track_pitch 0.6
+    variable bank_track_width 0.3
+    variable bank_band 6.4
+    variable bank_rail_width 6.0
+
+    # Half side of the TopMetal1 island that the kit's generator draws on
+    # each cap_cmim plate, and the TopMetal1 space
+    variable island 0.82
+    variable top_space 2.0
+
+    # Half widths of a TopMetal2 bus and of the TopMetal1 pad under each
+    # of its TopVia2 cuts
+    variable top_bus 1.0
+    variable top_pad 0.95
+}
+
+# Check the bit count against the columns
+proc wilo::caparray::check_bank {bits columns} {
+    foreach {name number} [list bits $bits columns $columns] {
+        if {![string is integer -strict $number] || $number < 1} {
+            error "$name must be a whole number of at least 1, not '$number'"
+        }
+    }
+    if {$columns < 4 || ($columns & ($columns - 1)) != 0} {
+        error "a bank takes a power of 2 of at least 4 columns, not $columns"
+    }
+    set low [expr {int(round(log($columns) / log(2)))}]
+    if {$bits <= $low || $bits > 10} {
+        error "a bank of $columns columns takes [expr {$low + 1}] to 10 bits, not $bits"
+    }
+    return $low
+}
+
+# Assign the rows of a bank to its bits
+#
+# Every bit from log2(columns) up fills whole rows, placed in pairs about
+# the middle row so that each bit has the centroid of the rows above the
+# shared row. The bits below share the bottom row with a spare unit, which
+# is held off, placed symmetrically along it. Returns the rows from the
+# bottom, each a list of bits or S for the spare.
+proc wilo::caparray::bank_rows {bits columns} {
+    set low [check_bank $bits $columns]
+    set shared [list 0 S]
+    for {set k 1} {$k < $low} {incr k} {
+        set half [lrepeat [expr {1 << ($k - 1)}] $k]
+        set shared [concat $half $shared $half]
+    }
+    set full [list [lrepeat $columns $low]]
+    for {set k [expr {$low + 1}]} {$k < $bits} {incr k} {
+        set half [lrepeat [expr {1 << ($k - $low - 1)}] [lrepeat $columns $k]]
+        set full [concat $half $full $half]
+    }
+    return [concat [list $shared] $full]
+}
+
+# Split a row into runs of one role, each {role first last}
+proc wilo::caparray::runs {roles} {
+    set result {}
+    set first 0
+    for {set c 1} {$c <= [llength $roles]} {incr c} {
+        if {$c == [llength $roles] || [lindex $roles $c] ne [lindex $roles $first]} {
+            lappend result [list [lindex $roles $first] $first [expr {$c - 1}]]
+            set first $c
+        }
+    }
+    return $result
+}
+
+# Draw a bank centred on the origin
+#
+# Units of wilo_bank_unit stand side by side in rows, with a dummy unit at
+# each end of every row whose plates are tied to VSS. Within a row the
+# units' G, GB and VDD lines and tap strips are joined into one line, so a
+# row of one bit runs its lines out to the bit's buses on the left. The
+# runs of the shared bottom row each drop their G and GB on metal4 to a
+# track below the row. TopMetal1 buses run up each column over the plates
+# of one side, to the P rail above the array and the N rail below it.
+proc wilo::caparray::bank_draw {bits columns} {
+    variable bank_row_gap
+    variable bank_track_pitch
+    variable bank_track_width
+    variable bank_band
+    variable bank_rail_width
+    variable island
+    variable top_space
+    variable top_bus
+    variable top_pad
+    variable ring_clearance
+    variable inverter_pitch
+    set rows [bank_rows $bits $columns]
+    set low [check_bank $bits $columns]
+    set top [cellname list self]
+
+    # Draw the unit and inverter cells
+    set parameters [dict get $wilo::bankunit::sizes unit]
+    load wilo_bank_unit -silent
+    set unit [wilo::bankunit::draw [dict get $parameters cap] [dict get $parameters switch_w]]
+    select top cell
+    lassign [box values] unit_x1 unit_y1 unit_x2 unit_y2
+    inverter_cell wilo_caparray_inv
+    load $top -silent
+    dict with unit {}
+    set half_track [expr {$bank_track_width / 2.0}]
+
+    # Lay out the rows above the tracks and the inverter band
+    set all_columns [expr {$columns + 2}]
+    set row_count [llength $rows]
+    set row_pitch [expr {$unit_y2 - $unit_y1 + $bank_row_gap}]
+    set tracks [expr {2 * $low}]
+    set channel [expr {0.5 + $tracks * $bank_track_pitch}]
+    set height [expr {$bank_band + $channel + $row_count * $row_pitch - $bank_row_gap}]
+    set y_floor [expr {-$height / 2.0}]
+    set y_rows {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        lappend y_rows [expr {$y_floor + $bank_band + $channel - $unit_y1 + $r * $row_pitch}]
+    }
+    set x_columns {}
+    for {set c 0} {$c < $all_columns} {incr c} {
+        lappend x_columns [expr {($c - ($all_columns - 1) / 2.0) * $pitch}]
+    }
+    set y_shared [lindex $y_rows 0]
+    set track_y {}
+    for {set j 0} {$j < $tracks} {incr j} {
+        lappend track_y [expr {$y_shared + $unit_y1 - 0.5 - $half_track - $j * $bank_track_pitch}]
+    }
+
+    # Place the units
+    set group_rows {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        set y [lindex $y_rows $r]
+        set roles [concat D [lindex $rows $r] D]
+        set row {}
+        for {set c 0} {$c < $all_columns} {incr c} {
+            set x [lindex $x_columns $c]
+            box 0 0 0 0
+            getcell wilo_bank_unit child 0 0 parent [wilo::um $x] [wilo::um $y]
+            select clear
+            set role [lindex $roles $c]
+            lappend row [list [expr {$role in {D S} ? $role : "B$role"}] \
+                [list [expr {$x - $pitch / 2.0}] [expr {$y + $unit_y1}] [expr {$x + $pitch / 2.0}] [expr {$y + $unit_y2}]]]
+        }
+        lappend group_rows $row
+    }
+
+    # Draw the guard ring
+    set inner_width [expr {$all_columns * $pitch + 2 * $ring_clearance}]
+    set inner_height [expr {$height + 2 * $ring_clearance}]
+    set ring [wilo::ring::draw_box p $inner_width $inner_height VSS]
+    set x_ring_left [dict get $ring left]
+    set x_ring_right [dict get $ring right]
+    lassign [dict get $ring box] ring_x1 ring_y1 ring_x2 ring_y2
+
+    # Place the inverters left of the ring, at the bottom, and reach their
+    # VDD rail from the VDD bus
+    set y_inverter [expr {$y_floor + 0.5}]
+    set inverters [inverters $bits $ring_x1 $x_ring_left $y_inverter]
+    set x_inverters [dict get $inverters x]
+    set y_rail [dict get $inverters y_rail]
+    set x_vdd [expr {[dict get $inverters x_far] - 0.4}]
+    wilo::rect metal1 [expr {$x_vdd - 0.2}] [expr {$y_rail + 0.02}] [expr {[dict get $inverters x_far] + 0.4}] [expr {$y_rail + 0.38}]
+    via via1 $x_vdd [expr {$y_rail + 0.2}]
+
+    # Join the lines and tap strips of neighbouring units
+    #
+    # VDD and the tap strips run through every row. G and GB are joined
+    # between units of one run, and a dummy joins the run beside it.
+    set x_left_end [expr {[lindex $x_columns 0] - $x_line_end}]
+    set x_right_end [expr {[lindex $x_columns end] + $x_line_end}]
+    set y_top_line -1e9
+    for {set r 0} {$r < $row_count} {incr r} {
+        set y [lindex $y_rows $r]
+        set roles [lindex $rows $r]
+        set roles [concat [lindex $roles 0] $roles [lindex $roles end]]
+        for {set c 0} {$c < $all_columns - 1} {incr c} {
+            set x1 [expr {[lindex $x_columns $c] + $x_line_end}]
+            set x2 [expr {[lindex $x_columns [expr {$c + 1}]] - $x_line_end}]
+            set names {y_vdd}
+            if {[lindex $roles $c] eq [lindex $roles [expr {$c + 1}]]} {
+                lappend names y_g y_gb
+            }
+            foreach name $names {
+                set yl [expr {$y + [set $name]}]
+                wilo::rect metal3 [expr {$x1 - 0.1}] [expr {$yl - 0.15}] [expr {$x2 + 0.1}] [expr {$yl + 0.15}]
+            }
+            wilo::rect psubdiff $x1 [expr {$y + $y_tap - 0.23}] $x2 [expr {$y + $y_tap + 0.23}]
+            wilo::rect metal1 [expr {$x1 - 0.1}] [expr {$y + $y_tap - 0.18}] [expr {$x2 + 0.1}] [expr {$y + $y_tap + 0.18}]
+        }
+
+        # Tie the tap strip to the ring on metal1 and run VDD out to its bus
+        #
+        # The strip's diffusion stops short of the ring, so the ring stays
+        # one closed loop around the whole array.
+        wilo::rect metal1 $x_ring_left [expr {$y + $y_tap - 0.18}] $x_ring_right [expr {$y + $y_tap + 0.18}]
+        set yl [expr {$y + $y_vdd}]
+        wilo::rect metal3 [expr {$x_vdd - 0.15}] [expr {$yl - 0.15}] [expr {$x_left_end + 0.1}] [expr {$yl + 0.15}]
+        via via2 $x_vdd $yl
+        set y_top_line [expr {max($y_top_line, $yl)}]
+
+        # Run a row of one bit out to its buses
+        if {$r == 0} {
+            continue
+        }
+        set k [lindex $roles 0]
+        set x [lindex $x_inverters $k]
+        foreach name {y_g y_gb} x_bus [list [expr {$x - 0.3}] [expr {$x + 0.86}]] {
+            set yl [expr {$y + [set $name]}]
+            wilo::rect metal3 [expr {$x_bus - 0.15}] [expr {$yl - 0.15}] [expr {$x_left_end + 0.1}] [expr {$yl + 0.15}]
+            via via2 $x_bus $yl
+            set y_top_line [expr {max($y_top_line, $yl)}]
+        }
+    }
+
+    # Drop the runs of the shared row to their tracks
+    #
+    # The spare unit's G drops to the tap strip and its GB to the VDD line,
+    # so it stays off.
+    set roles [lindex $rows 0]
+    foreach run [runs $roles] {
+        lassign $run role first last
+        set x [lindex $x_columns [expr {$first + 1}]]
+        set xg [expr {$x + $x_drop_g}]
+        set xb [expr {$x + $x_drop_gb}]
+        if {$role eq "S"} {
+            wilo::rect metal4 [expr {$xg - 0.1}] [expr {$y_shared + $y_tap}] [expr {$xg + 0.1}] [expr {$y_shared + $y_g + 0.2}]
+            via via3 $xg [expr {$y_shared + $y_g}]
+            wilo::bankunit::stack $xg [expr {$y_shared + $y_tap}] metal1 metal4
+            wilo::rect metal4 [expr {$xb - 0.1}] [expr {$y_shared + $y_vdd - 0.2}] [expr {$xb + 0.1}] [expr {$y_shared + $y_gb + 0.2}]
+            via via3 $xb [expr {$y_shared + $y_gb}]
+            via via3 $xb [expr {$y_shared + $y_vdd}]
+            continue
+        }
+        foreach xd [list $xg $xb] name {y_g y_gb} j [list [expr {2 * $role}] [expr {2 * $role + 1}]] {
+            set yt [lindex $track_y $j]
+            wilo::rect metal4 [expr {$xd - 0.1}] [expr {$yt - 0.2}] [expr {$xd + 0.1}] [expr {$y_shared + [set $name] + 0.2}]
+            via via3 $xd [expr {$y_shared + [set $name]}]
+            via via3 $xd $yt
+        }
+    }
+
+    # Draw the tracks out to the buses
+    for {set k 0} {$k < $low} {incr k} {
+        set x_end -1e9
+        foreach run [runs $roles] {
+            lassign $run role first last
+            if {$role eq $k} {
+                set x_end [expr {max($x_end, [lindex $x_columns [expr {$first + 1}]] + $x_drop_gb)}]
+            }
+        }
+        set x [lindex $x_inverters $k]
+        foreach j [list [expr {2 * $k}] [expr {2 * $k + 1}]] x_bus [list [expr {$x - 0.3}] [expr {$x + 0.86}]] {
+            set yt [lindex $track_y $j]
+            wilo::rect metal3 [expr {$x_bus - 0.15}] [expr {$yt - $half_track}] [expr {$x_end + 0.15}] [expr {$yt + $half_track}]
+            via via2 $x_bus $yt
+        }
+    }
+
+    # Draw the bit buses and the VDD bus, and label the bits
+    for {set k 0} {$k < $bits} {incr k} {
+        set x [lindex $x_inverters $k]
+        wilo::rect metal2 [expr {$x - 0.4}] [expr {$y_inverter + 2.3}] [expr {$x - 0.2}] [expr {$y_top_line + 0.25}]
+        wilo::rect metal2 [expr {$x + 0.76}] [expr {$y_inverter + 4.9}] [expr {$x + 0.96}] [expr {$y_top_line + 0.25}]
+        wilo::pin D$k metal2 [expr {$x - 0.4}] [expr {$y_inverter + 2.3}] [expr {$x - 0.2}] [expr {$y_inverter + 2.9}]
+    }
+    wilo::rect metal2 [expr {$x_vdd - 0.1}] [expr {$y_rail}] [expr {$x_vdd + 0.1}] [expr {$y_top_line + 0.25}]
+
+    # Run the buses up the columns
+    #
+    # The buses of the active columns join the P rail above the array and
+    # the N rail below it. In each column one bus is on TopMetal2, reached
+    # through a TopVia2 on every plate, and the other on TopMetal1, and the
+    # two change layers from column to column. A P and an N bus side by
+    # side on one thick top metal would couple about 200 fF across the
+    # bank, while P and N still see equal layers. The dummy columns carry
+    # VSS strips instead, each tied through a via stack to the ring's lower
+    # side.
+    set y_island_low [expr {$y_shared + $y_cap - $island}]
+    set y_island_high [expr {[lindex $y_rows end] + $y_cap + $island}]
+    set y_p_rail [expr {max($y_island_high + $top_pad - $island + $top_space, $ring_y2 + 1.0)}]
+    set y_n_rail [expr {$ring_y1 - 1.0}]
+    set y_ring_low [dict get $ring bottom]
+    for {set c 0} {$c < $all_columns} {incr c} {
+        set x [lindex $x_columns $c]
+        foreach side {-1 1} {
+            set xb [expr {$x + $side * $x_cap}]
+            if {$c == 0 || $c == $all_columns - 1} {
+                wilo::rect metal6 [expr {$xb - $island}] [expr {$y_ring_low - 0.8}] [expr {$xb + $island}] $y_island_high
+                wilo::rect metal5 [expr {$xb - 0.5}] [expr {$y_ring_low - 0.5}] [expr {$xb + 0.5}] [expr {$y_ring_low + 0.5}]
+                wilo::rect via5 [expr {$xb - 0.31}] [expr {$y_ring_low - 0.31}] [expr {$xb + 0.31}] [expr {$y_ring_low + 0.31}]
+                via via4 $xb $y_ring_low
+                wilo::bankunit::stack $xb $y_ring_low metal1 metal4
+                continue
+            }
+            if {$side < 0} {
+                set y1 $y_island_low
+                set y2 [expr {$y_p_rail + 0.1}]
+            } else {
+                set y1 [expr {$y_n_rail - 0.1}]
+                set y2 $y_island_high
+            }
+            if {($c + ($side > 0)) % 2 == 1} {
+                wilo::rect metal6 [expr {$xb - $island}] $y1 [expr {$xb + $island}] $y2
+                continue
+            }
+            set margin [expr {$top_pad - $island}]
+            wilo::rect metal7 [expr {$xb - $top_bus}] [expr {$y1 - $margin}] [expr {$xb + $top_bus}] [expr {$y2 + $margin}]
+            foreach y_row $y_rows {
+                set y [expr {$y_row + $y_cap}]
+                wilo::rect metal6 [expr {$xb - $top_pad}] [expr {$y - $top_pad}] [expr {$xb + $top_pad}] [expr {$y + $top_pad}]
+                wilo::rect via6 [expr {$xb - $top_pad}] [expr {$y - $top_pad}] [expr {$xb + $top_pad}] [expr {$y + $top_pad}]
+            }
+        }
+    }
+
+    # Draw the rails on both top metals, and label the bank terminals
+    set x_first [lindex $x_columns 1]
+    set x_last [lindex $x_columns end-1]
+    foreach name {P N} x1 [list [expr {$x_first - $x_cap - $top_bus}] [expr {$x_first + $x_cap - $top_bus}]] \
+            x2 [list [expr {$x_last - $x_cap + $top_bus}] [expr {$x_last + $x_cap + $top_bus}]] \
+            y1 [list $y_p_rail [expr {$y_n_rail - $bank_rail_width}]] {
+        set y2 [expr {$y1 + $bank_rail_width}]
+        wilo::rect metal6 $x1 $y1 $x2 $y2
+        wilo::rect metal7 $x1 $y1 $x2 $y2
+        wilo::rect via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+        set middle [expr {($x1 + $x2) / 2.0}]
+        wilo::pin $name metal7 [expr {$middle - 1.5}] $y1 [expr {$middle + 1.5}] $y2
+    }
+
+    list [dict create name units ring p rows $group_rows]
+}
+
+# Stand-alone bank cell
+proc wilo::caparray::bank_cell {size {outdir build/gds} {kit ihp-sg13g2}} {
+    variable bank_sizes
+    if {![dict exists $bank_sizes $size]} {
+        error "unknown bank size '$size'; use [join [dict keys $bank_sizes] {, }]"
+    }
+    set parameters [dict get $bank_sizes $size]
+    wilo::build wilo_$size $outdir $kit {
+        wilo::caparray::bank_draw [dict get $parameters bits] [dict get $parameters columns]
     }
 }

@@ -1,0 +1,3 @@
+# Layout of wilo_bank
+package require wilo
+wilo::main {wilo::caparray::bank_cell bank}
