@@ -44,8 +44,11 @@ Findings
      - Open. The coil is chosen (w = 10 um, s = 2.1 um, d = 160 um, four
        turns), and its model gives 5.26 nH with Q = 10.5 at 2.44 GHz and
        85 degrees Celsius, a parallel resistance of 845 ohms for the coil
-       alone (doc/oscillator.md, Inductor model). The bank's losses, the
-       sizing code and the oscillator are not built.
+       alone (wilo_osc datasheet, Inductor model). With the extracted bank
+       the tank bench gives 606 ohms at ss and 85 degrees Celsius with
+       every bit on, and about 590 ohms with the bank's wiring resistance
+       added by hand, above 500 ohms (wilo_osc datasheet, Loaded R_eq; row
+       tank_req). The sizing code and the oscillator are not built.
    * - R2 No headroom for the tail at 1.2 V
      - Start-up and every row at ss and 0 degrees Celsius.
      - High
@@ -62,7 +65,11 @@ Findings
        test.
      - Open. The caparray bench gives wilo_caparray_l a unit bit of
        0.116 percent at tt and carry errors within 0.0061 LSB at tt, ff and
-       ss (clean clone of bf14e2c). The tuning bench is not built.
+       ss (clean clone of bf14e2c). The oscillator's eight-bit bank steps
+       by at most 1.51 fF, 0.20 percent of the tank at the top of the band,
+       and its step from code 127 to 128 is 1.23 to 1.35 mean steps (row
+       bank_carry, .ci/run at 05ba388), so at most 3.2 MHz if that carry
+       fell at the top of the band. The tuning bench is not built.
    * - R4 Power-down leakage of the lv tail
      - powerdown at ff and 85 degrees Celsius.
      - High
@@ -107,8 +114,10 @@ Findings
        size set by a count.
      - The run budget with measured times.
      - Open. The run budget holds the measured times of the 21 primitive
-       cells (5 min 36 s for .ci/run at d0974a6) and the oscillator's
-       estimate.
+       cells (5 min 36 s for .ci/run at d0974a6), of the bank and tank
+       benches (10 min 21 s for .ci/run at 05ba388) and the oscillator's
+       estimate, which is 5 minutes over the 45 until the tank bench's
+       cut to 561 frequencies is measured.
    * - R10 The npn comparator is off at the tank's common mode
      - clock_swing at ss and 0 degrees Celsius.
      - High
@@ -131,13 +140,15 @@ Findings
        least 3 and an on-state quality factor of at least 40 at 2.48 GHz.
      - The tank budget at every corner and both tolerance ends, the bank
        unit's bench, and the tuning bench with and without the load.
-     - Open. The library's wilo_caparray_l reaches 609 fF on and 369 fF
-       off at tt (clean clone of bf14e2c), a ratio of 1.65. The coil and
-       its model are built, and a first hand budget asks for a ratio of
-       1.63 to 1.91 with 0.14 to 0.30 pF in the rest of the tank
-       (doc/oscillator.md, Tank budget). A first nmos-biased unit is
-       extracted with a ratio of 1.71 to 2.06 and an on-state Q of at
-       least 40.2 (R14). The eight-bit bank is not built.
+     - Open. The eight-bit bank wilo_bank is built from a unit of ratio
+       1.75 to 2.11 (R14), and with the coil's model it reaches
+       2.4835 GHz at code 0 with room for 145.0 fF of the core and
+       2.400 GHz at the all-ones code once the core adds 39.0 fF, at every
+       corner with the inductance at the matching end of its tolerance and
+       the load at code 0. Its mean step is at most 1.51 fF, 2.5 MHz at
+       the top of the band (wilo_osc datasheet, Tank budget; rows
+       tank_room, tank_need and bank_carry, .ci/run at 05ba388). The band
+       and step rows wait for the tuning bench.
    * - R13 The cascode mirrors miss their ratio when fast and hot
      - mirror_ratio at ff and 85 degrees Celsius: 1.82 percent for
        wilo_mirror_s and wilo_mirror_m with VCAS held at 0.65 V.
@@ -169,11 +180,30 @@ Findings
      - studies/bank_unit/explore.py and its report, and the rows
        bank_unit_q_on and bank_unit_ratio of signoff/oscillator.toml on
        the extracted wilo_bank_unit.
-     - Open. The extracted nmos-biased unit (1.6 um plates, 1.2 um switch)
-       meets bank_unit_q_on (least 40.2 at ss and 85 degrees Celsius) and
-       reaches a ratio of 1.71 to 2.06, which stays pending with its best
-       figure (doc/oscillator.md, The extracted unit). The eight-bit bank
-       is not built.
+     - Open. The extracted unit, re-sized to 1.7 um plates and a 1.4 um
+       switch by studies/bank_unit/layout_sweep.sh, meets bank_unit_q_on
+       (least 41.6 at ss and 85 degrees Celsius) and reaches a ratio of
+       1.75 to 2.11, which stays pending with its best figure. The tank
+       budget closes with this ratio, because the bank's wiring takes the
+       place of a fixed capacitor (wilo_osc datasheet, The extracted unit
+       and Tank budget).
+
+   * - R15 The bank's wiring holds a quarter of the tank
+     - band_high at code 0. The TopMetal buses that join the plates of
+       256 units run about 200 um up each of 16 columns, and Magic's
+       extraction gives 199 fF between P and N with both buses on
+       TopMetal1, about a quarter of the tank at code 0.
+     - Medium
+     - The buses of a column change between TopMetal1 and TopMetal2 from
+       column to column (131 fF between P and N, with 200 and 225 fF to
+       VSS), and the tank needs no fixed capacitor. The bank is extracted
+       with capacitance only, because Magic's resistance extraction of the
+       whole bank did not finish in 20 minutes, so its R_eq is corrected
+       by hand for the units' and buses' wiring resistance.
+     - The rows tank_room and tank_need of the tank bench.
+     - Open. The budget closes with 42.2 and 65.4 fF to spare
+       (wilo_osc datasheet, Bank and Tank budget). A tighter floorplan with
+       shorter buses would return some of the tank to the bank.
 
 Cases of the second review
 --------------------------
@@ -205,7 +235,9 @@ block, and each stays on the pending list until a bench shows it.
        every oscillator bench runs both unloaded and loaded.
      - The rows band_low_loaded and band_high_loaded of the tuning bench.
      - Open, pending as oscillator:spec:band_high_loaded and
-       oscillator:spec:band_low_loaded.
+       oscillator:spec:band_low_loaded. The tank bench runs code 0 with
+       50 fF on each node, and the tank leaves 145.0 fF for the core at
+       the worst corner (wilo_osc datasheet, Tank budget; row tank_room).
    * - S2 Common-mode, tail and bias noise
      - phase_noise. With 20 MHz/mA of pushing, 0.55 nA/sqrt(Hz) of tail
        noise gives 11 Hz/sqrt(Hz) of frequency noise, or -102 dBc/Hz at
@@ -241,7 +273,10 @@ block, and each stays on the pending list until a bench shows it.
      - Open, pending as oscillator:spec:band_inductance_tolerance. The
        inductor model carries the tolerance as its parameter ltol, which a
        bench sets to -0.05 or +0.05 (tests/test_inductor_model.py checks
-       that it moves the inductance by 5 percent in ngspice).
+       that it moves the inductance by 5 percent in ngspice). The tank
+       bench runs code 0 at +0.05 and the all-ones code at -0.05, and the
+       budget closes at both with 42.2 and 65.4 fF to spare
+       (wilo_osc datasheet, Tank budget; rows tank_room and tank_need).
    * - S5 Unloaded clock output
      - clock_swing, duty_cycle and comparator_current with a real load. A
        1.08 V swing into 100 fF within a 201 ps half period needs 0.54 mA

@@ -31,7 +31,7 @@ The sign-off is `signoff run signoff/NAME.toml` for each configuration in signof
 
 | Folder | Contents |
 |---|---|
-| tcl/wilo | The Tcl package: kit rules, device placement, guard rings and pairs |
+| tcl/wilo | The Tcl package: kit rules, device placement, guard rings, pairs, mirrors, cap arrays, npn pairs, the oscillator's bank and the coil's closed-form model |
 | layout | One Magic Tcl script for each top cell, and the KLayout scripts for the kit's PCells (the npn13G2 devices and the coil, whose geometry is in layout/coil.json) |
 | xschem | Schematics and symbols, and the netlist export |
 | models | Scripts that write the coil's closed-form model and the coil's extracted netlist from it |

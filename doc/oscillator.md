@@ -1,6 +1,6 @@
 # wilo_osc
 
-wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with a fixed cap_cmim capacitor and an eight-bit bank of switched cap_cmim units. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block is not built yet. Its coil and the coil's model are built, and this page also holds the rules that the rest of its design and benches must keep.
+wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim units, whose wiring also holds the tank's fixed capacitance. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block is not built yet. Its coil, the coil's model and the bank are built, and this page also holds the rules that the rest of its design and benches must keep.
 
 ## Ports
 
@@ -91,32 +91,11 @@ The tolerance of plus and minus 5 percent covers the difference between the two 
 
 The model's tests refuse a width below 2.0 um, a space below 2.1 um, an inner diameter below the PCell's own minimum for the width, space and turns, a turn count that is not a whole number of at least 1, a garbled number and the made-up kit name nokit, each with a message that names the rule.
 
-## Tank budget, first pass
-
-The tank must reach 2.4835 GHz with code 0 at ss (capacitors 10 percent high), with the inductance at the high end of its tolerance and 50 fF on each tank node, and 2.400 GHz with the all-ones code at ff (capacitors 10 percent low), with the inductance at its low end and no load. With the series inductance of 5.194 nH from the coil's model, these two ends ask for:
-
-| End | Condition | Total differential capacitance |
-|---|---|---|
-| Code 0 | ss, L = 5.454 nH, 25 fF of load across the tank | at most 0.753 pF, so at most 0.662 pF of the tank's own at tt |
-| All-ones code | ff, L = 4.934 nH, no load | at least 0.891 pF, so at least 0.990 pF at tt |
-
-The bank must therefore swing at least 0.328 pF at tt. Over 255 steps that is a step of 1.29 fF, or 2.34 MHz at 2.4835 GHz with the capacitors at their high end, which meets the 4.0 MHz of the code_step row with room for carry errors and mismatch. The bank's off capacitance and the rest of the tank (the pairs, the coil, the wiring and a fixed capacitor) share the 0.662 pF of code 0:
-
-| Part | Differential capacitance at tt | Source |
-|---|---|---|
-| Coil | 9.8 fF | The model's self-resonance of 22.3 GHz with 5.194 nH |
-| Load | 0 or 25 fF | 50 fF on each tank node |
-| Pairs, wiring and fixed capacitor | R | Not sized yet |
-| Bank, all off | at most 0.662 pF minus R | |
-| Bank, all on | the off capacitance plus at least 0.328 pF | |
-
-The bank's on-to-off ratio must then be at least 1.63 if R is 0.14 pF, 1.71 if R is 0.20 pF, 1.91 if R is 0.30 pF and 2.25 if R is 0.40 pF. These figures are a hand calculation from the model's inductance, with each corner taken as 10 percent on every capacitance and the coil's own capacitance left at its tt value. The sizing code of the core replaces R with its own figure.
-
 ## Bank unit
 
 The bank unit of the primitive library reaches an on-to-off ratio of 1.65 in the l array and a quality factor of about 31 with every bit off, where the ratio of the unit's schematic is about 3. The layout adds about 1.5 fF of wiring to each unit, and the distributed capacitance of the rhigh bias resistors loads the switch nodes. At 2.48 GHz an rhigh resistor behaves as a distributed RC line, whose first few micrometres set its loss whatever its length, so it also sets the unit's Q with the bit off.
 
-studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models at 2.48 GHz, at tt and at ss and ff with 0 and 85 degrees Celsius, and writes studies/bank_unit/report.md. Besides the rhigh bias it tries two MOS biases, in which each switch node is pulled to VSS through a small sg13_lv_nmos while the bit is on, and pulled up while the bit is off either by a long sg13_lv_pmos whose gate is G (pmos bias) or by an sg13_lv_nmos source follower from VDD whose gate is GB (nmos bias). The least figures over the five corners are:
+studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models at 2.48 GHz, at tt and at ss and ff with 0 and 85 degrees Celsius, and writes its report beside it. Besides the rhigh bias it tries two MOS biases, in which each switch node is pulled to VSS through a small sg13_lv_nmos while the bit is on, and pulled up while the bit is off either by a long sg13_lv_pmos whose gate is G (pmos bias) or by an sg13_lv_nmos source follower from VDD whose gate is GB (nmos bias). The least figures over the five corners are:
 
 | Unit | MIM side | Switch W | Ratio | Q, bit on | Q, bit off | Step on minus off |
 |---|---|---|---|---|---|---|
@@ -130,11 +109,11 @@ studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models a
 
 Three things follow. The rhigh bias shows its ratio only because its resistors absorb part of the switch nodes' capacitance, and that costs a Q of 3 to 8 with the bit off. At code 0 the whole bank is off, so such a bank would lower the tank's R_eq far more than the coil does. The pmos bias keeps the Q with the bit off, but its conducting channel loads the switch nodes and halves the ratio. The nmos bias sits in weak inversion once the node has risen to about VDD minus a threshold, so it loads the node least: its Q with the bit off is above 450, and its product of (ratio - 1) and the on-state Q is 87 to 141, against 38 to 109 for the pmos bias.
 
-A ratio of 3 with an on-state Q of 40 is reached by the nmos bias with 2.2 um plates and a 2.0 um switch (3.29 and 39.9), but that unit steps by 2.4 to 3.4 fF, where eight bits over the budget's 0.328 pF need about 1.3 fF. At that step (1.6 to 1.7 um plates) the least ratio is 2.57 to 2.65 with an on-state Q of 43 to 45, which the hand budget above allows as long as the pairs, wiring and fixed capacitor stay within about 0.4 pF. The next step is therefore an nmos-biased unit of about 1.6 um plates and a 1.2 um switch, measured on its extracted layout at tt, ff and ss. Its layout must keep the wiring of each unit well below the 1.5 fF of the library's, which would otherwise bring the ratio back under 2. Note that the kit's Magic generator draws no cap_cmim smaller than 2.0 um a side (its lmin and wmin), and the library's unit cell refuses a smaller plate for that reason, so plates of 1.6 to 1.7 um must be drawn by the project's own code and checked by the kit's deck. With 2.0 um plates and the nmos bias the unit steps by 2.5 fF at tt and 2.8 fF at ss (the same sweep, with a 1.6 um switch), so the largest step at 2.4835 GHz would be about 4.6 MHz, above the 4.0 MHz of the code_step row. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit ada9cc0 on 2026-12-25, and the extracted unit, the eight-bit bank and the loaded R_eq are not built yet.
+A ratio of 3 with an on-state Q of 40 is reached by the nmos bias with 2.2 um plates and a 2.0 um switch (3.29 and 39.9), but that unit steps by 2.4 to 3.4 fF, where eight bits need about 1.3 fF. At that step (1.6 to 1.7 um plates) the least ratio of the schematic is 2.57 to 2.65 with an on-state Q of 43 to 45. Note that the kit's Magic generator draws no cap_cmim smaller than 2.0 um a side (its lmin and wmin), so the oscillator's unit lowers the generator's minimum to the 1.14 um of MIM.a, and the kit's deck checks the plates. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit ada9cc0 on 2026-12-25.
 
 ### The extracted unit
 
-wilo_bank_unit is the first layout of the nmos-biased unit, drawn by tcl/wilo/bankunit.tcl with 1.6 um plates and a 1.2 um switch. Its plates are drawn by the kit's Magic generator with the generator's own minimum lowered to the 1.14 um of MIM.a, and the kit's deck passes them.
+wilo_bank_unit is the layout of the nmos-biased unit, drawn by tcl/wilo/bankunit.tcl with 1.7 um plates and a 1.4 um switch. Its plates are drawn by the kit's Magic generator with the generator's own minimum lowered to the 1.14 um of MIM.a, and the kit's deck passes them.
 
 | Port | Description |
 |---|---|
@@ -146,24 +125,91 @@ wilo_bank_unit is the first layout of the nmos-biased unit, drawn by tcl/wilo/ba
 
 | Device | W/L (um) | Between |
 |---|---|---|
-| C1, C2 | 1.6 x 1.6 cap_cmim | P and A, N and B |
-| M | 1.2/0.13 | A and B, gate G |
+| C1, C2 | 1.7 x 1.7 cap_cmim | P and A, N and B |
+| M | 1.4/0.13 | A and B, gate G |
 | MDA, MDB | 0.3/2 | A or B and VSS, gate G |
 | MUA, MUB | 0.3/5 | VDD and A or B, gate GB |
 
-The plates stand side by side above the switch, and metal5 straps join their bottom plates to the switch's nodes. The nodes run down to the bias devices 2 um apart, because any capacitance between A and B adds to the unit's capacitance with the bit off. A first layout of this session, not kept, ran them 0.31 um apart and gave a ratio of 1.79 at tt, against 1.97 for the layout kept. The cell is 148.6 um2.
+The plates stand side by side above the switch, and metal5 straps join their bottom plates to the switch's nodes. The nodes run down to the bias devices 2 um apart, because any capacitance between A and B adds to the unit's capacitance with the bit off. The G, GB and VDD lines and the tap strip run across the cell to 0.2 um from its side edges, so that an array joins them between neighbours. The cell is 13.6 um wide and 148.8 um2.
 
-benches/bank_unit.sp drives one unit on and one off with 0.5 V in antiphase around 0.6 V and takes C and Q of the admittance into P at 2.48 GHz, on the extracted netlist with wiring resistance. The rows bank_unit_q_on (at least 40) and bank_unit_ratio (at least 3) of signoff/oscillator.toml hold it to the design review's target at every corner and at 0 and 85 degrees Celsius:
+benches/bank_unit.sp drives one unit on and one off with 0.5 V in antiphase around 0.6 V and takes C and Q of the current into P at 2.48 GHz, on the extracted netlist with wiring resistance. The rows bank_unit_q_on (at least 40) and bank_unit_ratio (at least 3) of signoff/oscillator.toml hold it to the design review's target at every corner and at 0 and 85 degrees Celsius:
 
-| Corner | C on (fF) | C off (fF) | Ratio | Q on |
-|---|---|---|---|---|
-| tt, 0 C | 2.288 | 1.160 | 1.97 | 53.2 |
-| tt, 85 C | 2.288 | 1.194 | 1.92 | 46.3 |
-| tt, 27 C | 2.288 | 1.163 | 1.97 | 51.2 |
-| ff, 0 C | 2.096 | 1.117 | 1.88 | 60.2 |
-| ff, 85 C | 2.096 | 1.227 | 1.71 | 52.1 |
-| ss, 0 C | 2.479 | 1.204 | 2.06 | 46.3 |
-| ss, 85 C | 2.479 | 1.213 | 2.04 | 40.2 |
+| Corner | C on (fF) | C off (fF) | Ratio | Q on | Q off |
+|---|---|---|---|---|---|
+| tt, 0 C | 2.539 | 1.257 | 2.02 | 54.8 | 1328 |
+| tt, 85 C | 2.539 | 1.292 | 1.97 | 47.8 | 1035 |
+| ff, 0 C | 2.323 | 1.210 | 1.92 | 61.9 | 1334 |
+| ff, 85 C | 2.323 | 1.324 | 1.75 | 53.7 | 668 |
+| ss, 0 C | 2.755 | 1.306 | 2.11 | 47.8 | 1267 |
+| ss, 85 C | 2.755 | 1.316 | 2.09 | 41.6 | 1195 |
 
-The on-state Q meets its target with 0.25 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner and stays on the pending list (R14), with 1.71 as its least figure. A third layout of this session, also not kept, left the switch's source and drain strips on Metal1 alone, as the generator's Metal2 over both strips adds about 0.3 fF between A and B in Magic's extraction of the bare switch. It raised the ratio to 1.74 to 2.11 but lowered the on-state Q to 39.8 at ss and 85 degrees Celsius, under its target, so the kept layout has the Metal2. With the bit off the unit's Q is 696 to 1471, against about 31 for the library's l bank as a whole. The extracted unit holds about 0.6 fF more with the bit off than its schematic (0.572 fF at tt in tests/test_bank_unit_hand.py, which also checks the on-state capacitance of the schematic, 2.047 fF, against 2.048 fF from the kit's 1.5 fF/um2 and 0.04 fF/um). The ratio of 1.71 to 2.06 is within the 1.63 to 2.25 that the hand budget asks for only if the rest of the tank stays small, so the next steps are a unit layout with less wiring on A and B, and the eight-bit bank built from it. The ratio and Q columns at 0 and 85 degrees Celsius come from `signoff run signoff/oscillator.toml` run by .ci/run on a clean clone of commit b18c260, on 2026-12-25, and every CI run prints them again. The capacitances and the row at 27 degrees Celsius come from `signoff sim signoff/oscillator.toml bank_unit --corner CORNER --at temp=T` on the same layout.
+The on-state Q meets its target with 1.6 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner and stays on the pending list (R14), with 1.75 as its least figure. With the bit off the unit's Q is 668 to 1335.
 
+The plate side and switch width were chosen with studies/bank_unit/layout_sweep.sh, which builds the extracted unit at eleven sizes and runs the same bench at the six corners (its report beside it). A larger plate raises the ratio and the step, and the switch must grow with it to hold the on-state Q. Of the sizes that keep the on-state Q above 40, 1.8 um plates with a 1.6 um switch (least Q 42.1) gave a bank, built and run with the tank bench before the kept one, that overshoots the band at the all-ones code by 26 fF while leaving 29 fF less room at code 0. With 1.6 um plates and a 1.2 um switch (least Q 40.2) the bank would, by hand from the unit's figures and the kept bank's wiring, ask the core for at least about 97 fF at the all-ones code, which the pairs and wiring only just give. The 1.7 um plates with a 1.4 um switch (least ratio 1.75, least Q 41.6, step up to 1.45 fF) leave the most room at both ends of the tank below. Two earlier layouts of the unit, not kept, ran the switch nodes 0.31 um apart (ratio 1.79 at tt with 1.6 um plates, against 1.97) and left the switch's strips on Metal1 alone (ratio 1.74 to 2.11 but an on-state Q of 39.8). The sweep ran on the tree of commit 05ba388 on 2026-12-25.
+
+tests/test_bank_unit_hand.py checks the on-state capacitance of the unit's schematic, 2.302 fF, against 2.304 fF from the kit's 1.5 fF/um2 and 0.04 fF/um.
+
+## Bank
+
+wilo_bank is the oscillator's eight-bit bank of wilo_bank_unit cells, drawn by the cap-array generator (wilo::caparray::bank_draw in tcl/wilo/caparray.tcl) from layout/wilo_bank.tcl. Bit k is 2^k units, and one spare unit, held off, fills the 256 places of 16 rows of 16 units.
+
+| Port | Description |
+|---|---|
+| D0 to D7 | Code, D7 is the most significant bit, a high bit adds capacitance, on Metal2 |
+| P, N | The two terminals of the bank, on TopMetal2 at the middle of the P rail above the array and the N rail below it |
+| VDD | Bit inverters and the units' pull-up followers, on Metal1 |
+| VSS | Guard ring, on Metal1 |
+
+The units stand side by side in rows, with a dummy unit at each end of every row whose plates are tied to VSS. The bits from D4 up fill whole rows, placed in pairs about the middle of the array so that every bit has one centroid: D7 takes the four rows at each end, D6 two rows on each side of D5, and D4 the middle row. D0 to D3 and the spare unit share the bottom row, placed symmetrically along it. In a row of one bit the units' G, GB and VDD lines join into one line, which runs out to the bit's buses on the left of the array, where one inverter for each bit drives GB from D. In the shared row each run of one bit drops its G and GB on Metal4 to a track below the row. The bank is 265 x 229 um (59,657 um2) inside its ptap guard ring, bit inverters and rails.
+
+A TopMetal bus runs up each column over the plates of one side, and the buses join the P rail above the array and the N rail below it. In each column one bus is on TopMetal2, reached through a TopVia2 on every plate, and the other on TopMetal1, and the two change layers from column to column. With both buses on TopMetal1, Magic's extraction of a first version of the bank (1.8 um units) gave 199 fF between P and N, and 132 fF with the layers alternated. The kept bank has 130.8 fF between P and N, of which 18.9 fF are the units' own, and 200.1 fF from P and 225.2 fF from N to VSS, against 45 fF for the units alone (signoff extract at commit 05ba388). N carries more because its buses run on past the shared row to the rail below. The wiring therefore adds about 210 fF across the tank at every code, and this is the tank's fixed capacitance. A tighter floorplan, with shorter buses, would leave more of the tank to the bank.
+
+benches/bank.sp drives the bank at codes 0, 127, 128 and 255 with 0.5 V in antiphase around 0.6 V and takes C and Q of the current into P at 2.48 GHz. The row bank_carry holds the step from code 127 to code 128 to between 0.5 and 1.5 times the mean step:
+
+| Corner | Code 0 (fF) | All-ones (fF) | Swing (fF) | Mean step (fF) | Step 127 to 128 (steps) | Q, all-ones, no wiring resistance |
+|---|---|---|---|---|---|---|
+| tt, 0 C | 541.8 | 883.9 | 342.1 | 1.342 | 1.29 | 80.0 |
+| tt, 85 C | 550.9 | 884.0 | 333.1 | 1.306 | 1.27 | 68.6 |
+| ff, 0 C | 529.9 | 828.7 | 298.8 | 1.172 | 1.35 | 91.9 |
+| ff, 85 C | 560.0 | 828.8 | 268.9 | 1.054 | 1.33 | 78.4 |
+| ss, 0 C | 554.0 | 939.1 | 385.1 | 1.510 | 1.24 | 68.4 |
+| ss, 85 C | 556.5 | 939.0 | 382.5 | 1.500 | 1.23 | 58.5 |
+
+The bank is extracted with capacitance only (parasitics "c"), because Magic's resistance extraction of the whole bank, in the sign-off's own script, had not finished after 20 minutes on a first version, where a seven-bit bank of 144 units with the same commands took 2 min 9 s. Its Q therefore leaves out the wiring resistance of the units and the buses, and it reads high. At ss and 85 degrees Celsius the unit's on-state Q is 41.6 with wiring resistance and 46.9 without (signoff sim of the unit with "rc" and with "c"). The buses add, by hand from the kit's 18 and 11 mohm per square for TopMetal1 and TopMetal2, about 0.03 ohm for the 16 columns of each side and 0.02 ohm for each rail, so about 0.10 ohm in series with the bank, a Q of about 730 at the all-ones code. The tank below corrects its R_eq for both.
+
+## Tank budget
+
+The tank must reach 2.4835 GHz with code 0 at every corner, with the inductance at the high end of its tolerance and 50 fF on each tank node, and 2.400 GHz with the all-ones code at every corner, with the inductance at its low end and no load, at 0 and 85 degrees Celsius. benches/tank.sp runs the coil's model with the extracted bank at both ends of the code range, finds each resonance and the resistance across the tank there, and takes the tank's inductance and capacitance at resonance from a twin tank with 100 fF more across it. It prints the capacitance that the core may still add at code 0 (room_ff) and the capacitance that the core must add at the all-ones code (need_ff) to reach the two band edges:
+
+| Corner | f, code 0 (GHz) | f, all-ones (GHz) | R_eq, code 0 (ohm) | R_eq, all-ones (ohm) | room_ff | need_ff |
+|---|---|---|---|---|---|---|
+| tt, 0 C | 2.8136 | 2.3782 | 1434 | 779 | 164.8 | -16.2 |
+| tt, 85 C | 2.7895 | 2.3747 | 1184 | 649 | 154.1 | -18.7 |
+| ff, 0 C | 2.8428 | 2.4551 | 1460 | 834 | 176.7 | 39.0 |
+| ff, 85 C | 2.7683 | 2.4515 | 1165 | 695 | 145.0 | 36.4 |
+| ss, 0 C | 2.7845 | 2.3081 | 1409 | 728 | 152.6 | -71.3 |
+| ss, 85 C | 2.7762 | 2.3045 | 1175 | 606 | 148.5 | -73.7 |
+
+The core's pairs, its wiring and any fixed capacitor must therefore add between 39.0 fF (ff, 0 C) and 145.0 fF (ff, 85 C) across the tank. The rows tank_room (at least 104 fF) and tank_need (at most 78.9 fF) hold the tank to the first-pass pairs below and 20 fF of wiring.
+
+The first-pass pairs are an NMOS pair of 15/0.13 um and a PMOS pair of 45/0.13 um, whose capacitance across the tank is 78.9 to 84.4 fF over the corners at their balanced point (studies/tank_budget/pairs.py and its report, at commit 05ba388). tests/test_tank_budget.py checks the study's 81.7 fF at tt against 78.9 fF summed from the devices' own gate, overlap and junction capacitances. The core's sizing replaces these pairs with its own. With them, the parts of the tank at the two worst corners are:
+
+| Part | Code 0, ff, 85 C, L 5 % high, loaded (fF) | All-ones code, ff, 0 C, L 5 % low, no load (fF) | Source |
+|---|---|---|---|
+| Bank | 560.0 | 828.7 | benches/bank.sp at 2.48 GHz, the bank's wiring included |
+| Coil | 9.8 | 9.8 | The model's self-resonance of 22.3 GHz with 5.194 nH |
+| Load | 25 | 0 | 50 fF on each tank node |
+| Bank, coil and load in the tank | 598.1 | 840.1 | benches/tank.sp (c_zero_ff and c_full_ff), at resonance |
+| Pairs | 82.8 | 84.4 | studies/tank_budget/pairs.py |
+| Wiring of the core | 20 | 20 | Allowance |
+| Fixed capacitor | 0 | 0 | None needed |
+| Total | 700.9 | 944.5 | The tank in the bench, the pairs and the wiring |
+| Limit | at most 743.2 | at least 879.2 | benches/tank.sp, c_zero_ff plus room_ff and c_full_ff plus need_ff |
+
+The bank, the coil's own capacitance and the load add up to 594.8 fF at code 0, and the tank bench finds 598.1 fF at its resonance of 2.768 GHz, so the two benches agree to 0.6 percent. No fixed capacitor is needed, because the bank's wiring holds about 210 fF of fixed capacitance already. The code-0 end leaves 42.2 fF and the all-ones end 65.4 fF. The pairs may therefore grow by about 40 fF, or shrink to about 19 fF before the all-ones end needs a fixed capacitor, and the sizing code of the next step works within these two figures. The bank's mean step is at most 1.51 fF (ss, 0 C), or 2.5 MHz at the top of the band where the tank holds 743 fF, and its step from code 127 to code 128 is 1.23 to 1.35 mean steps, or at most 3.2 MHz if that carry fell at the top of the band, against the 4.0 MHz of the code_step row. The tuning bench of the oscillator measures every carry. These figures replace a first hand budget, which took the series inductance of 5.194 nH and 10 percent on every capacitance. It allowed 753 fF across the tank at code 0 with the inductance 5 percent high, where the bench allows 743 fF, because the bench's inductance at resonance (5.53 nH) holds part of the coil's own capacitance.
+
+### Loaded R_eq
+
+At ss and 85 degrees Celsius the tank bench gives 1175 ohms across the tank at code 0 (2.776 GHz, inductance 5 percent high, loaded) and 606 ohms at the all-ones code (2.305 GHz, inductance 5 percent low), the least of every corner. The bank's Q in these figures leaves out its wiring resistance (see Bank). The difference between the unit's on-state Q with and without wiring resistance (41.6 and 46.9) adds 27 uS for the 255 units of 2.755 fF at 2.305 GHz, and the buses' Q of about 730 adds 19 uS for the bank's 0.94 pF, which lowers the all-ones figure to about 590 ohms. This is above the 500 ohms of design review R1, so the coil stays as chosen, and the core's sizing takes R_eq = 590 ohms at ss and 85 degrees Celsius. The row tank_req holds the bench's figure to at least 500 ohms at every corner.
+
+The tables of this section and of the bank come from `signoff run signoff/oscillator.toml`, run by .ci/run on a clean clone of commit 05ba388 on 2026-12-25, and every CI run prints them again.
