@@ -115,9 +115,9 @@ Findings
      - The run budget with measured times.
      - Open. The run budget holds the measured times of the 21 primitive
        cells (5 min 36 s for .ci/run at d0974a6), of the bank and tank
-       benches (10 min 21 s for .ci/run at 05ba388) and the oscillator's
-       estimate, which is 5 minutes over the 45 until the tank bench's
-       cut to 561 frequencies is measured.
+       benches (8 min 59 s for .ci/run at e07a9db) and the oscillator's
+       estimate, which is 3 minutes over the 45 minutes of the sign-off
+       runs.
    * - R10 The npn comparator is off at the tank's common mode
      - clock_swing at ss and 0 degrees Celsius.
      - High
@@ -186,7 +186,9 @@ Findings
        1.75 to 2.11, which stays pending with its best figure. The tank
        budget closes with this ratio, because the bank's wiring takes the
        place of a fixed capacitor (wilo_osc datasheet, The extracted unit
-       and Tank budget).
+       and Tank budget). The row carries three attempts as out of reach
+       (studies/bank_unit/attempts), so the sign-off prints it as unmet
+       and recorded.
 
    * - R15 The bank's wiring holds a quarter of the tank
      - band_high at code 0. The TopMetal buses that join the plates of

@@ -143,7 +143,7 @@ benches/bank_unit.sp drives one unit on and one off with 0.5 V in antiphase arou
 | ss, 0 C | 2.755 | 1.306 | 2.11 | 47.8 | 1267 |
 | ss, 85 C | 2.755 | 1.316 | 2.09 | 41.6 | 1195 |
 
-The on-state Q meets its target with 1.6 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner and stays on the pending list (R14), with 1.75 as its least figure. With the bit off the unit's Q is 668 to 1335.
+The on-state Q meets its target with 1.6 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner and stays on the pending list (R14), with 1.75 as its least figure, and the row carries the records of three attempts (studies/bank_unit/attempts) as out of reach. With the bit off the unit's Q is 668 to 1335.
 
 The plate side and switch width were chosen with studies/bank_unit/layout_sweep.sh, which builds the extracted unit at eleven sizes and runs the same bench at the six corners (its report beside it). A larger plate raises the ratio and the step, and the switch must grow with it to hold the on-state Q. Of the sizes that keep the on-state Q above 40, 1.8 um plates with a 1.6 um switch (least Q 42.1) gave a bank, built and run with the tank bench before the kept one, that overshoots the band at the all-ones code by 26 fF while leaving 29 fF less room at code 0. With 1.6 um plates and a 1.2 um switch (least Q 40.2) the bank would, by hand from the unit's figures and the kept bank's wiring, ask the core for at least about 97 fF at the all-ones code, which the pairs and wiring only just give. The 1.7 um plates with a 1.4 um switch (least ratio 1.75, least Q 41.6, step up to 1.45 fF) leave the most room at both ends of the tank below. Two earlier layouts of the unit, not kept, ran the switch nodes 0.31 um apart (ratio 1.79 at tt with 1.6 um plates, against 1.97) and left the switch's strips on Metal1 alone (ratio 1.74 to 2.11 but an on-state Q of 39.8). The sweep ran on the tree of commit 05ba388 on 2026-12-25.
 
@@ -191,6 +191,8 @@ The tank must reach 2.4835 GHz with code 0 at every corner, with the inductance 
 | ss, 85 C | 2.7762 | 2.3045 | 1175 | 606 | 148.5 | -73.7 |
 
 The core's pairs, its wiring and any fixed capacitor must therefore add between 39.0 fF (ff, 0 C) and 145.0 fF (ff, 85 C) across the tank. The rows tank_room (at least 104 fF) and tank_need (at most 78.9 fF) hold the tank to the first-pass pairs below and 20 fF of wiring.
+
+tests/test_tank_bench.py runs both benches on an ideal coil and an ideal bank of known capacitances, and requires the frequencies, resistances, inductances, capacitances, room and need to match their hand figures within 0.5 percent or 2 fF, the step from code 127 to code 128 of a bank whose D7 is 10 percent heavy to match 13.14 mean steps, and the tank bench to fail on a tank that does not resonate within its sweep.
 
 The first-pass pairs are an NMOS pair of 15/0.13 um and a PMOS pair of 45/0.13 um, whose capacitance across the tank is 78.9 to 84.4 fF over the corners at their balanced point (studies/tank_budget/pairs.py and its report, at commit 05ba388). tests/test_tank_budget.py checks the study's 81.7 fF at tt against 78.9 fF summed from the devices' own gate, overlap and junction capacitances. The core's sizing replaces these pairs with its own. With them, the parts of the tank at the two worst corners are:
 

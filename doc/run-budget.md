@@ -15,13 +15,13 @@ The times were measured on 2026-12-25 by .ci/run on a clean clone of commit d097
 | primitives | pex, extraction with wiring resistance | 21 | 47 s |
 | primitives | spec: pair and mirror at three corners, mirror again at ff and 85 C, pair_mismatch with 20 samples, caparray with 12 codes at three corners, npnpair at three corners | 3 + 4 + 20 + 3 + 3 | 182 s |
 | primitives | faults missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the 21 layouts | 3 | 56 s |
-| oscillator | drc, lvs and pex of wilo_coil, wilo_bank_unit and wilo_bank (measured at 05ba388) | 3 | 50 s |
-| oscillator | spec: the bank unit's, the bank's and the tank's benches at three corners and two temperatures (measured at 05ba388, with the tank bench at 2801 frequencies, since cut to 561); the oscillator's other rows and faults are listed as open and run nothing yet | 6 + 6 + 6 | 284 s |
+| oscillator | drc, lvs and pex of wilo_coil, wilo_bank_unit and wilo_bank (measured at e07a9db) | 3 | 60 s |
+| oscillator | spec: the bank unit's, the bank's and the tank's benches at three corners and two temperatures (measured at e07a9db, with the tank bench at 561 frequencies; 284 s at 05ba388 with 2801); the oscillator's other rows and faults are listed as open and run nothing yet | 6 + 6 + 6 | 188 s |
 | all | whole .ci/run, including the Python environment, layouts and netlists | | 5 min 36 s |
 
 The sign-off stages run side by side, so the stage times do not add up to the whole run. The caparray bench dominates the spec stage: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver. With the default sparse solver a first run had not finished the operating point of the l array after eight minutes.
 
-The whole .ci/run took 10 min 21 s at 05ba388, with the eight-bit bank and the tank bench added, where pytest took 36 s for 275 tests. It took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and 5 min 12 s at b18c260 with the bank unit, where pytest took 31 s for 256 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
+The whole .ci/run took 8 min 59 s at e07a9db and 10 min 21 s at 05ba388, with the eight-bit bank and the tank bench added, where pytest took 36 to 38 s for 275 tests. It took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and 5 min 12 s at b18c260 with the bank unit, where pytest took 31 s for 256 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
 
 Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), 3 min 48 s with eighteen cells (bf14e2c) and 3 min 58 s with 21 cells before the rule measure (54be68b).
 
@@ -31,7 +31,7 @@ No oscillator run exists yet, so its times are estimates. The plan runs each osc
 
 | Configuration | Bench | Runs | Budget on two cores |
 |---|---|---|---|
-| oscillator | bank unit, bank and tank, measured at 05ba388 with the tank bench at 2801 frequencies | 18 | 5 min |
+| oscillator | bank unit, bank and tank, measured at e07a9db | 18 | 3 min |
 | oscillator | tuning, one transient per corner and temperature | 6 | 8 min |
 | oscillator | tuning with mismatch | 5 | 7 min |
 | oscillator | phase_noise, ISF over half a period | 6 | 10 min |
@@ -39,6 +39,6 @@ No oscillator run exists yet, so its times are estimates. The plan runs each osc
 | oscillator | powerdown, operating point | 6 | 1 min |
 | oscillator | faults, each rebuilding the layout and its extraction | 5 | 12 min |
 | comparator | clock, powerdown and offset | about 30 | 4 min |
-| **total** | | | **50 min** |
+| **total** | | | **48 min** |
 
-The first extracted oscillator replaces these estimates with measured times, and any bench that exceeds its share is shortened by count. With the bank's and the tank's benches the total is 5 minutes over the 45 minutes of the sign-off runs, so the tank bench now runs 561 frequencies in place of 2801, which gave the same figures to four digits at ss and 85 degrees Celsius (signoff sim on the tree of 05ba388).
+The first extracted oscillator replaces these estimates with measured times, and any bench that exceeds its share is shortened by count. With the bank's and the tank's benches the total was 5 minutes over the 45 minutes of the sign-off runs, so the tank bench now runs 561 frequencies in place of 2801, which gave the same figures to four digits at ss and 85 degrees Celsius (signoff sim on the tree of 05ba388). It is still 3 minutes over, which the first measured tuning bench must win back by count.
