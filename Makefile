@@ -8,11 +8,12 @@ MAGIC = TCLLIBPATH=$(CURDIR)/tcl magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SCRIPTS := $(wildcard layout/wilo_*.tcl)
 CELLS := $(basename $(notdir $(LAYOUT_SCRIPTS))) wilo_coil
 GDS := $(CELLS:%=build/gds/%.gds)
-MODELS := build/models/inductor2.spice build/extracted/wilo_coil.spice
+MODELS := build/models/inductor2.spice build/extracted/wilo_coil.spice build/models/pair_table.tcl \
+	build/models/core_sizing.txt build/models/wilo_bank_lumped.spice
 PACKAGE := $(wildcard tcl/wilo/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layouts netlists models benches check check-layout check-rules test signoff kit clean
+.PHONY: all venv layouts netlists models benches check check-layout check-rules study-short test signoff kit clean
 
 all: venv layouts netlists models
 
@@ -70,6 +71,24 @@ build/extracted/wilo_coil.spice: models/wilo_coil.tcl layout/coil.json $(PACKAGE
 	@mkdir -p build/extracted
 	TCLLIBPATH=$(CURDIR)/tcl tclsh models/wilo_coil.tcl layout/coil.json $@
 
+# Complementary pair table and the core's sizing from it
+build/models/pair_table.tcl: models/pair_table.py | kit
+	@mkdir -p build/models
+	python3 models/pair_table.py $@
+
+build/models/core_sizing.txt: models/sizing.tcl build/models/pair_table.tcl layout/coil.json $(PACKAGE)
+	TCLLIBPATH=$(CURDIR)/tcl tclsh models/sizing.tcl layout/coil.json build/models/pair_table.tcl $@
+
+# Lumped view of the extracted bank for transient runs, from the sign-off's
+# extraction of the bank and its unit
+BANK_EXTRACTED := build/extracted/wilo_bank.spice build/extracted/wilo_bank_unit.spice
+
+$(BANK_EXTRACTED) &: build/gds/wilo_bank.gds build/gds/wilo_bank_unit.gds build/netlist/exported signoff/oscillator.toml
+	signoff extract signoff/oscillator.toml wilo_bank wilo_bank_unit
+
+build/models/wilo_bank_lumped.spice: models/bank_view.py $(BANK_EXTRACTED)
+	python3 models/bank_view.py build/extracted/wilo_bank_unit.spice build/extracted/wilo_bank.spice $@
+
 # Netlists from the schematics
 netlists: build/netlist/exported
 
@@ -90,6 +109,10 @@ check-rules: venv layouts $(NPN_DEVICES)
 	@mkdir -p build/rules
 	$(PYTHON) checks/rule_measure.py --json build/rules/rules.json $(GDS) $(NPN_DEVICES)
 
+# Tail sweep of the core in its short form: four currents at tt
+study-short: all
+	CORES=2 python3 studies/core/tail_sweep.py --short
+
 # Tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -97,7 +120,7 @@ test: all
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test check-layout check-rules signoff
+check: test check-layout check-rules study-short signoff
 
 clean:
 	rm -rf build

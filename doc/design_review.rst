@@ -48,14 +48,31 @@ Findings
        the tank bench gives 606 ohms at ss and 85 degrees Celsius with
        every bit on, and about 590 ohms with the bank's wiring resistance
        added by hand, above 500 ohms (wilo_osc datasheet, Loaded R_eq; row
-       tank_req). The sizing code and the oscillator are not built.
+       tank_req). Closed at schematic level: the sizing code forms R_eq =
+       619.7 ohms at 2.400 GHz, 85 degrees Celsius and the inductance 5
+       percent low, chooses a tail of 1.525 mA and refuses the 2.5 nH tank
+       (tests/test_sizing.py), and the core draws 0.80 to 1.23 mA in the
+       48 core runs; the tail sweep, whose short form runs in CI, puts the
+       onset of the voltage limit at 0.98 mA at tt (wilo_osc datasheet,
+       Core sizing, Core runs and Tail sweep).
    * - R2 No headroom for the tail at 1.2 V
      - Start-up and every row at ss and 0 degrees Celsius.
      - High
      - Wide pairs near moderate inversion, 0.15 V across the tail at tt,
        and a loop gain of 2.5 at ss at both temperatures.
      - A schematic run of start-up and tuning at ss and 0 degrees Celsius.
-     - Open. The oscillator is not built.
+     - Open. In the 48 core runs at schematic level (tt, ff and ss at 0
+       and 85 degrees Celsius, both code ends, with and without the load,
+       both tolerance ends) the core starts and oscillates with 0.82 to
+       1.16 V, but the tail leaves saturation in every run, not only at
+       ss and 0 degrees Celsius: it keeps 0.10 to 0.23 V against a
+       saturation voltage of 0.27 to 0.34 V, and the stack of the pairs
+       and the tail's resistance set the current (0.80 to 1.23 mA against
+       a reference of 1.525 mA). The loop gain at ss is 3.47 to 3.91 at
+       the tail current but 1.51 to 1.71 at start-up, where the balanced
+       point passes only 0.34 to 0.50 mA; 2.5 at start-up would need an
+       NMOS pair of about 35 um and 198 fF, above the 125 fF that the tank
+       leaves (wilo_osc datasheet, Core sizing and Core runs).
    * - R3 Code step above 4.0 MHz
      - code_step near 2.4835 GHz with an LSB of 0.2 percent.
      - High

@@ -41,6 +41,19 @@ BANK_PULLUP_L = "5u"
 BANK_PULLDOWN_L = "2u"
 BANK_BITS = 8
 BANK_COLUMNS = 16
+
+# Core sizes, as models/sizing.tcl prints them (build/models/core_sizing.txt)
+CORE_WN = "18.5u"
+CORE_NF_N = 7
+CORE_WP = "55.5u"
+CORE_NF_P = 22
+CORE_TAIL_CAP = "18.7u"
+CORE_L = "0.13u"
+
+# Tail transistor, sized by hand for about 0.15 V of saturation voltage
+CORE_TAIL_W = "40u"
+CORE_TAIL_NF = 8
+CORE_TAIL_L = "0.5u"
 COIL = json.loads((pathlib.Path(__file__).resolve().parent.parent / "layout" / "coil.json").read_text())
 count = [0]
 
@@ -487,6 +500,67 @@ def bank_sch(cell):
         body += bank_unit_instance(f"XD{i + 1}", x, row, "VSS", "VSS", f"D{k}", f"DB{k}")
     return body
 
+def instance(symbol, name, x, y, pins):
+    """A project cell's instance, each pin wired a short way out to its net label."""
+    body = f"C {{{symbol}.sym}} {x} {y} 0 0 {{name={name}}}\n"
+    for (px, py, net, flip) in pins:
+        ox = px + (30 if px > 0 else -30 if px < 0 else 0)
+        oy = py + (30 if (px == 0 and py > 0) else -30 if (px == 0 and py < 0) else 0)
+        body += wire(x + px, y + py, x + ox, y + oy, net) + label(x + ox, y + oy, net, 1 if px >= 0 else 0)
+    return body
+
+def core_sch(cell):
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -390, 0.6)
+    body += text(f"Core of the oscillator: NMOS pair {CORE_WN}/{CORE_L} and PMOS pair {CORE_WP}/{CORE_L} cross-coupled "
+                 "across the tank between OUTP and OUTN", -480, -340, 0.3)
+    body += text(f"The tail transistor {CORE_TAIL_W}/{CORE_TAIL_L} takes its gate from VBIAS, and a cap_cmim of "
+                 f"{CORE_TAIL_CAP} a side shunts the tail node", -480, -310, 0.3)
+    body += text("The tank is the coil wilo_coil and the eight-bit bank wilo_bank. The sizes are those that "
+                 "models/sizing.tcl prints", -480, -280, 0.3)
+    body += text(NOTE, -480, -250, 0.3)
+    ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VBIAS")]
+    ports += [("ipin", f"D{k}") for k in range(BANK_BITS)]
+    ports += [("iopin", "OUTP"), ("iopin", "OUTN")]
+    body += port_pins(ports, -200)
+
+    # Cross-coupled pairs and the tail
+    body += device("sg13_lv_pmos", "MP1", 100, 0, CORE_L, 1, "OUTP", "OUTN", "VDD", "VDD", w=CORE_WP, ng=CORE_NF_P)
+    body += device("sg13_lv_pmos", "MP2", 400, 0, CORE_L, 1, "OUTN", "OUTP", "VDD", "VDD", w=CORE_WP, ng=CORE_NF_P)
+    body += device("sg13_lv_nmos", "MN1", 100, 250, CORE_L, 1, "OUTP", "OUTN", "TAIL", "VSS", w=CORE_WN, ng=CORE_NF_N)
+    body += device("sg13_lv_nmos", "MN2", 400, 250, CORE_L, 1, "OUTN", "OUTP", "TAIL", "VSS", w=CORE_WN, ng=CORE_NF_N)
+    body += device("sg13_lv_nmos", "MT", 250, 500, CORE_TAIL_L, 1, "TAIL", "VBIAS", "VSS", "VSS",
+                   w=CORE_TAIL_W, ng=CORE_TAIL_NF)
+    capacitor = ["model=cap_cmim", f"w={CORE_TAIL_CAP}", f"l={CORE_TAIL_CAP}", "m=1", "spiceprefix=X"]
+    body += part("sg13g2_pr/cap_cmim.sym", "CT", 550, 500, capacitor, "TAIL", "VSS")
+
+    # Tank
+    body += instance("wilo_coil", "XL", 800, 100, [(0, -60, "OUTP", 0), (0, 60, "OUTN", 0), (60, 0, "VSS", 1)])
+    bank = [(-100, -10 * (BANK_BITS - 1) + 20 * k, f"D{k}", 0) for k in range(BANK_BITS)]
+    bank += [(100, -20, "OUTP", 1), (100, 20, "OUTN", 1), (0, -100, "VDD", 0), (0, 100, "VSS", 0)]
+    body += instance("wilo_bank", "XB", 800, 500, bank)
+    return body
+
+def core_sym():
+    half = 100
+    body = sym_header() + box(-80, -half, 80, half)
+    table = [(f"D{k}", -100, -10 * (BANK_BITS - 1) + 20 * k, "in", -80, -10 * (BANK_BITS - 1) + 20 * k,
+              -77.5, -10 * (BANK_BITS - 1) + 20 * k - 7.5, 0) for k in range(BANK_BITS)]
+    table += [
+        ("VDD", 0, -half - 20, "inout", 0, -half, 2.5, -half + 2.5, 0),
+        ("VSS", 0, half + 20, "inout", 0, half, 2.5, half - 17.5, 0),
+        ("VBIAS", -100, 90, "in", -80, 90, -77.5, 82.5, 0),
+        ("OUTP", 100, -20, "inout", 80, -20, 77.5, -27.5, 1),
+        ("OUTN", 100, 20, "inout", 80, 20, 77.5, 12.5, 1),
+    ]
+    order = ["VDD", "VSS", "VBIAS"] + [f"D{k}" for k in range(BANK_BITS)] + ["OUTP", "OUTN"]
+    table.sort(key=lambda row: order.index(row[0]))
+    body += pins(table)
+    body += "T {@symname} 0 -30 0 0 0.2 0.2 {hcenter=true}\n"
+    body += f"T {{@name}} 85 {-half - 15} 0 0 0.2 0.2 {{}}\n"
+    return body
+
 # Write every cell
 for polarity in "np":
     for size in "sml":
@@ -531,3 +605,7 @@ cell = "wilo_bank"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(bank_sch(cell))
 open(f"{out}/{cell}.sym", "w").write(caparray_sym(BANK_BITS))
+cell = "wilo_osc_core"
+print(f"draw: {cell}")
+open(f"{out}/{cell}.sch", "w").write(core_sch(cell))
+open(f"{out}/{cell}.sym", "w").write(core_sym())

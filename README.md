@@ -11,7 +11,7 @@ make          # builds every layout, netlist and view from source into build/
 make check    # runs the tests and every sign-off configuration
 ```
 
-`make` creates a Python environment in .venv with the packages of requirements.txt, draws every layout with the Magic Tcl generators under tcl/wilo (the coil from the kit's PCell), writes the coil's model, and exports every schematic under xschem/ to a SPICE netlist. `make layouts`, `make netlists`, `make models` and `make benches` run one stage each, and `make check-layout` and `make check-rules` run the project's own layout checks. PDK_ROOT must name the folder that holds the ihp-sg13g2 kit.
+`make` creates a Python environment in .venv with the packages of requirements.txt, draws every layout with the Magic Tcl generators under tcl/wilo (the coil from the kit's PCell), writes the coil's model, and exports every schematic under xschem/ to a SPICE netlist. `make layouts`, `make netlists`, `make models` and `make benches` run one stage each, `make check-layout` and `make check-rules` run the project's own layout checks, and `make study-short` runs the short form of the core's tail sweep. PDK_ROOT must name the folder that holds the ihp-sg13g2 kit.
 
 ## Tools
 
@@ -34,7 +34,7 @@ The sign-off is `signoff run signoff/NAME.toml` for each configuration in signof
 | tcl/wilo | The Tcl package: kit rules, device placement, guard rings, pairs, mirrors, cap arrays, npn pairs, the oscillator's bank and the coil's closed-form model |
 | layout | One Magic Tcl script for each top cell, and the KLayout scripts for the kit's PCells (the npn13G2 devices and the coil, whose geometry is in layout/coil.json) |
 | xschem | Schematics and symbols, and the netlist export |
-| models | Scripts that write the coil's closed-form model and the coil's extracted netlist from it |
+| models | Scripts that write the coil's closed-form model and the coil's extracted netlist from it, the complementary pair table and the core's sizing report, and the lumped view of the extracted bank for transient runs |
 | benches | Sign-off decks and their Python measurement code |
 | checks | The project's own layout checks and the measurement of two kit rules (LU.b and the wide-line spaces) |
 | signoff | Sign-off configurations, copies of the locked limits files, and the pending list |

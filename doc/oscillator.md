@@ -215,3 +215,62 @@ The bank, the coil's own capacitance and the load add up to 594.8 fF at code 0, 
 At ss and 85 degrees Celsius the tank bench gives 1175 ohms across the tank at code 0 (2.776 GHz, inductance 5 percent high, loaded) and 606 ohms at the all-ones code (2.305 GHz, inductance 5 percent low), the least of every corner. The bank's Q in these figures leaves out its wiring resistance (see Bank). The difference between the unit's on-state Q with and without wiring resistance (41.6 and 46.9) adds 27 uS for the 255 units of 2.755 fF at 2.305 GHz, and the buses' Q of about 730 adds 19 uS for the bank's 0.94 pF, which lowers the all-ones figure to about 590 ohms. This is above the 500 ohms of design review R1, so the coil stays as chosen, and the core's sizing takes R_eq = 590 ohms at ss and 85 degrees Celsius. The row tank_req holds the bench's figure to at least 500 ohms at every corner.
 
 The tables of this section and of the bank come from `signoff run signoff/oscillator.toml`, run by .ci/run on a clean clone of commit 05ba388 on 2026-12-25, and every CI run prints them again.
+
+## Core sizing
+
+tcl/wilo/sizing.tcl sizes the core from the tank, and `make models` runs it through models/sizing.tcl, which writes build/models/core_sizing.txt and prints the sizes. It reads the coil's model and the bank's capacitance and Q with every bit on (0.939 pF and 48.8 at ss and 85 degrees Celsius, the Q with the wiring resistance of the section Loaded R_eq), and forms R_eq at 2.400 GHz, 85 degrees Celsius and the inductance 5 percent low, where it is least. The tail current puts the amplitude, about I_tail R_eq, at 90 percent of the largest swing, the 1.2 V supply less 0.15 V for the tail. It refuses a tank that would need more than 1.8 mA, and names the R_eq that it found.
+
+The pairs come from a table of the complementary pair per micrometre of NMOS width, with a PMOS pair three times as wide, which models/pair_table.py writes with the kit's models at tt, ss and ff and at 0, 27 and 85 degrees Celsius: the conductance and capacitance across the tank and the tail node at the balanced point for each current density, and the current of the tail transistor against its drain voltage. The NMOS pair is the narrowest on a 0.5 um grid whose loop gain at ss, at both temperatures, is at least 2.5 at the tail current and at least 1.5 at start-up. At start-up the core sits at its balanced point, where the pairs' own gate voltages leave the tail little drain voltage, so the current that flows is the root of I = I_T(V_tail(I/W)) and not the tail's reference. The pairs' capacitance is then charged to the tank, which leaves them 125 fF (the 145.0 fF of room less 20 fF of wiring) and needs 19 fF of them. The tail capacitor has an impedance of a tenth of R_eq at twice the band's centre.
+
+| Figure | Value |
+|---|---|
+| R_eq (coil 755.6 ohm, bank 3446.4 ohm) | 619.7 ohm |
+| Tail current, for an amplitude of 0.945 V | 1.525 mA |
+| NMOS pair | 18.5/0.13 um in 7 fingers |
+| PMOS pair | 55.5/0.13 um in 22 fingers |
+| Loop gain at ss at the tail current, 0 and 85 C | 3.91 and 3.47 |
+| Current at start-up, tt 27 C, ss 0 C and ss 85 C | 0.668, 0.340 and 0.503 mA |
+| Loop gain at ss at start-up, 0 and 85 C | 1.51 and 1.71 |
+| Pairs across the tank | 99.5 to 106.3 fF |
+| Tail capacitor | 0.526 pF, a cap_cmim of 18.7 um a side |
+
+A first version sized the pairs for the loop gain at the tail current alone, which gave 9.5/28.5 um pairs. The core runs below then did not start at ss and 85 degrees Celsius with every bit on, because at start-up only 0.31 mA flows and the loop gain is 0.99, so the start-up gain was added. A loop gain of 2.5 at start-up would need an NMOS pair of about 35 um and 198 fF, above the room that the tank leaves (design review R2). tests/test_sizing.py works R_eq, the tail current, both loop gains at the chosen width and at one grid step narrower, the start-up current and the tail capacitor out by hand from the same tables, refuses the 2.5 nH tank of design review R1 (w 10 um, s 2.1 um, d 260 um, two turns), passes a tank just inside the 1.8 mA limit and refuses one just past it, refuses a garbled, unknown or missing option and a missing or garbled table, and checks that the core schematic holds the printed sizes.
+
+## Core
+
+xschem/wilo_osc_core.sch is the core: the cross-coupled NMOS and PMOS pairs and the tail capacitor at the sizes above, a tail transistor of 40/0.5 um in 8 fingers whose gate is VBIAS, the coil wilo_coil and the bank wilo_bank. It holds no fixed capacitor, because the tank budget needs none, and no ideal element.
+
+| Port | Description |
+|---|---|
+| VDD, VSS | Supply and ground |
+| VBIAS | Gate of the tail transistor |
+| D0 to D7 | Bank code |
+| OUTP, OUTN | Tank nodes |
+
+For transient runs the bank is replaced by build/models/wilo_bank_lumped.spice, which models/bank_view.py writes from the sign-off's extraction of the bank and its unit: each bit is the extracted unit with its devices, capacitors and resistors scaled for its 2^k units, and the bank's wiring from P and N, less the units' own, is added across and to VSS. The full extracted bank has about 2,000 devices, where the lumped view has 80, so a 40 ns run takes about 20 s. tests/test_bank_view.py requires the lumped view to match the extracted bank within 1.5 percent at codes 0 and 255 (536.6 against 542.6 fF and 883.9 against 884.0 fF at tt), and refuses a missing netlist, wrong ports and a garbled value.
+
+### Core runs
+
+studies/core/runs.py runs the core at tt, ff and ss, each at 0 and 85 degrees Celsius, at code 0 and the all-ones code, with and without 50 fF on each tank node and at both ends of the inductance tolerance, 48 runs in all. The tail mirrors an ideal reference of 1.525 mA into a diode of its own size. Each run starts from a kick and lasts 40 ns, and every figure is the mean over the whole periods of the last 10 ns; its report gives all 48 rows. The core starts and oscillates in every run:
+
+| Figure | Least | Greatest |
+|---|---|---|
+| Differential amplitude | 0.824 V (ss, 85 C, all-ones, loaded, L -5 %) | 1.155 V (tt, 0 C, code 0, L +5 %) |
+| Frequency, code 0 | 2.5536 GHz (ff, 85 C, loaded, L +5 %) | 2.7538 GHz (ss, 0 C, L -5 %) |
+| Frequency, all-ones code | 2.0713 GHz (ss, 0 C, loaded, L +5 %) | 2.3048 GHz (ff, 85 C, L -5 %) |
+| Supply current | 0.795 mA (ss, 0 C, code 0, L +5 %) | 1.234 mA (ff, 85 C, all-ones, loaded, L -5 %) |
+| Tail drain-source voltage | 0.095 V (ss, 0 C) | 0.228 V (ff, 85 C) |
+| Tail saturation voltage | 0.272 V | 0.341 V |
+
+The band is covered with about 70 MHz to spare at its top and 95 MHz at its bottom at schematic level. The tail leaves saturation in every run, not only at ss and 0 degrees Celsius: the pairs' gate-source voltages at about 0.5 mA each leave the tail 0.1 to 0.23 V, under its saturation voltage of 0.27 to 0.34 V. The tail then acts as a resistor, and the current is set by the stack of the two pairs and that resistance, 0.80 to 1.23 mA against the reference's 1.525 mA. The current is lowest at ss and 0 degrees Celsius with code 0, where the thresholds are highest, and the core still oscillates there with 1.13 to 1.15 V. These figures come from `CORES=6 python3 studies/core/runs.py --report runs.md` run in studies/core on the tree of commit COMMIT_B, on 2026-12-25.
+
+### Tail sweep
+
+studies/core/tail_sweep.py sweeps the tail's reference through twelve currents from 0.1 to 2.2 mA at tt, 27 degrees Celsius and at ss, 0 degrees Celsius, with the all-ones code, where R_eq is least. It fits the current-limited slope of the amplitude against the core's supply current through the origin over the three smallest currents with at least 0.2 V, and takes the onset of the voltage-limited regime as the least current beyond them whose amplitude lies more than 10 percent below that line. R_eq is that of the tank alone, with the pairs' capacitance from the sizing report across it so that it resonates near the core's frequency.
+
+| Corner | Slope | R_eq | Slope over R_eq | Onset |
+|---|---|---|---|---|
+| tt, 27 C | 1086 ohm | 701 ohm at 2.194 GHz | 1.548 | 0.980 mA |
+| ss, 0 C | 1091 ohm | 699 ohm at 2.137 GHz | 1.560 | 1.064 mA |
+
+The slope is 1.55 times R_eq, above the 4/pi (1.273) of a rectangular current and below the 2 of a current that the tail capacitor gathers into short pulses, which the tail capacitor of 0.526 pF lets the pairs draw. Below 0.3 mA at ss and 0.2 mA at tt the core does not start. The reference of 1.525 mA that the sizing code chose gives a supply current of 1.08 mA at tt and 0.97 mA at ss, just past the onset at tt and just before it at ss, so the core sits at the edge of the current-limited regime at the all-ones code. At code 0, where R_eq is about twice as high, the same current puts it well into the voltage-limited regime. The report beside the study holds every point and the plot of amplitude against current (tail_sweep.svg), from `CORES=6 python3 studies/core/tail_sweep.py --report tail_sweep.md` in studies/core on the tree of commit COMMIT_B, on 2026-12-25. `make check` runs its short form (five currents at tt), which prints the slope against R_eq and the onset, and fails when a run fails or fewer than four of the five currents give at least 0.2 V.
