@@ -234,6 +234,8 @@ The pairs come from a table of the complementary pair per micrometre of NMOS wid
 | Pairs across the tank | 99.5 to 106.3 fF |
 | Tail capacitor | 0.526 pF, a cap_cmim of 18.7 um a side |
 
+These are the figures that `make models` printed at commit a1d1155, and every CI run prints them again.
+
 A first version sized the pairs for the loop gain at the tail current alone, which gave 9.5/28.5 um pairs. The core runs below then did not start at ss and 85 degrees Celsius with every bit on, because at start-up only 0.31 mA flows and the loop gain is 0.99, so the start-up gain was added. A loop gain of 2.5 at start-up would need an NMOS pair of about 35 um and 198 fF, above the room that the tank leaves (design review R2). tests/test_sizing.py works R_eq, the tail current, both loop gains at the chosen width and at one grid step narrower, the start-up current and the tail capacitor out by hand from the same tables, refuses the 2.5 nH tank of design review R1 (w 10 um, s 2.1 um, d 260 um, two turns), passes a tank just inside the 1.8 mA limit and refuses one just past it, refuses a garbled, unknown or missing option and a missing or garbled table, and checks that the core schematic holds the printed sizes.
 
 ## Core
@@ -262,7 +264,7 @@ studies/core/runs.py runs the core at tt, ff and ss, each at 0 and 85 degrees Ce
 | Tail drain-source voltage | 0.095 V (ss, 0 C) | 0.228 V (ff, 85 C) |
 | Tail saturation voltage | 0.272 V | 0.341 V |
 
-The band is covered with about 70 MHz to spare at its top and 95 MHz at its bottom at schematic level. The tail leaves saturation in every run, not only at ss and 0 degrees Celsius: the pairs' gate-source voltages at about 0.5 mA each leave the tail 0.1 to 0.23 V, under its saturation voltage of 0.27 to 0.34 V. The tail then acts as a resistor, and the current is set by the stack of the two pairs and that resistance, 0.80 to 1.23 mA against the reference's 1.525 mA. The current is lowest at ss and 0 degrees Celsius with code 0, where the thresholds are highest, and the core still oscillates there with 1.13 to 1.15 V. These figures come from `CORES=6 python3 studies/core/runs.py --report runs.md` run in studies/core on the tree of commit COMMIT_B, on 2026-12-25.
+The band is covered with about 70 MHz to spare at its top and 95 MHz at its bottom at schematic level. The tail leaves saturation in every run, not only at ss and 0 degrees Celsius: the pairs' gate-source voltages at about 0.5 mA each leave the tail 0.1 to 0.23 V, under its saturation voltage of 0.27 to 0.34 V. The tail then acts as a resistor, and the current is set by the stack of the two pairs and that resistance, 0.80 to 1.23 mA against the reference's 1.525 mA. The current is lowest at ss and 0 degrees Celsius with code 0, where the thresholds are highest, and the core still oscillates there with 1.13 to 1.15 V. These figures come from `CORES=6 python3 studies/core/runs.py --report runs.md` run in studies/core on the tree committed as a1d1155, on 2026-12-25.
 
 ### Tail sweep
 
@@ -273,4 +275,4 @@ studies/core/tail_sweep.py sweeps the tail's reference through twelve currents f
 | tt, 27 C | 1086 ohm | 701 ohm at 2.194 GHz | 1.548 | 0.980 mA |
 | ss, 0 C | 1091 ohm | 699 ohm at 2.137 GHz | 1.560 | 1.064 mA |
 
-The slope is 1.55 times R_eq, above the 4/pi (1.273) of a rectangular current and below the 2 of a current that the tail capacitor gathers into short pulses, which the tail capacitor of 0.526 pF lets the pairs draw. Below 0.3 mA at ss and 0.2 mA at tt the core does not start. The reference of 1.525 mA that the sizing code chose gives a supply current of 1.08 mA at tt and 0.97 mA at ss, just past the onset at tt and just before it at ss, so the core sits at the edge of the current-limited regime at the all-ones code. At code 0, where R_eq is about twice as high, the same current puts it well into the voltage-limited regime. The report beside the study holds every point and the plot of amplitude against current (tail_sweep.svg), from `CORES=6 python3 studies/core/tail_sweep.py --report tail_sweep.md` in studies/core on the tree of commit COMMIT_B, on 2026-12-25. `make check` runs its short form (five currents at tt), which prints the slope against R_eq and the onset, and fails when a run fails or fewer than four of the five currents give at least 0.2 V.
+The slope is 1.55 times R_eq, above the 4/pi (1.273) of a rectangular current and below the 2 of a current that the tail capacitor gathers into short pulses, which the tail capacitor of 0.526 pF lets the pairs draw. Below 0.3 mA at ss and 0.2 mA at tt the core does not start. The reference of 1.525 mA that the sizing code chose gives a supply current of 1.08 mA at tt and 0.97 mA at ss, just past the onset at tt and just before it at ss, so the core sits at the edge of the current-limited regime at the all-ones code. At code 0, where R_eq is about twice as high, the same current puts it well into the voltage-limited regime. The report beside the study holds every point and the plot of amplitude against current (tail_sweep.svg), from `CORES=6 python3 studies/core/tail_sweep.py --report tail_sweep.md` in studies/core on the tree committed as a1d1155, on 2026-12-25. `make check` runs its short form (five currents at tt), which prints the slope against R_eq and the onset, and fails when a run fails or fewer than four of the five currents give at least 0.2 V.

@@ -10,6 +10,7 @@ The times were measured on 2026-12-25 by .ci/run on a clean clone of commit d097
 |---|---|---|---|
 | all | unit tests (`pytest tests`), including the ngspice hand checks, the generator refusals, the rule measure's layouts and the rebuild of wilo_caparray_s with and without the cut_cap_spacing fault | 221 tests | 29.4 s |
 | all | `make check-rules` on 24 GDS files | 24 | 32 s |
+| all | `make study-short`, the tail sweep's short form: five transients of the core and one AC run of its tank (measured on the working tree of a1d1155 on two cores) | 6 | 1 min 47 s |
 | primitives | drc, 21 cells | 21 | 22 s |
 | primitives | lvs, 21 cells | 21 | 42 s |
 | primitives | pex, extraction with wiring resistance | 21 | 47 s |
@@ -21,7 +22,7 @@ The times were measured on 2026-12-25 by .ci/run on a clean clone of commit d097
 
 The sign-off stages run side by side, so the stage times do not add up to the whole run. The caparray bench dominates the spec stage: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver. With the default sparse solver a first run had not finished the operating point of the l array after eight minutes.
 
-The whole .ci/run took 8 min 59 s at e07a9db and 10 min 21 s at 05ba388, with the eight-bit bank and the tank bench added, where pytest took 36 to 38 s for 275 tests. It took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and 5 min 12 s at b18c260 with the bank unit, where pytest took 31 s for 256 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
+The whole .ci/run took 10 min 57 s at a1d1155, with the core's sizing, its lumped bank and the tail sweep's short form added, where pytest took 50 s for 305 tests. It took 8 min 59 s at e07a9db and 10 min 21 s at 05ba388, with the eight-bit bank and the tank bench added, where pytest took 36 to 38 s for 275 tests. It took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and 5 min 12 s at b18c260 with the bank unit, where pytest took 31 s for 256 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
 
 Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), 3 min 48 s with eighteen cells (bf14e2c) and 3 min 58 s with 21 cells before the rule measure (54be68b).
 
