@@ -93,7 +93,15 @@ Findings
      - A footer switch under the tail and the boost branch, and a leakage
        budget of 0.5 uA.
      - The power-down bench on the schematic at ff and 85 degrees Celsius.
-     - Open. The oscillator is not built.
+     - Open until the extracted oscillator meets it. On the schematic of
+       wilo_osc the bench gives at most 0.412 uA at ff and 85 degrees
+       Celsius, within the budget of 0.5 uA, with the footer, a supply
+       header for the bank and the bias switch below the diode. The bank
+       alone draws 2.0 uA at ff and 85 degrees Celsius when its units are
+       held off from a live supply, because each unit's pull-up follower
+       feeds its pull-down's leakage, so EN low also turns off the bank's
+       supply header. The fault ungated_bias is caught at 1502 uA
+       (wilo_osc datasheet, Block).
    * - R5 A dead oscillator passes band_low
      - open_cross_gate, with f_low_ghz printed as 0.
      - High

@@ -54,6 +54,22 @@ CORE_L = "0.13u"
 CORE_TAIL_W = "40u"
 CORE_TAIL_NF = 8
 CORE_TAIL_L = "0.5u"
+
+# Enable, bias and start-up boost of the block: the footer below the tail
+# and the boost switch, the bias switch, the bank's supply header, and the
+# boost's delay, a weak inverter into a MOS capacitor
+FOOTER_W = "80u"
+FOOTER_NF = 16
+BOOST_SWITCH_W = "20u"
+BOOST_SWITCH_NF = 4
+BIAS_SWITCH_W = "20u"
+BIAS_SWITCH_NF = 4
+HEADER_W = "10u"
+HEADER_NF = 2
+DELAY_W = "0.3u"
+DELAY_L = "4u"
+DELAY_CAP_W = "10u"
+DELAY_CAP_L = "10u"
 COIL = json.loads((pathlib.Path(__file__).resolve().parent.parent / "layout" / "coil.json").read_text())
 count = [0]
 
@@ -526,14 +542,7 @@ def core_sch(cell):
     body += port_pins(ports, -200)
 
     # Cross-coupled pairs and the tail
-    body += device("sg13_lv_pmos", "MP1", 100, 0, CORE_L, 1, "OUTP", "OUTN", "VDD", "VDD", w=CORE_WP, ng=CORE_NF_P)
-    body += device("sg13_lv_pmos", "MP2", 400, 0, CORE_L, 1, "OUTN", "OUTP", "VDD", "VDD", w=CORE_WP, ng=CORE_NF_P)
-    body += device("sg13_lv_nmos", "MN1", 100, 250, CORE_L, 1, "OUTP", "OUTN", "TAIL", "VSS", w=CORE_WN, ng=CORE_NF_N)
-    body += device("sg13_lv_nmos", "MN2", 400, 250, CORE_L, 1, "OUTN", "OUTP", "TAIL", "VSS", w=CORE_WN, ng=CORE_NF_N)
-    body += device("sg13_lv_nmos", "MT", 250, 500, CORE_TAIL_L, 1, "TAIL", "VBIAS", "VSS", "VSS",
-                   w=CORE_TAIL_W, ng=CORE_TAIL_NF)
-    capacitor = ["model=cap_cmim", f"w={CORE_TAIL_CAP}", f"l={CORE_TAIL_CAP}", "m=1", "spiceprefix=X"]
-    body += part("sg13g2_pr/cap_cmim.sym", "CT", 550, 500, capacitor, "TAIL", "VSS")
+    body += core_devices("VBIAS", "VSS")
 
     # Tank
     body += instance("wilo_coil", "XL", 800, 100, [(0, -60, "OUTP", 0), (0, 60, "OUTN", 0), (60, 0, "VSS", 1)])
@@ -542,24 +551,126 @@ def core_sch(cell):
     body += instance("wilo_bank", "XB", 800, 500, bank)
     return body
 
-def core_sym():
-    half = 100
+def gate(kind, name, x, y, inputs, output, supply="VDD"):
+    """A static CMOS inverter, NAND2 or NOR2 of minimum lv devices (nmos 1 um, pmos 2 um), 400 apart."""
+    body = ""
+    if kind == "inv":
+        (a,) = inputs
+        body += device("sg13_lv_pmos", f"{name}P", x, y, INVERTER_L, 1, output, a, supply, supply, w=INVERTER_P_W, ng=1)
+        body += device("sg13_lv_nmos", f"{name}N", x, y + 300, INVERTER_L, 1, output, a, "VSS", "VSS", w=INVERTER_N_W, ng=1)
+        return body
+    a, b = inputs
+    middle = f"{name}_M"
+    if kind == "nand":
+        body += device("sg13_lv_pmos", f"{name}PA", x, y, INVERTER_L, 1, output, a, supply, supply, w=INVERTER_P_W, ng=1)
+        body += device("sg13_lv_pmos", f"{name}PB", x + 400, y, INVERTER_L, 1, output, b, supply, supply, w=INVERTER_P_W, ng=1)
+        body += device("sg13_lv_nmos", f"{name}NA", x, y + 300, INVERTER_L, 1, output, a, middle, "VSS", w=INVERTER_N_W, ng=1)
+        body += device("sg13_lv_nmos", f"{name}NB", x + 400, y + 300, INVERTER_L, 1, middle, b, "VSS", "VSS", w=INVERTER_N_W, ng=1)
+    elif kind == "nor":
+        body += device("sg13_lv_pmos", f"{name}PA", x, y, INVERTER_L, 1, middle, a, supply, supply, w=INVERTER_P_W, ng=1)
+        body += device("sg13_lv_pmos", f"{name}PB", x + 400, y, INVERTER_L, 1, output, b, middle, supply, w=INVERTER_P_W, ng=1)
+        body += device("sg13_lv_nmos", f"{name}NA", x, y + 300, INVERTER_L, 1, output, a, "VSS", "VSS", w=INVERTER_N_W, ng=1)
+        body += device("sg13_lv_nmos", f"{name}NB", x + 400, y + 300, INVERTER_L, 1, output, b, "VSS", "VSS", w=INVERTER_N_W, ng=1)
+    else:
+        raise ValueError(f"unknown gate kind {kind!r}")
+    return body
+
+def core_devices(bias, foot):
+    """Cross-coupled pairs, tail transistor and tail capacitor between OUTP, OUTN, VDD and the foot node."""
+    body = device("sg13_lv_pmos", "MP1", 100, 0, CORE_L, 1, "OUTP", "OUTN", "VDD", "VDD", w=CORE_WP, ng=CORE_NF_P)
+    body += device("sg13_lv_pmos", "MP2", 400, 0, CORE_L, 1, "OUTN", "OUTP", "VDD", "VDD", w=CORE_WP, ng=CORE_NF_P)
+    body += device("sg13_lv_nmos", "MN1", 100, 250, CORE_L, 1, "OUTP", "OUTN", "TAIL", "VSS", w=CORE_WN, ng=CORE_NF_N)
+    body += device("sg13_lv_nmos", "MN2", 400, 250, CORE_L, 1, "OUTN", "OUTP", "TAIL", "VSS", w=CORE_WN, ng=CORE_NF_N)
+    body += device("sg13_lv_nmos", "MT", 250, 500, CORE_TAIL_L, 1, "TAIL", bias, foot, "VSS",
+                   w=CORE_TAIL_W, ng=CORE_TAIL_NF)
+    capacitor = ["model=cap_cmim", f"w={CORE_TAIL_CAP}", f"l={CORE_TAIL_CAP}", "m=1", "spiceprefix=X"]
+    return body + part("sg13g2_pr/cap_cmim.sym", "CT", 550, 500, capacitor, "TAIL", "VSS")
+
+def osc_sch(cell):
+    count[0] = 0
+    body = HEAD
+    body += text(cell, -480, -390, 0.6)
+    body += text("LC oscillator: the core of wilo_osc_core with a footer MF below its tail, a start-up boost branch, "
+                 "an enabled bias diode and a gated bank", -480, -340, 0.3)
+    body += text("EN low opens the bias switch MS below the diode MB and the pass device MG to the tail gate, pulls the tail "
+                 "gate to VSS, turns off the footer, the boost switch and the bank's supply header MH, and holds every "
+                 "code bit low", -480, -310, 0.3)
+    body += text("The boost branch MTB conducts for the delay of the weak inverter XD1 into the MOS capacitor MC "
+                 "after EN rises", -480, -280, 0.3)
+    body += text(NOTE, -480, -250, 0.3)
+    ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("iopin", "IBIAS")]
+    ports += [("ipin", f"D{k}") for k in range(BANK_BITS)]
+    ports += [("iopin", "OUTP"), ("iopin", "OUTN")]
+    body += port_pins(ports, -200)
+
+    # Core, footer and boost
+    body += core_devices("BIAS", "FOOT")
+    body += device("sg13_lv_nmos", "MF", 250, 800, CORE_L, 1, "FOOT", "EN", "VSS", "VSS", w=FOOTER_W, ng=FOOTER_NF)
+    body += device("sg13_lv_nmos", "MTB", 800, 500, CORE_TAIL_L, 1, "TAIL", "BIAS", "BST", "VSS",
+                   w=CORE_TAIL_W, ng=CORE_TAIL_NF)
+    body += device("sg13_lv_nmos", "MBS", 800, 800, CORE_L, 1, "BST", "BOOST", "FOOT", "VSS",
+                   w=BOOST_SWITCH_W, ng=BOOST_SWITCH_NF)
+
+    # Bias diode, its switch and the pull-down of the tail gate
+    #
+    # The switch sits below the diode, as the footer sits below the tail,
+    # so that the mirror sees the same drop on both sides and IBIAS keeps
+    # its headroom.
+    body += device("sg13_lv_nmos", "MB", 1200, 200, CORE_TAIL_L, 1, "IBIAS", "IBIAS", "BSRC", "VSS",
+                   w=CORE_TAIL_W, ng=CORE_TAIL_NF)
+    body += device("sg13_lv_nmos", "MS", 1200, 500, CORE_L, 1, "BSRC", "EN", "VSS", "VSS",
+                   w=BIAS_SWITCH_W, ng=BIAS_SWITCH_NF)
+    body += device("sg13_lv_nmos", "MG", 1600, 200, INVERTER_L, 1, "IBIAS", "EN", "BIAS", "VSS",
+                   w=INVERTER_N_W, ng=1)
+    body += device("sg13_lv_nmos", "MPD", 1600, 500, INVERTER_L, 1, "BIAS", "ENB", "VSS", "VSS",
+                   w=INVERTER_N_W, ng=1)
+
+    # Enable, boost pulse and the bank's supply
+    body += gate("inv", "XE", 2000, 0, ["EN"], "ENB")
+    body += device("sg13_lv_pmos", "XD1P", 2400, 0, DELAY_L, 1, "DLY", "EN", "VDD", "VDD", w=DELAY_W, ng=1)
+    body += device("sg13_lv_nmos", "XD1N", 2400, 300, DELAY_L, 1, "DLY", "EN", "VSS", "VSS", w=DELAY_W, ng=1)
+    body += device("sg13_lv_nmos", "MC", 2800, 300, DELAY_CAP_L, 1, "VSS", "DLY", "VSS", "VSS", w=DELAY_CAP_W, ng=1)
+    body += gate("inv", "XD2", 3200, 0, ["DLY"], "ENDEL")
+    body += gate("nor", "XBO", 3600, 0, ["ENB", "ENDEL"], "BOOST")
+    body += device("sg13_lv_pmos", "MH", 4400, 0, CORE_L, 1, "VDDB", "ENB", "VDD", "VDD", w=HEADER_W, ng=HEADER_NF)
+
+    # Code gating
+    for k in range(BANK_BITS):
+        body += gate("nand", f"XG{k}", 1200 * k, 1200, [f"D{k}", "EN"], f"DN{k}")
+        body += gate("inv", f"XH{k}", 1200 * k + 800, 1200, [f"DN{k}"], f"DG{k}")
+
+    # Tank
+    body += instance("wilo_coil", "XL", 4900, 100, [(0, -60, "OUTP", 0), (0, 60, "OUTN", 0), (60, 0, "VSS", 1)])
+    bank = [(-100, -10 * (BANK_BITS - 1) + 20 * k, f"DG{k}", 0) for k in range(BANK_BITS)]
+    bank += [(100, -20, "OUTP", 1), (100, 20, "OUTN", 1), (0, -100, "VDDB", 0), (0, 100, "VSS", 0)]
+    body += instance("wilo_bank", "XB", 4900, 600, bank)
+    return body
+
+def coded_sym(half, sides, order):
+    """Symbol with the code bits D0 to D7 on the left, the given other pins, in the given port order."""
     body = sym_header() + box(-80, -half, 80, half)
     table = [(f"D{k}", -100, -10 * (BANK_BITS - 1) + 20 * k, "in", -80, -10 * (BANK_BITS - 1) + 20 * k,
               -77.5, -10 * (BANK_BITS - 1) + 20 * k - 7.5, 0) for k in range(BANK_BITS)]
     table += [
         ("VDD", 0, -half - 20, "inout", 0, -half, 2.5, -half + 2.5, 0),
         ("VSS", 0, half + 20, "inout", 0, half, 2.5, half - 17.5, 0),
-        ("VBIAS", -100, 90, "in", -80, 90, -77.5, 82.5, 0),
         ("OUTP", 100, -20, "inout", 80, -20, 77.5, -27.5, 1),
         ("OUTN", 100, 20, "inout", 80, 20, 77.5, 12.5, 1),
-    ]
-    order = ["VDD", "VSS", "VBIAS"] + [f"D{k}" for k in range(BANK_BITS)] + ["OUTP", "OUTN"]
+    ] + sides
     table.sort(key=lambda row: order.index(row[0]))
     body += pins(table)
     body += "T {@symname} 0 -30 0 0 0.2 0.2 {hcenter=true}\n"
     body += f"T {{@name}} 85 {-half - 15} 0 0 0.2 0.2 {{}}\n"
     return body
+
+def osc_sym():
+    order = ["VDD", "VSS", "EN", "IBIAS"] + [f"D{k}" for k in range(BANK_BITS)] + ["OUTP", "OUTN"]
+    return coded_sym(110, [("EN", -100, -100, "in", -80, -100, -77.5, -107.5, 0),
+                           ("IBIAS", -100, 100, "inout", -80, 100, -77.5, 92.5, 0)], order)
+
+def core_sym():
+    order = ["VDD", "VSS", "VBIAS"] + [f"D{k}" for k in range(BANK_BITS)] + ["OUTP", "OUTN"]
+    return coded_sym(100, [("VBIAS", -100, 90, "in", -80, 90, -77.5, 82.5, 0)], order)
 
 # Write every cell
 for polarity in "np":
@@ -609,3 +720,7 @@ cell = "wilo_osc_core"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(core_sch(cell))
 open(f"{out}/{cell}.sym", "w").write(core_sym())
+cell = "wilo_osc"
+print(f"draw: {cell}")
+open(f"{out}/{cell}.sch", "w").write(osc_sch(cell))
+open(f"{out}/{cell}.sym", "w").write(osc_sym())

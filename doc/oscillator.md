@@ -1,6 +1,6 @@
 # wilo_osc
 
-wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim units, whose wiring also holds the tank's fixed capacitance. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block is not built yet. Its coil, the coil's model and the bank are built, and this page also holds the rules that the rest of its design and benches must keep.
+wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim units, whose wiring also holds the tank's fixed capacitance. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block exists as a schematic, whose power-down current is signed off at schematic level. Its layout, its tuning, start-up and phase-noise benches are not built yet, and this page also holds the rules that they must keep.
 
 ## Ports
 
@@ -9,7 +9,7 @@ wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is 
 | VDD | supply | 1.2 V |
 | VSS | supply | Ground and substrate |
 | EN | input | High enables the oscillator |
-| IBIAS | input | Reference current from the platform |
+| IBIAS | input | Reference current from the platform, nominally 1.525 mA into a diode-connected NMOS |
 | D0 to D7 | input | Cap-bank code, D7 is the most significant bit, a high bit adds capacitance |
 | OUTP, OUTN | output | Tank nodes, each loaded by at most 50 fF |
 
@@ -276,3 +276,30 @@ studies/core/tail_sweep.py sweeps the tail's reference through twelve currents f
 | ss, 0 C | 1091 ohm | 699 ohm at 2.137 GHz | 1.560 | 1.064 mA |
 
 The slope is 1.55 times R_eq, above the 4/pi (1.273) of a rectangular current and below the 2 of a current that the tail capacitor gathers into short pulses, which the tail capacitor of 0.526 pF lets the pairs draw. Below 0.3 mA at ss and 0.2 mA at tt the core does not start. The reference of 1.525 mA that the sizing code chose gives a supply current of 1.08 mA at tt and 0.97 mA at ss, just past the onset at tt and just before it at ss, so the core sits at the edge of the current-limited regime at the all-ones code. At code 0, where R_eq is about twice as high, the same current puts it well into the voltage-limited regime. The report beside the study holds every point and the plot of amplitude against current (tail_sweep.svg), from `CORES=6 python3 studies/core/tail_sweep.py --report tail_sweep.md` in studies/core on the tree committed as a1d1155, on 2026-12-25. `make check` runs its short form (five currents at tt), which prints the slope against R_eq and the onset, and fails when a run fails or fewer than four of the five currents give at least 0.2 V.
+
+## Block
+
+xschem/wilo_osc.sch is the whole block, with the ports of the table at the top of this page in their order, which signoff/oscillator.toml states. It holds the core of the section Core and:
+
+| Part | Devices | Purpose |
+|---|---|---|
+| Bias | diode MB 40/0.5 um on IBIAS, switch MS 20/0.13 um below it, pass device MG 1/0.13 um to the tail gate, pull-down MPD | EN low opens the diode branch and the pass device and pulls the tail gate to VSS |
+| Footer | MF 80/0.13 um below the tail and the boost branch | EN low stacks a second off device under the tail |
+| Start-up boost | MTB 40/0.5 um beside the tail, switched by MBS 20/0.13 um | conducts for a delay after EN rises |
+| Boost delay | a weak inverter (0.3/4 um devices) into a 10/10 um MOS capacitor, an inverter and a NOR with ENB | sets the boost's length, 53 to 91 ns |
+| Bank supply | header MH, pmos 10/0.13 um | EN low turns off the supply of the bank's inverters and pull-up followers |
+| Code gating | a NAND and an inverter for each bit | EN low holds every code bit of the bank low |
+
+The bias switch sits below the diode, as the footer sits below the tail, so that IBIAS keeps its headroom: with it between IBIAS and the diode, the platform's mirror ran out of headroom and the core drew 0.25 to 0.74 mA. The bank's own supply is switched because its units, held off from a live supply, draw 2.0 uA at ff and 85 degrees Celsius: each unit's pull-up follower feeds the leakage of its pull-down.
+
+benches/powerdown.sp holds EN and every code input low, drives IBIAS from a pmos mirror of 1.525 mA on its own supply, and counts the current that enters IBIAS with the supply current. On the schematic (the item powerdown/schematic of `signoff run signoff/oscillator.toml`, on the tree of the commit that adds this section):
+
+| Corner | 0 C | 85 C |
+|---|---|---|
+| tt | 0.033 uA | 0.099 uA |
+| ff | 0.119 uA | 0.412 uA |
+| ss | 0.009 uA | 0.021 uA |
+
+The worst case, 0.412 uA at ff and 85 degrees Celsius, of which 0.052 uA enters IBIAS, is within the leakage budget of 0.5 uA and the row's 1.0 uA. The row stays pending until the extracted oscillator meets it. The fault ungated_bias, a patch of the schematic and its generator that gives MS and MG their gate from VDD and MPD from VSS, is caught: the schematic then draws 1452 to 1502 uA with EN low.
+
+studies/core/block_startup.py previews start-up at schematic level, with the lumped bank, the same IBIAS mirror and EN rising at 5 ns, at tt, ss and ff with code 0 and the all-ones code. The differential swing reaches 80 percent of its final value 5.8 to 24.6 ns after the EN edge (ss, 0 C, all-ones code), the final amplitude is 0.90 to 1.17 V and the supply current 0.82 to 1.30 mA, and the boost ends 53 to 91 ns after the edge. The sign-off's start-up and tuning benches are not built yet. The figures come from `CORES=6 python3 studies/core/block_startup.py --report block_startup.md` in studies/core on the tree of the commit that adds this section, on 2026-12-25.

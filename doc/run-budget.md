@@ -33,6 +33,7 @@ No oscillator run exists yet, so its times are estimates. The plan runs each osc
 | Configuration | Bench | Runs | Budget on two cores |
 |---|---|---|---|
 | oscillator | bank unit, bank and tank, measured at e07a9db | 18 | 3 min |
+| oscillator | powerdown on the schematic, an operating point at each corner and temperature, and the fault ungated_bias, which rebuilds the project in a copy | 6 + 6 | 1 min 46 s together with spec on six cores (measured on the working tree), not yet on two |
 | oscillator | tuning, one transient per corner and temperature | 6 | 8 min |
 | oscillator | tuning with mismatch | 5 | 7 min |
 | oscillator | phase_noise, ISF over half a period | 6 | 10 min |
