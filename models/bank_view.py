@@ -67,30 +67,27 @@ def scaled(body, count, where):
 STATIC = re.compile(r"^(VSS|VDD|G|GB|D\d|db\d)$")
 
 
-def capacitance(body, first, second):
-    """Total capacitance between two nets, where VSS stands for every net held still."""
-    total = 0.0
+def total(body, here_net, wanted):
+    """Total capacitance from one net to every net that wanted accepts."""
+    value = 0.0
     for line in body:
         fields = line.split()
         if fields[0][0].upper() != "C" or len(fields) != 4:
             continue
         for here, there in ((fields[1], fields[2]), (fields[2], fields[1])):
-            if here == first and (there == second or (second == "VSS" and STATIC.match(there))):
-                total += number(fields[3], fields[0])
-    return total
+            if here == here_net and wanted(there):
+                value += number(fields[3], fields[0])
+    return value
+
+
+def capacitance(body, first, second):
+    """Total capacitance between two nets, where VSS stands for every net held still."""
+    return total(body, first, lambda there: there == second or (second == "VSS" and STATIC.match(there)))
 
 
 def internal(body, port, ports):
     """Capacitance from a port to nets that are neither ports nor held still."""
-    total = 0.0
-    for line in body:
-        fields = line.split()
-        if fields[0][0].upper() != "C" or len(fields) != 4:
-            continue
-        for here, there in ((fields[1], fields[2]), (fields[2], fields[1])):
-            if here == port and there not in ports and not STATIC.match(there):
-                total += number(fields[3], fields[0])
-    return total
+    return total(body, port, lambda there: there not in ports and not STATIC.match(there))
 
 
 def plate_node(body, port, where):

@@ -83,6 +83,14 @@ def label(x, y, lab, flip):
     count[0] += 1
     return f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{count[0]} sig_type=std_logic lab={lab}}}\n"
 
+def sheet(cell, top, lines):
+    """A schematic's header: the cell's name at top, its lines of description below, and the note."""
+    count[0] = 0
+    body = HEAD + text(cell, -480, top, 0.6)
+    for i, line in enumerate(lines + [NOTE]):
+        body += text(line, -480, top + 50 + 30 * i, 0.3)
+    return body
+
 def port_pins(ports, y0):
     """Port symbols down the left edge, inputs indented, from y0 in steps of 40."""
     body = ""
@@ -104,13 +112,11 @@ def device(model, name, x, y, l, m, d, g, s, b, w="10u", ng=2):
 def pair_sch(cell, polarity, size):
     model = f"sg13_lv_{polarity}mos"
     p = SIZES[size]
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -260, 0.6)
-    body += text(f"Matched {polarity}mos pair, {SIZE_WORD[size]}: W={p['width']} ({p['fingers']} fingers of 5u) and L={p['l']} for each device", -480, -210, 0.3)
-    body += text("Built of units with ng=2 and w=10u, in the row MD1 A B B A ... MD2", -480, -180, 0.3)
-    body += text("The dummies MD1 and MD2 have every terminal on B", -480, -150, 0.3)
-    body += text(NOTE, -480, -120, 0.3)
+    body = sheet(cell, -260, [
+        f"Matched {polarity}mos pair, {SIZE_WORD[size]}: W={p['width']} ({p['fingers']} fingers of 5u) and L={p['l']} for each device",
+        "Built of units with ng=2 and w=10u, in the row MD1 A B B A ... MD2",
+        "The dummies MD1 and MD2 have every terminal on B",
+    ])
     ports = [("iopin", "DA"), ("iopin", "DB"), ("ipin", "GA"), ("ipin", "GB"), ("iopin", "S"), ("iopin", "B")]
     body += port_pins(ports, -40)
     body += device(model, "MD1", -160, 60, p["l"], 1, "B", "B", "B", "B")
@@ -125,16 +131,14 @@ def mirror_sch(cell, size):
     ratio = p["output"] // p["reference"]
     resistor = ["model=rppd", f"w={MIRROR_RESISTOR_W}", f"l={p['resistor_l']}", "body=VSS", "b=0", "m=1",
                 "spiceprefix=X"]
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -460, 0.6)
-    body += text(f"Low-voltage nmos cascode mirror, {SIZE_WORD[size]}, ratio 1:{ratio}: "
-                 f"M1 and M3 of {p['reference']} units, M2 and M4 of {p['output']} units", -480, -410, 0.3)
-    body += text(f"Units of ng=2 and w=10u, the mirror row at L={MIRROR_L} and the cascode row at L={CASCODE_L}", -480, -380, 0.3)
-    body += text(f"IREF biases the cascode gates, and the rppd R1 of {MIRROR_RESISTOR_W} x {p['resistor_l']} "
-                 "drops it to G, the mirror gates and the drain of M3", -480, -350, 0.3)
-    body += text("The dummies MD1 to MD4 end the two rows and have every terminal on VSS", -480, -320, 0.3)
-    body += text(NOTE, -480, -290, 0.3)
+    body = sheet(cell, -460, [
+        f"Low-voltage nmos cascode mirror, {SIZE_WORD[size]}, ratio 1:{ratio}: "
+        f"M1 and M3 of {p['reference']} units, M2 and M4 of {p['output']} units",
+        f"Units of ng=2 and w=10u, the mirror row at L={MIRROR_L} and the cascode row at L={CASCODE_L}",
+        f"IREF biases the cascode gates, and the rppd R1 of {MIRROR_RESISTOR_W} x {p['resistor_l']} "
+        "drops it to G, the mirror gates and the drain of M3",
+        "The dummies MD1 to MD4 end the two rows and have every terminal on VSS",
+    ])
     ports = [("iopin", "IREF"), ("iopin", "IOUT"), ("iopin", "VSS")]
     body += port_pins(ports, -240)
 
@@ -175,13 +179,11 @@ def npn(name, x, y, emitters, c, b, e, substrate):
 
 def npnpair_sch(cell, size):
     emitters = NPN_EMITTERS[size]
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -260, 0.6)
-    body += text(f"Emitter-coupled npn13G2 pair, {SIZE_WORD[size]}: {emitters} emitter{'s' if emitters > 1 else ''} "
-                 "of 0.9 x 0.07 um in each device", -480, -210, 0.3)
-    body += text("QA and QB share the emitter node E, and their substrate is VSS", -480, -180, 0.3)
-    body += text(NOTE, -480, -150, 0.3)
+    body = sheet(cell, -260, [
+        f"Emitter-coupled npn13G2 pair, {SIZE_WORD[size]}: {emitters} emitter{'s' if emitters > 1 else ''} "
+        "of 0.9 x 0.07 um in each device",
+        "QA and QB share the emitter node E, and their substrate is VSS",
+    ])
     ports = [("iopin", "CA"), ("iopin", "CB"), ("ipin", "BA"), ("ipin", "BB"), ("iopin", "E"), ("iopin", "VSS")]
     body += port_pins(ports, -40)
     body += npn("QA", 0, 60, emitters, "CA", "BA", "E", "VSS")
@@ -204,15 +206,13 @@ def switched_plates(side, switch_w):
 
 def caparray_unit_sch(cell):
     resistor = ["model=rhigh", f"w={BIAS_W}", f"l={BIAS_L}", "body=VSS", "b=0", "m=1", "spiceprefix=X"]
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -260, 0.6)
-    body += text(f"Switched capacitor unit of the cmim capacitors C1 and C2, {UNIT_CAP} x {UNIT_CAP} each, "
-                 f"in series through the nmos switch M of W={SWITCH_W} and L={SWITCH_L}", -480, -210, 0.3)
-    body += text(f"The switch nodes A and B are each biased to GB through two rhigh segments of "
-                 f"{BIAS_W} x {BIAS_L}, about 100 kOhm in all", -480, -180, 0.3)
-    body += text("P and N take the top plates, and a high G turns the switch on", -480, -150, 0.3)
-    body += text(NOTE, -480, -120, 0.3)
+    body = sheet(cell, -260, [
+        f"Switched capacitor unit of the cmim capacitors C1 and C2, {UNIT_CAP} x {UNIT_CAP} each, "
+        f"in series through the nmos switch M of W={SWITCH_W} and L={SWITCH_L}",
+        f"The switch nodes A and B are each biased to GB through two rhigh segments of "
+        f"{BIAS_W} x {BIAS_L}, about 100 kOhm in all",
+        "P and N take the top plates, and a high G turns the switch on",
+    ])
     ports = [("iopin", "P"), ("iopin", "N"), ("ipin", "G"), ("ipin", "GB"), ("iopin", "VSS")]
     body += port_pins(ports, -40)
 
@@ -256,33 +256,33 @@ def bit_units(bits, per_row, y, instance):
         y += 300 * ((2 ** k - 1) // per_row + 1)
     return body, y
 
+def coded_units(bits, per_row, instance):
+    """Ports D0 and on, P, N, VDD and VSS, an inverter for each bit, and the units of every bit."""
+    ports = [("ipin", f"D{k}") for k in range(bits)]
+    ports += [("iopin", "P"), ("iopin", "N"), ("iopin", "VDD"), ("iopin", "VSS")]
+    body = port_pins(ports, -120) + bit_inverters(bits)
+    units, y = bit_units(bits, per_row, 600 + 40 * bits, instance)
+    return body + units, y
+
 def caparray_sch(cell, size):
     bits = CAPARRAY_BITS[size]
     rows, columns = CAPARRAY_GRID[size]
     active = 2 ** bits - 1
     dummies = (rows + 2) * (columns + 2) - active - 1
     per_row = columns + 2
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -390, 0.6)
-    body += text(f"Switched capacitor array, {SIZE_WORD[size]}, of {bits} bits. Bit k is the 2^k units "
-                 f"XUk_1 and on, with G on Dk and GB on DBk", -480, -340, 0.3)
-    body += text(f"{active} active units, the spare unit XS and the {dummies} dummy units XD1 to XD{dummies} "
-                 f"fill a grid of {rows + 2} x {columns + 2} in the layout", -480, -310, 0.3)
-    body += text("Here the units are drawn in rows by bit, not in their places in the layout", -480, -280, 0.3)
-    body += text(f"Each bit has an inverter from Dk to DBk, nmos W={INVERTER_N_W} and pmos W={INVERTER_P_W} "
-                 f"at L={INVERTER_L}", -480, -250, 0.3)
-    body += text(f"XD1 to XD{2 * rows} end the active rows and, like the spare unit XS in the grid place that mirrors "
-                 "bit 0, have their top plates on P and N and their switches held off. The other dummies, above and "
-                 "below the grid, have every terminal on VSS", -480, -220, 0.3)
-    body += text(NOTE, -480, -190, 0.3)
-    ports = [("ipin", f"D{k}") for k in range(bits)]
-    ports += [("iopin", "P"), ("iopin", "N"), ("iopin", "VDD"), ("iopin", "VSS")]
-    body += port_pins(ports, -120)
-
-    body += bit_inverters(bits)
-    y = 600 + 40 * bits
-    units, y = bit_units(bits, per_row, y, lambda name, x, row, k: unit_instance(
+    body = sheet(cell, -390, [
+        f"Switched capacitor array, {SIZE_WORD[size]}, of {bits} bits. Bit k is the 2^k units "
+        f"XUk_1 and on, with G on Dk and GB on DBk",
+        f"{active} active units, the spare unit XS and the {dummies} dummy units XD1 to XD{dummies} "
+        f"fill a grid of {rows + 2} x {columns + 2} in the layout",
+        "Here the units are drawn in rows by bit, not in their places in the layout",
+        f"Each bit has an inverter from Dk to DBk, nmos W={INVERTER_N_W} and pmos W={INVERTER_P_W} "
+        f"at L={INVERTER_L}",
+        f"XD1 to XD{2 * rows} end the active rows and, like the spare unit XS in the grid place that mirrors "
+        "bit 0, have their top plates on P and N and their switches held off. The other dummies, above and "
+        "below the grid, have every terminal on VSS",
+    ])
+    units, y = coded_units(bits, per_row, lambda name, x, row, k: unit_instance(
         name, x, row, "P", "N", f"D{k}", f"DB{k}", "VSS"))
     body += units
 
@@ -363,15 +363,18 @@ def npnpair_sym():
     body += "T {@name} 65 -75 0 0 0.2 0.2 {}\n"
     return body
 
-def caparray_unit_sym():
-    body = sym_header() + box(-80, -60, 80, 60)
-    body += pins([
+def caparray_unit_sym(supply=False):
+    """Symbol of a switched capacitor unit: P, N, G, GB, the supply VDD if it has one, and VSS."""
+    table = [
         ("P", -20, -80, "inout", -20, -60, -17.5, -57.5, 1),
         ("N", 20, -80, "inout", 20, -60, 17.5, -57.5, 0),
         ("G", -100, -20, "in", -80, -20, -77.5, -27.5, 0),
         ("GB", -100, 20, "in", -80, 20, -77.5, 12.5, 0),
-        ("VSS", 0, 80, "inout", 0, 60, 2.5, 42.5, 0),
-    ])
+    ]
+    if supply:
+        table.append(("VDD", 100, 0, "inout", 80, 0, 77.5, -7.5, 1))
+    table.append(("VSS", 0, 80, "inout", 0, 60, 2.5, 42.5, 0))
+    body = sym_header() + box(-80, -60, 80, 60) + pins(table)
     body += "T {@symname} 0 10 0 0 0.2 0.2 {hcenter=true}\n"
     body += "T {@name} 85 -75 0 0 0.2 0.2 {}\n"
     return body
@@ -395,14 +398,12 @@ def caparray_sym(bits):
     return body
 
 def coil_sch(cell):
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -260, 0.6)
-    body += text(f"Octagonal coil of the kit's inductor2 PCell: w={COIL['w']}u, s={COIL['s']}u, d={COIL['d']}u and "
-                 f"{COIL['nr_r']} turns", -480, -210, 0.3)
-    body += text("The kit has no inductor model: simulations use the closed-form model that tcl/wilo/inductor.tcl writes", -480, -180, 0.3)
-    body += text("VSS is the substrate under the coil and the ptap ring around it", -480, -150, 0.3)
-    body += text(NOTE, -480, -120, 0.3)
+    body = sheet(cell, -260, [
+        f"Octagonal coil of the kit's inductor2 PCell: w={COIL['w']}u, s={COIL['s']}u, d={COIL['d']}u and "
+        f"{COIL['nr_r']} turns",
+        "The kit has no inductor model: simulations use the closed-form model that tcl/wilo/inductor.tcl writes",
+        "VSS is the substrate under the coil and the ptap ring around it",
+    ])
     body += port_pins([("iopin", "LA"), ("iopin", "LB"), ("iopin", "VSS")], -40)
     body += (f"C {{sg13g2_pr/inductor.sym}} 100 60 0 0 {{name=L1\nm=1\nspiceprefix=X\ndevice=inductor2\n"
              f"w={COIL['w']}u\ns={COIL['s']}u\nd={COIL['d']}u\nnr_r={COIL['nr_r']}\n}}\n")
@@ -423,15 +424,13 @@ def coil_sym():
     return body
 
 def bank_unit_sch(cell):
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -290, 0.6)
-    body += text(f"Switched capacitor unit of the oscillator's bank: cmim capacitors C1 and C2, {BANK_CAP} x {BANK_CAP} each, "
-                 f"in series through the nmos switch M of W={BANK_SWITCH_W} and L={SWITCH_L}", -480, -240, 0.3)
-    body += text(f"While G is high, MDA and MDB ({BANK_BIAS_W}/{BANK_PULLDOWN_L}) pull A and B to VSS. While GB is high, "
-                 f"the source followers MUA and MUB ({BANK_BIAS_W}/{BANK_PULLUP_L}) pull them up from VDD", -480, -210, 0.3)
-    body += text("P and N take the top plates, and a high G with a low GB turns the bit on", -480, -180, 0.3)
-    body += text(NOTE, -480, -150, 0.3)
+    body = sheet(cell, -290, [
+        f"Switched capacitor unit of the oscillator's bank: cmim capacitors C1 and C2, {BANK_CAP} x {BANK_CAP} each, "
+        f"in series through the nmos switch M of W={BANK_SWITCH_W} and L={SWITCH_L}",
+        f"While G is high, MDA and MDB ({BANK_BIAS_W}/{BANK_PULLDOWN_L}) pull A and B to VSS. While GB is high, "
+        f"the source followers MUA and MUB ({BANK_BIAS_W}/{BANK_PULLUP_L}) pull them up from VDD",
+        "P and N take the top plates, and a high G with a low GB turns the bit on",
+    ])
     ports = [("iopin", "P"), ("iopin", "N"), ("ipin", "G"), ("ipin", "GB"), ("iopin", "VDD"), ("iopin", "VSS")]
     body += port_pins(ports, -60)
 
@@ -444,20 +443,6 @@ def bank_unit_sch(cell):
                        w=BANK_BIAS_W, ng=1)
         body += device("sg13_lv_nmos", f"MU{node}", 100 + 400 * i, 300, BANK_PULLUP_L, 1, "VDD", "GB", node, "VSS",
                        w=BANK_BIAS_W, ng=1)
-    return body
-
-def bank_unit_sym():
-    body = sym_header() + box(-80, -60, 80, 60)
-    body += pins([
-        ("P", -20, -80, "inout", -20, -60, -17.5, -57.5, 1),
-        ("N", 20, -80, "inout", 20, -60, 17.5, -57.5, 0),
-        ("G", -100, -20, "in", -80, -20, -77.5, -27.5, 0),
-        ("GB", -100, 20, "in", -80, 20, -77.5, 12.5, 0),
-        ("VDD", 100, 0, "inout", 80, 0, 77.5, -7.5, 1),
-        ("VSS", 0, 80, "inout", 0, 60, 2.5, 42.5, 0),
-    ])
-    body += "T {@symname} 0 10 0 0 0.2 0.2 {hcenter=true}\n"
-    body += "T {@name} 85 -75 0 0 0.2 0.2 {}\n"
     return body
 
 def bank_unit_instance(name, x, y, p, n, g, gb):
@@ -482,26 +467,18 @@ def bank_sch(cell):
     active = 2 ** BANK_BITS - 1
     dummies = bank_dummies()
     per_row = 16
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -390, 0.6)
-    body += text(f"Switched capacitor bank of the oscillator, {BANK_BITS} bits of wilo_bank_unit. Bit k is the 2^k units "
-                 "XUk_1 and on, with G on Dk and GB on DBk", -480, -340, 0.3)
-    body += text(f"{active} active units and the spare unit XS fill {BANK_COLUMNS} columns of the layout, and the "
-                 f"{len(dummies)} dummy units XD1 to XD{len(dummies)} end its rows", -480, -310, 0.3)
-    body += text("Here the units are drawn in rows by bit, not in their places in the layout", -480, -280, 0.3)
-    body += text(f"Each bit has an inverter from Dk to DBk, nmos W={INVERTER_N_W} and pmos W={INVERTER_P_W} "
-                 f"at L={INVERTER_L}", -480, -250, 0.3)
-    body += text("The spare unit has its plates on P and N and is held off. Each dummy has its plates on VSS and "
-                 "shares the lines of the bit beside it", -480, -220, 0.3)
-    body += text(NOTE, -480, -190, 0.3)
-    ports = [("ipin", f"D{k}") for k in range(BANK_BITS)]
-    ports += [("iopin", "P"), ("iopin", "N"), ("iopin", "VDD"), ("iopin", "VSS")]
-    body += port_pins(ports, -120)
-
-    body += bit_inverters(BANK_BITS)
-    y = 600 + 40 * BANK_BITS
-    units, y = bit_units(BANK_BITS, per_row, y, lambda name, x, row, k: bank_unit_instance(
+    body = sheet(cell, -390, [
+        f"Switched capacitor bank of the oscillator, {BANK_BITS} bits of wilo_bank_unit. Bit k is the 2^k units "
+        "XUk_1 and on, with G on Dk and GB on DBk",
+        f"{active} active units and the spare unit XS fill {BANK_COLUMNS} columns of the layout, and the "
+        f"{len(dummies)} dummy units XD1 to XD{len(dummies)} end its rows",
+        "Here the units are drawn in rows by bit, not in their places in the layout",
+        f"Each bit has an inverter from Dk to DBk, nmos W={INVERTER_N_W} and pmos W={INVERTER_P_W} "
+        f"at L={INVERTER_L}",
+        "The spare unit has its plates on P and N and is held off. Each dummy has its plates on VSS and "
+        "shares the lines of the bit beside it",
+    ])
+    units, y = coded_units(BANK_BITS, per_row, lambda name, x, row, k: bank_unit_instance(
         name, x, row, "P", "N", f"D{k}", f"DB{k}"))
     body += units
 
@@ -526,16 +503,14 @@ def instance(symbol, name, x, y, pins):
     return body
 
 def core_sch(cell):
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -390, 0.6)
-    body += text(f"Core of the oscillator: NMOS pair {CORE_WN}/{CORE_L} and PMOS pair {CORE_WP}/{CORE_L} cross-coupled "
-                 "across the tank between OUTP and OUTN", -480, -340, 0.3)
-    body += text(f"The tail transistor {CORE_TAIL_W}/{CORE_TAIL_L} takes its gate from VBIAS, and a cap_cmim of "
-                 f"{CORE_TAIL_CAP} a side shunts the tail node", -480, -310, 0.3)
-    body += text("The tank is the coil wilo_coil and the eight-bit bank wilo_bank. The sizes are those that "
-                 "models/sizing.tcl prints", -480, -280, 0.3)
-    body += text(NOTE, -480, -250, 0.3)
+    body = sheet(cell, -390, [
+        f"Core of the oscillator: NMOS pair {CORE_WN}/{CORE_L} and PMOS pair {CORE_WP}/{CORE_L} cross-coupled "
+        "across the tank between OUTP and OUTN",
+        f"The tail transistor {CORE_TAIL_W}/{CORE_TAIL_L} takes its gate from VBIAS, and a cap_cmim of "
+        f"{CORE_TAIL_CAP} a side shunts the tail node",
+        "The tank is the coil wilo_coil and the eight-bit bank wilo_bank. The sizes are those that "
+        "models/sizing.tcl prints",
+    ])
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VBIAS")]
     ports += [("ipin", f"D{k}") for k in range(BANK_BITS)]
     ports += [("iopin", "OUTP"), ("iopin", "OUTN")]
@@ -587,17 +562,15 @@ def core_devices(bias, foot):
     return body + part("sg13g2_pr/cap_cmim.sym", "CT", 550, 500, capacitor, "TAIL", "VSS")
 
 def osc_sch(cell):
-    count[0] = 0
-    body = HEAD
-    body += text(cell, -480, -390, 0.6)
-    body += text("LC oscillator: the core of wilo_osc_core with a footer MF below its tail, a start-up boost branch, "
-                 "an enabled bias diode and a gated bank", -480, -340, 0.3)
-    body += text("EN low opens the bias switch MS below the diode MB and the pass device MG to the tail gate, pulls the tail "
-                 "gate to VSS, turns off the footer, the boost switch and the bank's supply header MH, and holds every "
-                 "code bit low", -480, -310, 0.3)
-    body += text("The boost branch MTB conducts for the delay of the weak inverter XD1 into the MOS capacitor MC "
-                 "after EN rises", -480, -280, 0.3)
-    body += text(NOTE, -480, -250, 0.3)
+    body = sheet(cell, -390, [
+        "LC oscillator: the core of wilo_osc_core with a footer MF below its tail, a start-up boost branch, "
+        "an enabled bias diode and a gated bank",
+        "EN low opens the bias switch MS below the diode MB and the pass device MG to the tail gate, pulls the tail "
+        "gate to VSS, turns off the footer, the boost switch and the bank's supply header MH, and holds every "
+        "code bit low",
+        "The boost branch MTB conducts for the delay of the weak inverter XD1 into the MOS capacitor MC "
+        "after EN rises",
+    ])
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("iopin", "IBIAS")]
     ports += [("ipin", f"D{k}") for k in range(BANK_BITS)]
     ports += [("iopin", "OUTP"), ("iopin", "OUTN")]
@@ -711,7 +684,7 @@ open(f"{out}/{cell}.sym", "w").write(coil_sym())
 cell = "wilo_bank_unit"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(bank_unit_sch(cell))
-open(f"{out}/{cell}.sym", "w").write(bank_unit_sym())
+open(f"{out}/{cell}.sym", "w").write(caparray_unit_sym(supply=True))
 cell = "wilo_bank"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(bank_sch(cell))

@@ -1,12 +1,13 @@
 """Cross-coupled pairs at their balanced point."""
 
 import argparse
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent / "models"))
+import spicekit  # noqa: E402
 
 FREQUENCY = 2.44e9
 CORNERS = [("tt", 27), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85)]
@@ -22,13 +23,10 @@ class StudyError(Exception):
 
 
 def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    folder = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").is_file():
-        raise StudyError(f"no ngspice models of the kit under {folder}")
-    return folder
+    try:
+        return spicekit.kit()
+    except spicekit.KitError as problem:
+        raise StudyError(str(problem)) from None
 
 
 def fingers(width):
@@ -73,15 +71,10 @@ def deck(corner, temperature, wn, wp, folder):
 
 def run(corner, temperature, wn, wp, folder):
     """Return v_node, v_tail, g_ms and c_ff of one pair at one corner."""
-    folder.mkdir(parents=True, exist_ok=True)
-    tech = models()
-    osdi = [f"osdi {path}" for path in sorted((tech / "osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
-    (folder / "run.sp").write_text(deck(corner, temperature, wn, wp, folder))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise StudyError(f"ngspice failed in {folder}:\n{log[-2000:]}")
+    try:
+        log = spicekit.run(deck(corner, temperature, wn, wp, folder), folder, timeout=300)
+    except spicekit.KitError as problem:
+        raise StudyError(str(problem)) from None
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
     try:
         return {name: float(figures[name]) for name in ("v_node", "v_tail", "g_ms", "c_ff")}

@@ -22,7 +22,7 @@ The times were measured on 2026-12-25 by .ci/run on a clean clone of commit d097
 
 The sign-off stages run side by side, so the stage times do not add up to the whole run. The caparray bench dominates the spec stage: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver. With the default sparse solver a first run had not finished the operating point of the l array after eight minutes.
 
-The whole .ci/run took 10 min 57 s at a1d1155, with the core's sizing, its lumped bank and the tail sweep's short form added, where pytest took 50 s for 305 tests. It took 8 min 59 s at e07a9db and 10 min 21 s at 05ba388, with the eight-bit bank and the tank bench added, where pytest took 36 to 38 s for 275 tests. It took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and 5 min 12 s at b18c260 with the bank unit, where pytest took 31 s for 256 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
+The whole .ci/run took 10 min 29 s at 9d2d58c, with the block's schematic, its power-down bench and the fault ungated_bias added, where pytest took 43 s for 308 tests. It took 10 min 57 s at a1d1155, with the core's sizing, its lumped bank and the tail sweep's short form added, where pytest took 50 s for 305 tests. It took 8 min 59 s at e07a9db and 10 min 21 s at 05ba388, with the eight-bit bank and the tank bench added, where pytest took 36 to 38 s for 275 tests. It took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and 5 min 12 s at b18c260 with the bank unit, where pytest took 31 s for 256 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
 
 Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), 3 min 48 s with eighteen cells (bf14e2c) and 3 min 58 s with 21 cells before the rule measure (54be68b).
 
@@ -33,7 +33,7 @@ No oscillator run exists yet, so its times are estimates. The plan runs each osc
 | Configuration | Bench | Runs | Budget on two cores |
 |---|---|---|---|
 | oscillator | bank unit, bank and tank, measured at e07a9db | 18 | 3 min |
-| oscillator | powerdown on the schematic, an operating point at each corner and temperature, and the fault ungated_bias, which rebuilds the project in a copy | 6 + 6 | 1 min 46 s together with spec on six cores (measured on the working tree), not yet on two |
+| oscillator | spec with powerdown on the schematic added (an operating point at each corner and temperature), and the fault ungated_bias, which rebuilds the project in a copy and runs powerdown again (measured at 9d2d58c) | 6 + 6 | 166 s for spec, 35 s for the fault |
 | oscillator | tuning, one transient per corner and temperature | 6 | 8 min |
 | oscillator | tuning with mismatch | 5 | 7 min |
 | oscillator | phase_noise, ISF over half a period | 6 | 10 min |
