@@ -117,8 +117,23 @@ study-short: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each printing its log when it ends, so
+# that one fills the cores that the other's serial stages leave idle
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/log; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    rm -f build/log/signoff-$$name.rc; \
+	    ( signoff run $$config -j $$(nproc) > build/log/signoff-$$name.log 2>&1; echo $$? > build/log/signoff-$$name.rc ) & \
+	    pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/log/signoff-$$name.log; \
+	    test "$$(cat build/log/signoff-$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 check: test check-layout check-rules study-short signoff
 

@@ -231,6 +231,30 @@ Findings
      - Open. The budget closes with 42.2 and 65.4 fF to spare
        (wilo_osc datasheet, Bank and Tank budget). A tighter floorplan with
        shorter buses would return some of the tank to the bank.
+   * - R16 The bank's off state creeps and switches slowly
+     - band_low, band_high, code_step and code_step_mismatch, and any
+       code change while the oscillator runs. Each switch node of a unit
+       that is off is held only by an nmos follower from VDD, which
+       conducts one way, so the tank's swing on the node pumps it up like
+       a peak detector and its junction capacitance falls for as long as
+       the oscillator runs. On the schematic at tt and 27 C, code 0 held
+       from the operating point runs at 3.842 GHz 2 ns after the start and
+       4.017 GHz at 58 ns, and code 255 at 2.608 and 2.613 GHz. The switch
+       node of a unit that turns off stays within 20 mV of VSS for at least
+       6 ns and reaches 0.87 V only after about 16 ns: code 255 switched to
+       code 0 runs at 3.248 GHz 6 ns after the switch and 3.908 GHz 54 ns
+       after it. Where the delay of the first 6 ns comes from, the gate's
+       fall or the follower, was not measured.
+     - High
+     - Not fixed in this issue. A two-way bias of the off state, such as
+       a pmos in triode to VDD on each switch node, would hold the node's
+       mean instead of its trough and recharge it after a switch. It
+       changes the unit's layout, ratio and Q.
+     - studies/core/code_switch.py and its report.
+     - Open. The tuning benches hold each code from the operating point
+       and measure 0.7 to 2.0 ns after the start, so their figures are
+       those of a freshly enabled oscillator, as in duty-cycled use, and
+       not of one that has run for long (wilo_osc datasheet, Tuning).
 
 Cases of the second review
 --------------------------

@@ -54,14 +54,14 @@ def printed(output, name):
     return [float(value) for value in values]
 
 
-def run_post(script, folder):
+def run_post(script, folder, *arguments):
     """Run a bench's post script on a run folder, or with SIGNOFF_DIR unset when folder is None."""
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     print(f"{script.name} on {folder}")
-    result = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
+    result = subprocess.run([sys.executable, str(script), *arguments], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     print(result.stdout + result.stderr)
     return result

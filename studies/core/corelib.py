@@ -7,6 +7,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "models"))
+sys.path.insert(0, str(ROOT / "benches"))
+import oscmeasure  # noqa: E402
 import spicekit  # noqa: E402
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 TAIL = {"w": "40u", "l": "0.5u", "ng": 8}
@@ -119,13 +121,8 @@ def read_wave(path):
 
 
 def crossings(times, values):
-    """Times at which values rise through zero, by linear interpolation."""
-    found = []
-    for i in range(1, len(values)):
-        if values[i - 1] < 0 <= values[i]:
-            fraction = -values[i - 1] / (values[i] - values[i - 1])
-            found.append(times[i - 1] + fraction * (times[i] - times[i - 1]))
-    return found
+    """Times at which values rise through zero, by linear interpolation (the benches' own measure)."""
+    return oscmeasure.rising(times, values)
 
 
 def measure(rows, least_cycles=5, least_amplitude=0.05):

@@ -35,9 +35,9 @@ The sign-off is `signoff run signoff/NAME.toml` for each configuration in signof
 | layout | One Magic Tcl script for each top cell, and the KLayout scripts for the kit's PCells (the npn13G2 devices and the coil, whose geometry is in layout/coil.json) |
 | xschem | Schematics and symbols, and the netlist export |
 | models | Scripts that write the coil's closed-form model and the coil's extracted netlist from it, the complementary pair table and the core's sizing report, and the lumped view of the extracted bank for transient runs |
-| benches | Sign-off decks and their Python measurement code |
+| benches | Sign-off decks, the plans that write the tuning and start-up decks, and their Python measurement code |
 | checks | The project's own layout checks and the measurement of two kit rules (LU.b and the wide-line spaces) |
 | signoff | Sign-off configurations, copies of the locked limits files, and the pending list |
 | doc | Datasheets, the design review (doc/design_review.rst) and the run budget |
 | studies | Runs made outside CI, each with its script and report, such as the corner crossings |
-| tests | Unit tests, with inputs written here in tests/cases and planted faults in tests/faults |
+| tests | Unit tests, with inputs written here in tests/cases, waveforms taken from sign-off runs in tests/fixtures and planted faults in tests/faults |

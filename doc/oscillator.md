@@ -290,6 +290,8 @@ xschem/wilo_osc.sch is the whole block, with the ports of the table at the top o
 | Bank supply | header MH, pmos 10/0.13 um | EN low turns off the supply of the bank's inverters and pull-up followers |
 | Code gating | a NAND and an inverter for each bit | EN low holds every code bit of the bank low |
 
+The bias is a simple mirror, not the cascode mirror of the library: the core runs at schematic level show the tail with only 0.10 to 0.23 V across it (section Core runs), below its own saturation voltage, so a cascode device would need a second saturation voltage of about 0.2 V that the 1.2 V stack of the pairs and the tail does not have. The diode MB is the tail's own size, 40/0.5 um, so that the two match at the tail's drain voltage as closely as a simple mirror can.
+
 The bias switch sits below the diode, as the footer sits below the tail, so that IBIAS keeps its headroom: with it between IBIAS and the diode, the platform's mirror ran out of headroom and the core drew 0.25 to 0.74 mA. The bank's own supply is switched because its units, held off from a live supply, draw 2.0 uA at ff and 85 degrees Celsius: each unit's pull-up follower feeds the leakage of its pull-down.
 
 benches/powerdown.sp holds EN and every code input low, drives IBIAS from a pmos mirror of 1.525 mA on its own supply, and counts the current that enters IBIAS with the supply current. On the schematic (the item powerdown/schematic of `signoff run signoff/oscillator.toml`, on the tree of the commit that adds this section):
@@ -302,4 +304,35 @@ benches/powerdown.sp holds EN and every code input low, drives IBIAS from a pmos
 
 The worst case, 0.412 uA at ff and 85 degrees Celsius, of which 0.052 uA enters IBIAS, is within the leakage budget of 0.5 uA and the row's 1.0 uA. The row stays pending until the extracted oscillator meets it. The fault ungated_bias, a patch of the schematic and its generator that gives MS and MG their gate from VDD and MPD from VSS, is caught: the schematic then draws 1452 to 1502 uA with EN low.
 
-studies/core/block_startup.py previews start-up at schematic level, with the lumped bank, the same IBIAS mirror and EN rising at 5 ns, at tt, ss and ff with code 0 and the all-ones code. The differential swing reaches 80 percent of its final value 5.8 to 24.6 ns after the EN edge (ss, 0 C, all-ones code), the final amplitude is 0.90 to 1.17 V and the supply current 0.82 to 1.30 mA, and the boost ends 53 to 91 ns after the edge. The sign-off's start-up and tuning benches are not built yet. The figures come from `CORES=6 python3 studies/core/block_startup.py --report block_startup.md` in studies/core on the tree of the commit that adds this section, on 2026-12-25.
+studies/core/block_startup.py previews start-up at schematic level, with the lumped bank, the same IBIAS mirror and EN rising at 5 ns, at tt, ss and ff with code 0 and the all-ones code. The differential swing reaches 80 percent of its final value 5.8 to 24.6 ns after the EN edge (ss, 0 C, all-ones code), the final amplitude is 0.90 to 1.17 V and the supply current 0.82 to 1.30 mA, and the boost ends 53 to 91 ns after the edge. The figures come from `CORES=6 python3 studies/core/block_startup.py --report block_startup.md` in studies/core on the tree of commit 9d2d58c, on 2026-12-25. The sign-off's own start-up bench is in the section Start-up.
+
+## Tuning
+
+benches/tuning.sp and benches/tuning_ends.sp are written by benches/tuning_plan.py, and benches/tuning_post.py measures what they write with benches/oscmeasure.py. Both hold EN high from the start, so that the boost stays off, drive IBIAS from the platform's pmos mirror of 1.525 mA, and start the oscillation with a current pulse of 2 mA for 0.11 ns across the tank (about 0.4 V). Each code runs as its own transient from the operating point, for 2 ns with a time step of at most 6 ps, and the frequency, swing and supply current are taken over the whole periods from 0.7 to 2.0 ns: the mean of the rising and the falling zero crossings' counts of periods over their spans.
+
+- tuning runs code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7 (13 codes). It prints f_low_ghz and f_high_ghz (the lowest and highest frequency of the codes run), idd_ma (the largest mean current into VDD; the reference into IBIAS is the platform's) and step_mhz. The step is taken over every pair of adjacent codes whose two frequencies span part of the band from 2.400 to 2.4835 GHz: the single bits' weights superpose in 1/f^2 to give every code, and a pair whose codes were both run, such as a carry, uses the frequencies measured. superposition_mhz is the largest gap between a measured multi-bit code and its superposed frequency.
+- tuning_ends runs codes 0 and 255 with 50 fF on each tank node (f_low_loaded_ghz and f_high_loaded_ghz) and unloaded with the coil's inductance 5 % high and 5 % low. Where codes 0 and 255 at an end of the tolerance cover the band, step_ltol_mhz is the largest step of a bank of exact binary weights between them; otherwise it takes its value over the empty set. The carries' own errors at those ends are not measured; code_step measures them at the nominal inductance.
+
+A code is not stepped within a running oscillator, as the issue proposed, because the bank's off state switches and settles slowly (design review R16; studies/core/code_switch.md): after code 255 switched to code 0 at tt and 27 C, the schematic runs at 3.248 GHz 6 ns after the switch and 3.908 GHz 54 ns after it, against 4.017 GHz for code 0 held as long. Holding each code from the operating point measures the oscillator as duty-cycled use starts it, with the code set while EN is low. The frequency still creeps while the oscillator runs (code 0 held: 3.842 GHz at 2 ns, 4.017 GHz at 58 ns), so every tuning figure is that of the first 2 ns after a start.
+
+A run in which the first code does not oscillate (a swing under 1 V peak to peak from 0.8 to 1.2 ns) ends there, and each figure takes its value over the empty set, so that every row fails (design review R5): f_low_ghz 1e3, f_high_ghz 0, step_mhz 1e6 and idd_ma 1e3. A code whose window holds fewer than two periods each way or a swing under 0.1 V counts as dead.
+
+tests/test_tuning_bench.py runs the post script on sine waves of known frequency: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges and a carry step just past their limits, unequal steps and currents in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead first run, a dead code, missing and garbled files, and the ends at both tolerance ends. On two codes of a recorded schematic run (tests/fixtures/tuning, tt and 0 C) it compares the frequencies with rising zero crossings counted from the waveform's listing: 3.8410 and 3.8325 GHz by hand, within 0.1 %, and the step within 10 %.
+
+The numerical error of the trapezoidal rule reads a frequency low by about (omega h)^2/12, 0.07 % at 2.45 GHz with h = 6 ps; at 3.83 GHz the change from 5 to 6 ps moved code 0 by 1.3 MHz (tt, 27 C).
+
+@@TUNING_TABLE@@
+
+## Start-up
+
+benches/startup.sp, written by benches/startup_plan.py and measured by benches/startup_post.py, starts the block powered down at the all-ones code, whose tank has the most capacitance and the least R_eq, and raises EN at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator: about 10 uV, a tenth of the tank's kT/C noise, where the symmetric schematic would otherwise start from the solver's rounding, some 1e-12 V. The run goes on in chunks of 2 ns and stops once the largest swing of a chunk is within 2 % of the chunk before, after at least 3 and at most 30 chunks; the time from EN's half-way point to the first sample at 80 % of the last chunk's swing is t80_ns. An oscillator that has not settled within 30 chunks, or whose swing is under 0.1 V, gives 1e6 ns.
+
+The bench stops while the boost still conducts, so it takes the boosted swing as final. At ss and 0 C, run on past the boost (studies/core/startup_plateau.md), the swing is 1.13 V during the boost and 1.09 V after it, so 80 % of the boosted swing is reached later, not earlier, than 80 % of the true final one.
+
+tests/test_startup_bench.py checks growing sine waves against the hand figure of delay + tau ln 5, start-up times of 299.9 and 300.1 ns, an unsettled and a falling swing, a dead oscillator, too few chunks, and missing, garbled and edgeless files. On a recorded schematic run at ss and 0 C (tests/fixtures/startup) it compares the final swing and t80 with a reading of the waveform's listing.
+
+@@STARTUP_TABLE@@
+
+## Faults of the block
+
+@@FAULTS@@
