@@ -135,7 +135,10 @@ signoff: all
 	done; \
 	exit $$status
 
-check: test check-layout check-rules study-short signoff
+# The checks run side by side on the cores that nproc gives, each target's
+# output kept together
+check: all
+	$(MAKE) -j$$(nproc) --output-sync=target test check-layout check-rules study-short signoff
 
 clean:
 	rm -rf build

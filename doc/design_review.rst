@@ -72,7 +72,11 @@ Findings
        the tail current but 1.51 to 1.71 at start-up, where the balanced
        point passes only 0.34 to 0.50 mA; 2.5 at start-up would need an
        NMOS pair of about 35 um and 198 fF, above the 125 fF that the tank
-       leaves (wilo_osc datasheet, Core sizing and Core runs).
+       leaves (wilo_osc datasheet, Core sizing and Core runs). The
+       sign-off's start-up and tuning benches on the schematic of wilo_osc
+       start and oscillate at ss and 0 degrees Celsius: 20.8 ns from EN to
+       80 % of the swing, and every code of the tuning list alive (wilo_osc
+       datasheet, Tuning and Start-up).
    * - R3 Code step above 4.0 MHz
      - code_step near 2.4835 GHz with an LSB of 0.2 percent.
      - High
@@ -86,7 +90,16 @@ Findings
        by at most 1.51 fF, 0.20 percent of the tank at the top of the band,
        and its step from code 127 to 128 is 1.23 to 1.35 mean steps (row
        bank_carry, .ci/run at 05ba388), so at most 3.2 MHz if that carry
-       fell at the top of the band. The tuning bench is not built.
+       fell at the top of the band. The tuning bench (benches/tuning.sp)
+       runs code 0, the single bits, the all-ones code and both sides of
+       the carries of D5, D6 and D7 at every corner and in five mismatch
+       samples, superposes the single bits in 1/f^2 and prints the gap to
+       each measured carry (superposition_mhz); tests/test_tuning_bench.py
+       checks a heavy carry of D5 and the swapped bits of D0 and D1. On the
+       schematic no code lies in the band, so code_step fails over the
+       empty set, and the gaps of the superposition are 2.9 to 21.0 MHz
+       (wilo_osc datasheet, Tuning). Until R16 is fixed, the steps that a
+       1.6 ns window reads also depend on how the oscillator starts.
    * - R4 Power-down leakage of the lv tail
      - powerdown at ff and 85 degrees Celsius.
      - High
@@ -95,13 +108,14 @@ Findings
      - The power-down bench on the schematic at ff and 85 degrees Celsius.
      - Open until the extracted oscillator meets it. On the schematic of
        wilo_osc the bench gives at most 0.412 uA at ff and 85 degrees
-       Celsius, within the budget of 0.5 uA, with the footer, a supply
-       header for the bank and the bias switch below the diode. The bank
-       alone draws 2.0 uA at ff and 85 degrees Celsius when its units are
-       held off from a live supply, because each unit's pull-up follower
-       feeds its pull-down's leakage, so EN low also turns off the bank's
-       supply header. The fault ungated_bias is caught at 1502 uA
-       (wilo_osc datasheet, Block).
+       Celsius (powerdown/schematic of the sign-off run in .ci/run on a
+       clean clone of 4915dac), within the budget of 0.5 uA, with the
+       footer, a supply header for the bank and the bias switch below the
+       diode. The bank alone draws 2.0 uA at ff and 85 degrees Celsius when
+       its units are held off from a live supply, because each unit's
+       pull-up follower feeds its pull-down's leakage, so EN low also turns
+       off the bank's supply header. The fault ungated_bias is caught at
+       1502 uA (wilo_osc datasheet, Block).
    * - R5 A dead oscillator passes band_low
      - open_cross_gate, with f_low_ghz printed as 0.
      - High
@@ -109,7 +123,18 @@ Findings
        the generator and the schematic together.
      - A measurement test on a waveform that does not oscillate, and
        open_cross_gate caught by the sign-off.
-     - Open. The tuning bench is not built.
+     - Closed for the benches, open for the fault. A dead first code ends
+       the tuning bench and every figure takes its value over the empty
+       set (f_low_ghz 1e3, f_high_ghz 0, step_mhz 1e6, idd_ma 1e3, and
+       t80_ns 1e6 for a start-up that never settles);
+       tests/test_tuning_bench.py and tests/test_startup_bench.py check
+       dead waveforms against every row. The fault open_cross_gate patches
+       the schematic's generator and the schematics together, but it is not
+       caught: with the gate of MN1 open the core still oscillates, faster
+       than without the fault, so band_high/schematic passes under it, and
+       the row band_high fails without it until the layout exists (wilo_osc
+       datasheet, Faults of the block). It stays on the pending list as a
+       miss.
    * - R6 halved_tail may pass phase_noise
      - Half the tail current costs about 6 dB from about -115 dBc/Hz,
        which still meets the row.
@@ -139,10 +164,11 @@ Findings
        size set by a count.
      - The run budget with measured times.
      - Open. The run budget holds the measured times of the 21 primitive
-       cells (5 min 36 s for .ci/run at d0974a6), of the bank and tank
-       benches (8 min 59 s for .ci/run at e07a9db) and the oscillator's
-       estimate, which is 3 minutes over the 45 minutes of the sign-off
-       runs.
+       cells, of the bank and tank benches, and of the oscillator's tuning,
+       tuning_ends, start-up and power-down benches on the schematic with
+       its two tuning faults: .ci/run took 47 min 47 s on two cores on a
+       clean clone of 4915dac. The phase-noise bench, the extracted
+       oscillator and the comparator must fit in what is left.
    * - R10 The npn comparator is off at the tank's common mode
      - clock_swing at ss and 0 degrees Celsius.
      - High
@@ -252,7 +278,7 @@ Findings
        changes the unit's layout, ratio and Q.
      - studies/core/code_switch.py and its report.
      - Open. The tuning benches hold each code from the operating point
-       and measure 0.7 to 2.0 ns after the start, so their figures are
+       and measure 0.6 to 1.6 ns after the start, so their figures are
        those of a freshly enabled oscillator, as in duty-cycled use, and
        not of one that has run for long (wilo_osc datasheet, Tuning).
 
@@ -289,6 +315,12 @@ block, and each stays on the pending list until a bench shows it.
        oscillator:spec:band_low_loaded. The tank bench runs code 0 with
        50 fF on each node, and the tank leaves 145.0 fF for the core at
        the worst corner (wilo_osc datasheet, Tank budget; row tank_room).
+       The bench tuning_ends runs codes 0 and 255 with 50 fF on each tank
+       node at every corner: on the schematic code 0 stays at
+       3.528 GHz or more, and code 255 at 2.502 GHz or
+       more misses band_low_loaded as band_low is missed (wilo_osc
+       datasheet, Tuning; the sign-off run in .ci/run on a clean clone of
+       4915dac).
    * - S2 Common-mode, tail and bias noise
      - phase_noise. With 20 MHz/mA of pushing, 0.55 nA/sqrt(Hz) of tail
        noise gives 11 Hz/sqrt(Hz) of frequency noise, or -102 dBc/Hz at

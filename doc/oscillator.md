@@ -308,20 +308,43 @@ studies/core/block_startup.py previews start-up at schematic level, with the lum
 
 ## Tuning
 
-benches/tuning.sp and benches/tuning_ends.sp are written by benches/tuning_plan.py, and benches/tuning_post.py measures what they write with benches/oscmeasure.py. Both hold EN high from the start, so that the boost stays off, drive IBIAS from the platform's pmos mirror of 1.525 mA, and start the oscillation with a current pulse of 2 mA for 0.11 ns across the tank (about 0.4 V). Each code runs as its own transient from the operating point, for 2 ns with a time step of at most 6 ps, and the frequency, swing and supply current are taken over the whole periods from 0.7 to 2.0 ns: the mean of the rising and the falling zero crossings' counts of periods over their spans.
+benches/tuning.sp and benches/tuning_ends.sp are written by benches/tuning_plan.py, and benches/tuning_post.py measures what they write with benches/oscmeasure.py. Both hold EN high from the start, so that the boost stays off, drive IBIAS from the platform's pmos mirror of 1.525 mA, and start the oscillation with a current pulse of 2 mA for 0.11 ns across the tank (about 0.4 V). Each code runs as its own transient from the operating point, for 1.6 ns with a time step of at most 6 ps, and the frequency, swing and supply current are taken over the whole periods from 0.6 to 1.6 ns: the mean of the rising and the falling zero crossings' counts of periods over their spans.
 
 - tuning runs code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7 (13 codes). It prints f_low_ghz and f_high_ghz (the lowest and highest frequency of the codes run), idd_ma (the largest mean current into VDD; the reference into IBIAS is the platform's) and step_mhz. The step is taken over every pair of adjacent codes whose two frequencies span part of the band from 2.400 to 2.4835 GHz: the single bits' weights superpose in 1/f^2 to give every code, and a pair whose codes were both run, such as a carry, uses the frequencies measured. superposition_mhz is the largest gap between a measured multi-bit code and its superposed frequency.
 - tuning_ends runs codes 0 and 255 with 50 fF on each tank node (f_low_loaded_ghz and f_high_loaded_ghz) and unloaded with the coil's inductance 5 % high and 5 % low. Where codes 0 and 255 at an end of the tolerance cover the band, step_ltol_mhz is the largest step of a bank of exact binary weights between them; otherwise it takes its value over the empty set. The carries' own errors at those ends are not measured; code_step measures them at the nominal inductance.
 
-A code is not stepped within a running oscillator, as the issue proposed, because the bank's off state switches and settles slowly (design review R16; studies/core/code_switch.md): after code 255 switched to code 0 at tt and 27 C, the schematic runs at 3.248 GHz 6 ns after the switch and 3.908 GHz 54 ns after it, against 4.017 GHz for code 0 held as long. Holding each code from the operating point measures the oscillator as duty-cycled use starts it, with the code set while EN is low. The frequency still creeps while the oscillator runs (code 0 held: 3.842 GHz at 2 ns, 4.017 GHz at 58 ns), so every tuning figure is that of the first 2 ns after a start.
+A code is not stepped within a running oscillator, because the bank's off state switches and settles slowly (design review R16; studies/core/code_switch.md): after code 255 switched to code 0 at tt and 27 C, the schematic runs at 3.248 GHz 6 ns after the switch and 3.908 GHz 54 ns after it, against 4.017 GHz for code 0 held as long. Holding each code from the operating point measures the oscillator as duty-cycled use starts it, with the code set while EN is low. The frequency still creeps while the oscillator runs (code 0 held: 3.842 GHz at 2 ns, 4.017 GHz at 58 ns), so every tuning figure is that of the first 1.6 ns after a start.
 
-A run in which the first code does not oscillate (a swing under 1 V peak to peak from 0.8 to 1.2 ns) ends there, and each figure takes its value over the empty set, so that every row fails (design review R5): f_low_ghz 1e3, f_high_ghz 0, step_mhz 1e6 and idd_ma 1e3. A code whose window holds fewer than two periods each way or a swing under 0.1 V counts as dead.
+A run in which the first code does not oscillate (a swing under 1 V peak to peak from 0.8 to 1.2 ns) ends there, and each figure takes its value over the empty set, so that every row fails (design review R5): f_low_ghz 1e3, f_high_ghz 0, step_mhz 1e6 and idd_ma 1e3. A code whose window holds less than one whole period each way or a swing under 0.1 V counts as dead.
 
-tests/test_tuning_bench.py runs the post script on sine waves of known frequency: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges and a carry step just past their limits, unequal steps and currents in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead first run, a dead code, missing and garbled files, and the ends at both tolerance ends. On two codes of a recorded schematic run (tests/fixtures/tuning, tt and 0 C) it compares the frequencies with rising zero crossings counted from the waveform's listing: 3.8410 and 3.8325 GHz by hand, within 0.1 %, and the step within 10 %.
+tests/test_tuning_bench.py runs the post script on sine waves of known frequency: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges and a carry step just past their limits, unequal steps and currents in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead first run, a dead code, missing and garbled files, and the ends at both tolerance ends. On two codes of a recorded schematic run (tests/fixtures/tuning, tt and 0 C) it compares the frequencies with rising zero crossings counted from the waveform's listing: 3.8139 and 3.8066 GHz by hand, within 0.1 %, and the step within 10 %. The limits on the window's periods and swing are tested just past each.
 
 The numerical error of the trapezoidal rule reads a frequency low by about (omega h)^2/12, 0.07 % at 2.45 GHz with h = 6 ps; at 3.83 GHz the change from 5 to 6 ps moved code 0 by 1.3 MHz (tt, 27 C).
 
-@@TUNING_TABLE@@
+On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml` in .ci/run on a clean clone of commit 4915dac), with the full bank of 311 units:
+
+| Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest supply current (mA) | Superposition gap (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
+|---|---|---|---|---|---|---|
+| tt, 0 C | 2.6243 | 3.8164 | 1.217 | 2.9 | 2.5806 | 3.6861 |
+| tt, 85 C | 2.6264 | 3.7570 | 1.234 | 6.9 | 2.5818 | 3.6327 |
+| ff, 0 C | 2.6950 | 3.7073 | 1.198 | 5.0 | 2.6474 | 3.5863 |
+| ff, 85 C | 2.7036 | 3.6426 | 1.242 | 6.4 | 2.6553 | 3.5277 |
+| ss, 0 C | 2.5475 | 3.9121 | 1.107 | 13.2 | 2.5053 | 3.7704 |
+| ss, 85 C | 2.5446 | 3.8531 | 1.097 | 21.0 | 2.5024 | 3.7195 |
+
+The five mismatch samples at tt and 27 C give 2.6253 to 2.6261 GHz at code 255, 3.8019 to 3.8039 GHz at code 0 and 1.222 to 1.226 mA. The schematic's band lies well above the band that the specification asks for, because its bank has none of the wiring that the bank's extraction holds (design review R15; sections Bank and Tank budget). No code falls between 2.400 and 2.4835 GHz, so step_mhz takes its value over the empty set at every corner and sample, and so does step_ltol_mhz, whose tolerance ends do not cover the band either. The superposition of the single bits misses the measured multi-bit codes by up to 21 MHz, most at the all-ones code at ss and 85 C. Over a window this short the frequency also depends on how the oscillator starts: in two runs of an earlier form of the bench at tt and 0 C, with windows of 2 ns, the step from code 127 to 128 read 4.1 MHz with the tank started by an initial condition and 9.9 MHz with the current pulse. Until the bank's off state settles fast (design review R16), the bench's steps are not a measure of the bank alone.
+
+| Row | Limit | Schematic, worst over corners and samples | Margin |
+|---|---|---|---|
+| band_high | at least 2.4835 GHz | 3.6426 GHz (ff, 85 C) | 1.159 GHz |
+| core_current | at most 2.0 mA | 1.242 mA (ff, 85 C) | 0.758 mA |
+| band_high_loaded | at least 2.4835 GHz | 3.5277 GHz (ff, 85 C) | 1.044 GHz |
+| band_low | at most 2.400 GHz | 2.7036 GHz (ff, 85 C) | missed by 0.304 GHz |
+| band_low_loaded | at most 2.400 GHz | 2.6553 GHz (ff, 85 C) | missed by 0.255 GHz |
+| code_step, code_step_mismatch | at most 4.0 MHz | 1e6 MHz: no code in the band | missed |
+| band_inductance_tolerance | at most 4.0 MHz | 1e6 MHz: the band is not covered | missed |
+
+Every row stays pending until the extracted oscillator meets it.
 
 ## Start-up
 
@@ -331,8 +354,24 @@ The bench stops while the boost still conducts, so it takes the boosted swing as
 
 tests/test_startup_bench.py checks growing sine waves against the hand figure of delay + tau ln 5, start-up times of 299.9 and 300.1 ns, an unsettled and a falling swing, a dead oscillator, too few chunks, and missing, garbled and edgeless files. On a recorded schematic run at ss and 0 C (tests/fixtures/startup) it compares the final swing and t80 with a reading of the waveform's listing.
 
-@@STARTUP_TABLE@@
+On the schematic (startup/schematic of the same run):
+
+| Corner | 0 C: t80 (ns) | 0 C: final swing (V) | 85 C: t80 (ns) | 85 C: final swing (V) |
+|---|---|---|---|---|
+| tt | 9.7 | 1.177 | 9.2 | 1.112 |
+| ff | 5.7 | 1.210 | 5.9 | 1.146 |
+| ss | 20.8 | 1.126 | 17.9 | 1.054 |
+
+The worst case, 20.8 ns at ss and 0 C, meets the row's 300 ns with 279 ns to spare; the row stays pending until the extracted oscillator meets it.
 
 ## Faults of the block
 
-@@FAULTS@@
+Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`.
+
+| Fault | What the patch does | Row | Schematic-level result |
+|---|---|---|---|
+| ungated_bias | MS and MG take their gates from VDD and MPD from VSS, so EN no longer turns the bias mirror off | powerdown | caught: the schematic draws 1452 to 1502 uA with EN low |
+| open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. The sign-off reports that band_high fails without the fault too, because the row waits for a layout; and on the schematic the core oscillates faster with the gate open, code 0 at 3.845 to 4.086 GHz against 3.643 to 3.912 GHz without the fault, so band_high/schematic would pass under it as well |
+| swapped_code_bits | the unit group of D0 is wired to the lines of D1 and the groups of D1 to those of D0, in the bank's schematic and in its layout generator, which labels the two pins on each other's bus | code_step | cannot be caught yet: code_step fails without the fault, because no code of the schematic lies in the band. The patched bank passes LVS against its patched schematic (a run of `signoff run signoff/oscillator.toml --only lvs` on a patched copy) |
+
+The figures of the two tuning faults come from their runs in the same sign-off run (.ci/run on a clean clone of commit 4915dac). tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Both faults run in every sign-off, and both stay on the pending list with their reasons.

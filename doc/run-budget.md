@@ -26,21 +26,19 @@ The whole .ci/run took 10 min 29 s at 9d2d58c, with the block's schematic, its p
 
 Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), 3 min 48 s with eighteen cells (bf14e2c) and 3 min 58 s with 21 cells before the rule measure (54be68b).
 
-## Estimated for the oscillator
+## Measured for the oscillator's schematic
 
-No oscillator run exists yet, so its times are estimates. The plan runs each oscillator bench at three corners and two temperatures, five mismatch samples of the tuning bench, and every fault again, which is about 50 transient runs on the extracted netlist. A first estimate put these at about 200 core-minutes, so the budget depends on short transients.
+The oscillator's rows run on the schematic of wilo_osc, with the 311 units of its bank, until its layout exists. The times below come from .ci/run on a clean clone of commit 4915dac, with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME; `make signoff` runs the two configurations side by side, so the primitives' sign-off (14:14 to 14:18 in that run) shared the cores with the oscillator's spec stage. Each time is from a run's deck to its log, summed over the runs of a bench; the runs of one stage overlap, so a stage's wall time is about half its sum.
 
-| Configuration | Bench | Runs | Budget on two cores |
+| Bench or stage | Runs | Sum of run times | Longest run |
 |---|---|---|---|
-| oscillator | bank unit, bank and tank, measured at e07a9db | 18 | 3 min |
-| oscillator | spec with powerdown on the schematic added (an operating point at each corner and temperature), and the fault ungated_bias, which rebuilds the project in a copy and runs powerdown again (measured at 9d2d58c) | 6 + 6 | 166 s for spec, 35 s for the fault |
-| oscillator | tuning, one transient per corner and temperature | 6 | 8 min |
-| oscillator | tuning with mismatch | 5 | 7 min |
-| oscillator | phase_noise, ISF over half a period | 6 | 10 min |
-| oscillator | startup, stopped once the amplitude settles | 6 | 3 min |
-| oscillator | powerdown, operating point | 6 | 1 min |
-| oscillator | faults, each rebuilding the layout and its extraction | 5 | 12 min |
-| comparator | clock, powerdown and offset | about 30 | 4 min |
-| **total** | | | **48 min** |
+| tuning: 13 codes, each 1.6 ns from its operating point, at three corners and two temperatures and in five mismatch samples | 6 + 5 | 2099 s | 315 s |
+| tuning_ends: codes 0 and 255, loaded and at both ends of the inductance tolerance | 6 | 422 s | 76 s |
+| startup: EN edge to a settled swing, 2 ns chunks | 6 | 449 s | 101 s |
+| bank, tank, bank unit and powerdown | 24 | 353 s | 40 s |
+| faults open_cross_gate and swapped_code_bits: a rebuild with `make`, then the tuning bench at six corners and temperatures each | 2 x 6 | 955 s and 1131 s | 262 s |
+| whole .ci/run, with pytest (329 tests, 61 s) and the primitives | | 47 min 47 s | |
 
-The first extracted oscillator replaces these estimates with measured times, and any bench that exceeds its share is shortened by count. With the bank's and the tank's benches the total was 5 minutes over the 45 minutes of the sign-off runs, so the tank bench now runs 561 frequencies in place of 2801, which gave the same figures to four digits at ss and 85 degrees Celsius (signoff sim on the tree of 05ba388). It is still 3 minutes over, which the first measured tuning bench must win back by count.
+A transient of the schematic costs about 6 s of one core for each nanosecond at a time step of 6 ps, almost all of it in the 1,600 PSP devices of the bank, and each code's operating point about 2 s; a code of the tuning bench costs about 11 s alone on a core. The budget decided the bench's form: 13 codes of 1.6 ns, one transient per code, and a time step of 6 ps. A first version with 2 ns windows and a time step of 5 ps took 29 minutes for the spec stage alone on two cores (on the working tree before 4915dac), which with the two faults would have left too little of the 60 minutes. The tuning faults run the whole bench again at six corners and temperatures: swapped_code_bits cannot be caught while the schematic misses code_step, and open_cross_gate is not caught, yet both run, because the gate runs a fixed list of faults.
+
+The phase-noise bench, the comparator and the extracted oscillator are not built. The extracted bank adds the wiring's capacitors to the same devices, so its transients will cost somewhat more than the schematic's, and the phase-noise bench adds ISF runs; both must be paid for by count within what is left below 60 minutes.
