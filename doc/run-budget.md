@@ -39,6 +39,8 @@ The oscillator's rows run on the schematic of wilo_osc, with the 311 units of it
 | faults open_cross_gate and swapped_code_bits: a rebuild with `make`, then the tuning bench at six corners and temperatures each | 2 x 6 | 955 s and 1131 s | 262 s |
 | whole .ci/run, with pytest (329 tests, 61 s) and the primitives | | 47 min 47 s | |
 
-A transient of the schematic costs about 6 s of one core for each nanosecond at a time step of 6 ps, almost all of it in the 1,600 PSP devices of the bank, and each code's operating point about 2 s; a code of the tuning bench costs about 11 s alone on a core. The budget decided the bench's form: 13 codes of 1.6 ns, one transient per code, and a time step of 6 ps. A first version with 2 ns windows and a time step of 5 ps took 29 minutes for the spec stage alone on two cores (on the working tree before 4915dac), which with the two faults would have left too little of the 60 minutes. The tuning faults run the whole bench again at six corners and temperatures: swapped_code_bits cannot be caught while the schematic misses code_step, and open_cross_gate is not caught, yet both run, because the gate runs a fixed list of faults.
+A transient of the schematic costs about 6 s of one core for each nanosecond at a time step of 6 ps, almost all of it in the 1,600 PSP devices of the bank, and each code's operating point about 2 s; a code of the tuning bench costs about 11 s alone on a core. The budget decided the bench's form: 13 codes of 1.6 ns, one transient per code, and a time step of 6 ps. A first version with windows of 2 ns took 1739 s, 29 minutes, for the spec stage alone on two cores (`signoff run signoff/oscillator.toml` with its default number of workers, on the working tree before 4915dac), which with the two faults would have left too little of the 60 minutes; `make signoff` now gives each configuration `-j` with the cores that nproc reports. The tuning faults run the whole bench again at six corners and temperatures: swapped_code_bits cannot be caught while the schematic misses code_step, and open_cross_gate is not caught, yet both run, because the gate runs a fixed list of faults.
+
+At cf695e6, where `make check` runs the tests, the layout checks, the tail sweep's short form and the sign-off side by side, .ci/run took 45 min 59 s on a clean clone under the same conditions, with the oscillator's spec stage at 1743 s and its faults at 904 s.
 
 The phase-noise bench, the comparator and the extracted oscillator are not built. The extracted bank adds the wiring's capacitors to the same devices, so its transients will cost somewhat more than the schematic's, and the phase-noise bench adds ISF runs; both must be paid for by count within what is left below 60 minutes.
