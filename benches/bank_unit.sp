@@ -1,13 +1,11 @@
-WILO bank unit capacitance and Q
+WILO bank cell of weight 1: capacitance and Q
 
-* Units on and off, each driven differentially around 0.6 V
-XON p1 n1 g1 gb1 vdd 0 wilo_bank_unit
-XOFF p2 n2 g2 gb2 vdd 0 wilo_bank_unit
+* Cells on and off, each driven differentially around 0.6 V
+XON p1 n1 g1 vdd 0 wilo_bank_w1
+XOFF p2 n2 g2 vdd 0 wilo_bank_w1
 VDD vdd 0 {vdd}
 VG1 g1 0 {vdd}
-VGB1 gb1 0 0
 VG2 g2 0 0
-VGB2 gb2 0 {vdd}
 VP1 p1 pd1 dc 0 ac 0.5
 VN1 n1 nd1 dc 0 ac -0.5
 VPD1 pd1 0 0.6

@@ -29,7 +29,7 @@ set num_threads=1
 
 * Find each resonance and the impedance across the tank there
 save p0 n0 p1 n1 p2 n2 p3 n3
-ac lin 561 1.8e9 3.2e9
+ac lin 1081 1.8e9 4.5e9
 let phase0 = ph(v(p0) - v(n0))
 let phase1 = ph(v(p1) - v(n1))
 let phase2 = ph(v(p2) - v(n2))

@@ -1,3 +1,3 @@
 # Layout of wilo_bank
 package require wilo
-wilo::main {wilo::caparray::bank_cell bank}
+wilo::main {wilo::bankcell::bank_cell}

@@ -34,13 +34,24 @@ INVERTER_L = "0.13u"
 MIRROR_L = "1u"
 CASCODE_L = "0.5u"
 MIRROR_RESISTOR_W = "1u"
-BANK_CAP = "1.7u"
-BANK_SWITCH_W = "1.4u"
-BANK_BIAS_W = "0.3u"
-BANK_PULLUP_L = "5u"
-BANK_PULLDOWN_L = "2u"
 BANK_BITS = 8
-BANK_COLUMNS = 16
+BANK_SEGMENT = 32
+
+# Bank cells by weight, each with its plate side, switch width and switch fingers
+BANK_CELLS = {
+    1: ("1.70u", "1.4u", 1),
+    2: ("2.43u", "2.8u", 1),
+    4: ("3.45u", "5.6u", 1),
+    8: ("4.90u", "11.2u", 2),
+    16: ("6.96u", "22.4u", 4),
+    32: ("9.72u", "44.8u", 8),
+}
+# Bias devices: width in um for each unit of weight and the least width,
+# and the lengths of the pmos pull-up and the nmos pull-down
+BANK_BIAS_W = 0.15
+BANK_BIAS_LEAST = 0.3
+BANK_PULLUP_L = "1.5u"
+BANK_PULLDOWN_L = "0.8u"
 
 # Core sizes, as models/sizing.tcl prints them (build/models/core_sizing.txt)
 CORE_WN = "18.5u"
@@ -197,12 +208,12 @@ def part(symbol, name, x, y, attributes, top, bottom):
     body += wire(x, y + 30, x, y + 70, bottom) + label(x, y + 70, bottom, 1)
     return body
 
-def switched_plates(side, switch_w):
+def switched_plates(side, switch_w, switch_ng=1):
     """cmim plates C1 (P to A) and C2 (N to B) and the switch M between A and B."""
     capacitor = ["model=cap_cmim", f"w={side}", f"l={side}", "m=1", "spiceprefix=X"]
     body = part("sg13g2_pr/cap_cmim.sym", "C1", -100, 60, capacitor, "P", "A")
     body += part("sg13g2_pr/cap_cmim.sym", "C2", 100, 60, capacitor, "N", "B")
-    return body + device("sg13_lv_nmos", "M", 300, 60, SWITCH_L, 1, "A", "G", "B", "VSS", w=switch_w, ng=1)
+    return body + device("sg13_lv_nmos", "M", 300, 60, SWITCH_L, 1, "A", "G", "B", "VSS", w=switch_w, ng=switch_ng)
 
 def caparray_unit_sch(cell):
     resistor = ["model=rhigh", f"w={BIAS_W}", f"l={BIAS_L}", "body=VSS", "b=0", "m=1", "spiceprefix=X"]
@@ -363,14 +374,15 @@ def npnpair_sym():
     body += "T {@name} 65 -75 0 0 0.2 0.2 {}\n"
     return body
 
-def caparray_unit_sym(supply=False):
-    """Symbol of a switched capacitor unit: P, N, G, GB, the supply VDD if it has one, and VSS."""
+def unit_sym(inputs=("G", "GB"), supply=False):
+    """Symbol of a switched capacitor cell: P, N, the inputs, the supply VDD if it has one, and VSS."""
     table = [
         ("P", -20, -80, "inout", -20, -60, -17.5, -57.5, 1),
         ("N", 20, -80, "inout", 20, -60, 17.5, -57.5, 0),
-        ("G", -100, -20, "in", -80, -20, -77.5, -27.5, 0),
-        ("GB", -100, 20, "in", -80, 20, -77.5, 12.5, 0),
     ]
+    for i, name in enumerate(inputs):
+        y = 40 * i - 20 * (len(inputs) - 1)
+        table.append((name, -100, y, "in", -80, y, -77.5, y - 7.5, 0))
     if supply:
         table.append(("VDD", 100, 0, "inout", 80, 0, 77.5, -7.5, 1))
     table.append(("VSS", 0, 80, "inout", 0, 60, 2.5, 42.5, 0))
@@ -423,74 +435,69 @@ def coil_sym():
     body += "T {@name} 45 -55 0 0 0.2 0.2 {}\n"
     return body
 
-def bank_unit_sch(cell):
-    body = sheet(cell, -290, [
-        f"Switched capacitor unit of the oscillator's bank: cmim capacitors C1 and C2, {BANK_CAP} x {BANK_CAP} each, "
-        f"in series through the nmos switch M of W={BANK_SWITCH_W} and L={SWITCH_L}",
-        f"While G is high, MDA and MDB ({BANK_BIAS_W}/{BANK_PULLDOWN_L}) pull A and B to VSS. While GB is high, "
-        f"the source followers MUA and MUB ({BANK_BIAS_W}/{BANK_PULLUP_L}) pull them up from VDD",
-        "P and N take the top plates, and a high G with a low GB turns the bit on",
+def bank_cell_sch(cell, weight):
+    side, switch_w, fingers = BANK_CELLS[weight]
+    bias_w = f"{round(max(BANK_BIAS_LEAST, BANK_BIAS_W * weight), 3):g}u"
+    switch = f"W={switch_w}" if fingers == 1 else f"W={switch_w} in {fingers} fingers"
+    body = sheet(cell, -320, [
+        f"Switched capacitor cell of the oscillator's bank, weight {weight}. The cmim capacitors C1 and C2, "
+        f"{side} x {side} each, are in series through the nmos switch M of {switch} and L={SWITCH_L}",
+        f"The side s solves 1.5 s^2 + 0.16 s = {weight} (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the kit's "
+        "1.5 fF/um2 and 40 aF/um of cmim_core, so each plate scales with the weight, its edge included. The "
+        "segment's side is less, as the layout generator trims it to centre the carries of D5 to D7",
+        f"While G is low, the hv pmos MPA and MPB ({bias_w}/{BANK_PULLUP_L}) sit in triode and hold A and B "
+        "near VDD through a path that conducts both ways. They are off while G is high",
+        f"While G is high, MNA and MNB ({bias_w}/{BANK_PULLDOWN_L}) pull A and B to VSS. Both bias devices are "
+        f"{BANK_BIAS_W}u wide for each unit of weight and never narrower than {BANK_BIAS_LEAST}u",
+        "P and N take the top plates, and a high G turns the cell on",
     ])
-    ports = [("iopin", "P"), ("iopin", "N"), ("ipin", "G"), ("ipin", "GB"), ("iopin", "VDD"), ("iopin", "VSS")]
-    body += port_pins(ports, -60)
+    ports = [("iopin", "P"), ("iopin", "N"), ("ipin", "G"), ("iopin", "VDD"), ("iopin", "VSS")]
+    body += port_pins(ports, -40)
 
     # Capacitors and switch
-    body += switched_plates(BANK_CAP, BANK_SWITCH_W)
+    body += switched_plates(side, switch_w, fingers)
 
     # Bias devices
     for i, node in enumerate(("A", "B")):
-        body += device("sg13_lv_nmos", f"MD{node}", -100 + 400 * i, 300, BANK_PULLDOWN_L, 1, node, "G", "VSS", "VSS",
-                       w=BANK_BIAS_W, ng=1)
-        body += device("sg13_lv_nmos", f"MU{node}", 100 + 400 * i, 300, BANK_PULLUP_L, 1, "VDD", "GB", node, "VSS",
-                       w=BANK_BIAS_W, ng=1)
+        body += device("sg13_hv_pmos", f"MP{node}", -100 + 400 * i, 300, BANK_PULLUP_L, 1, node, "G", "VDD", "VDD",
+                       w=bias_w, ng=1)
+        body += device("sg13_lv_nmos", f"MN{node}", 100 + 400 * i, 300, BANK_PULLDOWN_L, 1, node, "G", "VSS", "VSS",
+                       w=bias_w, ng=1)
     return body
 
-def bank_unit_instance(name, x, y, p, n, g, gb):
-    body = f"C {{wilo_bank_unit.sym}} {x} {y} 0 0 {{name={name}}}\n"
-    body += wire(x - 20, y - 80, x - 20, y - 110, p) + label(x - 20, y - 110, p, 0)
-    body += wire(x + 20, y - 80, x + 20, y - 110, n) + label(x + 20, y - 110, n, 1)
-    body += wire(x - 100, y - 20, x - 130, y - 20, g) + label(x - 130, y - 20, g, 0)
-    body += wire(x - 100, y + 20, x - 130, y + 20, gb) + label(x - 130, y + 20, gb, 0)
+def bank_cell_instance(weight, name, x, y, g):
+    body = f"C {{wilo_bank_w{weight}.sym}} {x} {y} 0 0 {{name={name}}}\n"
+    body += wire(x - 20, y - 80, x - 20, y - 110, "P") + label(x - 20, y - 110, "P", 0)
+    body += wire(x + 20, y - 80, x + 20, y - 110, "N") + label(x + 20, y - 110, "N", 1)
+    body += wire(x - 100, y, x - 130, y, g) + label(x - 130, y, g, 0)
     body += wire(x + 100, y, x + 130, y, "VDD") + label(x + 130, y, "VDD", 1)
     body += wire(x, y + 80, x, y + 110, "VSS") + label(x, y + 110, "VSS", 1)
     return body
 
-def bank_dummies():
-    """Bits whose lines each dummy unit of the layout shares, two to a row."""
-    low = BANK_COLUMNS.bit_length() - 1
-    bits = [low - 1] * 2
-    for k in range(low, BANK_BITS):
-        bits += [k] * (2 * (2 ** k // BANK_COLUMNS))
-    return bits
-
 def bank_sch(cell):
-    active = 2 ** BANK_BITS - 1
-    dummies = bank_dummies()
-    per_row = 16
+    low = BANK_SEGMENT.bit_length() - 1
     body = sheet(cell, -390, [
-        f"Switched capacitor bank of the oscillator, {BANK_BITS} bits of wilo_bank_unit. Bit k is the 2^k units "
-        "XUk_1 and on, with G on Dk and GB on DBk",
-        f"{active} active units and the spare unit XS fill {BANK_COLUMNS} columns of the layout, and the "
-        f"{len(dummies)} dummy units XD1 to XD{len(dummies)} end its rows",
-        "Here the units are drawn in rows by bit, not in their places in the layout",
-        f"Each bit has an inverter from Dk to DBk, nmos W={INVERTER_N_W} and pmos W={INVERTER_P_W} "
-        f"at L={INVERTER_L}",
-        "The spare unit has its plates on P and N and is held off. Each dummy has its plates on VSS and "
-        "shares the lines of the bit beside it",
+        f"Switched capacitor bank of the oscillator, {BANK_BITS} bits. The scaled cells XC0 to XC{low - 1}, "
+        f"wilo_bank_w1 to wilo_bank_w{2 ** (low - 1)}, are bits D0 to D{low - 1}",
+        f"Bits D{low} to D{BANK_BITS - 1} are one, two and four copies of the segment cell wilo_bank_w{BANK_SEGMENT}, "
+        "XSk_1 and on for bit k",
+        "Each bit's code line drives the G of its cells directly. A high bit turns their switches on and "
+        "adds capacitance",
+        "Here the cells are drawn in rows by bit, not in their places in the layout",
     ])
-    units, y = coded_units(BANK_BITS, per_row, lambda name, x, row, k: bank_unit_instance(
-        name, x, row, "P", "N", f"D{k}", f"DB{k}"))
-    body += units
+    ports = [("ipin", f"D{k}") for k in range(BANK_BITS)]
+    ports += [("iopin", "P"), ("iopin", "N"), ("iopin", "VDD"), ("iopin", "VSS")]
+    body += port_pins(ports, -120)
 
-    # Spare and dummy units
-    body += text("Spare", -480, y - 20, 0.4)
-    body += bank_unit_instance("XS", 100, y, "P", "N", "VSS", "VDD")
-    y += 300
-    body += text("Dummies", -480, y - 20, 0.4)
-    for i, k in enumerate(dummies):
-        x = 100 + 300 * (i % per_row)
-        row = y + 300 * (i // per_row)
-        body += bank_unit_instance(f"XD{i + 1}", x, row, "VSS", "VSS", f"D{k}", f"DB{k}")
+    # Cells of every bit
+    for k in range(BANK_BITS):
+        y = 600 + 300 * k
+        body += text(f"Bit {k}", -480, y - 20, 0.4)
+        if k < low:
+            body += bank_cell_instance(2 ** k, f"XC{k}", 100, y, f"D{k}")
+            continue
+        for i in range(2 ** k // BANK_SEGMENT):
+            body += bank_cell_instance(BANK_SEGMENT, f"XS{k}_{i + 1}", 100 + 300 * i, y, f"D{k}")
     return body
 
 def instance(symbol, name, x, y, pins):
@@ -666,7 +673,7 @@ for polarity in "pn":
 cell = "wilo_caparray_unit"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(caparray_unit_sch(cell))
-open(f"{out}/{cell}.sym", "w").write(caparray_unit_sym())
+open(f"{out}/{cell}.sym", "w").write(unit_sym())
 for size in "sml":
     cell = f"wilo_caparray_{size}"
     print(f"draw: {cell}")
@@ -681,10 +688,11 @@ cell = "wilo_coil"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(coil_sch(cell))
 open(f"{out}/{cell}.sym", "w").write(coil_sym())
-cell = "wilo_bank_unit"
-print(f"draw: {cell}")
-open(f"{out}/{cell}.sch", "w").write(bank_unit_sch(cell))
-open(f"{out}/{cell}.sym", "w").write(caparray_unit_sym(supply=True))
+for weight in BANK_CELLS:
+    cell = f"wilo_bank_w{weight}"
+    print(f"draw: {cell}")
+    open(f"{out}/{cell}.sch", "w").write(bank_cell_sch(cell, weight))
+    open(f"{out}/{cell}.sym", "w").write(unit_sym(["G"], supply=True))
 cell = "wilo_bank"
 print(f"draw: {cell}")
 open(f"{out}/{cell}.sch", "w").write(bank_sch(cell))

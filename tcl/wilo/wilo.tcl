@@ -8,7 +8,7 @@ namespace eval wilo {
     variable grid 0.005
 }
 
-foreach part {rules draw groups ring row pair mirror caparray npnpair inductor bankunit sizing} {
+foreach part {rules draw groups ring row pair mirror caparray npnpair inductor bankcell sizing} {
     source [file join $wilo::here $part.tcl]
 }
 

@@ -1,0 +1,3 @@
+# Layout of wilo_bank_w16
+package require wilo
+wilo::main {wilo::bankcell::cell 16}
