@@ -80,14 +80,15 @@ build/models/core_sizing.txt: models/sizing.tcl build/models/pair_table.tcl layo
 	TCLLIBPATH=$(CURDIR)/tcl tclsh models/sizing.tcl layout/coil.json build/models/pair_table.tcl $@
 
 # Lumped view of the extracted bank for transient runs, from the sign-off's
-# extraction of the bank and its unit
-BANK_EXTRACTED := build/extracted/wilo_bank.spice build/extracted/wilo_bank_unit.spice
+# extraction of the bank and its cells
+BANK_CELLS := $(foreach weight,1 2 4 8 16 32,wilo_bank_w$(weight))
+BANK_EXTRACTED := build/extracted/wilo_bank.spice $(BANK_CELLS:%=build/extracted/%.spice)
 
-$(BANK_EXTRACTED) &: build/gds/wilo_bank.gds build/gds/wilo_bank_unit.gds build/netlist/exported signoff/oscillator.toml
-	signoff extract signoff/oscillator.toml wilo_bank wilo_bank_unit
+$(BANK_EXTRACTED) &: build/gds/wilo_bank.gds $(BANK_CELLS:%=build/gds/%.gds) build/netlist/exported signoff/oscillator.toml
+	signoff extract signoff/oscillator.toml wilo_bank wilo_bank_w1 wilo_bank_w2 wilo_bank_w4 wilo_bank_w8 wilo_bank_w16 wilo_bank_w32
 
 build/models/wilo_bank_lumped.spice: models/bank_view.py $(BANK_EXTRACTED)
-	python3 models/bank_view.py build/extracted/wilo_bank_unit.spice build/extracted/wilo_bank.spice $@
+	python3 models/bank_view.py build/extracted $@
 
 # Netlists from the schematics
 netlists: build/netlist/exported

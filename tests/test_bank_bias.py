@@ -6,7 +6,7 @@ import sys
 import numpy
 import pytest
 
-from wilo_tools import ROOT, assert_refused, figures, ngspice_models, printed, run_ngspice, run_post
+from wilo_tools import ROOT, assert_refused, figures, netlist, ngspice_models, printed, run_ngspice, run_post
 
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_bias_post  # noqa: E402
@@ -125,39 +125,30 @@ def test_missing_garbled_and_short_runs_fail(tmp_path):
 
 
 def hand_cell_deck():
-    """One weight-1 cell turning off under the swing, two held off with a small current into each switch node,
+    """The schematic of the weight-1 cell turning off under the swing, two held off with a small current into each switch node,
     and AC runs of the node, the plate and the cell."""
     models = ngspice_models() / "models"
     return [f".lib {models / 'cornerMOShv.lib'} mos_tt",
             f".lib {models / 'cornerCAP.lib'} cap_typ",
-            ".subckt cell P N G VDD VSS",
-            "XC1 P A cap_cmim w=1.7u l=1.7u",
-            "XC2 N B cap_cmim w=1.7u l=1.7u",
-            "XM A G B VSS sg13_lv_nmos w=1.4u l=0.13u ng=1",
-            "XMPA A G VDD VDD sg13_hv_pmos w=0.15u l=1.5u ng=1",
-            "XMPB B G VDD VDD sg13_hv_pmos w=0.15u l=1.5u ng=1",
-            "XMNA A G VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1",
-            "XMNB B G VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1",
-            ".ends",
             "VDD vdd 0 {vdd}",
             "VP p 0 sin(0.6 0.5 2.44g 0 0 0)",
             "VN n 0 sin(0.6 0.5 2.44g 0 0 180)",
             "VG g 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)",
-            "XOFF p n g vdd 0 cell",
-            "XUP p n 0 vdd 0 cell",
+            "XOFF p n g vdd 0 wilo_bank_w1",
+            "XUP p n 0 vdd 0 wilo_bank_w1",
             "IUPA vdd xup.a 10n",
             "IUPB vdd xup.b 10n",
-            "XDOWN p n 0 vdd 0 cell",
+            "XDOWN p n 0 vdd 0 wilo_bank_w1",
             "IDOWNA xdown.a vdd 10n",
             "IDOWNB xdown.b vdd 10n",
-            "XNODE pn nn 0 vdd 0 cell",
+            "XNODE pn nn 0 vdd 0 wilo_bank_w1",
             "VPN pn 0 0.6",
             "VNN nn 0 0.6",
             "INODEA 0 xnode.a dc 0 ac 1",
             "INODEB 0 xnode.b dc 0 ac 1",
             "XPLATE pc 0 cap_cmim w=1.7u l=1.7u",
             "VPC pc 0 dc 0.6 ac 1",
-            "XCELL pq nq 0 vdd 0 cell",
+            "XCELL pq nq 0 vdd 0 wilo_bank_w1",
             "VPQ pq pd dc 0 ac 0.5",
             "VNQ nq nd dc 0 ac -0.5",
             "VPD pd 0 0.6",
@@ -197,7 +188,7 @@ def test_one_cell_against_r_times_c(tmp_path):
     C_j / C_p), which is 2 omega R C_j only where C_p equals C_j.
     """
     print("one weight-1 cell at tt and 27 C, schematic level")
-    log = run_ngspice("bank bias hand check", hand_cell_deck(), [], tmp_path)
+    log = run_ngspice("bank bias hand check", hand_cell_deck(), [netlist("wilo_bank_w1")], tmp_path)
     found = {name: printed(log, name)[0] for name in ("gds", "c_node", "c_plate", "q_off")}
     names = ("time", "v(g)", "v(xoff.a)", "v(xoff.b)", "v(xup.a)", "v(xdown.a)")
     columns = {name: numpy.array(values) for name, values in oscmeasure.read_wave(tmp_path / "hand.txt", names).items()}

@@ -35,17 +35,10 @@ REFUSED = [
     ("mirror_thin_resistor.tcl", "resistor_w 0.495 um is below the kit's minimum rppd width of 0.50 um (Rppd.a"),
     ("mirror_long_resistor.tcl", "resistor_l 40.005 um is outside the 2.0 to 40.0 um that the mirror cell holds"),
     ("mirror_garbled_resistor.tcl", "resistor_l must be a number, not '13u'"),
-    ("bankunit_thin_cap.tcl", "cap 1.13 um is below the kit's minimum of 1.14 um (MIM.a"),
-    ("bankunit_wide_cap.tcl", "cap 2.005 um is outside the 1.14 to 2.0 um that the unit cell holds"),
-    ("bankunit_narrow_switch.tcl", "switch_w 0.595 um is outside the 0.6 to 2.0 um that the unit cell holds"),
-    ("bankunit_garbled.tcl", "switch_w must be a number, not '1.2u'"),
-    ("bankunit_nokit.tcl", "unknown kit 'nokit'"),
-    ("bankunit_bad_size.tcl", "unknown bank unit size 'xl'"),
-    ("bank_nokit.tcl", "unknown kit 'nokit'"),
-    ("bank_bad_size.tcl", "unknown bank size 'xl'"),
-    ("bank_odd_columns.tcl", "a bank takes a power of 2 of at least 4 columns, not 12"),
-    ("bank_few_bits.tcl", "a bank of 16 columns takes 5 to 10 bits, not 4"),
-    ("bank_garbled.tcl", "bits must be a whole number of at least 1, not '8x'"),
+    ("bankcell_unknown_weight.tcl", "weight 3 is not one of the bank's weights 1, 2, 4, 8, 16, 32"),
+    ("bankcell_garbled.tcl", "weight must be a whole number, not '1u'"),
+    ("bankcell_nokit.tcl", "unknown kit 'nokit'"),
+    ("bankcell_bank_nokit.tcl", "unknown kit 'nokit'"),
 ]
 
 

@@ -90,13 +90,18 @@ def ngspice_models():
     if not pdk_root:
         raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
     tech = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (tech / "models" / "cornerMOSlv.lib").is_file():
-        raise RuntimeError(f"no ngspice models for ihp-sg13g2 under {tech}")
+    for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
+        if not (tech / "models" / library).is_file():
+            raise RuntimeError(f"no ngspice models for ihp-sg13g2 under {tech} ({library} is missing)")
     return tech
 
 
-def run_ngspice(title, body, cells, folder, library="mos_tt", temperature=27, seed=1):
-    """Run deck lines in folder after the kit's models, the cells and a 1.2 V supply; return the log."""
+def run_ngspice(title, body, cells, folder, library="mos_tt", temperature=27, seed=1, thick_oxide=False):
+    """Run deck lines in folder after the kit's models, the cells and a 1.2 V supply; return the log.
+
+    The thick-oxide models of cornerMOShv.lib are loaded at the same corner only when thick_oxide is set,
+    as some decks load them themselves.
+    """
     require("ngspice")
     tech = ngspice_models()
     folder.mkdir(parents=True, exist_ok=True)
@@ -107,8 +112,10 @@ def run_ngspice(title, body, cells, folder, library="mos_tt", temperature=27, se
 
     # Put models and cells ahead of the deck
     lines = [f"* {title}, {library} at {temperature} C, seed {seed}",
-             f".lib {tech / 'models' / 'cornerMOSlv.lib'} {library}",
-             f".option seed={seed}", f".temp {temperature}", ".param vdd=1.2"]
+             f".lib {tech / 'models' / 'cornerMOSlv.lib'} {library}"]
+    if thick_oxide:
+        lines.append(f".lib {tech / 'models' / 'cornerMOShv.lib'} {library}")
+    lines += [f".option seed={seed}", f".temp {temperature}", ".param vdd=1.2"]
     lines += [f'.include "{path}"' for path in cells]
     (folder / "run.sp").write_text("\n".join(lines + list(body)) + "\n")
 

@@ -26,6 +26,7 @@ def deck(corner, temperature, code):
     return "\n".join([
         f"* wilo_osc start-up at {corner}, {temperature} C, code {code}",
         f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_{corner}",
+        f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_{corner}",
         f".lib {tech / 'models' / 'cornerCAP.lib'} cap_{corelib.PASSIVES[corner]}",
         f".include {corelib.ROOT / 'build' / 'models' / 'inductor2.spice'}",
         f".include {corelib.ROOT / 'build' / 'models' / 'wilo_bank_lumped.spice'}",

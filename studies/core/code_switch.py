@@ -30,6 +30,7 @@ def deck(drive):
     return "\n".join([
         "* wilo_osc with a code held or switched, at tt and 27 C",
         f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt",
+        f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_tt",
         f".lib {tech / 'models' / 'cornerCAP.lib'} cap_typ",
         f".include {corelib.ROOT / 'build' / 'models' / 'inductor2.spice'}",
         *cells,

@@ -60,6 +60,7 @@ def deck(corner, temperature, code, load=False, ltol=0.0, reference_ma=1.525, st
     bits = " ".join("vdd" if code >> k & 1 else "0" for k in range(8))
     lines = [f"* core at {corner}, {temperature} C, code {code}, load {load}, ltol {ltol}, reference {reference_ma} mA",
              f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_{corner}",
+             f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_{corner}",
              f".lib {tech / 'models' / 'cornerCAP.lib'} cap_{PASSIVES[corner]}",
              f".include {ROOT / 'build' / 'models' / 'inductor2.spice'}",
              f".include {ROOT / 'build' / 'models' / 'wilo_bank_lumped.spice'}",
@@ -169,6 +170,7 @@ def tank_deck(corner, temperature, code, extra_ff=0.0):
     return "\n".join([
         f"* tank at {corner}, {temperature} C, code {code}",
         f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_{corner}",
+        f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_{corner}",
         f".lib {tech / 'models' / 'cornerCAP.lib'} cap_{PASSIVES[corner]}",
         f".include {ROOT / 'build' / 'models' / 'inductor2.spice'}",
         f".include {ROOT / 'build' / 'models' / 'wilo_bank_lumped.spice'}",

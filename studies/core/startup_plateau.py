@@ -29,6 +29,7 @@ def deck():
     cells = [corelib.block(netlist, name) for name in ("wilo_coil", "wilo_bank_unit", "wilo_bank", "wilo_osc")]
     head = ["* start-up at ss and 0 C, settle test off",
             f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_ss",
+            f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_ss",
             f".lib {tech / 'models' / 'cornerCAP.lib'} cap_wcs",
             f".include {corelib.ROOT / 'build' / 'models' / 'inductor2.spice'}",
             *cells, ".temp 0", ".param vdd=1.2"]

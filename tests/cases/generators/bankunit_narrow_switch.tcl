@@ -1,3 +1,0 @@
-# Bank unit switch just below the narrowest the cell holds
-package require wilo
-wilo::main {wilo::build wilo_bank_test $env(WILO_OUT) ihp-sg13g2 {wilo::bankunit::draw 1.6 0.595}}
