@@ -224,22 +224,20 @@ Findings
        twice the 1.3 fF that eight bits need. At that step the least ratio
        is 2.57 to 2.65.
      - High
-     - An nmos-biased unit of about 1.6 um plates and a 1.2 um switch,
-       whose ratio of about 2.6 the hand budget allows while the pairs,
-       wiring and fixed capacitor stay within about 0.4 pF, and a layout
-       that keeps the wiring of each unit well below the library's 1.5 fF.
-     - studies/bank_unit/explore.py and its report, and the rows
-       bank_unit_q_on and bank_unit_ratio of signoff/oscillator.toml on
-       the extracted wilo_bank_unit.
-     - Open. The extracted unit, re-sized to 1.7 um plates and a 1.4 um
-       switch by studies/bank_unit/layout_sweep.sh, meets bank_unit_q_on
-       (least 41.6 at ss and 85 degrees Celsius) and reaches a ratio of
-       1.75 to 2.11, which stays pending with its best figure. The tank
-       budget closes with this ratio, because the bank's wiring takes the
-       place of a fixed capacitor (wilo_osc datasheet, The extracted unit
-       and Tank budget). The row carries three attempts as out of reach
-       (studies/bank_unit/attempts), so the sign-off prints it as unmet
-       and recorded.
+     - The rows moved to the cell of weight 1 of the scaled bank (R18),
+       wilo_bank_w1, with 1.70 um plates, a 1.4 um switch and the two-way
+       bias of R20. The ratio is not reached, and the tank is closed with
+       a fixed capacitor instead (R21).
+     - The rows bank_unit_q_on and bank_unit_ratio of
+       signoff/oscillator.toml on the extracted wilo_bank_w1.
+     - Open. The extracted cell meets bank_unit_q_on (least 43.8 at ss and
+       85 degrees Celsius) and reaches a ratio of 1.73 to 1.88, which stays
+       pending with its best figure. The schematic of the cell reaches 2.60
+       to 2.94, because the pmos channel of the two-way bias loads the
+       switch nodes, and the cell's wiring takes it to 1.73. The row
+       carries three attempts on this cell as out of reach
+       (studies/bank_unit/attempts), so the sign-off prints it as unmet and
+       recorded (wilo_osc datasheet, Bank cells).
 
    * - R15 The bank's wiring holds a quarter of the tank
      - band_high at code 0. The TopMetal buses that join the plates of
@@ -247,16 +245,18 @@ Findings
        extraction gives 199 fF between P and N with both buses on
        TopMetal1, about a quarter of the tank at code 0.
      - Medium
-     - The buses of a column change between TopMetal1 and TopMetal2 from
-       column to column (131 fF between P and N, with 200 and 225 fF to
-       VSS), and the tank needs no fixed capacitor. The bank is extracted
-       with capacitance only, because Magic's resistance extraction of the
-       whole bank did not finish in 20 minutes, so its R_eq is corrected
-       by hand for the units' and buses' wiring resistance.
-     - The rows tank_room and tank_need of the tank bench.
-     - Open. The budget closes with 42.2 and 65.4 fF to spare
-       (wilo_osc datasheet, Bank and Tank budget). A tighter floorplan with
-       shorter buses would return some of the tank to the bank.
+     - The copies are gone (R18). The twelve cells of the new bank stand in
+       one row under one P rail and over one N rail, and the bank's wiring
+       outside its cells is 4.8 fF between P and N and 24.4 and 36.8 fF
+       from P and N to VSS. The bank is extracted with wiring resistance,
+       so the tank bench reads R_eq directly and the hand correction is
+       dropped.
+     - The rows tank_req, tank_room and tank_need of the tank bench.
+     - Closed for the wiring. tank_req is met with 688 ohms at the least
+       (ss, 85 degrees Celsius) and tank_room with 467.8 fF. tank_need
+       misses by 132 to 248 fF, because the fixed capacitance that the
+       wiring held must now be drawn (R21), and stays pending with its
+       figure until then.
    * - R16 The bank's off state creeps and switches slowly
      - band_low, band_high, code_step and code_step_mismatch, and any
        code change while the oscillator runs. Each switch node of a unit
@@ -264,23 +264,106 @@ Findings
        conducts one way, so the tank's swing on the node pumps it up like
        a peak detector and its junction capacitance falls for as long as
        the oscillator runs. On the schematic at tt and 27 C, code 0 held
-       from the operating point runs at 3.842 GHz 2 ns after the start and
-       4.017 GHz at 58 ns, and code 255 at 2.608 and 2.613 GHz. The switch
-       node of a unit that turns off stays within 20 mV of VSS for at least
-       6 ns and reaches 0.87 V only after about 16 ns: code 255 switched to
-       code 0 runs at 3.248 GHz 6 ns after the switch and 3.908 GHz 54 ns
-       after it. Where the delay of the first 6 ns comes from, the gate's
-       fall or the follower, was not measured.
+       from the operating point runs at 3.803 GHz 1 ns after the start,
+       3.960 GHz at 40 ns and 4.051 GHz at 140 ns, still rising, and code
+       255, with every switch node clamped, within 2.6119 to 2.6135 GHz.
      - High
-     - Not fixed in this issue. A two-way bias of the off state, such as
-       a pmos in triode to VDD on each switch node, would hold the node's
-       mean instead of its trough and recharge it after a switch. It
-       changes the unit's layout, ratio and Q.
-     - studies/core/code_switch.py and its report.
-     - Open. The tuning benches hold each code from the operating point
-       and measure 0.6 to 1.6 ns after the start, so their figures are
-       those of a freshly enabled oscillator, as in duty-cycled use, and
-       not of one that has run for long (wilo_osc datasheet, Tuning).
+     - The follower is gone. Each switch node of a cell whose bit is off
+       is held at VDD by a thick-oxide pmos in triode whose gate is the
+       bit (R20), a path that conducts both ways, so the node's mean
+       follows the swing and settles.
+     - The row bank_bias_settle of the bank bias bench on the extracted
+       bank, and the settling row freq_settle (R22) once it is built.
+     - Closed for the bank. The switch nodes of D0 and of the segment
+       settle with a time constant of at most 14.3 ns at every corner
+       against 20 ns (wilo_osc datasheet, Bank bias). The oscillator's
+       settling row is R22's.
+   * - R17 The tuning bench reads the oscillator before it settles
+     - band_low, band_high, code_step and their loaded and tolerance
+       rows. Each code is held from the operating point for 1.6 ns, while
+       the swing takes 5.7 to 20.8 ns to reach 80 percent.
+     - High
+     - Frequencies are means over a fixed count of periods at the end of
+       a settled hold, each with its drift against the window before it.
+     - The tuning bench's drift figure (tuning_drift) at every code.
+     - Open, for the next step. Pending as oscillator:spec:tuning_drift.
+   * - R18 The copied bank units make every transient fourteen times
+       slower
+     - Every oscillator bench and the extracted sign-off. The bank's 311
+       copies held 1,555 of the netlist's 1,600 PSP devices, and a
+       simulated nanosecond of the schematic cost about 6 s of one core.
+     - High
+     - Scaled cells wilo_bank_w1 to wilo_bank_w16 for D0 to D4, drawn by
+       one generator with the weight as a parameter, and one, two and four
+       copies of the segment cell wilo_bank_w32 for D5 to D7 (R19).
+     - The device count of the extracted bank and the cost of a simulated
+       nanosecond in the run budget.
+     - Closed. The extracted bank holds 113 MOS devices, one for each gate
+       finger, against at most 128, and the schematic of wilo_osc holds
+       132 MOS devices with 282 fingers. A simulated nanosecond of its
+       schematic at tt costs 0.218 s of one core
+       (studies/core/osc_cost.py and its report; run budget).
+   * - R19 Fully scaled bits cannot hold the carry of D7
+     - code_step at the top of the band, where the carry from code 127 to
+       128 has about 0.6 of a step to spare.
+     - High
+     - D5, D6 and D7 drive one, two and four copies of the segment cell of
+       weight 32, so each carry of D5 to D7 compares one segment with the
+       31 weights below it. The cells of weight 1 to 16 hold more junction
+       and wiring for each unit of weight than the segment, which put the
+       carry at 1.83 steps on the first extraction, so the generator trims
+       the segment's plate side by 0.14 um.
+     - bank_carry at every corner and temperature, and code_step.
+     - Closed for the bank. bank_carry is 0.92 to 0.97 steps at every
+       corner against 0.5 to 1.5. code_step waits for the tuning bench on
+       the settled oscillator.
+   * - R20 A bias resistor to VDD either settles slowly or draws current
+     - core_current at the all-ones code, or freq_settle at code 0.
+     - High
+     - A thick-oxide pmos of 0.15 um for each unit of weight and 1.5 um
+       long on each switch node, whose gate is the bit, so it conducts
+       both ways while the bit is off and carries no current while it is
+       on. A thin-oxide pmos would hold the node through a channel whose
+       gate capacitance loads it (ratio 2.0 at 5 um long on the schematic),
+       and the thick oxide loads it about four times less (ratio 3.2 at
+       1.5 um). Neither bias device is narrower than 0.3 um, because the
+       kit's generator draws a narrower device that the kit's deck
+       refuses.
+     - The bank bias bench for D0 and the segment (row bank_bias_settle),
+       with its off-state Q, and core_current at the all-ones code.
+     - Closed for the bank. The off-state Q is 19.3 to 34.6, and the
+       bench's hand check holds the time constant to R times C and the Q
+       to omega R C_j (1 + C_j / C_p) on the cell of weight 1
+       (tests/test_bank_bias.py). The segment settles about 1.6 times
+       slower than D0, so the cells do not share one time constant:
+       a narrow pmos conducts more for each micrometre of width than a
+       wide one.
+   * - R21 A larger coil in place of the copies' wiring breaks code_step
+     - code_step at the top of the band.
+     - High
+     - Keep the coil and close the budget with a drawn fixed cap_cmim
+       across the tank. By the tank bench on the new bank, 248 to 364 fF
+       meets tank_room and tank_need together.
+     - tank_room, tank_need and code_step.
+     - Open, for the next step. tank_need is pending with its figure.
+   * - R22 A settling row at the all-ones code cannot see the creep
+     - freq_settle measured at code 255, where every switch node is
+       clamped.
+     - High
+     - freq_settle runs at codes 0 and 127, with the off bits' switch
+       nodes discharged at the start.
+     - freq_settle, and the fault one_way_bias.
+     - Open, for the next step. Pending as oscillator:spec:freq_settle.
+   * - R23 The cost of a nanosecond does not close the CI budget
+     - .ci/run on two cores, which took 47 min 47 s with the oscillator at
+       schematic level.
+     - Medium
+     - The run budget is a tally of simulated nanoseconds, runs and the
+       measured cost of a nanosecond.
+     - The tally in doc/run-budget.md and the time of .ci/run.
+     - Open, for the next step. The cost of a nanosecond of the schematic
+       fell from about 6 s to 0.218 s of one core with the scaled bank
+       (R18).
 
 Cases of the second review
 --------------------------

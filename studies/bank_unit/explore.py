@@ -18,9 +18,10 @@ MIN_GATE = 0.13
 # Design points: MIM side, switch width, bias kind and its length in um
 #
 # The rhigh bias ties each switch node to GB through two segments. The mos
-# bias pulls each node to VDD through a pmos whose gate is G, and the nmos
-# bias through an nmos source follower whose gate is GB. Both pull the node
-# to VSS through a small nmos whose gate is G.
+# bias pulls each node to VDD through a pmos whose gate is G, the
+# thick-oxide bias through an sg13_hv_pmos of 0.15 um whose gate is G, and
+# the nmos bias through an nmos source follower whose gate is GB. All three
+# pull the node to VSS through a small nmos whose gate is G.
 POINTS = [
     ("library unit", 2.2, 3.0, "rhigh", 17.0),
     ("rhigh, small MIM", 1.6, 1.0, "rhigh", 17.0),
@@ -36,6 +37,9 @@ POINTS = [
     ("NMOS bias", 2.0, 1.6, "nmos", 5.0),
     ("NMOS bias", 2.2, 2.0, "nmos", 5.0),
     ("NMOS bias", 2.2, 3.0, "nmos", 5.0),
+    ("MOS bias", 1.7, 1.4, "mos", 5.0),
+    ("Thick-oxide bias", 1.7, 1.4, "hvmos", 1.5),
+    ("Thick-oxide bias", 1.7, 1.4, "hvmos", 3.0),
 ]
 
 
@@ -71,12 +75,16 @@ def unit_lines(mim, switch_w, bias, length):
         for node in ("A", "B"):
             lines += [f"XP{node} {node} G VDD VDD sg13_lv_pmos w=0.15u l={length}u ng=1 m=1",
                       f"XN{node} {node} G VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1"]
+    elif bias == "hvmos":
+        for node in ("A", "B"):
+            lines += [f"XP{node} {node} G VDD VDD sg13_hv_pmos w=0.15u l={length}u ng=1 m=1",
+                      f"XN{node} {node} G VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1"]
     elif bias == "nmos":
         for node in ("A", "B"):
             lines += [f"XU{node} VDD GB {node} VSS sg13_lv_nmos w=0.15u l={length}u ng=1 m=1",
                       f"XN{node} {node} G VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1"]
     else:
-        raise StudyError(f"unknown bias kind {bias!r}; use rhigh, mos or nmos")
+        raise StudyError(f"unknown bias kind {bias!r}; use rhigh, mos, hvmos or nmos")
     return lines + [".ends"]
 
 
@@ -86,6 +94,7 @@ def deck(point, corner, temperature):
     passive = PASSIVES[corner]
     lines = [f"* bank unit: {name}",
              f".lib {folder / 'models' / 'cornerMOSlv.lib'} mos_{corner}",
+             f".lib {folder / 'models' / 'cornerMOShv.lib'} mos_{corner}",
              f".lib {folder / 'models' / 'cornerCAP.lib'} cap_{passive}",
              f".lib {folder / 'models' / 'cornerRES.lib'} res_{passive}",
              f".temp {temperature}", ".param gon=0",
@@ -159,6 +168,7 @@ def main(argv=None):
                 print(f"explore: {name} {mim} {switch_w} {bias} at {where}: ratio {result['ratio']:.2f}, Q on {result['on_q']:.1f}")
             pick = worst(rows)
             bias_text = {"rhigh": f"rhigh 2 x {length} um", "mos": f"pmos pull-up, L {length} um",
+                         "hvmos": f"thick-oxide pmos pull-up, L {length} um",
                          "nmos": f"nmos pull-up, L {length} um"}[bias]
             for where, result in rows:
                 lines.append(f"| {name} | {mim} | {switch_w} | {bias_text} | {where} | {result['on_c'] * 1e15:.3f} | "

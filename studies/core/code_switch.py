@@ -26,7 +26,7 @@ CASES = {"code 0 held": "0", "code 255 held": "1.2", "code 255 to 0": f"pwl(0 1.
 def deck(drive):
     tech = corelib.kit()
     netlist = corelib.ROOT / "build" / "netlist" / "wilo_osc.spice"
-    cells = [corelib.block(netlist, name) for name in ("wilo_coil", "wilo_bank_unit", "wilo_bank", "wilo_osc")]
+    cells = [corelib.block(netlist, name) for name in ("wilo_coil", *corelib.BANK_CELLS, "wilo_bank", "wilo_osc")]
     return "\n".join([
         "* wilo_osc with a code held or switched, at tt and 27 C",
         f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt",

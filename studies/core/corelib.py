@@ -26,6 +26,9 @@ def kit():
         raise CoreError(str(problem)) from None
 
 
+BANK_CELLS = ("wilo_bank_w1", "wilo_bank_w2", "wilo_bank_w4", "wilo_bank_w8", "wilo_bank_w16", "wilo_bank_w32")
+
+
 def block(path, name):
     """One subcircuit of a netlist, from .subckt to .ends."""
     try:

@@ -26,7 +26,7 @@ def deck():
     text = startup_plan.deck()
     tech = corelib.kit()
     netlist = corelib.ROOT / "build" / "netlist" / "wilo_osc.spice"
-    cells = [corelib.block(netlist, name) for name in ("wilo_coil", "wilo_bank_unit", "wilo_bank", "wilo_osc")]
+    cells = [corelib.block(netlist, name) for name in ("wilo_coil", *corelib.BANK_CELLS, "wilo_bank", "wilo_osc")]
     head = ["* start-up at ss and 0 C, settle test off",
             f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_ss",
             f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_ss",

@@ -1,6 +1,6 @@
 # Bank unit study
 
-Written by studies/bank_unit/explore.py, which is run in place of editing this file, at commit ada9cc0. Every figure is of the unit's schematic with the kit's models at 2.48 GHz, with no layout parasitics, and (ratio - 1) Q on is the switch's figure of merit.
+Written by studies/bank_unit/explore.py, which is run in place of editing this file, at commit fcf9a80. Every figure is of the unit's schematic with the kit's models at 2.48 GHz, with no layout parasitics, and (ratio - 1) Q on is the switch's figure of merit.
 
 | Design | MIM side (um) | Switch W (um) | Bias | Corner | C on (fF) | Q on | C off (fF) | Q off | Ratio | (ratio - 1) Q on |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -74,3 +74,18 @@ Written by studies/bank_unit/explore.py, which is run in place of editing this f
 | NMOS bias | 2.2 | 3.0 | nmos pull-up, L 5.0 um | ss 0 C | 4.167 | 72.4 | 1.060 | 231780.0 | 3.93 | 212 |
 | NMOS bias | 2.2 | 3.0 | nmos pull-up, L 5.0 um | ff 0 C | 3.442 | 92.2 | 0.999 | 7398.0 | 3.45 | 225 |
 | NMOS bias | 2.2 | 3.0 | nmos pull-up, L 5.0 um | ff 85 C | 3.443 | 78.3 | 1.231 | 711.8 | 2.80 | 141 |
+| MOS bias | 1.7 | 1.4 | pmos pull-up, L 5.0 um | tt 27 C | 2.302 | 57.7 | 1.135 | 45.5 | 2.03 | 59 |
+| MOS bias | 1.7 | 1.4 | pmos pull-up, L 5.0 um | ss 85 C | 2.519 | 44.9 | 1.178 | 56.2 | 2.14 | 51 |
+| MOS bias | 1.7 | 1.4 | pmos pull-up, L 5.0 um | ss 0 C | 2.518 | 52.4 | 1.179 | 41.6 | 2.14 | 60 |
+| MOS bias | 1.7 | 1.4 | pmos pull-up, L 5.0 um | ff 0 C | 2.086 | 68.0 | 1.087 | 42.7 | 1.92 | 62 |
+| MOS bias | 1.7 | 1.4 | pmos pull-up, L 5.0 um | ff 85 C | 2.086 | 57.8 | 1.086 | 55.9 | 1.92 | 53 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 1.5 um | tt 27 C | 2.302 | 57.7 | 0.685 | 10.5 | 3.36 | 136 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 1.5 um | ss 85 C | 2.519 | 44.9 | 0.709 | 13.7 | 3.55 | 115 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 1.5 um | ss 0 C | 2.518 | 52.4 | 0.705 | 10.6 | 3.57 | 135 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 1.5 um | ff 0 C | 2.086 | 68.0 | 0.662 | 8.6 | 3.15 | 146 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 1.5 um | ff 85 C | 2.086 | 57.8 | 0.664 | 11.6 | 3.14 | 124 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 3.0 um | tt 27 C | 2.302 | 57.7 | 0.804 | 18.0 | 2.86 | 108 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 3.0 um | ss 85 C | 2.519 | 44.9 | 0.830 | 19.8 | 3.03 | 91 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 3.0 um | ss 0 C | 2.518 | 52.4 | 0.827 | 17.8 | 3.05 | 107 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 3.0 um | ff 0 C | 2.086 | 68.0 | 0.776 | 16.6 | 2.69 | 115 |
+| Thick-oxide bias | 1.7 | 1.4 | thick-oxide pmos pull-up, L 3.0 um | ff 85 C | 2.086 | 57.8 | 0.778 | 19.3 | 2.68 | 97 |
