@@ -191,15 +191,15 @@ Findings
        least 3 and an on-state quality factor of at least 40 at 2.48 GHz.
      - The tank budget at every corner and both tolerance ends, the bank
        unit's bench, and the tuning bench with and without the load.
-     - Open. The eight-bit bank wilo_bank is built from a unit of ratio
-       1.75 to 2.11 (R14), and with the coil's model it reaches
-       2.4835 GHz at code 0 with room for 145.0 fF of the core and
-       2.400 GHz at the all-ones code once the core adds 39.0 fF, at every
-       corner with the inductance at the matching end of its tolerance and
-       the load at code 0. Its mean step is at most 1.51 fF, 2.5 MHz at
-       the top of the band (wilo_osc datasheet, Tank budget; rows
-       tank_room, tank_need and bank_carry, .ci/run at 05ba388). The band
-       and step rows wait for the tuning bench.
+     - Open. The eight-bit bank wilo_bank is built from scaled cells and
+       a segment cell (R18, R19), whose cell of weight 1 reaches a ratio of
+       1.73 to 1.88 (R14). With the coil's model it reaches 2.4835 GHz at
+       code 0 with room for 467.8 fF of the core, and needs 211 to 327 fF
+       more than it holds to reach 2.400 GHz at the all-ones code, which a
+       fixed capacitor of 248 to 364 fF gives (R21). Its mean step is at
+       most 1.64 fF (wilo_osc datasheet, Bank and Tank budget; rows
+       tank_room, tank_need and bank_carry). The band and step rows wait
+       for the tuning bench on the settled oscillator.
    * - R13 The cascode mirrors miss their ratio when fast and hot
      - mirror_ratio at ff and 85 degrees Celsius: 1.82 percent for
        wilo_mirror_s and wilo_mirror_m with VCAS held at 0.65 V.
@@ -324,9 +324,10 @@ Findings
        long on each switch node, whose gate is the bit, so it conducts
        both ways while the bit is off and carries no current while it is
        on. A thin-oxide pmos would hold the node through a channel whose
-       gate capacitance loads it (ratio 2.0 at 5 um long on the schematic),
-       and the thick oxide loads it about four times less (ratio 3.2 at
-       1.5 um). Neither bias device is narrower than 0.3 um, because the
+       gate capacitance loads it, and the thick oxide loads it about four
+       times less: on the cell's schematic at tt with 0.15 um bias devices,
+       a thin-oxide pmos 5 um long gives a ratio of 2.03 and a thick-oxide
+       one 1.5 um long 3.36 (studies/bank_unit/report.md at fcf9a80). Neither bias device is narrower than 0.3 um, because the
        kit's generator draws a narrower device that the kit's deck
        refuses.
      - The bank bias bench for D0 and the segment (row bank_bias_settle),

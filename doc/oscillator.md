@@ -1,6 +1,6 @@
 # wilo_osc
 
-wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim units, whose wiring also holds the tank's fixed capacitance. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block exists as a schematic, whose power-down current is signed off at schematic level. Its layout, its tuning, start-up and phase-noise benches are not built yet, and this page also holds the rules that they must keep.
+wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim cells, five scaled cells for D0 to D4 and seven copies of a segment cell for D5 to D7, each held by a two-way bias while it is off. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block exists as a schematic, whose power-down current is signed off at schematic level. Its layout, its tuning, start-up and phase-noise benches are not built yet, and this page also holds the rules that they must keep.
 
 ## Ports
 
@@ -91,130 +91,108 @@ The tolerance of plus and minus 5 percent covers the difference between the two 
 
 The model's tests refuse a width below 2.0 um, a space below 2.1 um, an inner diameter below the PCell's own minimum for the width, space and turns, a turn count that is not a whole number of at least 1, a garbled number and the made-up kit name nokit, each with a message that names the rule.
 
-## Bank unit
+## Bank cells
 
-The bank unit of the primitive library reaches an on-to-off ratio of 1.65 in the l array and a quality factor of about 31 with every bit off, where the ratio of the unit's schematic is about 3. The layout adds about 1.5 fF of wiring to each unit, and the distributed capacitance of the rhigh bias resistors loads the switch nodes. At 2.48 GHz an rhigh resistor behaves as a distributed RC line, whose first few micrometres set its loss whatever its length, so it also sets the unit's Q with the bit off.
-
-studies/bank_unit/explore.py sweeps the unit's schematic with the kit's models at 2.48 GHz, at tt and at ss and ff with 0 and 85 degrees Celsius, and writes its report beside it. Besides the rhigh bias it tries two MOS biases, in which each switch node is pulled to VSS through a small sg13_lv_nmos while the bit is on, and pulled up while the bit is off either by a long sg13_lv_pmos whose gate is G (pmos bias) or by an sg13_lv_nmos source follower from VDD whose gate is GB (nmos bias). The least figures over the five corners are:
-
-| Unit | MIM side | Switch W | Ratio | Q, bit on | Q, bit off | Step on minus off |
-|---|---|---|---|---|---|---|
-| Library unit, rhigh bias | 2.2 um | 3.0 um | 2.85 | 61.6 | 5.4 | 2.2 to 2.9 fF |
-| rhigh bias | 1.6 um | 1.0 um | 2.67 | 34.9 | 3.2 | 1.2 to 1.5 fF |
-| pmos bias | 1.8 um | 1.5 um | 2.01 | 43.3 | 40.7 | 1.2 to 1.6 fF |
-| pmos bias | 2.2 um | 3.0 um | 2.18 | 61.6 | 48.3 | 1.9 to 2.5 fF |
-| nmos bias | 1.6 um | 1.2 um | 2.57 | 42.7 | 461 | 1.1 to 1.7 fF |
-| nmos bias | 1.7 um | 1.4 um | 2.65 | 44.9 | 484 | 1.3 to 1.9 fF |
-| nmos bias | 2.2 um | 2.0 um | 3.29 | 39.9 | 518 | 2.4 to 3.4 fF |
-
-Three things follow. The rhigh bias shows its ratio only because its resistors absorb part of the switch nodes' capacitance, and that costs a Q of 3 to 8 with the bit off. At code 0 the whole bank is off, so such a bank would lower the tank's R_eq far more than the coil does. The pmos bias keeps the Q with the bit off, but its conducting channel loads the switch nodes and halves the ratio. The nmos bias sits in weak inversion once the node has risen to about VDD minus a threshold, so it loads the node least: its Q with the bit off is above 450, and its product of (ratio - 1) and the on-state Q is 87 to 141, against 38 to 109 for the pmos bias.
-
-A ratio of 3 with an on-state Q of 40 is reached by the nmos bias with 2.2 um plates and a 2.0 um switch (3.29 and 39.9), but that unit steps by 2.4 to 3.4 fF, where eight bits need about 1.3 fF. At that step (1.6 to 1.7 um plates) the least ratio of the schematic is 2.57 to 2.65 with an on-state Q of 43 to 45. Note that the kit's Magic generator draws no cap_cmim smaller than 2.0 um a side (its lmin and wmin), so the oscillator's unit lowers the generator's minimum to the 1.14 um of MIM.a, and the kit's deck checks the plates. These figures are of the schematic alone, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit ada9cc0 on 2026-12-25.
-
-### The extracted unit
-
-wilo_bank_unit is the layout of the nmos-biased unit, drawn by tcl/wilo/bankunit.tcl with 1.7 um plates and a 1.4 um switch. Its plates are drawn by the kit's Magic generator with the generator's own minimum lowered to the 1.14 um of MIM.a, and the kit's deck passes them.
+The bank is built from six cells of one generator, wilo::bankcell::draw in tcl/wilo/bankcell.tcl, which takes the weight as its parameter. Each cell is a pair of cap_cmim plates, P to A and N to B, in series through an sg13_lv_nmos switch between the switch nodes A and B, whose gate is G. While G is high a small nmos pulls each switch node to VSS. While G is low a thick-oxide pmos in triode holds each node at VDD, a path that conducts both ways, so the node's mean follows the tank's swing and settles within a few time constants (section Bank bias). Both bias devices are off in the other state, so the bank draws no current from VDD in either state but leakage.
 
 | Port | Description |
 |---|---|
 | P, N | Top plates of C1 and C2, on TopMetal1 |
-| G | High turns the bit on, on Metal3 |
-| GB | High while the bit is off, on Metal3 |
-| VDD | Drains of the pull-up followers, on Metal3 |
+| G | High turns the cell on and adds its capacitance, on Metal4 |
+| VDD | Sources and wells of the bias pmos, on Metal4 |
 | VSS | Substrate tie and the pull-down sources, on Metal1 |
 
-| Device | W/L (um) | Between |
-|---|---|---|
-| C1, C2 | 1.7 x 1.7 cap_cmim | P and A, N and B |
-| M | 1.4/0.13 | A and B, gate G |
-| MDA, MDB | 0.3/2 | A or B and VSS, gate G |
-| MUA, MUB | 0.3/5 | VDD and A or B, gate GB |
+| Cell | Bits | Plate side (um) | Switch W/L (um) | Fingers | Bias pmos W/L (um) | Pull-down W/L (um) | MOS devices |
+|---|---|---|---|---|---|---|---|
+| wilo_bank_w1 | D0 | 1.70 | 1.4/0.13 | 1 | 0.3/1.5 | 0.3/0.8 | 5 |
+| wilo_bank_w2 | D1 | 2.43 | 2.8/0.13 | 1 | 0.3/1.5 | 0.3/0.8 | 5 |
+| wilo_bank_w4 | D2 | 3.45 | 5.6/0.13 | 1 | 0.6/1.5 | 0.6/0.8 | 5 |
+| wilo_bank_w8 | D3 | 4.90 | 11.2/0.13 | 2 | 1.2/1.5 | 1.2/0.8 | 6 |
+| wilo_bank_w16 | D4 | 6.96 | 22.4/0.13 | 4 | 2.4/1.5 | 2.4/0.8 | 8 |
+| wilo_bank_w32 | D5, D6, D7 | 9.72 | 44.8/0.13 | 8 | 4.8/1.5 | 4.8/0.8 | 12 |
 
-The plates stand side by side above the switch, and metal5 straps join their bottom plates to the switch's nodes. The nodes run down to the bias devices 2 um apart, because any capacitance between A and B adds to the unit's capacitance with the bit off. The G, GB and VDD lines and the tap strip run across the cell to 0.2 um from its side edges, so that an array joins them between neighbours. The cell is 13.6 um wide and 148.8 um2.
+The plate side s of weight w solves 1.5 s^2 + 0.16 s = w (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the area and edge capacitance of the kit's cmim_core model, so that each plate scales with its weight, edges included. The switch is 1.4 um wide for each unit of weight, folded into fingers of 5.6 um from weight 4 up. The bias devices are 0.15 um wide for each unit of weight and never narrower than 0.3 um, because the kit's Magic generator draws a narrower device, or an lv nmos shorter than about 0.8 um at 0.3 um, with its gate contact too close to its drain and source pads, which the kit's deck refuses (M1.b). The thick-oxide pmos loads the switch node about four times less than a thin-oxide one of the same resistance: on the cell's schematic with 0.15 um bias devices, a thick-oxide pmos 1.5 um long gives a ratio of 3.36 and an off-state Q of 10.5 at tt, and a thin-oxide pmos 5 um long 2.03 and 45.5 (studies/bank_unit/report.md, `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit fcf9a80).
 
-benches/bank_unit.sp drives one unit on and one off with 0.5 V in antiphase around 0.6 V and takes C and Q of the current into P at 2.48 GHz, on the extracted netlist with wiring resistance. The rows bank_unit_q_on (at least 40) and bank_unit_ratio (at least 3) of signoff/oscillator.toml hold it to the design review's target at every corner and at 0 and 85 degrees Celsius:
+The cells of weight 1 to 16 hold more junction and wiring for each unit of weight than the segment, so one segment stepped by more than 32/31 of the five smaller cells together, and on the first extraction the step from code 127 to 128 read 1.83 mean steps (signoff sim of the bank bench on the working tree before commit b95ba42). The generator therefore trims the segment's plate side by 0.14 um, from 9.86 to 9.72 um, which centres the carries of D5, D6 and D7 (section Bank).
+
+The plates stand side by side above the devices. Each switch strip reaches its node's bus on Metal3 through a column of vias as tall as the bus, and each bus is lifted to its plate's bottom on Metal5 through 1.6 x 1.2 um arrays of Via3 and Via4. With single vias the extracted segment's on-state Q was 14.6 at tt, because each via of 9 ohm sat in series with a switch of about 15 ohm; with the arrays it is 40.9 (ngspice on the extracted cells at tt, 2.48 GHz, on the working tree before and after commit b95ba42). The A side's bias devices sit left of the switch and the B side's right of it, G runs on Metal4 above the devices, VDD on Metal4 below them, and a ptap strip carries VSS at the bottom. Every cell is DRC and LVS clean and extracted with wiring resistance in the sign-off.
+
+benches/bank_unit.sp drives one cell of weight 1 on and one off with 0.5 V in antiphase around 0.6 V and takes C and Q of the current into P at 2.48 GHz. The rows bank_unit_q_on (at least 40) and bank_unit_ratio (at least 3) hold it at every corner and at 0 and 85 degrees Celsius:
 
 | Corner | C on (fF) | C off (fF) | Ratio | Q on | Q off |
 |---|---|---|---|---|---|
-| tt, 0 C | 2.539 | 1.257 | 2.02 | 54.8 | 1328 |
-| tt, 85 C | 2.539 | 1.292 | 1.97 | 47.8 | 1035 |
-| ff, 0 C | 2.323 | 1.210 | 1.92 | 61.9 | 1334 |
-| ff, 85 C | 2.323 | 1.324 | 1.75 | 53.7 | 668 |
-| ss, 0 C | 2.755 | 1.306 | 2.11 | 47.8 | 1267 |
-| ss, 85 C | 2.755 | 1.316 | 2.09 | 41.6 | 1195 |
+| tt, 0 C | 2.551 | 1.412 | 1.81 | 58.7 | 27.2 |
+| tt, 85 C | 2.552 | 1.414 | 1.80 | 50.4 | 32.9 |
+| ff, 0 C | 2.335 | 1.350 | 1.73 | 66.2 | 25.4 |
+| ff, 85 C | 2.335 | 1.351 | 1.73 | 56.6 | 31.3 |
+| ss, 0 C | 2.768 | 1.470 | 1.88 | 51.0 | 29.6 |
+| ss, 85 C | 2.768 | 1.473 | 1.88 | 43.8 | 35.0 |
 
-The on-state Q meets its target with 1.6 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner and stays on the pending list (R14), with 1.75 as its least figure, and the row carries the records of three attempts (studies/bank_unit/attempts) as out of reach. With the bit off the unit's Q is 668 to 1335.
-
-The plate side and switch width were chosen with studies/bank_unit/layout_sweep.sh, which builds the extracted unit at eleven sizes and runs the same bench at the six corners (its report beside it). A larger plate raises the ratio and the step, and the switch must grow with it to hold the on-state Q. Of the sizes that keep the on-state Q above 40, 1.8 um plates with a 1.6 um switch (least Q 42.1) gave a bank, built and run with the tank bench before the kept one, that overshoots the band at the all-ones code by 26 fF while leaving 29 fF less room at code 0. With 1.6 um plates and a 1.2 um switch (least Q 40.2) the bank would, by hand from the unit's figures and the kept bank's wiring, ask the core for at least about 97 fF at the all-ones code, which the pairs and wiring only just give. The 1.7 um plates with a 1.4 um switch (least ratio 1.75, least Q 41.6, step up to 1.45 fF) leave the most room at both ends of the tank below. Two earlier layouts of the unit, not kept, ran the switch nodes 0.31 um apart (ratio 1.79 at tt with 1.6 um plates, against 1.97) and left the switch's strips on Metal1 alone (ratio 1.74 to 2.11 but an on-state Q of 39.8). The sweep ran on the tree of commit 05ba388 on 2026-12-25.
-
-tests/test_bank_unit_hand.py checks the on-state capacitance of the unit's schematic, 2.302 fF, against 2.304 fF from the kit's 1.5 fF/um2 and 0.04 fF/um.
+The on-state Q meets its target with 3.8 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner (design review R14). The cell's schematic reaches 2.60 to 2.94, because the conducting channel of the bias pmos adds to the switch node, and the extraction adds about 0.6 fF of wiring to each node. The row stays pending with 1.73 as its least figure and carries the records of three attempts on this cell (studies/bank_unit/attempts) as out of reach. tests/test_bank_unit_hand.py checks the on-state capacitance of the cell's schematic against the kit's 1.5 fF/um2 and 0.04 fF/um.
 
 ## Bank
 
-wilo_bank is the oscillator's eight-bit bank of wilo_bank_unit cells, drawn by the cap-array generator (wilo::caparray::bank_draw in tcl/wilo/caparray.tcl) from layout/wilo_bank.tcl. Bit k is 2^k units, and one spare unit, held off, fills the 256 places of 16 rows of 16 units.
+wilo_bank is the oscillator's eight-bit bank, drawn by wilo::bankcell::bank_draw from layout/wilo_bank.tcl. D0 to D4 each drive one scaled cell, and D5, D6 and D7 drive one, two and four copies of the segment cell of weight 32, with no decoder, so that each carry of D5 to D7 compares one segment with the 31 weights below it (design review R19).
 
 | Port | Description |
 |---|---|
-| D0 to D7 | Code, D7 is the most significant bit, a high bit adds capacitance, on Metal2 |
-| P, N | The two terminals of the bank, on TopMetal2 at the middle of the P rail above the array and the N rail below it |
-| VDD | Bit inverters and the units' pull-up followers, on Metal1 |
-| VSS | Guard ring, on Metal1 |
+| D0 to D7 | Code, D7 is the most significant bit, a high bit adds capacitance, on Metal3 at the left end of each bit's track |
+| P, N | The two terminals of the bank, on TopMetal2 at the middle of the P rail above the row and the N rail below it |
+| VDD | Bias pmos of every cell, on Metal4 |
+| VSS | Tap strip, on Metal1 |
 
-The units stand side by side in rows, with a dummy unit at each end of every row whose plates are tied to VSS. The bits from D4 up fill whole rows, placed in pairs about the middle of the array so that every bit has one centroid: D7 takes the four rows at each end, D6 two rows on each side of D5, and D4 the middle row. D0 to D3 and the spare unit share the bottom row, placed symmetrically along it. In a row of one bit the units' G, GB and VDD lines join into one line, which runs out to the bit's buses on the left of the array, where one inverter for each bit drives GB from D. In the shared row each run of one bit drops its G and GB on Metal4 to a track below the row. The bank is 265 x 229 um (59,657 um2) inside its ptap guard ring, bit inverters and rails.
+The twelve cells stand in one row on one tap line, in the order D7, D6, D7, D0, D1, D2, D3, D4, D5, D7, D6, D7, so that D6 and D7 take both halves of the row. The VDD rail and the tap strip run through the row. Each cell's G line drops in the gap to its left to its bit's code track below the row, and TopMetal2 straps join the P plates to the P rail above the row and the N plates to the N rail below the tracks. The bank is 10,922 um2. It holds 113 MOS devices in its extraction, one for each gate finger (at most 128), where the bank of 311 copied units held 1,555. Its wiring outside its cells is 4.8 fF between P and N and 24.4 and 36.8 fF from P and N to VSS (models/bank_view.py on the sign-off's extraction), where the buses of the copied units put 131, 200 and 225 fF there.
 
-A TopMetal bus runs up each column over the plates of one side, and the buses join the P rail above the array and the N rail below it. In each column one bus is on TopMetal2, reached through a TopVia2 on every plate, and the other on TopMetal1, and the two change layers from column to column. With both buses on TopMetal1, Magic's extraction of a first version of the bank (1.8 um units) gave 199 fF between P and N, and 132 fF with the layers alternated. The kept bank has 130.8 fF between P and N, of which 18.9 fF are the units' own, and 200.1 fF from P and 225.2 fF from N to VSS, against 45 fF for the units alone (signoff extract at commit 05ba388). N carries more because its buses run on past the shared row to the rail below. The wiring therefore adds about 210 fF across the tank at every code, and this is the tank's fixed capacitance. A tighter floorplan, with shorter buses, would leave more of the tank to the bank.
+benches/bank.sp drives the bank at codes 0, 127, 128 and 255 with 0.5 V in antiphase around 0.6 V and takes C and Q of the current into P at 2.48 GHz, on the extraction with wiring resistance. The row bank_carry holds the step from code 127 to code 128 to between 0.5 and 1.5 times the mean step:
 
-benches/bank.sp drives the bank at codes 0, 127, 128 and 255 with 0.5 V in antiphase around 0.6 V and takes C and Q of the current into P at 2.48 GHz. The row bank_carry holds the step from code 127 to code 128 to between 0.5 and 1.5 times the mean step:
+| Corner | Code 0 (fF) | All-ones (fF) | Swing (fF) | Mean step (fF) | Step 127 to 128 (steps) | Q, code 0 | Q, all-ones |
+|---|---|---|---|---|---|---|---|
+| tt, 0 C | 232.2 | 602.0 | 369.8 | 1.450 | 0.950 | 22.9 | 37.5 |
+| tt, 85 C | 232.6 | 602.0 | 369.4 | 1.449 | 0.954 | 25.5 | 34.1 |
+| ff, 0 C | 224.3 | 545.5 | 321.2 | 1.260 | 0.921 | 21.3 | 41.8 |
+| ff, 85 C | 224.7 | 545.6 | 320.9 | 1.258 | 0.926 | 24.2 | 38.0 |
+| ss, 0 C | 239.2 | 658.4 | 419.2 | 1.644 | 0.966 | 25.0 | 33.3 |
+| ss, 85 C | 239.7 | 658.4 | 418.6 | 1.642 | 0.971 | 27.3 | 30.2 |
 
-| Corner | Code 0 (fF) | All-ones (fF) | Swing (fF) | Mean step (fF) | Step 127 to 128 (steps) | Q, all-ones, no wiring resistance |
+The bank's all-ones capacitance is 2.4 to 2.8 times its code-0 capacitance, where the copied units' bank with its buses reached 1.6 to 1.7 times. The mean step is at most 1.64 fF (ss). For transient studies, models/bank_view.py writes build/models/wilo_bank_lumped.spice from the sign-off's extractions: the twelve extracted cells as they are, and the bank's wiring outside them as three capacitors. tests/test_bank_view.py holds the view to the extracted bank within 2 percent at codes 0 and 255 at tt (230.7 against 232.3 fF and 600.9 against 602.0 fF); the view's Q at the all-ones code reads 43.4 against 36.5, because the wiring resistance outside the cells is left out.
+
+## Bank bias
+
+benches/bank_bias.sp drives the extracted bank's P and N with the tank's swing, 0.5 V in antiphase at 2.44 GHz around 0.6 V, holds D1 to D4, D6 and D7 low and turns D0 and D5 off at 5 ns, and follows the switch nodes of D0 (XC0) and of the segment XS5_1 to 120 ns. benches/bank_bias_post.py averages each node over whole periods from the off edge and takes the time at which the mean's distance from its final value falls to 1/e of its first value and stays below it (tau_d0_ns and tau_seg_ns, the worse of the cell's two nodes), and the exponential fitted from 1/e to 1/e^3 (tail_d0_ns and tail_seg_ns). The row bank_bias_settle holds the worse of the two time constants (settle_ns) to at most 20 ns. A node whose mean still moves more than 1 mV over the last ten periods, or never reaches 1/e, has not settled, and its time constant is printed as 1e6 ns. The deck also runs an AC analysis of one extracted cell of weight 1 and one segment with G low and prints their off-state capacitance and Q.
+
+| Corner | tau, D0 (ns) | tau, segment (ns) | Tail, D0 (ns) | Tail, segment (ns) | Q off, D0 | Q off, segment |
 |---|---|---|---|---|---|---|
-| tt, 0 C | 541.8 | 883.9 | 342.1 | 1.342 | 1.29 | 80.0 |
-| tt, 85 C | 550.9 | 884.0 | 333.1 | 1.306 | 1.27 | 68.6 |
-| ff, 0 C | 529.9 | 828.7 | 298.8 | 1.172 | 1.35 | 91.9 |
-| ff, 85 C | 560.0 | 828.8 | 268.9 | 1.054 | 1.33 | 78.4 |
-| ss, 0 C | 554.0 | 939.1 | 385.1 | 1.510 | 1.24 | 68.4 |
-| ss, 85 C | 556.5 | 939.0 | 382.5 | 1.500 | 1.23 | 58.5 |
+| tt, 0 C | 6.20 | 10.24 | 2.37 | 4.43 | 26.8 | 20.9 |
+| tt, 85 C | 6.55 | 9.93 | 2.80 | 4.65 | 32.5 | 23.3 |
+| ff, 0 C | 4.52 | 7.51 | 1.85 | 3.38 | 25.1 | 19.3 |
+| ff, 85 C | 4.95 | 7.64 | 2.21 | 3.74 | 31.0 | 22.0 |
+| ss, 0 C | 8.58 | 14.28 | 3.16 | 5.78 | 29.2 | 22.9 |
+| ss, 85 C | 8.83 | 13.26 | 3.45 | 5.87 | 34.6 | 25.1 |
 
-The bank is extracted with capacitance only (parasitics "c"), because Magic's resistance extraction of the whole bank, in the sign-off's own script, had not finished after 20 minutes on a first version, where a seven-bit bank of 144 units with the same commands took 2 min 9 s. Its Q therefore leaves out the wiring resistance of the units and the buses, and it reads high. At ss and 85 degrees Celsius the unit's on-state Q is 41.6 with wiring resistance and 46.9 without (signoff sim of the unit with "rc" and with "c"). The buses add, by hand from the kit's 18 and 11 mohm per square for TopMetal1 and TopMetal2, about 0.03 ohm for the 16 columns of each side and 0.02 ohm for each rail, so about 0.10 ohm in series with the bank, a Q of about 730 at the all-ones code. The tank below corrects its R_eq for both.
+The row is met with 5.7 ns to spare at ss and 0 degrees Celsius. The node rises from about 0 V to near VDD, so the first part of the rise is a large signal in which the pmos leaves triode, and the time constant to 1/e is about twice the tail's. The segment settles about 1.6 times more slowly than D0: its pmos is 16 times as wide, not 32, because D0's is held at 0.3 um, and a narrow pmos conducts more for each micrometre of width than a wide one. The off-state Q of 19 to 35 is that of the node's conductance across its junctions, about omega R C_j (1 + C_j/C_p) for a plate C_p, a channel resistance R and a node capacitance C_j.
+
+tests/test_bank_bias.py runs the measurement on synthetic nodes: time constants of 19.5 and 20.5 ns on either side of the row, unequal nodes and cells in both orders, a node that never settles, and missing, garbled and short files. On the schematic of the cell of weight 1 at tt and 27 degrees Celsius it compares the tail with R times the node's capacitance, R taken from the shift of the settled mean under a 10 nA step with the swing applied, and the off-state Q from an AC run with omega R C_j (1 + C_j/C_p) at the quiet operating point, each within a factor of 1.5, so that a factor of 2 fails.
+
+The tables of the bank cells, the bank, the bank bias and the tank budget come from `signoff run signoff/oscillator.toml` in `make check` on the tree of commit COMMIT on 2026-12-25, and every CI run prints them again.
 
 ## Tank budget
 
-The tank must reach 2.4835 GHz with code 0 at every corner, with the inductance at the high end of its tolerance and 50 fF on each tank node, and 2.400 GHz with the all-ones code at every corner, with the inductance at its low end and no load, at 0 and 85 degrees Celsius. benches/tank.sp runs the coil's model with the extracted bank at both ends of the code range, finds each resonance and the resistance across the tank there, and takes the tank's inductance and capacitance at resonance from a twin tank with 100 fF more across it. It prints the capacitance that the core may still add at code 0 (room_ff) and the capacitance that the core must add at the all-ones code (need_ff) to reach the two band edges:
+The tank must reach 2.4835 GHz with code 0 at every corner, with the inductance at the high end of its tolerance and 50 fF on each tank node, and 2.400 GHz with the all-ones code at every corner, with the inductance at its low end and no load, at 0 and 85 degrees Celsius. benches/tank.sp runs the coil's model with the extracted bank at both ends of the code range, finds each resonance and the resistance across the tank there, and takes the tank's inductance and capacitance at resonance from a twin tank with 100 fF more across it. It prints the capacitance that the core may still add at code 0 (room_ff) and the capacitance that the core must add at the all-ones code (need_ff) to reach the two band edges. Its sweep runs from 1.8 to 4.5 GHz in 2.5 MHz steps, so that it also finds the resonance of a tank with no fixed capacitor.
 
 | Corner | f, code 0 (GHz) | f, all-ones (GHz) | R_eq, code 0 (ohm) | R_eq, all-ones (ohm) | room_ff | need_ff |
 |---|---|---|---|---|---|---|
-| tt, 0 C | 2.8136 | 2.3782 | 1434 | 779 | 164.8 | -16.2 |
-| tt, 85 C | 2.7895 | 2.3747 | 1184 | 649 | 154.1 | -18.7 |
-| ff, 0 C | 2.8428 | 2.4551 | 1460 | 834 | 176.7 | 39.0 |
-| ff, 85 C | 2.7683 | 2.4515 | 1165 | 695 | 145.0 | 36.4 |
-| ss, 0 C | 2.7845 | 2.3081 | 1409 | 728 | 152.6 | -71.3 |
-| ss, 85 C | 2.7762 | 2.3045 | 1175 | 606 | 148.5 | -73.7 |
+| tt, 0 C | 4.1249 | 2.8820 | 1707 | 879 | 476.8 | 270.1 |
+| tt, 85 C | 4.1196 | 2.8791 | 1574 | 754 | 475.2 | 267.6 |
+| ff, 0 C | 4.1881 | 3.0247 | 1720 | 964 | 485.0 | 326.7 |
+| ff, 85 C | 4.1833 | 3.0220 | 1599 | 827 | 483.5 | 324.3 |
+| ss, 0 C | 4.0708 | 2.7577 | 1706 | 803 | 469.6 | 213.6 |
+| ss, 85 C | 4.0649 | 2.7547 | 1559 | 688 | 467.8 | 211.1 |
 
-The core's pairs, its wiring and any fixed capacitor must therefore add between 39.0 fF (ff, 0 C) and 145.0 fF (ff, 85 C) across the tank. The rows tank_room (at least 104 fF) and tank_need (at most 78.9 fF) hold the tank to the first-pass pairs below and 20 fF of wiring.
+The scaled bank holds no fixed capacitance in its wiring, where the buses of the copied units held about 210 fF, so the tank needs 211 to 327 fF more at the all-ones code, against the 78.9 fF that the row tank_need allows the core's pairs. The budget is closed by a drawn cap_cmim across the tank (design review R21): a fixed capacitor of 248 to 364 fF meets tank_need (327 - 78.9) and tank_room (467.8 - 104) together by these figures. Until wilo_osc holds it, tank_need stays pending with its figure. The bank is extracted with its wiring resistance, so R_eq needs no hand correction: at ss and 85 degrees Celsius the all-ones code gives 688 ohms, the least of every corner, against the 500 ohms of the row tank_req. A fixed capacitor lowers the frequency at which R_eq is read, so the row is run again with it.
 
-tests/test_tank_bench.py runs both benches on an ideal coil and an ideal bank of known capacitances, and requires the frequencies, resistances, inductances, capacitances, room and need to match their hand figures within 0.5 percent or 2 fF, the step from code 127 to code 128 of a bank whose D7 is 10 percent heavy to match 13.14 mean steps, and the tank bench to fail on a tank that does not resonate within its sweep.
+tests/test_tank_bench.py runs the bank and tank benches on an ideal coil and an ideal bank of known capacitances, and requires the frequencies, resistances, inductances, capacitances, room and need to match their hand figures within 0.5 percent or 2 fF, the step from code 127 to code 128 of a bank whose D7 is 10 percent heavy to match 13.14 mean steps, and the tank bench to fail on a tank that does not resonate within its sweep.
 
-The first-pass pairs are an NMOS pair of 15/0.13 um and a PMOS pair of 45/0.13 um, whose capacitance across the tank is 78.9 to 84.4 fF over the corners at their balanced point (studies/tank_budget/pairs.py and its report, at commit 05ba388). tests/test_tank_budget.py checks the study's 81.7 fF at tt against 78.9 fF summed from the devices' own gate, overlap and junction capacitances. The core's sizing replaces these pairs with its own. With them, the parts of the tank at the two worst corners are:
-
-| Part | Code 0, ff, 85 C, L 5 % high, loaded (fF) | All-ones code, ff, 0 C, L 5 % low, no load (fF) | Source |
-|---|---|---|---|
-| Bank | 560.0 | 828.7 | benches/bank.sp at 2.48 GHz, the bank's wiring included |
-| Coil | 9.8 | 9.8 | The model's self-resonance of 22.3 GHz with 5.194 nH |
-| Load | 25 | 0 | 50 fF on each tank node |
-| Bank, coil and load in the tank | 598.1 | 840.1 | benches/tank.sp (c_zero_ff and c_full_ff), at resonance |
-| Pairs | 82.8 | 84.4 | studies/tank_budget/pairs.py |
-| Wiring of the core | 20 | 20 | Allowance |
-| Fixed capacitor | 0 | 0 | None needed |
-| Total | 700.9 | 944.5 | The tank in the bench, the pairs and the wiring |
-| Limit | at most 743.2 | at least 879.2 | benches/tank.sp, c_zero_ff plus room_ff and c_full_ff plus need_ff |
-
-The bank, the coil's own capacitance and the load add up to 594.8 fF at code 0, and the tank bench finds 598.1 fF at its resonance of 2.768 GHz, so the two benches agree to 0.6 percent. No fixed capacitor is needed, because the bank's wiring holds about 210 fF of fixed capacitance already. The code-0 end leaves 42.2 fF and the all-ones end 65.4 fF. The pairs may therefore grow by about 40 fF, or shrink to about 19 fF before the all-ones end needs a fixed capacitor, and the sizing code of the next step works within these two figures. The bank's mean step is at most 1.51 fF (ss, 0 C), or 2.5 MHz at the top of the band where the tank holds 743 fF, and its step from code 127 to code 128 is 1.23 to 1.35 mean steps, or at most 3.2 MHz if that carry fell at the top of the band, against the 4.0 MHz of the code_step row. The tuning bench of the oscillator measures every carry. These figures replace a first hand budget, which took the series inductance of 5.194 nH and 10 percent on every capacitance. It allowed 753 fF across the tank at code 0 with the inductance 5 percent high, where the bench allows 743 fF, because the bench's inductance at resonance (5.53 nH) holds part of the coil's own capacitance.
-
-### Loaded R_eq
-
-At ss and 85 degrees Celsius the tank bench gives 1175 ohms across the tank at code 0 (2.776 GHz, inductance 5 percent high, loaded) and 606 ohms at the all-ones code (2.305 GHz, inductance 5 percent low), the least of every corner. The bank's Q in these figures leaves out its wiring resistance (see Bank). The difference between the unit's on-state Q with and without wiring resistance (41.6 and 46.9) adds 27 uS for the 255 units of 2.755 fF at 2.305 GHz, and the buses' Q of about 730 adds 19 uS for the bank's 0.94 pF, which lowers the all-ones figure to about 590 ohms. This is above the 500 ohms of design review R1, so the coil stays as chosen, and the core's sizing takes R_eq = 590 ohms at ss and 85 degrees Celsius. The row tank_req holds the bench's figure to at least 500 ohms at every corner.
-
-The tables of this section and of the bank come from `signoff run signoff/oscillator.toml`, run by .ci/run on a clean clone of commit 05ba388 on 2026-12-25, and every CI run prints them again.
+The core's sizing (section Core sizing) was made on the copied units' bank, with 0.939 pF and a Q of 48.8 at the all-ones code at ss and 85 degrees Celsius, and is not yet redone for the scaled bank and its fixed capacitor.
 
 ## Core sizing
 
@@ -249,7 +227,7 @@ xschem/wilo_osc_core.sch is the core: the cross-coupled NMOS and PMOS pairs and 
 | D0 to D7 | Bank code |
 | OUTP, OUTN | Tank nodes |
 
-For transient runs the bank is replaced by build/models/wilo_bank_lumped.spice, which models/bank_view.py writes from the sign-off's extraction of the bank and its unit: each bit is the extracted unit with its devices, capacitors and resistors scaled for its 2^k units, and the bank's wiring from P and N, less the units' own, is added across and to VSS. The full extracted bank has about 2,000 devices, where the lumped view has 80, so a 40 ns run takes about 20 s. tests/test_bank_view.py requires the lumped view to match the extracted bank within 1.5 percent at codes 0 and 255 (536.6 against 542.6 fF and 883.9 against 884.0 fF at tt), and refuses a missing netlist, wrong ports and a garbled value.
+For transient studies the bank is replaced by build/models/wilo_bank_lumped.spice (section Bank), which holds the twelve extracted cells and the bank's wiring outside them as three capacitors. The core runs and the tail sweep below were made with the view of the copied units' bank, whose all-ones code held 0.88 pF at tt, and are not yet run again on the scaled bank.
 
 ### Core runs
 
@@ -287,12 +265,12 @@ xschem/wilo_osc.sch is the whole block, with the ports of the table at the top o
 | Footer | MF 80/0.13 um below the tail and the boost branch | EN low stacks a second off device under the tail |
 | Start-up boost | MTB 40/0.5 um beside the tail, switched by MBS 20/0.13 um | conducts for a delay after EN rises |
 | Boost delay | a weak inverter (0.3/4 um devices) into a 10/10 um MOS capacitor, an inverter and a NOR with ENB | sets the boost's length, 53 to 91 ns |
-| Bank supply | header MH, pmos 10/0.13 um | EN low turns off the supply of the bank's inverters and pull-up followers |
+| Bank supply | header MH, pmos 10/0.13 um | EN low turns off the supply of the bank's bias pmos |
 | Code gating | a NAND and an inverter for each bit | EN low holds every code bit of the bank low |
 
 The bias is a simple mirror, not the cascode mirror of the library: the core runs at schematic level show the tail with only 0.10 to 0.23 V across it (section Core runs), below its own saturation voltage, so a cascode device would need a second saturation voltage of about 0.2 V that the 1.2 V stack of the pairs and the tail does not have. The diode MB is the tail's own size, 40/0.5 um, so that the two match at the tail's drain voltage as closely as a simple mirror can.
 
-The bias switch sits below the diode, as the footer sits below the tail, so that IBIAS keeps its headroom: with it between IBIAS and the diode, the platform's mirror ran out of headroom and the core drew 0.25 to 0.74 mA. The bank's own supply is switched because its units, held off from a live supply, draw 2.0 uA at ff and 85 degrees Celsius: each unit's pull-up follower feeds the leakage of its pull-down.
+The bias switch sits below the diode, as the footer sits below the tail, so that IBIAS keeps its headroom: with it between IBIAS and the diode, the platform's mirror ran out of headroom and the core drew 0.25 to 0.74 mA. The bank's own supply is switched because each cell held off from a live supply passes the leakage of its pull-downs through its bias pmos; with the copied units' one-way followers this was 2.0 uA at ff and 85 degrees Celsius.
 
 benches/powerdown.sp holds EN and every code input low, drives IBIAS from a pmos mirror of 1.525 mA on its own supply, and counts the current that enters IBIAS with the supply current. On the schematic (the item powerdown/schematic of `signoff run signoff/oscillator.toml`, on the tree of the commit that adds this section):
 
@@ -372,6 +350,6 @@ Each fault is a patch in tests/faults that the sign-off applies to a copy of the
 |---|---|---|---|
 | ungated_bias | MS and MG take their gates from VDD and MPD from VSS, so EN no longer turns the bias mirror off | powerdown | caught: the schematic draws 1452 to 1502 uA with EN low |
 | open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. The sign-off reports that band_high fails without the fault too, because the row waits for a layout; and on the schematic the core oscillates faster with the gate open, code 0 at 3.845 to 4.086 GHz against 3.643 to 3.912 GHz without the fault, so band_high/schematic would pass under it as well |
-| swapped_code_bits | the unit group of D0 is wired to the lines of D1 and the groups of D1 to those of D0, in the bank's schematic and in its layout generator, which labels the two pins on each other's bus | code_step | cannot be caught yet: code_step fails without the fault, because no code of the schematic lies in the band. The patched bank passes LVS against its patched schematic (a run of `signoff run signoff/oscillator.toml --only lvs` on a patched copy) |
+| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because no code of the schematic lies in the band. The patched bank passes LVS against its patched schematic (a run of `signoff run signoff/oscillator.toml --only lvs` on a patched copy) |
 
 The figures of the two tuning faults come from their runs in the same sign-off run (.ci/run on a clean clone of commit 4915dac). tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Both faults run in every sign-off, and both stay on the pending list with their reasons.

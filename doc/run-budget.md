@@ -26,6 +26,18 @@ The whole .ci/run took 10 min 29 s at 9d2d58c, with the block's schematic, its p
 
 Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), 3 min 48 s with eighteen cells (bf14e2c) and 3 min 58 s with 21 cells before the rule measure (54be68b).
 
+## Cost of a simulated nanosecond
+
+A transient's cost grows with the MOS devices of its netlist, and the sign-off's extraction writes one device for each gate finger. The scaled bank cut both:
+
+| Netlist | MOS devices | Gate fingers | Cost of a simulated nanosecond, one core | Run |
+|---|---|---|---|---|
+| Schematic of wilo_osc with the bank of 311 copied units | 1,600, of which the bank 1,555 | | about 6 s, at a time step of 6 ps | the tuning bench at tt on the schematic, .ci/run at 4915dac (section below) |
+| Schematic of wilo_osc with the scaled bank | 132, of which the bank 60 | 282, of which the bank 113 | 0.218 s at code 0 and 0.217 s at code 255, at a time step of 6 ps | `python3 osc_cost.py --report osc_cost.md` in studies/core on the tree of commit fcf9a80, beside a sign-off run on the same machine |
+| Extraction of wilo_bank | 113 | 113 | | `signoff extract signoff/oscillator.toml wilo_bank` on the same tree |
+
+studies/core/osc_cost.py takes the processor time of a 30 ns run less that of a 10 ns run, each from the EN edge at tt and 27 degrees Celsius on one thread, so that the operating point and the set-up drop out, and counts the devices through every level of the netlist. It is a benchmark, run by hand, and not a timed test. The extracted oscillator will add the wiring's resistors and capacitors and one device for each finger of the pairs, the tail and the footer, so its nanosecond will cost more than the schematic's.
+
 ## Measured for the oscillator's schematic
 
 The oscillator's rows run on the schematic of wilo_osc, with the 311 units of its bank, until its layout exists. The times below come from .ci/run on a clean clone of commit 4915dac, with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME; `make signoff` runs the two configurations side by side, so the primitives' sign-off (14:14 to 14:18 in that run) shared the cores with the oscillator's spec stage. Each time is from a run's deck to its log, summed over the runs of a bench; the runs of one stage overlap, so a stage's wall time is about half its sum.
