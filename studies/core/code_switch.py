@@ -1,10 +1,10 @@
 """Frequency of the schematic of wilo_osc against time, with a code held and after a code change.
 
-Three transients at tt and 27 C on the full schematic, the bank's 311
-units included: code 0 held from the operating point, code 255 held from
+Three transients at tt and 27 C on the full schematic, the bank's
+cells included: code 0 held from the operating point, code 255 held from
 the operating point, and code 255 switched to code 0 at SWITCH_NS. Each
 prints the frequency of single periods at fixed times, and the third the
-mean voltage of the switch node A of one bit-7 unit.
+mean voltage of the switch node A of one segment of D7.
 """
 
 import argparse
@@ -24,30 +24,16 @@ CASES = {"code 0 held": "0", "code 255 held": "1.2", "code 255 to 0": f"pwl(0 1.
 
 
 def deck(drive):
-    tech = corelib.kit()
-    netlist = corelib.ROOT / "build" / "netlist" / "wilo_osc.spice"
-    cells = [corelib.block(netlist, name) for name in ("wilo_coil", *corelib.BANK_CELLS, "wilo_bank", "wilo_osc")]
     return "\n".join([
-        "* wilo_osc with a code held or switched, at tt and 27 C",
-        f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_tt",
-        f".lib {tech / 'models' / 'cornerCAP.lib'} cap_typ",
-        f".include {corelib.ROOT / 'build' / 'models' / 'inductor2.spice'}",
-        *cells,
-        ".temp 27",
-        "VDD vdd 0 1.2",
-        "VDDP vddp 0 1.2",
-        f"IREF rg 0 {REFERENCE_MA}m",
-        "XRD rg rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
-        "XRM ibias rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
+        *corelib.block_head("wilo_osc with a code held or switched, at tt and 27 C", REFERENCE_MA),
         f"VD d 0 {drive}",
         "XO vdd 0 vdd ibias d d d d d d d d outp outn wilo_osc",
         ".ic v(outp)=0.9 v(outn)=0.3",
         ".control",
         "set num_threads=1",
-        "save v(outp) v(outn) v(xo.xb.xu7_1.a)",
+        "save v(outp) v(outn) v(xo.xb.xs7_1.a)",
         f"tran 5p {STOP_NS}n 0 5p",
-        "wrdata wave.txt v(outp) v(outn) v(xo.xb.xu7_1.a)",
+        "wrdata wave.txt v(outp) v(outn) v(xo.xb.xs7_1.a)",
         ".endc", ".end", ""])
 
 
@@ -88,10 +74,10 @@ def main(argv=None):
         heading = [
             "# Code switch and frequency creep", "",
             "Written by studies/core/code_switch.py, which is edited in place of this file. The schematic of",
-            "wilo_osc, with all 311 units of its bank, runs at tt and 27 C with EN high, IBIAS from a pmos",
+            "wilo_osc, with every cell of its bank, runs at tt and 27 C with EN high, IBIAS from a pmos",
             f"mirror of {REFERENCE_MA} mA and a kick on the tank: code 0 held, code 255 held, and code 255",
             f"switched to code 0 at {SWITCH_NS} ns. Each frequency is that of the first whole period after the",
-            "time given; node A is the mean over the next 0.5 ns of the switch node of the bit-7 unit XU7_1.", ""]
+            "time given; node A is the mean over the next 0.5 ns of the switch node of the segment XS7_1 of D7.", ""]
         pathlib.Path(options.report).write_text("\n".join(heading) + "\n" + text + "\n")
     return 0
 

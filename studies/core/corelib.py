@@ -41,6 +41,25 @@ def block(path, name):
     return found.group(0)
 
 
+def block_head(title, reference_ma):
+    """Models, coil, the schematic of wilo_osc and the platform's IBIAS mirror, at tt and 27 C."""
+    tech = kit()
+    netlist = ROOT / "build" / "netlist" / "wilo_osc.spice"
+    cells = [block(netlist, name) for name in ("wilo_coil", *BANK_CELLS, "wilo_bank", "wilo_osc")]
+    return [f"* {title}",
+            f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt",
+            f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_tt",
+            f".lib {tech / 'models' / 'cornerCAP.lib'} cap_typ",
+            f".include {ROOT / 'build' / 'models' / 'inductor2.spice'}",
+            *cells,
+            ".temp 27",
+            "VDD vdd 0 1.2",
+            "VDDP vddp 0 1.2",
+            f"IREF rg 0 {reference_ma}m",
+            "XRD rg rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
+            "XRM ibias rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1"]
+
+
 def deck(corner, temperature, code, load=False, ltol=0.0, reference_ma=1.525, stop_ns=40, window_ns=10):
     """A transient of the core with the lumped extracted bank, fed by an ideal reference into a tail mirror.
 

@@ -16,6 +16,7 @@ STEP_PS = 6
 CODES = {"code 0": "0", "code 255": "vdd"}
 REFERENCE_MA = 1.525
 MOS = re.compile(r"\bsg13_(lv|hv)_(nmos|pmos)\b")
+PASSIVES = {"cap_cmim", "inductor2", "rhigh", "rppd", "rsil"}
 
 
 def subcircuits(text):
@@ -37,10 +38,10 @@ def count(cells, name, seen=()):
     for fields in cells[name]:
         if not fields[0].upper().startswith("X"):
             continue
-        model = next((field for field in fields[1:] if "=" not in field and field.lower() in cells or MOS.match(field)), None)
+        model = [field for field in fields[1:] if "=" not in field][-1]
         values = dict(field.split("=", 1) for field in fields if "=" in field)
         copies = int(float(values.get("m", "1")))
-        if model is None:
+        if model.lower() in PASSIVES:
             continue
         if MOS.match(model):
             devices += copies
@@ -53,24 +54,10 @@ def count(cells, name, seen=()):
 
 
 def deck(code, stop_ns):
-    tech = corelib.kit()
-    netlist = corelib.ROOT / "build" / "netlist" / "wilo_osc.spice"
-    cells = [corelib.block(netlist, name) for name in ("wilo_coil", *corelib.BANK_CELLS, "wilo_bank", "wilo_osc")]
     bits = " ".join([code] * 8)
     return "\n".join([
-        "* wilo_osc from EN at one code, tt and 27 C",
-        f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {tech / 'models' / 'cornerMOShv.lib'} mos_tt",
-        f".lib {tech / 'models' / 'cornerCAP.lib'} cap_typ",
-        f".include {corelib.ROOT / 'build' / 'models' / 'inductor2.spice'}",
-        *cells,
-        ".temp 27",
-        "VDD vdd 0 1.2",
-        "VDDP vddp 0 1.2",
+        *corelib.block_head("wilo_osc from EN at one code, tt and 27 C", REFERENCE_MA),
         "VEN en 0 pwl(0 0 1n 0 1.1n 1.2)",
-        f"IREF rg 0 {REFERENCE_MA}m",
-        "XRD rg rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
-        "XRM ibias rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
         "IKICK outn outp pulse(0 50n 1.1n 10p 10p 100p 1)",
         f"XOSC vdd 0 en ibias {bits} outp outn wilo_osc",
         ".control",

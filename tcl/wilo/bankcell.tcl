@@ -157,6 +157,15 @@ proc wilo::bankcell::terminals {instance} {
     return $points
 }
 
+# Half the width of a single-finger device as the kit's generator draws it
+proc wilo::bankcell::half_width {kind width length} {
+    wilo::device $kind probe 0.0 0.0 [list w $width l $length nf 1 guard 0 topc 1 botc 0]
+    select cell probe
+    lassign [box values] x1 y1 x2 y2
+    delete
+    return [expr {($x2 - $x1) / 2.0}]
+}
+
 # Place a single-finger device whose terminals reach a bus at height y
 #
 # The device sits with its drain and source 0.1 um above the bus, and
@@ -241,18 +250,10 @@ proc wilo::bankcell::draw {weight} {
     foreach sign {-1 1} node {A B} y [list $y_a $y_b] {
         set name [string tolower $node]
         set edge [expr {$sign < 0 ? $sx1 : $sx2}]
-        wilo::device sg13_lv_nmos probe 0.0 0.0 [list w $bias l $pulldown_l nf 1 guard 0 topc 1 botc 0]
-        select cell probe
-        lassign [box values] px1 py1 px2 py2
-        delete
-        set half_down [expr {($px2 - $px1) / 2.0}]
+        set half_down [half_width sg13_lv_nmos $bias $pulldown_l]
         set x_down [expr {$edge + $sign * ($switch_gap + $half_down)}]
         set down [bias_device sg13_lv_nmos down_$name $x_down $y $bias $pulldown_l]
-        wilo::device sg13_hv_pmos probe 0.0 0.0 [list w $bias l $pullup_l nf 1 guard 0 topc 1 botc 0]
-        select cell probe
-        lassign [box values] px1 py1 px2 py2
-        delete
-        set half_up [expr {($px2 - $px1) / 2.0}]
+        set half_up [half_width sg13_hv_pmos $bias $pullup_l]
         set x_up [expr {$x_down + $sign * ($half_down + $well_gap + $half_up)}]
         set up [bias_device sg13_hv_pmos up_$name $x_up $y $bias $pullup_l]
         dict set devices $node [dict create down $down up $up x_down $x_down x_up $x_up]

@@ -173,7 +173,7 @@ The row is met with 5.7 ns to spare at ss and 0 degrees Celsius. The node rises 
 
 tests/test_bank_bias.py runs the measurement on synthetic nodes: time constants of 19.5 and 20.5 ns on either side of the row, unequal nodes and cells in both orders, a node that never settles, and missing, garbled and short files. On the schematic of the cell of weight 1 at tt and 27 degrees Celsius it compares the tail with R times the node's capacitance, R taken from the shift of the settled mean under a 10 nA step with the swing applied, and the off-state Q from an AC run with omega R C_j (1 + C_j/C_p) at the quiet operating point, each within a factor of 1.5, so that a factor of 2 fails.
 
-The tables of the bank cells, the bank, the bank bias and the tank budget come from `signoff run signoff/oscillator.toml` in `make check` on the tree of commit COMMIT on 2026-12-25, and every CI run prints them again.
+The tables of the bank cells, the bank, the bank bias and the tank budget come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again.
 
 ## Tank budget
 
@@ -299,26 +299,26 @@ tests/test_tuning_bench.py runs the post script on sine waves of known frequency
 
 The numerical error of the trapezoidal rule reads a frequency low by about (omega h)^2/12, 0.07 % at 2.45 GHz with h = 6 ps; at 3.83 GHz the change from 5 to 6 ps moved code 0 by 1.3 MHz (tt, 27 C).
 
-On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml` in .ci/run on a clean clone of commit 4915dac), with the full bank of 311 units:
+On the schematic with the scaled bank and no fixed capacitor (the items ROW/schematic of `signoff run signoff/oscillator.toml --only spec` on the tree of commit c0ddd98):
 
 | Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest supply current (mA) | Superposition gap (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
 |---|---|---|---|---|---|---|
-| tt, 0 C | 2.6243 | 3.8164 | 1.217 | 2.9 | 2.5806 | 3.6861 |
-| tt, 85 C | 2.6264 | 3.7570 | 1.234 | 6.9 | 2.5818 | 3.6327 |
-| ff, 0 C | 2.6950 | 3.7073 | 1.198 | 5.0 | 2.6474 | 3.5863 |
-| ff, 85 C | 2.7036 | 3.6426 | 1.242 | 6.4 | 2.6553 | 3.5277 |
-| ss, 0 C | 2.5475 | 3.9121 | 1.107 | 13.2 | 2.5053 | 3.7704 |
-| ss, 85 C | 2.5446 | 3.8531 | 1.097 | 21.0 | 2.5024 | 3.7195 |
+| tt, 0 C | 2.6518 | 4.3320 | 1.182 | 13.2 | 2.6066 | 4.1367 |
+| tt, 85 C | 2.6542 | 4.3315 | 1.206 | 10.0 | 2.6083 | 4.1365 |
+| ff, 0 C | 2.7293 | 4.2421 | 1.167 | 9.3 | 2.6797 | 4.0565 |
+| ff, 85 C | 2.7377 | 4.2526 | 1.211 | 7.5 | 2.6874 | 4.0668 |
+| ss, 0 C | 2.5709 | 4.4034 | 1.131 | 9.9 | 2.5277 | 4.1993 |
+| ss, 85 C | 2.5683 | 4.3950 | 1.111 | 4.6 | 2.5249 | 4.1923 |
 
-The five mismatch samples at tt and 27 C give 2.6253 to 2.6261 GHz at code 255, 3.8019 to 3.8039 GHz at code 0 and 1.222 to 1.226 mA. The schematic's band lies well above the band that the specification asks for, because its bank has none of the wiring that the bank's extraction holds (design review R15; sections Bank and Tank budget). No code falls between 2.400 and 2.4835 GHz, so step_mhz takes its value over the empty set at every corner and sample, and so does step_ltol_mhz, whose tolerance ends do not cover the band either. The superposition of the single bits misses the measured multi-bit codes by up to 21 MHz, most at the all-ones code at ss and 85 C. Over a window this short the frequency also depends on how the oscillator starts: in two runs of an earlier form of the bench at tt and 0 C, with windows of 2 ns, the step from code 127 to 128 read 4.1 MHz with the tank started by an initial condition and 9.9 MHz with the current pulse. Until the bank's off state settles fast (design review R16), the bench's steps are not a measure of the bank alone.
+The five mismatch samples at tt and 27 C give 2.6527 to 2.6535 GHz at code 255, 4.3320 to 4.3348 GHz at code 0 and 1.190 to 1.193 mA. The schematic's band lies above the band that the specification asks for, because the tank holds no fixed capacitor yet (design review R21; section Tank budget). No code falls between 2.400 and 2.4835 GHz, so step_mhz takes its value over the empty set at every corner and sample, and so does step_ltol_mhz. With the copied units' bank the same bench gave 2.5446 to 2.7036 GHz at code 255 and 3.6426 to 3.9121 GHz at code 0 (.ci/run at 4915dac). The figures are still those of the first 1.6 ns after a start (design review R17).
 
 | Row | Limit | Schematic, worst over corners and samples | Margin |
 |---|---|---|---|
-| band_high | at least 2.4835 GHz | 3.6426 GHz (ff, 85 C) | 1.159 GHz |
-| core_current | at most 2.0 mA | 1.242 mA (ff, 85 C) | 0.758 mA |
-| band_high_loaded | at least 2.4835 GHz | 3.5277 GHz (ff, 85 C) | 1.044 GHz |
-| band_low | at most 2.400 GHz | 2.7036 GHz (ff, 85 C) | missed by 0.304 GHz |
-| band_low_loaded | at most 2.400 GHz | 2.6553 GHz (ff, 85 C) | missed by 0.255 GHz |
+| band_high | at least 2.4835 GHz | 4.2421 GHz (ff, 0 C) | 1.759 GHz |
+| core_current | at most 2.0 mA | 1.211 mA (ff, 85 C) | 0.789 mA |
+| band_high_loaded | at least 2.4835 GHz | 4.0565 GHz (ff, 0 C) | 1.573 GHz |
+| band_low | at most 2.400 GHz | 2.7377 GHz (ff, 85 C) | missed by 0.338 GHz |
+| band_low_loaded | at most 2.400 GHz | 2.6874 GHz (ff, 85 C) | missed by 0.287 GHz |
 | code_step, code_step_mismatch | at most 4.0 MHz | 1e6 MHz: no code in the band | missed |
 | band_inductance_tolerance | at most 4.0 MHz | 1e6 MHz: the band is not covered | missed |
 
@@ -336,11 +336,11 @@ On the schematic (startup/schematic of the same run):
 
 | Corner | 0 C: t80 (ns) | 0 C: final swing (V) | 85 C: t80 (ns) | 85 C: final swing (V) |
 |---|---|---|---|---|
-| tt | 9.7 | 1.177 | 9.2 | 1.112 |
-| ff | 5.7 | 1.210 | 5.9 | 1.146 |
-| ss | 20.8 | 1.126 | 17.9 | 1.054 |
+| tt | 6.1 | 1.176 | 6.0 | 1.114 |
+| ff | 3.8 | 1.215 | 3.8 | 1.154 |
+| ss | 12.4 | 1.122 | 10.9 | 1.055 |
 
-The worst case, 20.8 ns at ss and 0 C, meets the row's 300 ns with 279 ns to spare; the row stays pending until the extracted oscillator meets it.
+The worst case, 12.4 ns at ss and 0 C, meets the row's 300 ns with 288 ns to spare; the row stays pending until the extracted oscillator meets it. The power-down current of the same run is at most 0.406 uA (ff, 85 C) against 1.0 uA. With the copied units' bank the start-up took up to 20.8 ns (.ci/run at 4915dac).
 
 ## Faults of the block
 
