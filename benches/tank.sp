@@ -1,25 +1,34 @@
-WILO tank of the coil model and the bank at both ends of the code range
+WILO tank of the coil model, the bank and the fixed capacitor at both ends of the code range
 
 * Code 0 with the inductance at the top of its tolerance and 50 fF on each
 * node, and the all-ones code with the inductance at the bottom and no load.
 * Each tank has a twin with 100 fF more across it, from which the bench
-* finds the tank's inductance and capacitance at resonance.
+* finds the tank's inductance and capacitance at resonance. Every tank holds
+* the fixed capacitor of wilo_osc, two cap_cmim of 9.95 um in antiparallel.
 XL0 p0 n0 0 inductor2 w=10u s=2.1u d=160u nr_r=4 ltol=0.05
 XB0 0 0 0 0 0 0 0 0 p0 n0 vdd 0 wilo_bank
+XF0A p0 n0 cap_cmim w=9.95u l=9.95u m=1
+XF0B n0 p0 cap_cmim w=9.95u l=9.95u m=1
 CL0P p0 0 50f
 CL0N n0 0 50f
 I0 n0 p0 dc 0 ac 1
 XL1 p1 n1 0 inductor2 w=10u s=2.1u d=160u nr_r=4 ltol=0.05
 XB1 0 0 0 0 0 0 0 0 p1 n1 vdd 0 wilo_bank
+XF1A p1 n1 cap_cmim w=9.95u l=9.95u m=1
+XF1B n1 p1 cap_cmim w=9.95u l=9.95u m=1
 CL1P p1 0 50f
 CL1N n1 0 50f
 CX1 p1 n1 100f
 I1 n1 p1 dc 0 ac 1
 XL2 p2 n2 0 inductor2 w=10u s=2.1u d=160u nr_r=4 ltol=-0.05
 XB2 vdd vdd vdd vdd vdd vdd vdd vdd p2 n2 vdd 0 wilo_bank
+XF2A p2 n2 cap_cmim w=9.95u l=9.95u m=1
+XF2B n2 p2 cap_cmim w=9.95u l=9.95u m=1
 I2 n2 p2 dc 0 ac 1
 XL3 p3 n3 0 inductor2 w=10u s=2.1u d=160u nr_r=4 ltol=-0.05
 XB3 vdd vdd vdd vdd vdd vdd vdd vdd p3 n3 vdd 0 wilo_bank
+XF3A p3 n3 cap_cmim w=9.95u l=9.95u m=1
+XF3B n3 p3 cap_cmim w=9.95u l=9.95u m=1
 CX3 p3 n3 100f
 I3 n3 p3 dc 0 ac 1
 VDD vdd 0 {vdd}

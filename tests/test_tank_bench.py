@@ -5,7 +5,9 @@ import re
 
 import pytest
 
-from wilo_tools import ROOT, run_ngspice
+from wilo_tools import ROOT, ngspice_models, run_ngspice
+
+CAPACITORS = f".lib {ngspice_models() / 'models' / 'cornerCAP.lib'} cap_typ"
 
 def stand_in_bank(steps_ff, fixed_ff, parallel_ohm):
     """A bank of ideal capacitors across P and N, one switched capacitor for each code bit.
@@ -58,17 +60,26 @@ def test_bank_bench_against_hand(tmp_path):
     assert found["q_full"] == pytest.approx(omega * full * 1e-15 * 20e3, rel=1e-3)
 
 
+def fixed_ff():
+    """The deck's fixed capacitors across one tank, from the kit's 1.5 fF/um2 and 0.04 fF/um."""
+    sides = {float(side) for side in re.findall(r"^XF0[AB] .* cap_cmim w=([0-9.]+)u", (ROOT / "benches" / "tank.sp").read_text(), re.M)}
+    assert len(sides) == 1, f"the first tank's fixed capacitors have the sides {sides}"
+    side = sides.pop()
+    return 2 * (1.5 * side * side + 0.16 * side)
+
+
 def test_tank_bench_against_hand(tmp_path):
     henry = 5.2e-9
     steps = [1.3 * 2 ** k for k in range(8)]
     bank = stand_in_bank(steps, 500, 2000)
-    print("tank bench on an ideal 5.2 nH coil and an ideal bank of 2000 ohms")
-    log = run_ngspice("tank", bench("tank.sp", bank + stand_in_coil(henry)), [], tmp_path)
+    fixed = fixed_ff()
+    print(f"tank bench on an ideal 5.2 nH coil, an ideal bank of 2000 ohms and {fixed:.2f} fF of fixed capacitor")
+    log = run_ngspice("tank", bench("tank.sp", [CAPACITORS] + bank + stand_in_coil(henry)), [], tmp_path)
     found = figures(log)
 
     # Resonate code 0 with the load, and the all-ones code without
-    zero = (500 + 25) * 1e-15
-    full = (500 + sum(steps)) * 1e-15
+    zero = (500 + fixed + 25) * 1e-15
+    full = (500 + fixed + sum(steps)) * 1e-15
     high = henry * 1.05
     low = henry * 0.95
     f_zero = 1 / (2 * math.pi * math.sqrt(high * zero))
@@ -92,4 +103,14 @@ def test_tank_bench_fails_without_a_resonance(tmp_path):
     print("tank bench on a tank that resonates below its sweep")
     bank = stand_in_bank([1.3 * 2 ** k for k in range(8)], 5000, 2000)
     with pytest.raises(AssertionError, match="ngspice failed"):
-        run_ngspice("tank", bench("tank.sp", bank + stand_in_coil(5.2e-9)), [], tmp_path)
+        run_ngspice("tank", bench("tank.sp", [CAPACITORS] + bank + stand_in_coil(5.2e-9)), [], tmp_path)
+
+
+def test_tank_bench_holds_the_fixed_capacitor_of_the_schematic():
+    drawn = re.search(r'^FIXED_CAP = "([0-9.]+)u"', (ROOT / "xschem" / "draw.py").read_text(), re.M)
+    assert drawn, "xschem/draw.py states no FIXED_CAP"
+    deck = (ROOT / "benches" / "tank.sp").read_text()
+    sides = re.findall(r"^XF\d[AB] .* cap_cmim w=([0-9.]+)u l=([0-9.]+)u", deck, re.M)
+    print(f"{len(sides)} fixed capacitors in the tank bench against {drawn.group(1)} um in the schematic")
+    assert len(sides) == 8
+    assert all(float(w) == float(drawn.group(1)) == float(l) for w, l in sides)

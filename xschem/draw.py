@@ -59,6 +59,10 @@ CORE_NF_N = 7
 CORE_WP = "55.5u"
 CORE_NF_P = 22
 CORE_TAIL_CAP = "18.7u"
+
+# Fixed capacitor across the tank: two cap_cmim of 150 fF in antiparallel,
+# so that OUTP and OUTN each see one top and one bottom plate
+FIXED_CAP = "9.95u"
 CORE_L = "0.13u"
 
 # Tail transistor, sized by hand for about 0.15 V of saturation voltage
@@ -509,13 +513,20 @@ def instance(symbol, name, x, y, pins):
         body += wire(x + px, y + py, x + ox, y + oy, net) + label(x + ox, y + oy, net, 1 if px >= 0 else 0)
     return body
 
+def fixed_caps(x, y):
+    """The tank's fixed capacitors CF1 (OUTP to OUTN) and CF2 (OUTN to OUTP), 200 apart."""
+    capacitor = ["model=cap_cmim", f"w={FIXED_CAP}", f"l={FIXED_CAP}", "m=1", "spiceprefix=X"]
+    body = part("sg13g2_pr/cap_cmim.sym", "CF1", x, y, capacitor, "OUTP", "OUTN")
+    return body + part("sg13g2_pr/cap_cmim.sym", "CF2", x + 200, y, capacitor, "OUTN", "OUTP")
+
 def core_sch(cell):
     body = sheet(cell, -390, [
         f"Core of the oscillator: NMOS pair {CORE_WN}/{CORE_L} and PMOS pair {CORE_WP}/{CORE_L} cross-coupled "
         "across the tank between OUTP and OUTN",
         f"The tail transistor {CORE_TAIL_W}/{CORE_TAIL_L} takes its gate from VBIAS, and a cap_cmim of "
         f"{CORE_TAIL_CAP} a side shunts the tail node",
-        "The tank is the coil wilo_coil and the eight-bit bank wilo_bank. The sizes are those that "
+        "The tank is the coil wilo_coil, the eight-bit bank wilo_bank and the fixed capacitors CF1 and CF2, "
+        f"{FIXED_CAP} x {FIXED_CAP} each in antiparallel. The sizes of the pairs and the tail are those that "
         "models/sizing.tcl prints",
     ])
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VBIAS")]
@@ -531,6 +542,7 @@ def core_sch(cell):
     bank = [(-100, -10 * (BANK_BITS - 1) + 20 * k, f"D{k}", 0) for k in range(BANK_BITS)]
     bank += [(100, -20, "OUTP", 1), (100, 20, "OUTN", 1), (0, -100, "VDD", 0), (0, 100, "VSS", 0)]
     body += instance("wilo_bank", "XB", 800, 500, bank)
+    body += fixed_caps(1100, 100)
     return body
 
 def gate(kind, name, x, y, inputs, output, supply="VDD"):
@@ -577,6 +589,7 @@ def osc_sch(cell):
         "code bit low",
         "The boost branch MTB conducts for the delay of the weak inverter XD1 into the MOS capacitor MC "
         "after EN rises",
+        f"The tank's fixed capacitors CF1 and CF2, {FIXED_CAP} x {FIXED_CAP} each, stand in antiparallel across OUTP and OUTN",
     ])
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("iopin", "IBIAS")]
     ports += [("ipin", f"D{k}") for k in range(BANK_BITS)]
@@ -624,6 +637,7 @@ def osc_sch(cell):
     bank = [(-100, -10 * (BANK_BITS - 1) + 20 * k, f"DG{k}", 0) for k in range(BANK_BITS)]
     bank += [(100, -20, "OUTP", 1), (100, 20, "OUTN", 1), (0, -100, "VDDB", 0), (0, 100, "VSS", 0)]
     body += instance("wilo_bank", "XB", 4900, 600, bank)
+    body += fixed_caps(5200, 100)
     return body
 
 def coded_sym(half, sides, order):

@@ -8,7 +8,8 @@ T {wilo_osc} -480 -390 0 0 0.6 0.6 {}
 T {LC oscillator: the core of wilo_osc_core with a footer MF below its tail, a start-up boost branch, an enabled bias diode and a gated bank} -480 -340 0 0 0.3 0.3 {}
 T {EN low opens the bias switch MS below the diode MB and the pass device MG to the tail gate, pulls the tail gate to VSS, turns off the footer, the boost switch and the bank's supply header MH, and holds every code bit low} -480 -310 0 0 0.3 0.3 {}
 T {The boost branch MTB conducts for the delay of the weak inverter XD1 into the MOS capacitor MC after EN rises} -480 -280 0 0 0.3 0.3 {}
-T {Written by xschem/draw.py, which is edited in place of this file} -480 -250 0 0 0.3 0.3 {}
+T {The tank's fixed capacitors CF1 and CF2, 9.95u x 9.95u each, stand in antiparallel across OUTP and OUTN} -480 -250 0 0 0.3 0.3 {}
+T {Written by xschem/draw.py, which is edited in place of this file} -480 -220 0 0 0.3 0.3 {}
 C {iopin.sym} -460 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -460 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -420 -120 0 0 {name=p3 lab=EN}
@@ -1218,3 +1219,25 @@ N 4900 500 4900 470 {lab=VDDB}
 C {lab_pin.sym} 4900 470 0 1 {name=l304 sig_type=std_logic lab=VDDB}
 N 4900 700 4900 730 {lab=VSS}
 C {lab_pin.sym} 4900 730 0 1 {name=l305 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5200 100 0 0 {name=CF1
+model=cap_cmim
+w=9.95u
+l=9.95u
+m=1
+spiceprefix=X
+}
+N 5200 70 5200 30 {lab=OUTP}
+C {lab_pin.sym} 5200 30 0 1 {name=l306 sig_type=std_logic lab=OUTP}
+N 5200 130 5200 170 {lab=OUTN}
+C {lab_pin.sym} 5200 170 0 1 {name=l307 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 5400 100 0 0 {name=CF2
+model=cap_cmim
+w=9.95u
+l=9.95u
+m=1
+spiceprefix=X
+}
+N 5400 70 5400 30 {lab=OUTN}
+C {lab_pin.sym} 5400 30 0 1 {name=l308 sig_type=std_logic lab=OUTN}
+N 5400 130 5400 170 {lab=OUTP}
+C {lab_pin.sym} 5400 170 0 1 {name=l309 sig_type=std_logic lab=OUTP}

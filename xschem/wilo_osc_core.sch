@@ -7,7 +7,7 @@ E {}
 T {wilo_osc_core} -480 -390 0 0 0.6 0.6 {}
 T {Core of the oscillator: NMOS pair 18.5u/0.13u and PMOS pair 55.5u/0.13u cross-coupled across the tank between OUTP and OUTN} -480 -340 0 0 0.3 0.3 {}
 T {The tail transistor 40u/0.5u takes its gate from VBIAS, and a cap_cmim of 18.7u a side shunts the tail node} -480 -310 0 0 0.3 0.3 {}
-T {The tank is the coil wilo_coil and the eight-bit bank wilo_bank. The sizes are those that models/sizing.tcl prints} -480 -280 0 0 0.3 0.3 {}
+T {The tank is the coil wilo_coil, the eight-bit bank wilo_bank and the fixed capacitors CF1 and CF2, 9.95u x 9.95u each in antiparallel. The sizes of the pairs and the tail are those that models/sizing.tcl prints} -480 -280 0 0 0.3 0.3 {}
 T {Written by xschem/draw.py, which is edited in place of this file} -480 -250 0 0 0.3 0.3 {}
 C {iopin.sym} -460 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -460 -160 0 0 {name=p2 lab=VSS}
@@ -145,3 +145,25 @@ N 800 400 800 370 {lab=VDD}
 C {lab_pin.sym} 800 370 0 1 {name=l36 sig_type=std_logic lab=VDD}
 N 800 600 800 630 {lab=VSS}
 C {lab_pin.sym} 800 630 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=CF1
+model=cap_cmim
+w=9.95u
+l=9.95u
+m=1
+spiceprefix=X
+}
+N 1100 70 1100 30 {lab=OUTP}
+C {lab_pin.sym} 1100 30 0 1 {name=l38 sig_type=std_logic lab=OUTP}
+N 1100 130 1100 170 {lab=OUTN}
+C {lab_pin.sym} 1100 170 0 1 {name=l39 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CF2
+model=cap_cmim
+w=9.95u
+l=9.95u
+m=1
+spiceprefix=X
+}
+N 1300 70 1300 30 {lab=OUTN}
+C {lab_pin.sym} 1300 30 0 1 {name=l40 sig_type=std_logic lab=OUTN}
+N 1300 130 1300 170 {lab=OUTP}
+C {lab_pin.sym} 1300 170 0 1 {name=l41 sig_type=std_logic lab=OUTP}
