@@ -193,13 +193,14 @@ Findings
        unit's bench, and the tuning bench with and without the load.
      - Open. The eight-bit bank wilo_bank is built from scaled cells and
        a segment cell (R18, R19), whose cell of weight 1 reaches a ratio of
-       1.73 to 1.88 (R14). With the coil's model it reaches 2.4835 GHz at
-       code 0 with room for 467.8 fF of the core, and needs 211 to 327 fF
-       more than it holds to reach 2.400 GHz at the all-ones code, which a
-       fixed capacitor of 248 to 364 fF gives (R21). Its mean step is at
-       most 1.64 fF (wilo_osc datasheet, Bank and Tank budget; rows
-       tank_room, tank_need and bank_carry). The band and step rows wait
-       for the tuning bench on the settled oscillator.
+       1.73 to 1.88 (R14). With the coil's model and the fixed capacitor of
+       R21 the tank leaves 136.6 fF for the core at code 0 and asks at most
+       55.8 fF at the all-ones code (rows tank_room and tank_need), and the
+       schematic covers the band at every corner, loaded, and at both ends
+       of the inductance tolerance. Its largest step on the schematic, 3.94
+       to 5.28 MHz, comes from the tuning bench's fresh-start windows
+       (R17), and code_step waits for the settled tuning bench (wilo_osc
+       datasheet, Tank budget and Tuning).
    * - R13 The cascode mirrors miss their ratio when fast and hot
      - mirror_ratio at ff and 85 degrees Celsius: 1.82 percent for
        wilo_mirror_s and wilo_mirror_m with VCAS held at 0.65 V.
@@ -252,11 +253,10 @@ Findings
        so the tank bench reads R_eq directly and the hand correction is
        dropped.
      - The rows tank_req, tank_room and tank_need of the tank bench.
-     - Closed for the wiring. tank_req is met with 688 ohms at the least
-       (ss, 85 degrees Celsius) and tank_room with 467.8 fF. tank_need
-       misses by 132 to 248 fF, because the fixed capacitance that the
-       wiring held must now be drawn (R21), and stays pending with its
-       figure until then.
+     - Closed. With the fixed capacitor of R21, tank_req is met with
+       563 ohms at the least (ss, 85 degrees Celsius), tank_room with
+       136.6 fF and tank_need with 55.8 fF (wilo_osc datasheet, Tank
+       budget).
    * - R16 The bank's off state creeps and switches slowly
      - band_low, band_high, code_step and code_step_mismatch, and any
        code change while the oscillator runs. Each switch node of a unit
@@ -342,11 +342,15 @@ Findings
    * - R21 A larger coil in place of the copies' wiring breaks code_step
      - code_step at the top of the band.
      - High
-     - Keep the coil and close the budget with a drawn fixed cap_cmim
-       across the tank. By the tank bench on the new bank, 248 to 364 fF
-       meets tank_room and tank_need together.
+     - Keep the coil and close the budget with a fixed cap_cmim across
+       the tank. By the tank bench on the new bank without it, 248 to
+       364 fF meets tank_room and tank_need together, and wilo_osc holds
+       two cap_cmim of 150 fF in antiparallel, CF1 and CF2.
      - tank_room, tank_need and code_step.
-     - Open, for the next step. tank_need is pending with its figure.
+     - Half closed. tank_room (136.6 fF) and tank_need (55.8 fF) are met
+       with the fixed capacitor in the tank bench, and the schematic covers
+       the band. The capacitor is not yet drawn in a layout of wilo_osc,
+       and code_step waits for the settled tuning bench.
    * - R22 A settling row at the all-ones code cannot see the creep
      - freq_settle measured at code 255, where every switch node is
        clamped.
@@ -397,14 +401,14 @@ block, and each stays on the pending list until a bench shows it.
      - The rows band_low_loaded and band_high_loaded of the tuning bench.
      - Open, pending as oscillator:spec:band_high_loaded and
        oscillator:spec:band_low_loaded. The tank bench runs code 0 with
-       50 fF on each node, and the tank leaves 145.0 fF for the core at
+       50 fF on each node, and the tank leaves 136.6 fF for the core at
        the worst corner (wilo_osc datasheet, Tank budget; row tank_room).
        The bench tuning_ends runs codes 0 and 255 with 50 fF on each tank
-       node at every corner: on the schematic code 0 stays at
-       3.528 GHz or more, and code 255 at 2.502 GHz or
-       more misses band_low_loaded as band_low is missed (wilo_osc
-       datasheet, Tuning; the sign-off run in .ci/run on a clean clone of
-       4915dac).
+       node at every corner: on the schematic with the scaled bank and the
+       fixed capacitor code 0 stays at 2.841 GHz or more and code 255 at
+       2.280 GHz or less, so both loaded rows are met on the schematic
+       (wilo_osc datasheet, Tuning; `signoff run signoff/oscillator.toml
+       --only spec,faults` on the tree of 957a695).
    * - S2 Common-mode, tail and bias noise
      - phase_noise. With 20 MHz/mA of pushing, 0.55 nA/sqrt(Hz) of tail
        noise gives 11 Hz/sqrt(Hz) of frequency noise, or -102 dBc/Hz at
@@ -442,8 +446,10 @@ block, and each stays on the pending list until a bench shows it.
        bench sets to -0.05 or +0.05 (tests/test_inductor_model.py checks
        that it moves the inductance by 5 percent in ngspice). The tank
        bench runs code 0 at +0.05 and the all-ones code at -0.05, and the
-       budget closes at both with 42.2 and 65.4 fF to spare
-       (wilo_osc datasheet, Tank budget; rows tank_room and tank_need).
+       budget closes at both with 32.6 and 23.1 fF to spare, and on the
+       schematic codes 0 and 255 cover the band at both ends with a
+       largest step of 3.23 MHz (wilo_osc datasheet, Tank budget and
+       Tuning; rows tank_room, tank_need and band_inductance_tolerance).
    * - S5 Unloaded clock output
      - clock_swing, duty_cycle and comparator_current with a real load. A
        1.08 V swing into 100 fF within a 201 ps half period needs 0.54 mA

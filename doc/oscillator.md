@@ -173,32 +173,41 @@ The row is met with 5.7 ns to spare at ss and 0 degrees Celsius. The node rises 
 
 tests/test_bank_bias.py runs the measurement on synthetic nodes: time constants of 19.5 and 20.5 ns on either side of the row, unequal nodes and cells in both orders, a node that never settles, and missing, garbled and short files. On the schematic of the cell of weight 1 at tt and 27 degrees Celsius it compares the tail with R times the node's capacitance, R taken from the shift of the settled mean under a 10 nA step with the swing applied, and the off-state Q from an AC run with omega R C_j (1 + C_j/C_p) at the quiet operating point, each within a factor of 1.5, so that a factor of 2 fails.
 
-The tables of the bank cells, the bank, the bank bias and the tank budget come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again.
+The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again.
 
 ## Tank budget
 
-The tank must reach 2.4835 GHz with code 0 at every corner, with the inductance at the high end of its tolerance and 50 fF on each tank node, and 2.400 GHz with the all-ones code at every corner, with the inductance at its low end and no load, at 0 and 85 degrees Celsius. benches/tank.sp runs the coil's model with the extracted bank at both ends of the code range, finds each resonance and the resistance across the tank there, and takes the tank's inductance and capacitance at resonance from a twin tank with 100 fF more across it. It prints the capacitance that the core may still add at code 0 (room_ff) and the capacitance that the core must add at the all-ones code (need_ff) to reach the two band edges. Its sweep runs from 1.8 to 4.5 GHz in 2.5 MHz steps, so that it also finds the resonance of a tank with no fixed capacitor.
+The tank must reach 2.4835 GHz with code 0 at every corner, with the inductance at the high end of its tolerance and 50 fF on each tank node, and 2.400 GHz with the all-ones code at every corner, with the inductance at its low end and no load, at 0 and 85 degrees Celsius. The tank is the coil, the bank and a fixed capacitor, which is two cap_cmim of 9.95 x 9.95 um (150 fF each) in antiparallel across OUTP and OUTN (CF1 and CF2 of the schematic), so that each tank node sees one top and one bottom plate. benches/tank.sp runs the coil's model with the extracted bank and the fixed capacitor at both ends of the code range, finds each resonance and the resistance across the tank there, and takes the tank's inductance and capacitance at resonance from a twin tank with 100 fF more across it. It prints the capacitance that the core may still add at code 0 (room_ff) and the capacitance that the core must add at the all-ones code (need_ff) to reach the two band edges. A negative need_ff means that the tank reaches 2.400 GHz without the core, which passes the row. The sweep runs from 1.8 to 4.5 GHz in 2.5 MHz steps.
 
 | Corner | f, code 0 (GHz) | f, all-ones (GHz) | R_eq, code 0 (ohm) | R_eq, all-ones (ohm) | room_ff | need_ff |
 |---|---|---|---|---|---|---|
-| tt, 0 C | 4.1249 | 2.8820 | 1707 | 879 | 476.8 | 270.1 |
-| tt, 85 C | 4.1196 | 2.8791 | 1574 | 754 | 475.2 | 267.6 |
-| ff, 0 C | 4.1881 | 3.0247 | 1720 | 964 | 485.0 | 326.7 |
-| ff, 85 C | 4.1833 | 3.0220 | 1599 | 827 | 483.5 | 324.3 |
-| ss, 0 C | 4.0708 | 2.7577 | 1706 | 803 | 469.6 | 213.6 |
-| ss, 85 C | 4.0649 | 2.7547 | 1559 | 688 | 467.8 | 211.1 |
+| tt, 0 C | 2.8411 | 2.3596 | 1169 | 729 | 175.9 | -30.3 |
+| tt, 85 C | 2.8372 | 2.3559 | 1028 | 615 | 173.8 | -32.9 |
+| ff, 0 C | 2.9402 | 2.4800 | 1215 | 801 | 213.8 | 55.8 |
+| ff, 85 C | 2.9366 | 2.4764 | 1077 | 676 | 211.8 | 53.1 |
+| ss, 0 C | 2.7532 | 2.2552 | 1131 | 668 | 138.9 | -116.3 |
+| ss, 85 C | 2.7492 | 2.2514 | 987 | 563 | 136.6 | -118.8 |
 
-The scaled bank holds no fixed capacitance in its wiring, where the buses of the copied units held about 210 fF, so the tank needs 211 to 327 fF more at the all-ones code, against the 78.9 fF that the row tank_need allows the core's pairs. The budget is closed by a drawn cap_cmim across the tank (design review R21): a fixed capacitor of 248 to 364 fF meets tank_need (327 - 78.9) and tank_room (467.8 - 104) together by these figures. Until wilo_osc holds it, tank_need stays pending with its figure. The bank is extracted with its wiring resistance, so R_eq needs no hand correction: at ss and 85 degrees Celsius the all-ones code gives 688 ohms, the least of every corner, against the 500 ohms of the row tank_req. A fixed capacitor lowers the frequency at which R_eq is read, so the row is run again with it.
+| Row | Limit | Worst | Margin |
+|---|---|---|---|
+| tank_room | at least 104 fF | 136.6 fF (ss, 85 C) | 32.6 fF |
+| tank_need | at most 78.9 fF | 55.8 fF (ff, 0 C) | 23.1 fF |
+| tank_req, all-ones code | at least 500 ohm | 563 ohm (ss, 85 C) | 63 ohm |
+| tank_req_code0 | at least 500 ohm | 987 ohm (ss, 85 C) | 487 ohm |
 
-tests/test_tank_bench.py runs the bank and tank benches on an ideal coil and an ideal bank of known capacitances, and requires the frequencies, resistances, inductances, capacitances, room and need to match their hand figures within 0.5 percent or 2 fF, the step from code 127 to code 128 of a bank whose D7 is 10 percent heavy to match 13.14 mean steps, and the tank bench to fail on a tank that does not resonate within its sweep.
+The scaled bank holds no fixed capacitance in its wiring, where the buses of the copied units held about 210 fF. Without the fixed capacitor the same bench gave a room of 467.8 fF and a need of 211 to 327 fF (`signoff run signoff/oscillator.toml` in `make check` on commit f26cce1), so a fixed capacitor of 248 to 364 fF meets both rows, and the kept 300 fF sits near the middle of that window. The coil stays (design review R21). The bank is extracted with its wiring resistance, so R_eq needs no hand correction, and the code-0 figure holds the loss of the bank's off-state bias. The fixed capacitor is not yet drawn in a layout of wilo_osc; its cap_cmim model holds the plates but not their wiring.
+
+tests/test_tank_bench.py runs the bank and tank benches on an ideal coil and an ideal bank of known capacitances with the deck's fixed capacitor, and requires the frequencies, resistances, inductances, capacitances, room and need to match their hand figures within 0.5 percent or 2 fF, the step from code 127 to code 128 of a bank whose D7 is 10 percent heavy to match 13.14 mean steps, the tank bench to fail on a tank that does not resonate within its sweep, and the bench's fixed capacitors to be those of the schematic.
 
 The core's sizing (section Core sizing) was made on the copied units' bank, with 0.939 pF and a Q of 48.8 at the all-ones code at ss and 85 degrees Celsius, and is not yet redone for the scaled bank and its fixed capacitor.
+
+The tank table comes from `signoff run signoff/oscillator.toml --only spec,faults` on the tree of commit 957a695 on 2026-12-25, and every CI run prints it again.
 
 ## Core sizing
 
 tcl/wilo/sizing.tcl sizes the core from the tank, and `make models` runs it through models/sizing.tcl, which writes build/models/core_sizing.txt and prints the sizes. It reads the coil's model and the bank's capacitance and Q with every bit on (0.939 pF and 48.8 at ss and 85 degrees Celsius, the Q with the wiring resistance of the section Loaded R_eq), and forms R_eq at 2.400 GHz, 85 degrees Celsius and the inductance 5 percent low, where it is least. The tail current puts the amplitude, about I_tail R_eq, at 90 percent of the largest swing, the 1.2 V supply less 0.15 V for the tail. It refuses a tank that would need more than 1.8 mA, and names the R_eq that it found.
 
-The pairs come from a table of the complementary pair per micrometre of NMOS width, with a PMOS pair three times as wide, which models/pair_table.py writes with the kit's models at tt, ss and ff and at 0, 27 and 85 degrees Celsius: the conductance and capacitance across the tank and the tail node at the balanced point for each current density, and the current of the tail transistor against its drain voltage. The NMOS pair is the narrowest on a 0.5 um grid whose loop gain at ss, at both temperatures, is at least 2.5 at the tail current and at least 1.5 at start-up. At start-up the core sits at its balanced point, where the pairs' own gate voltages leave the tail little drain voltage, so the current that flows is the root of I = I_T(V_tail(I/W)) and not the tail's reference. The pairs' capacitance is then charged to the tank, which leaves them 125 fF (the 145.0 fF of room less 20 fF of wiring) and needs 19 fF of them. The tail capacitor has an impedance of a tenth of R_eq at twice the band's centre.
+The pairs come from a table of the complementary pair per micrometre of NMOS width, with a PMOS pair three times as wide, which models/pair_table.py writes with the kit's models at tt, ss and ff and at 0, 27 and 85 degrees Celsius: the conductance and capacitance across the tank and the tail node at the balanced point for each current density, and the current of the tail transistor against its drain voltage. The NMOS pair is the narrowest on a 0.5 um grid whose loop gain at ss, at both temperatures, is at least 2.5 at the tail current and at least 1.5 at start-up. At start-up the core sits at its balanced point, where the pairs' own gate voltages leave the tail little drain voltage, so the current that flows is the root of I = I_T(V_tail(I/W)) and not the tail's reference. The pairs' capacitance is then charged to the tank, which left them 125 fF (the 145.0 fF of room of the copied units' bank less 20 fF of wiring) and needed 19 fF of them. The tail capacitor has an impedance of a tenth of R_eq at twice the band's centre.
 
 | Figure | Value |
 |---|---|
@@ -299,28 +308,29 @@ tests/test_tuning_bench.py runs the post script on sine waves of known frequency
 
 The numerical error of the trapezoidal rule reads a frequency low by about (omega h)^2/12, 0.07 % at 2.45 GHz with h = 6 ps; at 3.83 GHz the change from 5 to 6 ps moved code 0 by 1.3 MHz (tt, 27 C).
 
-On the schematic with the scaled bank and no fixed capacitor (the items ROW/schematic of `signoff run signoff/oscillator.toml --only spec` on the tree of commit c0ddd98):
+On the schematic with the scaled bank and the fixed capacitor (the items ROW/schematic of `signoff run signoff/oscillator.toml --only spec,faults` on the tree of commit 957a695):
 
-| Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest supply current (mA) | Superposition gap (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
-|---|---|---|---|---|---|---|
-| tt, 0 C | 2.6518 | 4.3320 | 1.182 | 13.2 | 2.6066 | 4.1367 |
-| tt, 85 C | 2.6542 | 4.3315 | 1.206 | 10.0 | 2.6083 | 4.1365 |
-| ff, 0 C | 2.7293 | 4.2421 | 1.167 | 9.3 | 2.6797 | 4.0565 |
-| ff, 85 C | 2.7377 | 4.2526 | 1.211 | 7.5 | 2.6874 | 4.0668 |
-| ss, 0 C | 2.5709 | 4.4034 | 1.131 | 9.9 | 2.5277 | 4.1993 |
-| ss, 85 C | 2.5683 | 4.3950 | 1.111 | 4.6 | 2.5249 | 4.1923 |
+| Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest step in the band (MHz) | Largest supply current (mA) | Superposition gap (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
+|---|---|---|---|---|---|---|---|
+| tt, 0 C | 2.2173 | 2.9561 | 4.46 | 1.349 | 6.8 | 2.1889 | 2.8933 |
+| tt, 85 C | 2.2127 | 2.9548 | 4.63 | 1.288 | 9.6 | 2.1842 | 2.8918 |
+| ff, 0 C | 2.3107 | 3.0019 | 4.02 | 1.532 | 8.2 | 2.2801 | 2.9354 |
+| ff, 85 C | 2.3096 | 3.0060 | 4.08 | 1.507 | 3.2 | 2.2784 | 2.9393 |
+| ss, 0 C | 2.1287 | 2.9073 | 3.94 | 1.099 | 9.2 | 2.1038 | 2.8473 |
+| ss, 85 C | 2.1237 | 2.9008 | 5.28 | 1.086 | 9.9 | 2.0988 | 2.8406 |
 
-The five mismatch samples at tt and 27 C give 2.6527 to 2.6535 GHz at code 255, 4.3320 to 4.3348 GHz at code 0 and 1.190 to 1.193 mA. The schematic's band lies above the band that the specification asks for, because the tank holds no fixed capacitor yet (design review R21; section Tank budget). No code falls between 2.400 and 2.4835 GHz, so step_mhz takes its value over the empty set at every corner and sample, and so does step_ltol_mhz. With the copied units' bank the same bench gave 2.5446 to 2.7036 GHz at code 255 and 3.6426 to 3.9121 GHz at code 0 (.ci/run at 4915dac). The figures are still those of the first 1.6 ns after a start (design review R17).
+The five mismatch samples at tt and 27 C give 2.2155 to 2.2169 GHz at code 255, 2.9548 to 2.9568 GHz at code 0, steps of 4.29 to 4.55 MHz and 1.311 to 1.348 mA. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.40 to 3.23 MHz. The largest step in the band, 3.94 to 5.28 MHz, comes from single bits held 1.6 ns from a fresh start and superposed, whose superposition misses the measured multi-bit codes by up to 9.9 MHz, so it measures the bench's window more than the bank (design review R17). The extracted bank's carries are 0.92 to 0.97 mean steps (section Bank), and its mean step of at most 1.64 fF is about 2.9 MHz at the top of the band. With the copied units' bank the same bench gave 2.5446 to 2.7036 GHz at code 255 and 3.6426 to 3.9121 GHz at code 0 (.ci/run at 4915dac), and with the scaled bank before the fixed capacitor 2.57 to 2.74 and 4.24 to 4.40 GHz (commit c0ddd98).
 
 | Row | Limit | Schematic, worst over corners and samples | Margin |
 |---|---|---|---|
-| band_high | at least 2.4835 GHz | 4.2421 GHz (ff, 0 C) | 1.759 GHz |
-| core_current | at most 2.0 mA | 1.211 mA (ff, 85 C) | 0.789 mA |
-| band_high_loaded | at least 2.4835 GHz | 4.0565 GHz (ff, 0 C) | 1.573 GHz |
-| band_low | at most 2.400 GHz | 2.7377 GHz (ff, 85 C) | missed by 0.338 GHz |
-| band_low_loaded | at most 2.400 GHz | 2.6874 GHz (ff, 85 C) | missed by 0.287 GHz |
-| code_step, code_step_mismatch | at most 4.0 MHz | 1e6 MHz: no code in the band | missed |
-| band_inductance_tolerance | at most 4.0 MHz | 1e6 MHz: the band is not covered | missed |
+| band_low | at most 2.400 GHz | 2.3107 GHz (ff, 0 C) | 0.089 GHz |
+| band_high | at least 2.4835 GHz | 2.9008 GHz (ss, 85 C) | 0.417 GHz |
+| band_low_loaded | at most 2.400 GHz | 2.2801 GHz (ff, 0 C) | 0.120 GHz |
+| band_high_loaded | at least 2.4835 GHz | 2.8406 GHz (ss, 85 C) | 0.357 GHz |
+| band_inductance_tolerance | at most 4.0 MHz | 3.23 MHz (ss, 85 C) | 0.77 MHz |
+| core_current | at most 2.0 mA | 1.532 mA (ff, 0 C) | 0.468 mA |
+| code_step | at most 4.0 MHz | 5.28 MHz (ss, 85 C) | missed by 1.28 MHz |
+| code_step_mismatch | at most 4.0 MHz | 4.55 MHz (sample 3) | missed by 0.55 MHz |
 
 Every row stays pending until the extracted oscillator meets it.
 
@@ -336,11 +346,11 @@ On the schematic (startup/schematic of the same run):
 
 | Corner | 0 C: t80 (ns) | 0 C: final swing (V) | 85 C: t80 (ns) | 85 C: final swing (V) |
 |---|---|---|---|---|
-| tt | 6.1 | 1.176 | 6.0 | 1.114 |
-| ff | 3.8 | 1.215 | 3.8 | 1.154 |
-| ss | 12.4 | 1.122 | 10.9 | 1.055 |
+| tt | 8.4 | 1.132 | 8.0 | 1.052 |
+| ff | 4.8 | 1.176 | 5.0 | 1.101 |
+| ss | 18.8 | 1.067 | 17.0 | 0.975 |
 
-The worst case, 12.4 ns at ss and 0 C, meets the row's 300 ns with 288 ns to spare; the row stays pending until the extracted oscillator meets it. The power-down current of the same run is at most 0.406 uA (ff, 85 C) against 1.0 uA. With the copied units' bank the start-up took up to 20.8 ns (.ci/run at 4915dac).
+The worst case, 18.8 ns at ss and 0 C, meets the row's 300 ns with 281 ns to spare; the row stays pending until the extracted oscillator meets it. The power-down current of the same run is at most 0.406 uA (ff, 85 C) against 1.0 uA. With the copied units' bank the start-up took up to 20.8 ns (.ci/run at 4915dac).
 
 ## Faults of the block
 
@@ -350,6 +360,6 @@ Each fault is a patch in tests/faults that the sign-off applies to a copy of the
 |---|---|---|---|
 | ungated_bias | MS and MG take their gates from VDD and MPD from VSS, so EN no longer turns the bias mirror off | powerdown | caught: the schematic draws 1452 to 1502 uA with EN low |
 | open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. The sign-off reports that band_high fails without the fault too, because the row waits for a layout; and on the schematic the core oscillates faster with the gate open, code 0 at 3.845 to 4.086 GHz against 3.643 to 3.912 GHz without the fault, so band_high/schematic would pass under it as well |
-| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because no code of the schematic lies in the band. The patched bank passes LVS against its patched schematic (a run of `signoff run signoff/oscillator.toml --only lvs` on a patched copy) |
+| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the schematic's fresh-start steps miss the row. On the schematic at tt the fault raises the step to 5.08 to 5.16 MHz from 4.29 to 4.63 MHz, over both temperatures and the five samples (`signoff sim signoff/oscillator.toml tuning --schematic --corner tt` on a patched copy of commit 957a695), so the settled tuning bench must bring the step without the fault below 4.0 MHz before the row can catch it. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on the same copy) |
 
-The figures of the two tuning faults come from their runs in the same sign-off run (.ci/run on a clean clone of commit 4915dac). tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Both faults run in every sign-off, and both stay on the pending list with their reasons.
+The figures of open_cross_gate come from its run in the sign-off of .ci/run on a clean clone of commit 4915dac, with the copied units' bank. tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Both faults run in every sign-off, and both stay on the pending list with their reasons.

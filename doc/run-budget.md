@@ -38,6 +38,8 @@ A transient's cost grows with the MOS devices of its netlist, and the sign-off's
 
 studies/core/osc_cost.py takes the processor time of a 30 ns run less that of a 10 ns run, each from the EN edge at tt and 27 degrees Celsius on one thread, so that the operating point and the set-up drop out, and counts the devices through every level of the netlist. It is a benchmark, run by hand, and not a timed test. The extracted oscillator will add the wiring's resistors and capacitors and one device for each finger of the pairs, the tail and the footer, so its nanosecond will cost more than the schematic's.
 
+With the scaled bank, .ci/run on a clean clone of commit c0ddd98, pinned to two cores (`taskset -c 0,1`) with an empty HOME, took 15 min 9 s, against 47 min 47 s at 4915dac with the copied units. pytest took 64 s for 341 tests, the oscillator's spec stage 735 s and its faults 70 s, and the primitives' spec stage 370 s, the two configurations side by side. The oscillator's benches are those of the section below in the same form (one transient per code, 1.6 ns each), now at a twenty-seventh of the cost, with the bank bias bench added: a transient of 120 ns of the extracted bank at six corners and temperatures, about 100 s each on one core.
+
 ## Measured for the oscillator's schematic
 
 The oscillator's rows run on the schematic of wilo_osc, with the 311 units of its bank, until its layout exists. The times below come from .ci/run on a clean clone of commit 4915dac, with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME; `make signoff` runs the two configurations side by side, so the primitives' sign-off (14:14 to 14:18 in that run) shared the cores with the oscillator's spec stage. Each time is from a run's deck to its log, summed over the runs of a bench; the runs of one stage overlap, so a stage's wall time is about half its sum.
