@@ -276,7 +276,10 @@ Findings
        bank, and the settling row freq_settle (R22) once it is built.
      - Closed for the bank. The switch nodes of D0 and of the segment
        settle with a time constant of at most 14.3 ns at every corner
-       against 20 ns (wilo_osc datasheet, Bank bias). The oscillator's
+       against 20 ns (wilo_osc datasheet, Bank bias). On the schematic at
+       tt, code 0 held moves by 0.1 MHz from 100 to 140 ns, and code 255
+       switched to code 0 runs within 0.2 MHz of code 0 held from 36 ns
+       after the switch (studies/core/code_switch.md). The oscillator's
        settling row is R22's.
    * - R17 The tuning bench reads the oscillator before it settles
      - band_low, band_high, code_step and their loaded and tolerance

@@ -16,9 +16,9 @@ import tempfile
 
 import corelib
 
-STOP_NS = 60
+STOP_NS = 150
 SWITCH_NS = 4
-TIMES_NS = (1, 2, 5, 10, 20, 30, 45, 58)
+TIMES_NS = (1, 2, 5, 10, 20, 40, 70, 100, 140)
 REFERENCE_MA = 1.525
 CASES = {"code 0 held": "0", "code 255 held": "1.2", "code 255 to 0": f"pwl(0 1.2 {SWITCH_NS}n 1.2 {SWITCH_NS + 0.1}n 0)"}
 

@@ -205,7 +205,7 @@ The tank table comes from `signoff run signoff/oscillator.toml --only spec,fault
 
 ## Core sizing
 
-tcl/wilo/sizing.tcl sizes the core from the tank, and `make models` runs it through models/sizing.tcl, which writes build/models/core_sizing.txt and prints the sizes. It reads the coil's model and the bank's capacitance and Q with every bit on (0.939 pF and 48.8 at ss and 85 degrees Celsius, the Q with the wiring resistance of the section Loaded R_eq), and forms R_eq at 2.400 GHz, 85 degrees Celsius and the inductance 5 percent low, where it is least. The tail current puts the amplitude, about I_tail R_eq, at 90 percent of the largest swing, the 1.2 V supply less 0.15 V for the tail. It refuses a tank that would need more than 1.8 mA, and names the R_eq that it found.
+tcl/wilo/sizing.tcl sizes the core from the tank, and `make models` runs it through models/sizing.tcl, which writes build/models/core_sizing.txt and prints the sizes. It reads the coil's model and the bank's capacitance and Q with every bit on (0.939 pF and 48.8 at ss and 85 degrees Celsius, the copied units' bank with its wiring resistance added by hand), and forms R_eq at 2.400 GHz, 85 degrees Celsius and the inductance 5 percent low, where it is least. The tail current puts the amplitude, about I_tail R_eq, at 90 percent of the largest swing, the 1.2 V supply less 0.15 V for the tail. It refuses a tank that would need more than 1.8 mA, and names the R_eq that it found.
 
 The pairs come from a table of the complementary pair per micrometre of NMOS width, with a PMOS pair three times as wide, which models/pair_table.py writes with the kit's models at tt, ss and ff and at 0, 27 and 85 degrees Celsius: the conductance and capacitance across the tank and the tail node at the balanced point for each current density, and the current of the tail transistor against its drain voltage. The NMOS pair is the narrowest on a 0.5 um grid whose loop gain at ss, at both temperatures, is at least 2.5 at the tail current and at least 1.5 at start-up. At start-up the core sits at its balanced point, where the pairs' own gate voltages leave the tail little drain voltage, so the current that flows is the root of I = I_T(V_tail(I/W)) and not the tail's reference. The pairs' capacitance is then charged to the tank, which left them 125 fF (the 145.0 fF of room of the copied units' bank less 20 fF of wiring) and needed 19 fF of them. The tail capacitor has an impedance of a tenth of R_eq at twice the band's centre.
 
@@ -295,12 +295,12 @@ studies/core/block_startup.py previews start-up at schematic level, with the lum
 
 ## Tuning
 
-benches/tuning.sp and benches/tuning_ends.sp are written by benches/tuning_plan.py, and benches/tuning_post.py measures what they write with benches/oscmeasure.py. Both hold EN high from the start, so that the boost stays off, drive IBIAS from the platform's pmos mirror of 1.525 mA, and start the oscillation with a current pulse of 2 mA for 0.11 ns across the tank (about 0.4 V). Each code runs as its own transient from the operating point, for 1.6 ns with a time step of at most 6 ps, and the frequency, swing and supply current are taken over the whole periods from 0.6 to 1.6 ns: the mean of the rising and the falling zero crossings' counts of periods over their spans.
+Every bench of the block runs from a supply of 1.2 V, the VDD of every corner of the specification, with IBIAS from the platform's mirror on a 1.2 V supply of its own. benches/tuning.sp and benches/tuning_ends.sp are written by benches/tuning_plan.py, and benches/tuning_post.py measures what they write with benches/oscmeasure.py. Both hold EN high from the start, so that the boost stays off, drive IBIAS from the platform's pmos mirror of 1.525 mA, and start the oscillation with a current pulse of 2 mA for 0.11 ns across the tank (about 0.4 V). Each code runs as its own transient from the operating point, for 1.6 ns with a time step of at most 6 ps, and the frequency, swing and supply current are taken over the whole periods from 0.6 to 1.6 ns: the mean of the rising and the falling zero crossings' counts of periods over their spans.
 
 - tuning runs code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7 (13 codes). It prints f_low_ghz and f_high_ghz (the lowest and highest frequency of the codes run), idd_ma (the largest mean current into VDD; the reference into IBIAS is the platform's) and step_mhz. The step is taken over every pair of adjacent codes whose two frequencies span part of the band from 2.400 to 2.4835 GHz: the single bits' weights superpose in 1/f^2 to give every code, and a pair whose codes were both run, such as a carry, uses the frequencies measured. superposition_mhz is the largest gap between a measured multi-bit code and its superposed frequency.
 - tuning_ends runs codes 0 and 255 with 50 fF on each tank node (f_low_loaded_ghz and f_high_loaded_ghz) and unloaded with the coil's inductance 5 % high and 5 % low. Where codes 0 and 255 at an end of the tolerance cover the band, step_ltol_mhz is the largest step of a bank of exact binary weights between them; otherwise it takes its value over the empty set. The carries' own errors at those ends are not measured; code_step measures them at the nominal inductance.
 
-A code is not stepped within a running oscillator, because the bank's off state switches and settles slowly (design review R16; studies/core/code_switch.md): after code 255 switched to code 0 at tt and 27 C, the schematic runs at 3.248 GHz 6 ns after the switch and 3.908 GHz 54 ns after it, against 4.017 GHz for code 0 held as long. Holding each code from the operating point measures the oscillator as duty-cycled use starts it, with the code set while EN is low. The frequency still creeps while the oscillator runs (code 0 held: 3.842 GHz at 2 ns, 4.017 GHz at 58 ns), so every tuning figure is that of the first 1.6 ns after a start.
+The bench still holds each code from the operating point, as it did for the copied units' bank, whose off state crept for more than 140 ns (design review R16). With the scaled bank and its two-way bias the oscillator settles: on the schematic at tt and 27 C, code 0 held runs at 2.9478 GHz 1 ns after the start, 2.9588 GHz at 40 ns, 2.9609 GHz at 100 ns and 2.9610 GHz at 140 ns, and code 255 switched to code 0 at 4 ns runs within 0.2 MHz of code 0 held from 40 ns on (studies/core/code_switch.md, `CORES=3 python3 code_switch.py --report code_switch.md` in studies/core on the tree of commit 57a678b). The figures of the bench are therefore those of the first 1.6 ns after a start, about 13 MHz below the settled frequency at code 0, and the settled tuning bench that steps its codes within one run (design review R17) replaces it.
 
 A run in which the first code does not oscillate (a swing under 1 V peak to peak from 0.8 to 1.2 ns) ends there, and each figure takes its value over the empty set, so that every row fails (design review R5): f_low_ghz 1e3, f_high_ghz 0, step_mhz 1e6 and idd_ma 1e3. A code whose window holds less than one whole period each way or a swing under 0.1 V counts as dead.
 

@@ -1,18 +1,19 @@
 # Code switch and frequency creep
 
 Written by studies/core/code_switch.py, which is edited in place of this file. The schematic of
-wilo_osc, with all 311 units of its bank, runs at tt and 27 C with EN high, IBIAS from a pmos
+wilo_osc, with every cell of its bank, runs at tt and 27 C with EN high, IBIAS from a pmos
 mirror of 1.525 mA and a kick on the tank: code 0 held, code 255 held, and code 255
 switched to code 0 at 4 ns. Each frequency is that of the first whole period after the
-time given; node A is the mean over the next 0.5 ns of the switch node of the bit-7 unit XU7_1.
+time given; node A is the mean over the next 0.5 ns of the switch node of the segment XS7_1 of D7.
 
 | Time (ns) | code 0 held: f (GHz) | code 255 held: f (GHz) | code 255 to 0: f (GHz) | code 255 to 0: node A (V) |
 |---|---|---|---|---|
-| 1 | 3.8267 | 2.6036 | 2.6036 | 0.008 |
-| 2 | 3.8422 | 2.6080 | 2.6080 | -0.001 |
-| 5 | 3.8660 | 2.6084 | 2.6820 | -0.019 |
-| 10 | 3.8945 | 2.6088 | 3.2478 | 0.010 |
-| 20 | 3.9374 | 2.6097 | 3.3868 | 0.871 |
-| 30 | 3.9675 | 2.6106 | 3.6878 | 1.049 |
-| 45 | 3.9978 | 2.6118 | 3.8444 | 1.111 |
-| 58 | 4.0165 | 2.6126 | 3.9082 | 1.179 |
+| 1 | 2.9478 | 2.2030 | 2.2030 | 0.004 |
+| 2 | 2.9502 | 2.2061 | 2.2061 | -0.001 |
+| 5 | 2.9533 | 2.2066 | 2.5206 | -0.031 |
+| 10 | 2.9557 | 2.2069 | 2.9831 | 0.340 |
+| 20 | 2.9572 | 2.2075 | 2.9713 | 0.794 |
+| 40 | 2.9588 | 2.2088 | 2.9590 | 1.107 |
+| 70 | 2.9603 | 2.2102 | 2.9602 | 0.994 |
+| 100 | 2.9609 | 2.2108 | 2.9608 | 0.939 |
+| 140 | 2.9610 | 2.2109 | 2.9610 | 1.128 |
