@@ -5,11 +5,10 @@ The decks and the post script take the plan from here. Run
 tests/test_tuning_bench.py fails while a committed deck differs.
 
 Each code runs as its own transient from the operating point with the code
-held, a kick on the tank, and a window whose last part is measured. A code
-is not stepped within a running oscillator, because a bank unit that turns
-off keeps most of its on-state capacitance for about 10 ns and then creeps
-for more than 60 ns (studies/core/code_switch.md); in duty-cycled use the
-code is set while EN is low.
+held, a kick on the tank, and a window whose last part is measured, so each
+figure is that of the first 1.6 ns after a start and not of the settled
+oscillator, which runs about 13 MHz higher at code 0 at tt
+(studies/core/code_switch.md).
 """
 
 import pathlib
