@@ -3,8 +3,9 @@
 Every figure that finds nothing to measure takes its value over an empty
 set, so that its row fails (design review R5): the lowest frequency of no
 code is 1e3 GHz, the highest 0, the largest step 1e6 MHz, the supply current
-of no steady oscillation 1e3 mA and the start-up time of an oscillator that
-never settles 1e6 ns.
+of no steady oscillation 1e3 mA, the start-up time of an oscillator that
+never settles 1e6 ns, and the drift and the settling error of a run with a
+dead or missing window 1e6 MHz.
 """
 
 import math
@@ -13,20 +14,30 @@ from wrdata import BenchError, read_table, take
 
 BAND_GHZ = (2.400, 2.4835)
 BITS = 8
-EMPTY = {"f_low_ghz": 1e3, "f_high_ghz": 0.0, "step_mhz": 1e6, "idd_ma": 1e3, "t80_ns": 1e6}
+EMPTY = {"f_low_ghz": 1e3, "f_high_ghz": 0.0, "step_mhz": 1e6, "idd_ma": 1e3, "t80_ns": 1e6,
+         "drift_mhz": 1e6, "settle_error_mhz": 1e6}
 LEAST_PERIODS = 1
 LEAST_AMPLITUDE_V = 0.1
 
 
-def read_wave(path, names):
-    """Columns of a wrdata table with a row of names and one time scale, as lists of floats, by name."""
+def read_wave(path, names, repeats=False):
+    """Columns of a wrdata table with a row of names and one time scale, as lists of floats, by name.
+
+    With repeats, a point at the same time as the one before it, as the
+    digital parts of a sequenced run write while their events settle, takes
+    the place of that one; otherwise every time must rise.
+    """
     table = read_table(path, "waveform")
     if len(table) < 10:
         raise BenchError(f"{path} holds {len(table)} points, too few to measure")
     columns = {name: [] for name in names}
     for row in table:
-        for name, value in zip(names, take(row, names, path)):
-            columns[name].append(float(value))
+        values = [float(value) for value in take(row, names, path)]
+        if repeats and columns[names[0]] and values[0] == columns[names[0]][-1]:
+            for name in names:
+                columns[name].pop()
+        for name, value in zip(names, values):
+            columns[name].append(value)
     times = columns[names[0]]
     if any(b <= a for a, b in zip(times, times[1:])):
         raise BenchError(f"{path}: the time column does not rise at every point")
@@ -201,3 +212,172 @@ def startup_time(times, differential, enable, start, chunk, least_chunks, settle
         if t >= edge and abs(v) >= 0.8 * final:
             return (t - edge) * 1e9, final
     raise BenchError("the final swing is never reached after the edge, which cannot be")
+
+
+def holds(times, code, done, plan, shortest=0.2e-9):
+    """The holds of a sequenced run: (code, start, end) for each code of plan that the run finished.
+
+    code is the code that the bench drove at each point, and done its last
+    state's flag, from 0 to 1. A hold runs from the point where the driven
+    code first reads its value to the point where the next code first reads
+    its own, or for the last code of the plan to the point where done rises;
+    stretches shorter than shortest are the drivers' edges and are skipped.
+    The codes must follow the plan in its order; a run that stops early has
+    finished only a prefix of it, and the rest is missing from the list.
+    """
+    if not plan:
+        raise BenchError("the plan holds no code")
+    if not (len(times) == len(code) == len(done)):
+        raise BenchError("the columns of the run are of unequal length")
+    runs = []
+    for t, value in zip(times, code):
+        level = round(value)
+        if abs(value - level) > 0.25 or not 0 <= level < 1 << BITS:
+            continue
+        if runs and runs[-1][0] == level and runs[-1][2] == "open":
+            runs[-1][1][1] = t
+        else:
+            if runs:
+                runs[-1][2] = "closed"
+            runs.append([level, [t, t], "open"])
+    steady = []
+    for level, (start, end), _ in runs:
+        if end - start < shortest:
+            continue
+        if steady and steady[-1][0] == level:
+            steady[-1][2] = end
+        else:
+            steady.append([level, start, end])
+    if len(steady) > len(plan) or [s[0] for s in steady] != list(plan[:len(steady)]):
+        raise BenchError(f"the run drove the codes {[s[0] for s in steady]}, which do not follow the plan {list(plan)}")
+    finished = []
+    for index, (level, start, _) in enumerate(steady):
+        if index + 1 < len(steady):
+            finished.append((level, start, steady[index + 1][1]))
+            continue
+        rises = [t for t, a, b in zip(times[1:], done, done[1:]) if a < 0.5 <= b and t > start]
+        if index + 1 == len(plan) and rises:
+            finished.append((level, start, rises[0]))
+    return finished
+
+
+def trapezoid(frequency, step):
+    """The frequency of a linear oscillator whose trapezoidal solution at a fixed step in s runs at frequency.
+
+    The trapezoidal rule turns a phase of omega h a step into 2 atan(omega h / 2),
+    so a run reads low by about (omega h)^2 / 12; this undoes it. A step of
+    0 leaves the frequency as it is.
+    """
+    if step < 0 or frequency < 0:
+        raise BenchError(f"a frequency of {frequency} Hz at a step of {step} s cannot be corrected")
+    if step == 0:
+        return frequency
+    half = math.pi * frequency * step
+    if half >= math.pi / 2:
+        raise BenchError(f"a step of {step} s is too long for {frequency} Hz")
+    return math.tan(half) / half * frequency
+
+
+def effective_step(times, start, stop):
+    """The step whose square is the time-weighted mean square of the solver's steps from start to stop, in s.
+
+    A trapezoidal step of h loses a phase of about (omega h)^3 / 12, so a
+    window of steps h_i reads low by omega^2 sum(h_i^3) / (12 sum(h_i)), which
+    is the loss of a fixed step of this size. The sequencer's events cut the
+    solver's step near each clock edge, so the step is read from the run.
+    """
+    steps = [b - a for a, b in zip(times, times[1:]) if a >= start and b <= stop]
+    if not steps or sum(steps) <= 0:
+        raise BenchError(f"no solver step lies between {start} s and {stop} s")
+    return (sum(h ** 3 for h in steps) / sum(steps)) ** 0.5
+
+
+def settled_window(times, differential, supply, start, end, periods):
+    """Frequency, drift, amplitude and current of the last whole periods of a hold from start to before end in s.
+
+    The last window is the last `periods` whole periods before end, counted
+    between rising zero crossings and again between falling ones, and its
+    frequency is the mean of the two counts over their spans; the drift in
+    MHz is its frequency less that of the `periods` periods before it.
+    Both frequencies are corrected for the trapezoidal rule at the
+    effective step of their own window (trapezoid). Returns None for a hold with fewer than
+    2 periods + 1 crossings either way or a differential amplitude under
+    LEAST_AMPLITUDE_V in its last window. The supply is the current into
+    the block's VDD pin.
+    """
+    if periods < 1:
+        raise BenchError(f"a window of {periods} periods is empty")
+    if not start < end:
+        raise BenchError(f"a hold from {start} s to {end} s is empty")
+    inside = [i for i, t in enumerate(times) if start <= t < end]
+    if len(inside) < 2:
+        return None
+    span_t = [times[i] for i in inside]
+    span_v = [differential[i] for i in inside]
+    up = rising(span_t, span_v)
+    down = rising(span_t, [-v for v in span_v])
+    if min(len(up), len(down)) < 2 * periods + 1:
+        return None
+
+    def frequency(crossings, back):
+        last = len(crossings) - 1 - back * periods
+        return periods / (crossings[last] - crossings[last - periods])
+
+    def corrected(back):
+        last = len(up) - 1 - back * periods
+        step = effective_step(span_t, up[last - periods], up[last])
+        return trapezoid((frequency(up, back) + frequency(down, back)) / 2, step)
+
+    f_last, f_before = corrected(0), corrected(1)
+    begin, finish = up[-1 - periods], up[-1]
+    window_points = [i for i in inside if begin <= times[i] <= finish]
+    swing = [differential[i] for i in window_points]
+    amplitude = (max(swing) - min(swing)) / 2
+    if amplitude < LEAST_AMPLITUDE_V:
+        return None
+    area = sum((supply[a] + supply[b]) / 2 * (times[b] - times[a]) for a, b in zip(window_points, window_points[1:]))
+    return {"f_ghz": f_last / 1e9,
+            "drift_mhz": (f_last - f_before) / 1e6,
+            "amplitude_v": amplitude,
+            "idd_ma": area / (times[window_points[-1]] - times[window_points[0]]) * 1e3}
+
+
+def largest_drift(windows):
+    """The largest drift in MHz, either sense, over every hold's window; a dead hold or none takes the empty set's value."""
+    if not windows or any(w is None for w in windows):
+        return EMPTY["drift_mhz"]
+    return max(abs(w["drift_mhz"]) for w in windows)
+
+
+def settle_error(times, differential, edge, after, window, final):
+    """Largest distance in MHz of a window's frequency from the mean over the run's last final periods.
+
+    The windows of `window` whole periods between rising zero crossings are
+    counted back from the run's last rising crossing, and each that starts
+    `after` seconds or more after the edge at `edge` is judged. Returns the
+    distance and the settled frequency in GHz; a run with fewer rising
+    crossings than the final periods need, or with a window under the
+    judged span that holds no whole period, takes the empty set's value.
+    Every frequency is corrected for the trapezoidal rule at the effective
+    step of its own window.
+    """
+    if window < 1 or final < 1:
+        raise BenchError(f"windows of {window} and {final} periods cannot be measured")
+    if not times[0] <= edge + after < times[-1]:
+        raise BenchError(f"the judged span from {(edge + after) * 1e9:g} ns lies outside the run")
+    up = rising(times, differential)
+    if len(up) < final + 1 or up[0] > edge + after:
+        return EMPTY["settle_error_mhz"], 0.0
+    settled = trapezoid(final / (up[-1] - up[-1 - final]), effective_step(times, up[-1 - final], up[-1]))
+    worst = 0.0
+    last = len(up) - 1
+    while last - window >= 0 and up[last - window] >= edge + after:
+        f = trapezoid(window / (up[last] - up[last - window]), effective_step(times, up[last - window], up[last]))
+        worst = max(worst, abs(f - settled) / 1e6)
+        last -= window
+    if last == len(up) - 1:
+        return EMPTY["settle_error_mhz"], settled / 1e9
+    # the judged span must reach back to its start: a gap with no crossing before the first window counted fails
+    if up[last] - (edge + after) > 2 * window / settled:
+        return EMPTY["settle_error_mhz"], settled / 1e9
+    return worst, settled / 1e9

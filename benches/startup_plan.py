@@ -13,6 +13,8 @@ same chunks again and takes the time to 80 % of the last one's swing.
 import pathlib
 import sys
 
+import blockdeck
+
 CODE = 255
 EDGE_NS = 1.0
 CHUNK_NS = 2.0
@@ -20,10 +22,6 @@ MOST_CHUNKS = 30
 LEAST_CHUNKS = 3
 SETTLED = 0.02
 STEP_PS = 6
-REFERENCE_MA = 1.525
-# A differential charge on the tank at the edge, in place of the thermal noise that starts a real
-# oscillator: 50 nA for 0.11 ns, about 10 uV across the tank, a tenth of its kT/C noise
-KICK_NA = 50
 
 
 def deck():
@@ -38,14 +36,7 @@ def deck():
         "* The platform's reference, a pmos mirror from its own supply, drives IBIAS. A charge of about a",
         "* tenth of the tank's kT/C noise starts the oscillation, which the symmetric schematic would",
         "* otherwise leave to the solver's rounding.",
-        f"XOSC vdd 0 en ibias {bits} outp outn wilo_osc",
-        "VDD vdd 0 {vdd}",
-        "VDDP vddp 0 {vdd}",
-        f"VEN en 0 pwl(0 0 {EDGE_NS:g}n 0 {EDGE_NS + 0.1:g}n {{vdd}})",
-        f"IKICK outn outp pulse(0 {KICK_NA}n {EDGE_NS + 0.1:g}n 10p 10p 100p 1)",
-        f"IREF rg 0 {REFERENCE_MA}m",
-        "XRD rg rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
-        "XRM ibias rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
+        *blockdeck.enabled_block(bits, EDGE_NS),
         "",
         ".control",
         "set num_threads=1",

@@ -1,209 +1,49 @@
-WILO tuning: frequency, code step, band and supply current over a fixed list of codes
+WILO tuning: frequency, code step, band, supply current and drift over a fixed list of codes
 
 * Written by benches/tuning_plan.py, which is edited in place of this file.
-* Codes 0 1 2 4 8 16 31 32 63 64 127 128 255.
-* Each code is held from the operating point for 1.6 ns, of which the last 1 ns are
-* measured. EN is high from the start, so the boost stays off, and a current pulse
-* across the tank starts the oscillation. The platform's reference, a pmos mirror
-* from its own supply, drives IBIAS.
-XOSC vdd 0 vdd ibias d0 d1 d2 d3 d4 d5 d6 d7 outp outn wilo_osc
+* Codes 0 1 2 4 8 16 31 32 63 64 127 128 255, in one run from EN.
+* EN rises at 1 ns from a powered-down operating point. A comparator on the tank clocks a
+* divider by 16, whose clock steps a state machine through tuning.states: the first code
+* holds 256 periods, each later one 144, and the run stops at the last state.
+* The platform's reference, a pmos mirror from its own supply, drives IBIAS.
+XOSC vdd 0 en ibias d0 d1 d2 d3 d4 d5 d6 d7 outp outn wilo_osc
 VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
+VEN en 0 pwl(0 0 1n 0 1.1n {vdd})
+IKICK outn outp pulse(0 50n 1.1n 10p 10p 100p 1)
 IREF rg 0 1.525m
 XRD rg rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1
 XRM ibias rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1
-VD0 d0 0 0
-VD1 d1 0 0
-VD2 d2 0 0
-VD3 d3 0 0
-VD4 d4 0 0
-VD5 d5 0 0
-VD6 d6 0 0
-VD7 d7 0 0
-IKICK outn outp pulse(0 2m 10p 10p 10p 100p 1)
+* The sequencer
+ACMP [%vd(outp outn)] [tick] comparator
+.model comparator adc_bridge(in_low=-0.05 in_high=0.05)
+ADIV tick clock divider
+.model divider d_fdiv(div_factor=16)
+ASEQ [high] clock low [q0 q1 q2 q3 q4 q5 q6 q7 qdone] sequencer
+.model sequencer d_state(state_file="$ROOT/benches/tuning.states" reset_state=0)
+AHIGH high tie_high
+.model tie_high d_pullup
+ALOW low tie_low
+.model tie_low d_pulldown
+ADRV [q0 q1 q2 q3 q4 q5 q6 q7] [d0 d1 d2 d3 d4 d5 d6 d7] driver
+.model driver dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+AFLAG [qdone] [done] flag
+.model flag dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vdd)
 
-* nominal, code 0
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_0.txt v(outp) v(outn) i(vdd)
-* A dead first run ends the bench, and every figure takes its value over an empty set
-let vd = v(outp) - v(outn)
-meas tran swing pp vd from=0.8n to=1.2n
-if swing <= 1
-  let dead = 1
-  wrdata dead.txt dead
-  quit
-end
+* nominal: codes 0 1 2 4 8 16 31 32 63 64 127 128 255
+reset
+save v(outp) v(outn) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
+stop when v(done) > 0.5
+tran 12.5p 1112.11n 0 12.5p
+let code = (1*v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7))/v(vdd)
+wrdata nominal.txt v(outp) v(outn) i(vdd) code v(done)
 destroy all
-
-* nominal, code 1
-alter vd0 dc=1.2
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_1.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 2
-alter vd0 dc=0
-alter vd1 dc=1.2
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_2.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 4
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=1.2
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_4.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 8
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=1.2
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_8.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 16
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=1.2
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_16.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 31
-alter vd0 dc=1.2
-alter vd1 dc=1.2
-alter vd2 dc=1.2
-alter vd3 dc=1.2
-alter vd4 dc=1.2
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_31.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 32
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=1.2
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_32.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 63
-alter vd0 dc=1.2
-alter vd1 dc=1.2
-alter vd2 dc=1.2
-alter vd3 dc=1.2
-alter vd4 dc=1.2
-alter vd5 dc=1.2
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_63.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 64
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=1.2
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_64.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 127
-alter vd0 dc=1.2
-alter vd1 dc=1.2
-alter vd2 dc=1.2
-alter vd3 dc=1.2
-alter vd4 dc=1.2
-alter vd5 dc=1.2
-alter vd6 dc=1.2
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata nominal_127.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 128
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=1.2
-tran 6p 1.6n 0 6p
-wrdata nominal_128.txt v(outp) v(outn) i(vdd)
-destroy all
-
-* nominal, code 255
-alter vd0 dc=1.2
-alter vd1 dc=1.2
-alter vd2 dc=1.2
-alter vd3 dc=1.2
-alter vd4 dc=1.2
-alter vd5 dc=1.2
-alter vd6 dc=1.2
-alter vd7 dc=1.2
-tran 6p 1.6n 0 6p
-wrdata nominal_255.txt v(outp) v(outn) i(vdd)
-destroy all
+delete all
 .endc
 
 .end

@@ -1,130 +1,80 @@
 WILO tuning at both ends of the code range, loaded and at both ends of the inductance tolerance
 
 * Written by benches/tuning_plan.py, which is edited in place of this file.
-* Codes 0 and 255 with 50 fF on each tank node, then unloaded with the
-* coil's inductance 5 % high and 5 % low.
-* Each code is held from the operating point for 1.6 ns, of which the last 1 ns are
-* measured. EN is high from the start, so the boost stays off, and a current pulse
-* across the tank starts the oscillation. The platform's reference, a pmos mirror
-* from its own supply, drives IBIAS.
-XOSC vdd 0 vdd ibias d0 d1 d2 d3 d4 d5 d6 d7 outp outn wilo_osc
+* Codes 0 and 255 in one run from EN with 50 fF on each tank node, then in a run
+* each with the coil's inductance 5 % high and 5 % low.
+* EN rises at 1 ns from a powered-down operating point. A comparator on the tank clocks a
+* divider by 16, whose clock steps a state machine through tuning_ends.states: the first code
+* holds 256 periods, each later one 144, and the run stops at the last state.
+* The platform's reference, a pmos mirror from its own supply, drives IBIAS.
+XOSC vdd 0 en ibias d0 d1 d2 d3 d4 d5 d6 d7 outp outn wilo_osc
 VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
+VEN en 0 pwl(0 0 1n 0 1.1n {vdd})
+IKICK outn outp pulse(0 50n 1.1n 10p 10p 100p 1)
 IREF rg 0 1.525m
 XRD rg rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1
 XRM ibias rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1
-VD0 d0 0 0
-VD1 d1 0 0
-VD2 d2 0 0
-VD3 d3 0 0
-VD4 d4 0 0
-VD5 d5 0 0
-VD6 d6 0 0
-VD7 d7 0 0
-CLP outp 0 50f
-CLN outn 0 50f
-IKICK outn outp pulse(0 2m 10p 10p 10p 100p 1)
+CLP outp 0 1e-18
+CLN outn 0 1e-18
+* The sequencer
+ACMP [%vd(outp outn)] [tick] comparator
+.model comparator adc_bridge(in_low=-0.05 in_high=0.05)
+ADIV tick clock divider
+.model divider d_fdiv(div_factor=16)
+ASEQ [high] clock low [q0 q1 q2 q3 q4 q5 q6 q7 qdone] sequencer
+.model sequencer d_state(state_file="$ROOT/benches/tuning_ends.states" reset_state=0)
+AHIGH high tie_high
+.model tie_high d_pullup
+ALOW low tie_low
+.model tie_low d_pulldown
+ADRV [q0 q1 q2 q3 q4 q5 q6 q7] [d0 d1 d2 d3 d4 d5 d6 d7] driver
+.model driver dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+AFLAG [qdone] [done] flag
+.model flag dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vdd)
 
-* loaded, code 0
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata loaded_0.txt v(outp) v(outn) i(vdd)
-* A dead first run ends the bench, and every figure takes its value over an empty set
-let vd = v(outp) - v(outn)
-meas tran swing pp vd from=0.8n to=1.2n
-if swing <= 1
-  let dead = 1
-  wrdata dead.txt dead
-  quit
-end
+* loaded: codes 0 255
+reset
+alter clp 50f
+alter cln 50f
+save v(outp) v(outn) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
+stop when v(done) > 0.5
+tran 12.5p 232.111n 0 12.5p
+let code = (1*v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7))/v(vdd)
+wrdata loaded.txt v(outp) v(outn) i(vdd) code v(done)
 destroy all
+delete all
 
-* loaded, code 255
-alter vd0 dc=1.2
-alter vd1 dc=1.2
-alter vd2 dc=1.2
-alter vd3 dc=1.2
-alter vd4 dc=1.2
-alter vd5 dc=1.2
-alter vd6 dc=1.2
-alter vd7 dc=1.2
-tran 6p 1.6n 0 6p
-wrdata loaded_255.txt v(outp) v(outn) i(vdd)
-destroy all
-
-alter clp 1e-18
-alter cln 1e-18
+* l_high: codes 0 255
+reset
 let l_nominal = @l.xosc.xl.xl1.l1[inductance]
 let l_end = l_nominal*1.05
 alter @l.xosc.xl.xl1.l1[inductance] = $&l_end
-
-* l_high, code 0
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata l_high_0.txt v(outp) v(outn) i(vdd)
+save v(outp) v(outn) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
+stop when v(done) > 0.5
+tran 12.5p 232.111n 0 12.5p
+let code = (1*v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7))/v(vdd)
+wrdata l_high.txt v(outp) v(outn) i(vdd) code v(done)
 destroy all
+delete all
 
-* l_high, code 255
-alter vd0 dc=1.2
-alter vd1 dc=1.2
-alter vd2 dc=1.2
-alter vd3 dc=1.2
-alter vd4 dc=1.2
-alter vd5 dc=1.2
-alter vd6 dc=1.2
-alter vd7 dc=1.2
-tran 6p 1.6n 0 6p
-wrdata l_high_255.txt v(outp) v(outn) i(vdd)
-destroy all
-
+* l_low: codes 0 255
+reset
+let l_nominal = @l.xosc.xl.xl1.l1[inductance]
 let l_end = l_nominal*0.95
 alter @l.xosc.xl.xl1.l1[inductance] = $&l_end
-
-* l_low, code 0
-alter vd0 dc=0
-alter vd1 dc=0
-alter vd2 dc=0
-alter vd3 dc=0
-alter vd4 dc=0
-alter vd5 dc=0
-alter vd6 dc=0
-alter vd7 dc=0
-tran 6p 1.6n 0 6p
-wrdata l_low_0.txt v(outp) v(outn) i(vdd)
+save v(outp) v(outn) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
+stop when v(done) > 0.5
+tran 12.5p 232.111n 0 12.5p
+let code = (1*v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7))/v(vdd)
+wrdata l_low.txt v(outp) v(outn) i(vdd) code v(done)
 destroy all
-
-* l_low, code 255
-alter vd0 dc=1.2
-alter vd1 dc=1.2
-alter vd2 dc=1.2
-alter vd3 dc=1.2
-alter vd4 dc=1.2
-alter vd5 dc=1.2
-alter vd6 dc=1.2
-alter vd7 dc=1.2
-tran 6p 1.6n 0 6p
-wrdata l_low_255.txt v(outp) v(outn) i(vdd)
-destroy all
+delete all
 .endc
 
 .end

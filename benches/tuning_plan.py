@@ -1,58 +1,122 @@
-"""The tuning benches' codes and windows, and the writer of their two decks.
+"""The tuning benches' codes and holds, and the writer of their decks and sequencer tables.
 
-The decks and the post script take the plan from here. Run
-`python3 benches/tuning_plan.py benches` after an edit;
-tests/test_tuning_bench.py fails while a committed deck differs.
+The decks, the post script and the tests take the plan from here. Run
+`python3 benches/tuning_plan.py benches` after an edit; tests/test_tuning_bench.py
+fails while a committed deck or table differs.
 
-Each code runs as its own transient from the operating point with the code
-held, a kick on the tank, and a window whose last part is measured, so each
-figure is that of the first 1.6 ns after a start and not of the settled
-oscillator, which runs about 13 MHz higher at code 0 at tt
-(studies/core/code_switch.md).
+Each run starts powered down, with every switch node of the bank discharged,
+and raises EN at EDGE_NS. A sequencer in the deck then steps the code through
+a fixed list within the one run: a comparator on the tank's differential
+voltage clocks a divider by DIVIDE, so that one clock is DIVIDE periods of the
+oscillator, and a state machine read from a table holds each code for a fixed
+count of clocks. The first code holds FIRST_CLOCKS clocks from EN, and each
+later code HOLD_CLOCKS. The last state raises DONE, and the run stops there.
+The post script measures the last WINDOW periods of each hold and the
+WINDOW periods before them, and the difference of the two is the code's drift.
+The sequencer, the comparator and the code's drivers are ideal parts of the
+bench, not of the block.
 """
 
 import pathlib
 import sys
 
+import blockdeck
+
 # Code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7
 CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127, 128, 255)
 # The ends of the code range, for the loaded run and each end of the inductance tolerance
 ENDS = (0, 255)
-WINDOW_NS = 1.6         # from the kick to the end of each run
-MEASURE_NS = 1.0        # the last part of each window, whose whole periods are measured
-CHECK_NS = 1.2          # a first run whose swing over the 0.4 ns before this is under DEAD_PP_V ends the deck
-DEAD_PP_V = 1.0
-STEP_PS = 6             # largest time step; trapezoidal integration reads low by (wh)^2/12, 0.07 % at 2.45 GHz
+BITS = 8
+EDGE_NS = 1.0           # EN rises here, from a powered-down operating point
+DIVIDE = 16             # periods of the oscillator per clock of the sequencer
+FIRST_CLOCKS = 16       # the first code's hold from EN: the start-up, the boost and the bias settle in it
+HOLD_CLOCKS = 9         # each later code's hold, 144 periods
+WINDOW = 32             # periods of each measured window; the drift compares the last two of a hold
+LEAST_GHZ = 1.8         # the run's stop time is the whole plan at this frequency, past which a run has failed
+STEP_PS = 12.5          # largest time step; the post undoes the trapezoidal rule's phase error (trapezoid)
 LOAD_FF = 50            # on each tank node in the loaded run
 LTOL = 0.05             # inductance tolerance of the coil's model
-REFERENCE_MA = 1.525    # the platform's reference into IBIAS, the datasheet's nominal value
-KICK_MA = 2             # for 0.11 ns across the tank at the start, about 0.4 V; an .ic on the tank
-                        # instead made the operating point at ss and 0 C take minutes
-RUNS = {"tuning": [("nominal", code) for code in CODES],
-        "tuning_ends": [(variant, code) for variant in ("loaded", "l_high", "l_low") for code in ENDS]}
-DEAD_MARK = "dead.txt"  # written in place of every later waveform when the first run is dead
+COMPARATOR_V = 0.05     # the sequencer's comparator switches at plus and minus this differential voltage
+RUNS = {"tuning": [("nominal", CODES)],
+        "tuning_ends": [("loaded", ENDS), ("l_high", ENDS), ("l_low", ENDS)]}
 
 
-def wave_name(variant, code):
-    return f"{variant}_{code}.txt"
+def wave_name(variant):
+    return f"{variant}.txt"
 
 
-def one_run(variant, code, first):
-    """Control lines that hold a code, run its window and write its waveform; a dead first run ends the deck."""
-    lines = ["", f"* {variant}, code {code}"]
-    lines += [f"alter vd{bit} dc={1.2 if code >> bit & 1 else 0:g}" for bit in range(8)]
-    lines += [f"tran {STEP_PS}p {WINDOW_NS:g}n 0 {STEP_PS}p",
-              f"wrdata {wave_name(variant, code)} v(outp) v(outn) i(vdd)"]
-    if first:
-        lines += ["* A dead first run ends the bench, and every figure takes its value over an empty set",
-                  "let vd = v(outp) - v(outn)",
-                  f"meas tran swing pp vd from={CHECK_NS - 0.4:g}n to={CHECK_NS:g}n",
-                  f"if swing <= {DEAD_PP_V:g}",
-                  "  let dead = 1",
-                  f"  wrdata {DEAD_MARK} dead",
-                  "  quit",
-                  "end"]
-    return lines + ["destroy all"]
+def table_name(bench):
+    return f"{bench}.states"
+
+
+def holds(codes):
+    """Clocks of each code's hold, in the order of the list."""
+    if not codes:
+        raise ValueError("a plan needs at least one code")
+    for code in codes:
+        if not (isinstance(code, int) and 0 <= code < 1 << BITS):
+            raise ValueError(f"code {code!r} is not a whole number from 0 to {(1 << BITS) - 1}")
+    return [(code, FIRST_CLOCKS if index == 0 else HOLD_CLOCKS) for index, code in enumerate(codes)]
+
+
+def states(codes):
+    """The state machine's table: one state a clock, each driving its code's bits and a low DONE, then DONE high.
+
+    Each line is 'state bit0 .. bit7 done input -> next', where the one
+    input is tied high; the last state holds the last code and raises DONE.
+    """
+    lines = []
+    number = 0
+    for code, clocks in holds(codes):
+        bits = " ".join("1s" if code >> bit & 1 else "0s" for bit in range(BITS))
+        for _ in range(clocks):
+            lines.append(f"{number} {bits} 0s 1 -> {number + 1}")
+            number += 1
+    lines.append(f"{number} {bits} 1s 1 -> {number}")
+    return lines
+
+
+def stop_ns(codes):
+    """The run's upper bound: EN's edge and every hold at LEAST_GHZ, with one spare clock."""
+    periods = DIVIDE * (sum(clocks for _, clocks in holds(codes)) + 1)
+    return EDGE_NS + periods / LEAST_GHZ
+
+
+def table(bench):
+    """The text of a bench's sequencer table; every variant of a bench runs the same codes."""
+    if bench not in RUNS:
+        raise ValueError(f"no bench {bench!r}; the benches are {', '.join(RUNS)}")
+    codes = RUNS[bench][0][1]
+    head = [f"* Sequencer of the {bench} bench. Written by benches/tuning_plan.py, which is edited in place",
+            "* of this file. Columns: state, D0 to D7, DONE, the input (tied high), and the next state.",
+            f"* One state a clock of {DIVIDE} periods; codes {' '.join(map(str, codes))}."]
+    return "\n".join(head + states(codes)) + "\n"
+
+
+def one_run(bench, variant, codes):
+    """Control lines that run one variant from EN to DONE and write its waveform."""
+    return ["", f"* {variant}: codes {' '.join(map(str, codes))}",
+            "reset",
+            *variant_lines(variant),
+            "save v(outp) v(outn) v(vdd) i(vdd) " + " ".join(f"v(d{bit})" for bit in range(BITS)) + " v(done)",
+            "stop when v(done) > 0.5",
+            f"tran {STEP_PS}p {stop_ns(codes):.6g}n 0 {STEP_PS}p",
+            "let code = (" + " + ".join(f"{1 << bit}*v(d{bit})" for bit in range(BITS)) + ")/v(vdd)",
+            f"wrdata {wave_name(variant)} v(outp) v(outn) i(vdd) code v(done)",
+            "destroy all",
+            "delete all"]
+
+
+def variant_lines(variant):
+    """The alter lines of a variant, after the reset that restores the deck's own values."""
+    if variant in ("nominal", "loaded"):
+        return [] if variant == "nominal" else [f"alter clp {LOAD_FF}f", f"alter cln {LOAD_FF}f"]
+    if variant not in ("l_high", "l_low"):
+        raise ValueError(f"no variant {variant!r}")
+    factor = 1 + LTOL if variant == "l_high" else 1 - LTOL
+    return ["let l_nominal = @l.xosc.xl.xl1.l1[inductance]",
+            f"let l_end = l_nominal*{factor:g}",
+            "alter @l.xosc.xl.xl1.l1[inductance] = $&l_end"]
 
 
 def deck(bench):
@@ -60,60 +124,58 @@ def deck(bench):
     if bench not in RUNS:
         raise ValueError(f"no bench {bench!r}; the benches are {', '.join(RUNS)}")
     if bench == "tuning":
-        title = "WILO tuning: frequency, code step, band and supply current over a fixed list of codes"
-        about = [f"* Codes {' '.join(map(str, CODES))}."]
+        title = "WILO tuning: frequency, code step, band, supply current and drift over a fixed list of codes"
+        about = [f"* Codes {' '.join(map(str, CODES))}, in one run from EN."]
     else:
         title = "WILO tuning at both ends of the code range, loaded and at both ends of the inductance tolerance"
-        about = [f"* Codes {ENDS[0]} and {ENDS[1]} with {LOAD_FF} fF on each tank node, then unloaded with the",
-                 f"* coil's inductance {LTOL * 100:g} % high and {LTOL * 100:g} % low."]
+        about = [f"* Codes {ENDS[0]} and {ENDS[1]} in one run from EN with {LOAD_FF} fF on each tank node, then in a run",
+                 f"* each with the coil's inductance {LTOL * 100:g} % high and {LTOL * 100:g} % low."]
+    bus = " ".join(f"q{bit}" for bit in range(BITS))
     lines = [
         title,
         "",
         "* Written by benches/tuning_plan.py, which is edited in place of this file.",
         *about,
-        f"* Each code is held from the operating point for {WINDOW_NS:g} ns, of which the last {MEASURE_NS:g} ns are",
-        "* measured. EN is high from the start, so the boost stays off, and a current pulse",
-        "* across the tank starts the oscillation. The platform's reference, a pmos mirror",
-        "* from its own supply, drives IBIAS.",
-        "XOSC vdd 0 vdd ibias d0 d1 d2 d3 d4 d5 d6 d7 outp outn wilo_osc",
-        "VDD vdd 0 {vdd}",
-        "VDDP vddp 0 {vdd}",
-        f"IREF rg 0 {REFERENCE_MA}m",
-        "XRD rg rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
-        "XRM ibias rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1",
-        *[f"VD{bit} d{bit} 0 0" for bit in range(8)]]
+        f"* EN rises at {EDGE_NS:g} ns from a powered-down operating point. A comparator on the tank clocks a",
+        f"* divider by {DIVIDE}, whose clock steps a state machine through {table_name(bench)}: the first code",
+        f"* holds {FIRST_CLOCKS * DIVIDE} periods, each later one {HOLD_CLOCKS * DIVIDE}, and the run stops at the last state.",
+        "* The platform's reference, a pmos mirror from its own supply, drives IBIAS.",
+        *blockdeck.enabled_block("d0 d1 d2 d3 d4 d5 d6 d7", EDGE_NS)]
     if bench == "tuning_ends":
-        lines += [f"CLP outp 0 {LOAD_FF}f", f"CLN outn 0 {LOAD_FF}f"]
+        lines += ["CLP outp 0 1e-18", "CLN outn 0 1e-18"]
     lines += [
-        f"IKICK outn outp pulse(0 {KICK_MA:g}m 10p 10p 10p 100p 1)",
+        "* The sequencer",
+        "ACMP [%vd(outp outn)] [tick] comparator",
+        f".model comparator adc_bridge(in_low={-COMPARATOR_V:g} in_high={COMPARATOR_V:g})",
+        "ADIV tick clock divider",
+        f".model divider d_fdiv(div_factor={DIVIDE})",
+        f"ASEQ [high] clock low [{bus} qdone] sequencer",
+        f'.model sequencer d_state(state_file="$ROOT/benches/{table_name(bench)}" reset_state=0)',
+        "AHIGH high tie_high",
+        ".model tie_high d_pullup",
+        "ALOW low tie_low",
+        ".model tie_low d_pulldown",
+        f"ADRV [{bus}] [d0 d1 d2 d3 d4 d5 d6 d7] driver",
+        ".model driver dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        "AFLAG [qdone] [done] flag",
+        ".model flag dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(outp) v(outn) i(vdd)"]
-    variant = None
-    for index, (name, code) in enumerate(RUNS[bench]):
-        if name != variant:
-            if name == "l_high":
-                lines += ["", "alter clp 1e-18", "alter cln 1e-18",
-                          "let l_nominal = @l.xosc.xl.xl1.l1[inductance]",
-                          f"let l_end = l_nominal*{1 + LTOL:g}",
-                          "alter @l.xosc.xl.xl1.l1[inductance] = $&l_end"]
-            elif name == "l_low":
-                lines += ["", f"let l_end = l_nominal*{1 - LTOL:g}",
-                          "alter @l.xosc.xl.xl1.l1[inductance] = $&l_end"]
-            variant = name
-        lines += one_run(name, code, index == 0)
+        "set wr_vecnames"]
+    for variant, codes in RUNS[bench]:
+        lines += one_run(bench, variant, codes)
     return "\n".join(lines + [".endc", "", ".end", ""])
 
 
 def main(argv):
     if len(argv) != 2 or not pathlib.Path(argv[1]).is_dir():
-        print("usage: tuning_plan.py FOLDER (writes tuning.sp and tuning_ends.sp there)", file=sys.stderr)
+        print("usage: tuning_plan.py FOLDER (writes the tuning decks and their sequencer tables there)", file=sys.stderr)
         return 2
     for bench in RUNS:
         (pathlib.Path(argv[1]) / f"{bench}.sp").write_text(deck(bench))
+        (pathlib.Path(argv[1]) / table_name(bench)).write_text(table(bench))
     return 0
 
 

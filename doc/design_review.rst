@@ -274,13 +274,14 @@ Findings
        follows the swing and settles.
      - The row bank_bias_settle of the bank bias bench on the extracted
        bank, and the settling row freq_settle (R22) once it is built.
-     - Closed for the bank. The switch nodes of D0 and of the segment
-       settle with a time constant of at most 14.3 ns at every corner
-       against 20 ns (wilo_osc datasheet, Bank bias). On the schematic at
-       tt, code 0 held moves by 0.1 MHz from 100 to 140 ns, and code 255
-       switched to code 0 runs within 0.2 MHz of code 0 held from 36 ns
-       after the switch (studies/core/code_switch.md). The oscillator's
-       settling row is R22's.
+     - Closed for the bank and on the schematic. The switch nodes of D0
+       and of the segment settle with a time constant of at most 14.3 ns
+       at every corner against 20 ns (wilo_osc datasheet, Bank bias). On
+       the schematic, freq_settle is met at codes 0 and 127 at every
+       corner (R22). At tt, code 0 held moves by 0.2 MHz from 20 to
+       140 ns, and code 255 switched to code 0 runs within 0.1 MHz of
+       code 0 held from 36 ns after the switch
+       (studies/core/code_switch.md).
    * - R17 The tuning bench reads the oscillator before it settles
      - band_low, band_high, code_step and their loaded and tolerance
        rows. Each code is held from the operating point for 1.6 ns, while
@@ -289,7 +290,14 @@ Findings
      - Frequencies are means over a fixed count of periods at the end of
        a settled hold, each with its drift against the window before it.
      - The tuning bench's drift figure (tuning_drift) at every code.
-     - Open, for the next step. Pending as oscillator:spec:tuning_drift.
+     - Closed on the schematic. The tuning bench steps its 13 codes in
+       one run from EN, each held a fixed count of periods by a sequencer
+       in the bench, and measures the last 32 periods of each hold; the
+       drift is at most 0.171 MHz (ss, 85 degrees Celsius) against 0.5 MHz (wilo_osc datasheet, Tuning). The superposed steps
+       now agree with the measured carries within 0.76 MHz, where the
+       fresh-start windows missed them by up to 9.9 MHz, and code_step is
+       set by the bank's weights (R24). tuning_drift stays pending until
+       the extracted oscillator meets it.
    * - R18 The copied bank units make every transient fourteen times
        slower
      - Every oscillator bench and the extracted sign-off. The bank's 311
@@ -350,10 +358,15 @@ Findings
        364 fF meets tank_room and tank_need together, and wilo_osc holds
        two cap_cmim of 150 fF in antiparallel, CF1 and CF2.
      - tank_room, tank_need and code_step.
-     - Half closed. tank_room (136.6 fF) and tank_need (55.8 fF) are met
-       with the fixed capacitor in the tank bench, and the schematic covers
-       the band. The capacitor is not yet drawn in a layout of wilo_osc,
-       and code_step waits for the settled tuning bench.
+     - Half closed. tank_room (136.6 fF), tank_need (55.8 fF),
+       tank_req (563 ohm) and tank_req_code0 (987 ohm) are met with the
+       fixed capacitor in the tank bench, and the schematic of wilo_osc,
+       which holds CF1 and CF2, covers the band at every corner on the
+       settled tuning benches, loaded and at both ends of the inductance
+       tolerance (wilo_osc datasheet, Tuning). The capacitor is not yet
+       drawn in a layout of wilo_osc. code_step misses on the schematic,
+       and the settled bench shows why: the carries into D3 and D4, not
+       the coil (R24).
    * - R22 A settling row at the all-ones code cannot see the creep
      - freq_settle measured at code 255, where every switch node is
        clamped.
@@ -361,7 +374,16 @@ Findings
      - freq_settle runs at codes 0 and 127, with the off bits' switch
        nodes discharged at the start.
      - freq_settle, and the fault one_way_bias.
-     - Open, for the next step. Pending as oscillator:spec:freq_settle.
+     - Closed on the schematic. The settling bench runs codes 0 and 127
+       for 500 ns from EN from a powered-down operating point, where the
+       switch nodes sit at VSS, and the frequency stays within 0.176 MHz
+       of its final mean from 300 ns on at every corner against 1.0 MHz
+       (wilo_osc datasheet, Settling). The fault one_way_bias, which
+       restores the copied units' follower in every cell's schematic,
+       fails the row on the schematic: 2.99 to 5.41 MHz at the six corners and
+       temperatures, on a patched copy (wilo_osc datasheet, Faults of the
+       block). The row stays pending until
+       the extracted oscillator meets it.
    * - R23 The cost of a nanosecond does not close the CI budget
      - .ci/run on two cores, which took 47 min 47 s with the oscillator at
        schematic level.
@@ -369,9 +391,36 @@ Findings
      - The run budget is a tally of simulated nanoseconds, runs and the
        measured cost of a nanosecond.
      - The tally in doc/run-budget.md and the time of .ci/run.
-     - Open, for the next step. The cost of a nanosecond of the schematic
-       fell from about 6 s to 0.218 s of one core with the scaled bank
-       (R18).
+     - Half closed. doc/run-budget.md is a tally from
+       studies/budget/tally.py of a whole sign-off's run folders: about
+       32,000 simulated ns in 83 runs, about 6,500 s of one core at the
+       spec stage's cost of a nanosecond (0.16 to 0.21 s on the
+       schematic), over the plan's 5,400 s for the oscillator's sign-off
+       on two cores, while CI's 60 minutes hold. The tuning bench steps
+       its codes within one run, only freq_settle makes runs of 500 ns,
+       and the bias settling is measured on the bank alone. The run budget
+       names what would close the gap.
+
+   * - R24 The carries into D3 and D4 are too large for code_step
+     - code_step and code_step_mismatch, at the codes 143 to 144 and 135
+       to 136 of the band, found by the settled tuning bench.
+     - High
+     - Trim the plates of the cells of weight 1 to 16, as the generator
+       already trims the segment's, so that each carry lies within 1.5
+       mean steps: the cells of weight 1 and 2 read light and those of
+       weight 8 and 16 heavy, because each cell's switch junctions, bias
+       devices and wiring do not scale with its plates.
+     - studies/bank_unit/weights.py on both views, bank_carry, and
+       code_step on the settled tuning bench.
+     - Open. By AC runs at 2.44 GHz the weights of D0 to D4 are 0.86,
+       1.92, 3.84, 8.10 and 16.47 mean steps on the schematic at tt and
+       0.81, 1.84, 3.83, 8.11 and 16.49 on the extraction, so the carry
+       into D3 is 1.49 and 1.62 steps and into D4 1.75 and 1.89, against
+       the D7 carry of 0.79 and 0.95 that bank_carry holds
+       (studies/bank_unit/weights.md). The settled tuning bench gives the
+       same: code_step/schematic is 4.03 to 5.44 MHz at the carry into D4. A fix
+       redraws the cells, and the bank unit's, bank's and bank bias's
+       rows with them, so it is left to the next bank issue.
 
 Cases of the second review
 --------------------------

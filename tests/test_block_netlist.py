@@ -25,10 +25,12 @@ def test_port_order():
 
 def test_enable_reaches_every_switch():
     _, found = devices()
-    print("enable devices:", {name: found[name][:4] for name in ("XMS", "XMG", "XMPD", "XMF", "XMH", "XMBS")})
+    print("enable devices:", {name: found[name][:4] for name in ("XMS", "XMG", "XMGP", "XMPD", "XMF", "XMH", "XMBS")})
     assert found["XMS"][:3] == ["BSRC", "EN", "VSS"]
     assert found["XMB"][:3] == ["IBIAS", "IBIAS", "BSRC"]
     assert found["XMG"][:3] == ["IBIAS", "EN", "BIAS"]
+    # the pass device is a transmission gate, whose pmos conducts while EN is high
+    assert found["XMGP"][:4] == ["BIAS", "ENB", "IBIAS", "VDD"]
     assert found["XMPD"][:3] == ["BIAS", "ENB", "VSS"]
     assert found["XMF"][:3] == ["FOOT", "EN", "VSS"]
     assert found["XMT"][:3] == ["TAIL", "BIAS", "FOOT"]

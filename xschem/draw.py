@@ -83,7 +83,7 @@ HEADER_W = "10u"
 HEADER_NF = 2
 DELAY_W = "0.3u"
 DELAY_L = "4u"
-DELAY_CAP_W = "10u"
+DELAY_CAP_W = "5u"
 DELAY_CAP_L = "10u"
 COIL = json.loads((pathlib.Path(__file__).resolve().parent.parent / "layout" / "coil.json").read_text())
 count = [0]
@@ -584,7 +584,7 @@ def osc_sch(cell):
     body = sheet(cell, -390, [
         "LC oscillator: the core of wilo_osc_core with a footer MF below its tail, a start-up boost branch, "
         "an enabled bias diode and a gated bank",
-        "EN low opens the bias switch MS below the diode MB and the pass device MG to the tail gate, pulls the tail "
+        "EN low opens the bias switch MS below the diode MB and the transmission gate MG and MGP to the tail gate, pulls the tail "
         "gate to VSS, turns off the footer, the boost switch and the bank's supply header MH, and holds every "
         "code bit low",
         "The boost branch MTB conducts for the delay of the weak inverter XD1 into the MOS capacitor MC "
@@ -613,8 +613,15 @@ def osc_sch(cell):
                    w=CORE_TAIL_W, ng=CORE_TAIL_NF)
     body += device("sg13_lv_nmos", "MS", 1200, 500, CORE_L, 1, "BSRC", "EN", "VSS", "VSS",
                    w=BIAS_SWITCH_W, ng=BIAS_SWITCH_NF)
+    #
+    # The pass device to the tail gate is a transmission gate: an nmos alone
+    # passes the diode's 0.66 V with its source near its threshold, and its
+    # channel then let the tail gate settle with a time constant of about
+    # 20 ns after the boost ended, which moved the frequency for 100 ns.
     body += device("sg13_lv_nmos", "MG", 1600, 200, INVERTER_L, 1, "IBIAS", "EN", "BIAS", "VSS",
                    w=INVERTER_N_W, ng=1)
+    body += device("sg13_lv_pmos", "MGP", 1600, 800, INVERTER_L, 1, "BIAS", "ENB", "IBIAS", "VDD",
+                   w=INVERTER_P_W, ng=1)
     body += device("sg13_lv_nmos", "MPD", 1600, 500, INVERTER_L, 1, "BIAS", "ENB", "VSS", "VSS",
                    w=INVERTER_N_W, ng=1)
 

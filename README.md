@@ -19,7 +19,7 @@ make check    # runs the tests and every sign-off configuration
 |---|---|
 | Magic | Layout generators and extraction |
 | xschem | Schematics, symbols and netlist export |
-| ngspice | Benches |
+| ngspice | Benches, with its XSPICE digital models for the tuning bench's code sequencer |
 | KLayout and its Python module | The kit's DRC and LVS decks, the kit's npn13G2 PCell (layout/npn_devices.py, run as `klayout -b -r`), the poly resistor layer step (layout/resistor_layers.py) and the project's layout checks |
 | netgen | LVS inside the sign-off |
 | signoff | The project's sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlists |
@@ -35,7 +35,7 @@ The sign-off is `signoff run signoff/NAME.toml` for each configuration in signof
 | layout | One Magic Tcl script for each top cell, and the KLayout scripts for the kit's PCells (the npn13G2 devices and the coil, whose geometry is in layout/coil.json) |
 | xschem | Schematics and symbols, and the netlist export |
 | models | Scripts that write the coil's closed-form model and the coil's extracted netlist from it, the complementary pair table and the core's sizing report, and the lumped view of the extracted bank for transient runs |
-| benches | Sign-off decks, the plans that write the tuning and start-up decks, and their Python measurement code |
+| benches | Sign-off decks, the plans that write the tuning, settling and start-up decks and the tuning sequencer's tables, and their Python measurement code |
 | checks | The project's own layout checks and the measurement of two kit rules (LU.b and the wide-line spaces) |
 | signoff | Sign-off configurations, copies of the locked limits files, and the pending list |
 | doc | Datasheets, the design review (doc/design_review.rst) and the run budget |

@@ -1,6 +1,6 @@
 # wilo_osc
 
-wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim cells, five scaled cells for D0 to D4 and seven copies of a segment cell for D5 to D7, each held by a two-way bias while it is off. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block exists as a schematic, whose power-down current is signed off at schematic level. Its layout, its tuning, start-up and phase-noise benches are not built yet, and this page also holds the rules that they must keep.
+wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim cells, five scaled cells for D0 to D4 and seven copies of a segment cell for D5 to D7, each held by a two-way bias while it is off. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block exists as a schematic, on which the tuning, settling, start-up and power-down benches run; each of their rows waits for the extracted oscillator. Its layout and its phase-noise bench are not built yet, and this page also holds the rules that they must keep.
 
 ## Ports
 
@@ -173,7 +173,7 @@ The row is met with 5.7 ns to spare at ss and 0 degrees Celsius. The node rises 
 
 tests/test_bank_bias.py runs the measurement on synthetic nodes: time constants of 19.5 and 20.5 ns on either side of the row, unequal nodes and cells in both orders, a node that never settles, and missing, garbled and short files. On the schematic of the cell of weight 1 at tt and 27 degrees Celsius it compares the tail with R times the node's capacitance, R taken from the shift of the settled mean under a 10 nA step with the swing applied, and the off-state Q from an AC run with omega R C_j (1 + C_j/C_p) at the quiet operating point, each within a factor of 1.5, so that a factor of 2 fails.
 
-The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again.
+The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again. The bank bias bench then ran at a time step of 5 ps; at 10 ps, its step since the settled benches were added, `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of that commit gives the same table to the digits shown but one, the segment's tail at ff and 85 C (3.73 against 3.74 ns), at a third of the cost (run budget).
 
 ## Tank budget
 
@@ -270,96 +270,123 @@ xschem/wilo_osc.sch is the whole block, with the ports of the table at the top o
 
 | Part | Devices | Purpose |
 |---|---|---|
-| Bias | diode MB 40/0.5 um on IBIAS, switch MS 20/0.13 um below it, pass device MG 1/0.13 um to the tail gate, pull-down MPD | EN low opens the diode branch and the pass device and pulls the tail gate to VSS |
+| Bias | diode MB 40/0.5 um on IBIAS, switch MS 20/0.13 um below it, transmission gate MG (nmos 1/0.13 um) and MGP (pmos 2/0.13 um) to the tail gate, pull-down MPD | EN low opens the diode branch and the transmission gate and pulls the tail gate to VSS |
 | Footer | MF 80/0.13 um below the tail and the boost branch | EN low stacks a second off device under the tail |
 | Start-up boost | MTB 40/0.5 um beside the tail, switched by MBS 20/0.13 um | conducts for a delay after EN rises |
-| Boost delay | a weak inverter (0.3/4 um devices) into a 10/10 um MOS capacitor, an inverter and a NOR with ENB | sets the boost's length, 53 to 91 ns |
+| Boost delay | a weak inverter (0.3/4 um devices) into a 5/10 um MOS capacitor, an inverter and a NOR with ENB | sets the boost's length, 27.9 to 47.1 ns |
 | Bank supply | header MH, pmos 10/0.13 um | EN low turns off the supply of the bank's bias pmos |
 | Code gating | a NAND and an inverter for each bit | EN low holds every code bit of the bank low |
 
 The bias is a simple mirror, not the cascode mirror of the library: the core runs at schematic level show the tail with only 0.10 to 0.23 V across it (section Core runs), below its own saturation voltage, so a cascode device would need a second saturation voltage of about 0.2 V that the 1.2 V stack of the pairs and the tail does not have. The diode MB is the tail's own size, 40/0.5 um, so that the two match at the tail's drain voltage as closely as a simple mirror can.
 
+The pass device to the tail gate is a transmission gate. An nmos alone passes the diode's 0.66 V with its gate at 1.2 V and its source near its threshold, and its channel then let the tail gate settle with a time constant of about 20 ns after each disturbance: in a probe run of the schematic at tt and 27 C before the change (not kept), the frequency at code 0 crept by 1.5 MHz from 80 to 200 ns after EN, once the boost had ended. With the pmos beside it, a second probe run was within 0.03 MHz one window of 32 periods after the boost ended. The boost's MOS capacitor was halved at the same time, from 10/10 um to 5/10 um, so that the boost ends 27.9 to 47.1 ns after EN instead of 53 to 91 ns, still after the swing reaches 80 % at every corner (16.7 ns at the most), and the tuning bench's first hold fits after it.
+
 The bias switch sits below the diode, as the footer sits below the tail, so that IBIAS keeps its headroom: with it between IBIAS and the diode, the platform's mirror ran out of headroom and the core drew 0.25 to 0.74 mA. The bank's own supply is switched because each cell held off from a live supply passes the leakage of its pull-downs through its bias pmos; with the copied units' one-way followers this was 2.0 uA at ff and 85 degrees Celsius.
 
-benches/powerdown.sp holds EN and every code input low, drives IBIAS from a pmos mirror of 1.525 mA on its own supply, and counts the current that enters IBIAS with the supply current. On the schematic (the item powerdown/schematic of `signoff run signoff/oscillator.toml`, on the tree of the commit that adds this section):
+benches/powerdown.sp holds EN and every code input low, drives IBIAS from a pmos mirror of 1.525 mA on its own supply, and counts the current that enters IBIAS with the supply current. On the schematic (the item powerdown/schematic of `signoff run signoff/oscillator.toml`, on the tree of the commit that adds the transmission gate):
 
 | Corner | 0 C | 85 C |
 |---|---|---|
-| tt | 0.033 uA | 0.099 uA |
-| ff | 0.119 uA | 0.412 uA |
-| ss | 0.009 uA | 0.021 uA |
+| tt | 0.018 uA | 0.071 uA |
+| ff | 0.067 uA | 0.321 uA |
+| ss | 0.005 uA | 0.013 uA |
 
-The worst case, 0.412 uA at ff and 85 degrees Celsius, of which 0.052 uA enters IBIAS, is within the leakage budget of 0.5 uA and the row's 1.0 uA. The row stays pending until the extracted oscillator meets it. The fault ungated_bias, a patch of the schematic and its generator that gives MS and MG their gate from VDD and MPD from VSS, is caught: the schematic then draws 1452 to 1502 uA with EN low.
+The worst case, 0.321 uA at ff and 85 degrees Celsius, of which 0.059 uA enters IBIAS, is within the leakage budget of 0.5 uA and the row's 1.0 uA; the halved MOS capacitor of the boost's delay leaks less than the old one, which gave 0.412 uA. The row stays pending until the extracted oscillator meets it. The fault ungated_bias, a patch of the schematic and its generator that keeps MS, MG and MGP on and MPD off with EN low, is caught: the schematic then draws 1452 to 1502 uA with EN low.
 
-studies/core/block_startup.py previews start-up at schematic level, with the lumped bank, the same IBIAS mirror and EN rising at 5 ns, at tt, ss and ff with code 0 and the all-ones code. The differential swing reaches 80 percent of its final value 5.8 to 24.6 ns after the EN edge (ss, 0 C, all-ones code), the final amplitude is 0.90 to 1.17 V and the supply current 0.82 to 1.30 mA, and the boost ends 53 to 91 ns after the edge. The figures come from `CORES=6 python3 studies/core/block_startup.py --report block_startup.md` in studies/core on the tree of commit 9d2d58c, on 2026-12-25. The sign-off's own start-up bench is in the section Start-up.
+studies/core/block_startup.py previews start-up at schematic level, with the lumped bank, the same IBIAS mirror and EN rising at 5 ns, at tt, ss and ff with code 0 and the all-ones code. The differential swing reaches 80 percent of its final value 3.7 to 16.7 ns after the EN edge (ss, 0 C, all-ones code), the final amplitude is 0.87 to 1.16 V and the supply current 0.86 to 1.29 mA, and the boost ends 27.9 to 47.1 ns after the edge (ss, 85 C). The figures come from `CORES=3 python3 studies/core/block_startup.py --report block_startup.md` in studies/core on the tree of the commit that adds the transmission gate, on 2026-12-25. The sign-off's own start-up bench is in the section Start-up.
 
 ## Tuning
 
-Every bench of the block runs from a supply of 1.2 V, the VDD of every corner of the specification, with IBIAS from the platform's mirror on a 1.2 V supply of its own. benches/tuning.sp and benches/tuning_ends.sp are written by benches/tuning_plan.py, and benches/tuning_post.py measures what they write with benches/oscmeasure.py. Both hold EN high from the start, so that the boost stays off, drive IBIAS from the platform's pmos mirror of 1.525 mA, and start the oscillation with a current pulse of 2 mA for 0.11 ns across the tank (about 0.4 V). Each code runs as its own transient from the operating point, for 1.6 ns with a time step of at most 6 ps, and the frequency, swing and supply current are taken over the whole periods from 0.6 to 1.6 ns: the mean of the rising and the falling zero crossings' counts of periods over their spans.
+Every bench of the block runs from a supply of 1.2 V, the VDD of every corner of the specification, with IBIAS from the platform's mirror on a 1.2 V supply of its own. benches/tuning.sp and benches/tuning_ends.sp, and the tables of their code sequencer (benches/tuning.states and benches/tuning_ends.states), are written by benches/tuning_plan.py, and benches/tuning_post.py measures what the decks write with benches/oscmeasure.py.
 
-- tuning runs code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7 (13 codes). It prints f_low_ghz and f_high_ghz (the lowest and highest frequency of the codes run), idd_ma (the largest mean current into VDD; the reference into IBIAS is the platform's) and step_mhz. The step is taken over every pair of adjacent codes whose two frequencies span part of the band from 2.400 to 2.4835 GHz: the single bits' weights superpose in 1/f^2 to give every code, and a pair whose codes were both run, such as a carry, uses the frequencies measured. superposition_mhz is the largest gap between a measured multi-bit code and its superposed frequency.
-- tuning_ends runs codes 0 and 255 with 50 fF on each tank node (f_low_loaded_ghz and f_high_loaded_ghz) and unloaded with the coil's inductance 5 % high and 5 % low. Where codes 0 and 255 at an end of the tolerance cover the band, step_ltol_mhz is the largest step of a bank of exact binary weights between them; otherwise it takes its value over the empty set. The carries' own errors at those ends are not measured; code_step measures them at the nominal inductance.
+Each run starts powered down, with EN and every code input low, so every switch node of the bank sits at VSS as after a long power-down, and EN rises at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator, as in the start-up bench. A sequencer in the bench then steps the code through a fixed list within the one run: a comparator on the tank's differential voltage (an XSPICE adc_bridge with thresholds of plus and minus 50 mV) clocks a divider by 16, so that one clock is 16 periods of the oscillator, and a state machine read from the table holds each code for a fixed count of clocks, the first code 16 clocks (256 periods) from EN and each later one 9 clocks (144 periods). Ideal drivers put the code on D0 to D7, and the last state raises a flag that stops the run. The sequencer and its drivers belong to the bench, not to the block. Each code's frequency, swing and supply current are those of the last 32 whole periods of its hold: the mean of the rising and the falling zero crossings' counts over their spans. Its drift is that frequency less the frequency of the 32 periods before them.
 
-The bench still holds each code from the operating point, as it did for the copied units' bank, whose off state crept for more than 140 ns (design review R16). With the scaled bank and its two-way bias the oscillator settles: on the schematic at tt and 27 C, code 0 held runs at 2.9478 GHz 1 ns after the start, 2.9588 GHz at 40 ns, 2.9609 GHz at 100 ns and 2.9610 GHz at 140 ns, and code 255 switched to code 0 at 4 ns runs within 0.2 MHz of code 0 held from 40 ns on (studies/core/code_switch.md, `CORES=3 python3 code_switch.py --report code_switch.md` in studies/core on the tree of commit 57a678b). The figures of the bench are therefore those of the first 1.6 ns after a start, about 13 MHz below the settled frequency at code 0, and the settled tuning bench that steps its codes within one run (design review R17) replaces it.
+The time step is at most 12.5 ps. A trapezoidal step of h reads a frequency low by about (omega h)^2 / 12, 0.45 % at 2.95 GHz, and the sequencer's events cut the solver's step near each clock edge, so the post script reads the steps of each window from the waveform and undoes the error at their effective step, the root of the time-weighted mean of h^2 (benches/oscmeasure.py, effective_step and trapezoid). studies/core/step_check.md runs code 0 at tt from EN at steps of 6, 10 and 12.5 ps: the raw frequencies 2.96051, 2.95544 and 2.95100 GHz, 9.5 MHz apart, become 2.96359, 2.96396 and 2.96429 GHz, within 0.7 MHz, corrected (`CORES=3 python3 step_check.py --report step_check.md` in studies/core on the tree of the commit that adds it). The step of 12.5 ps was chosen for the run budget: in a first comparison at ss and 85 C with the fixed-step correction (runs of `signoff sim` on the working tree, not kept), a tuning run took 162 s of one core at 10 ps, 137 s at 12.5 ps and 149 s at 15 ps, and at 15 ps code 0 read 3.2 MHz higher than at 12.5 ps.
 
-A run in which the first code does not oscillate (a swing under 1 V peak to peak from 0.8 to 1.2 ns) ends there, and each figure takes its value over the empty set, so that every row fails (design review R5): f_low_ghz 1e3, f_high_ghz 0, step_mhz 1e6 and idd_ma 1e3. A code whose window holds less than one whole period each way or a swing under 0.1 V counts as dead.
+- tuning runs code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7 (13 codes, in the order 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127, 128, 255). It prints f_low_ghz and f_high_ghz (the lowest and highest frequency of the codes run), idd_ma (the largest mean current into VDD; the reference into IBIAS is the platform's), step_mhz, drift_mhz (the largest drift of any code, either sense) and superposition_mhz. The step is taken over every pair of adjacent codes whose two frequencies span part of the band from 2.400 to 2.4835 GHz: the single bits' weights superpose in 1/f^2 to give every code, and a pair whose codes were both run, such as a carry, uses the frequencies measured. superposition_mhz is the largest gap between a measured multi-bit code and its superposed frequency.
+- tuning_ends runs codes 0 and 255 from EN in three runs: with 50 fF on each tank node (f_low_loaded_ghz and f_high_loaded_ghz), and unloaded with the coil's inductance 5 % high and 5 % low. Where codes 0 and 255 at an end of the tolerance cover the band, step_ltol_mhz is the largest step of a bank of exact binary weights between them; otherwise it takes its value over the empty set. It also prints drift_ends_mhz, which no row judges.
 
-tests/test_tuning_bench.py runs the post script on sine waves of known frequency: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges and a carry step just past their limits, unequal steps and currents in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead first run, a dead code, missing and garbled files, and the ends at both tolerance ends. On two codes of a recorded schematic run (tests/fixtures/tuning, tt and 0 C) it compares the frequencies with rising zero crossings counted from the waveform's listing: 3.8139 and 3.8066 GHz by hand, within 0.1 %, and the step within 10 %. The limits on the window's periods and swing are tested just past each.
+A code whose hold has fewer than 65 crossings either way or a swing under 0.1 V in its last window counts as dead, and so does every code of the plan that a run did not reach; each figure that needs a dead code takes its value over the empty set, so that every row fails (design review R5): f_low_ghz 1e3, f_high_ghz 0, step_mhz 1e6, idd_ma 1e3 and drift_mhz 1e6. A run whose oscillator never starts holds code 0 to the run's bound, the whole plan at 1.8 GHz, and every code of it is dead, code 0 too, since its hold never ends.
 
-The numerical error of the trapezoidal rule reads a frequency low by about (omega h)^2/12, 0.07 % at 2.45 GHz with h = 6 ps; at 3.83 GHz the change from 5 to 6 ps moved code 0 by 1.3 MHz (tt, 27 C).
+tests/test_tuning_bench.py runs the post script on sequenced sine waves of known frequency, written as the deck writes them: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges, a carry step and a drift just past their limits, unequal steps, currents and drifts in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead hold, a run that stops early, codes out of the plan's order, a repeated time point, missing and garbled files, and the ends at both tolerance ends. It checks the table's count of clocks for each code, the trapezoid correction against a hand value and against studies/core/step_check.md, and the effective step of unequal steps by hand. On a window of a recorded run (tests/fixtures/tuning, tt and 0 C, with the rising crossings listed apart from the bench in its README) the frequency agrees with the count within 0.01 %; and the step from code 127 to 128 of that run, 2.595 MHz, is compared with the schematic bank's capacitance step from its AC bench (`signoff sim signoff/oscillator.toml bank --corner tt --schematic`, 0 C), 1.3585 fF, which by f moving by half the relative capacitance step, with the coil's 5.259 nH, gives 2.225 MHz: they agree within 17 %, where the core's own capacitance, which moves with the swing, is left out.
 
-On the schematic with the scaled bank and the fixed capacitor (the items ROW/schematic of `signoff run signoff/oscillator.toml --only spec,faults` on the tree of commit 957a695):
+On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of the commit that adds the settled benches):
 
-| Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest step in the band (MHz) | Largest supply current (mA) | Superposition gap (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
-|---|---|---|---|---|---|---|---|
-| tt, 0 C | 2.2173 | 2.9561 | 4.46 | 1.349 | 6.8 | 2.1889 | 2.8933 |
-| tt, 85 C | 2.2127 | 2.9548 | 4.63 | 1.288 | 9.6 | 2.1842 | 2.8918 |
-| ff, 0 C | 2.3107 | 3.0019 | 4.02 | 1.532 | 8.2 | 2.2801 | 2.9354 |
-| ff, 85 C | 2.3096 | 3.0060 | 4.08 | 1.507 | 3.2 | 2.2784 | 2.9393 |
-| ss, 0 C | 2.1287 | 2.9073 | 3.94 | 1.099 | 9.2 | 2.1038 | 2.8473 |
-| ss, 85 C | 2.1237 | 2.9008 | 5.28 | 1.086 | 9.9 | 2.0988 | 2.8406 |
+| Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest step in the band (MHz) | Largest supply current (mA) | Superposition gap (MHz) | Largest drift (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 C | 2.2112 | 2.9653 | 4.69 | 1.105 | 0.44 | 0.021 | 2.1841 | 2.9011 |
+| tt, 85 C | 2.2129 | 2.9614 | 4.65 | 1.156 | 0.06 | 0.045 | 2.1856 | 2.8972 |
+| ff, 0 C | 2.2943 | 3.0104 | 4.03 | 1.212 | 0.37 | 0.094 | 2.2641 | 2.9429 |
+| ff, 85 C | 2.2981 | 3.0112 | 4.10 | 1.266 | 0.76 | 0.022 | 2.2677 | 2.9433 |
+| ss, 0 C | 2.1327 | 2.9143 | 5.44 | 1.006 | 0.49 | 0.119 | 2.1083 | 2.8533 |
+| ss, 85 C | 2.1328 | 2.9082 | 5.33 | 1.036 | 0.61 | 0.171 | 2.1083 | 2.8473 |
 
-The five mismatch samples at tt and 27 C give 2.2155 to 2.2169 GHz at code 255, 2.9548 to 2.9568 GHz at code 0, steps of 4.29 to 4.55 MHz and 1.311 to 1.348 mA. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.40 to 3.23 MHz. The largest step in the band, 3.94 to 5.28 MHz, comes from single bits held 1.6 ns from a fresh start and superposed, whose superposition misses the measured multi-bit codes by up to 9.9 MHz, so it measures the bench's window more than the bank (design review R17). The extracted bank's carries are 0.92 to 0.97 mean steps (section Bank), and its mean step of at most 1.64 fF is about 2.9 MHz at the top of the band. With the copied units' bank the same bench gave 2.5446 to 2.7036 GHz at code 255 and 3.6426 to 3.9121 GHz at code 0 (.ci/run at 4915dac), and with the scaled bank before the fixed capacitor 2.57 to 2.74 and 4.24 to 4.40 GHz (commit c0ddd98).
+The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 2.9645 to 2.9658 GHz at code 0, steps of 4.55 to 4.74 MHz, 1.117 to 1.126 mA and drifts of at most 0.031 MHz. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.49 to 3.22 MHz. The superposed codes now agree with the measured ones within 0.76 MHz, where the fresh-start windows of the earlier bench missed them by up to 9.9 MHz, and the largest drift is that of a code whose hold turned bits off (64 or 128 at ss), whose switch nodes charge through their bias pmos.
 
 | Row | Limit | Schematic, worst over corners and samples | Margin |
 |---|---|---|---|
-| band_low | at most 2.400 GHz | 2.3107 GHz (ff, 0 C) | 0.089 GHz |
-| band_high | at least 2.4835 GHz | 2.9008 GHz (ss, 85 C) | 0.417 GHz |
-| band_low_loaded | at most 2.400 GHz | 2.2801 GHz (ff, 0 C) | 0.120 GHz |
-| band_high_loaded | at least 2.4835 GHz | 2.8406 GHz (ss, 85 C) | 0.357 GHz |
-| band_inductance_tolerance | at most 4.0 MHz | 3.23 MHz (ss, 85 C) | 0.77 MHz |
-| core_current | at most 2.0 mA | 1.532 mA (ff, 0 C) | 0.468 mA |
-| code_step | at most 4.0 MHz | 5.28 MHz (ss, 85 C) | missed by 1.28 MHz |
-| code_step_mismatch | at most 4.0 MHz | 4.55 MHz (sample 3) | missed by 0.55 MHz |
+| band_low | at most 2.400 GHz | 2.2981 GHz (ff, 85 C) | 0.102 GHz |
+| band_high | at least 2.4835 GHz | 2.9082 GHz (ss, 85 C) | 0.425 GHz |
+| band_low_loaded | at most 2.400 GHz | 2.2677 GHz (ff, 85 C) | 0.132 GHz |
+| band_high_loaded | at least 2.4835 GHz | 2.8473 GHz (ss, 85 C) | 0.364 GHz |
+| band_inductance_tolerance | at most 4.0 MHz | 3.22 MHz (ss, 0 C) | 0.79 MHz |
+| core_current | at most 2.0 mA | 1.266 mA (ff, 85 C) | 0.734 mA |
+| tuning_drift | at most 0.5 MHz | 0.171 MHz (ss, 85 C) | 0.329 MHz |
+| code_step | at most 4.0 MHz | 5.44 MHz (ss, 0 C) | missed by 1.44 MHz |
+| code_step_mismatch | at most 4.0 MHz | 4.74 MHz (sample 1) | missed by 0.74 MHz |
 
-Every row stays pending until the extracted oscillator meets it.
+Every row stays pending until the extracted oscillator meets it. code_step misses because of the bank, not the bench: the largest step is at a carry into D4, from code 143 to 144 at tt and from 111 to 112 at ss, where D4 turns on and D0 to D3 off, and the single bits' weights of the same run put D0 to D4 at 0.88, 1.92, 3.84, 7.95 and 16.36 mean steps (tt, 0 C), so that carry is 1.76 steps of about 2.7 MHz. An AC run of the bank at 2.44 GHz gives the same on both views: the carry into D3 is 1.49 mean steps on the schematic and 1.62 on the extraction, and into D4 1.75 and 1.89, while the carry into D7 that bank_carry judges is 0.79 and 0.95 (studies/bank_unit/weights.md, `python3 weights.py --report weights.md` in studies/bank_unit on the same tree). The plates of the cells of weight 1 to 16 must be trimmed, as the segment's already are (design review R24).
+
+With the bench of one transient per code, held 1.6 ns from the operating point, the same schematic gave 2.1237 to 2.3107 GHz at code 255, 2.9008 to 3.0060 GHz at code 0 and steps of 3.94 to 5.28 MHz (the sign-off of .ci/run at 1377165), figures of a start and not of the settled oscillator (design review R17).
+
+A code change while the oscillator runs is studied outside CI by studies/core/code_switch.py: on the schematic at tt and 27 C, code 0 held from the operating point runs at 2.9484 GHz 1 ns after a kick, 2.9612 GHz at 20 ns and 2.9614 GHz from 40 to 140 ns, and code 255 switched to code 0 at 4 ns runs within 0.1 MHz of code 0 held from 40 ns on (studies/core/code_switch.md, `CORES=1 python3 code_switch.py --report code_switch.md` in studies/core on the tree of the commit that adds the transmission gate).
+
+## Settling
+
+benches/settling.sp, written by benches/settling_plan.py and measured by benches/settling_post.py, runs codes 0 and 127, each from a powered-down operating point, where every switch node of the bank sits at VSS as after a long power-down, with EN rising at 1 ns and the same kick as the tuning bench, for 500 ns after the edge at a step of at most 20 ps. The row judges only differences of frequency, so the coarser step of this bench costs little: its settled frequencies read within about 2 MHz of the tuning bench's after the same correction, and the windows' spread is a few tens of kHz. Code 0 has every bit off and code 127 the segments of D7, so both hold switch nodes that must charge (design review R16 and R22). The post script takes the frequency over windows of 16 whole periods between rising zero crossings, counted back from the run's last crossing, and judges every window that starts 300 ns or more after the edge against the mean over the run's last 64 periods; each frequency is corrected as in the tuning bench. settle_error_mhz is the larger distance of the two codes. A run with too few crossings, or a gap without crossings where the judged span starts, takes the empty set's value of 1e6 MHz.
+
+tests/test_settling_bench.py checks a run offset by 0.7 MHz against the hand figure, a frequency that settles just before and just after 300 ns, a gap without crossings, the worse of two codes in both orders, and missing, short, edgeless and garbled runs.
+
+On the schematic (`signoff sim signoff/oscillator.toml settling --schematic -j 3 --out build/signoff/fin_settling` on the working tree of the commit that adds the settled benches, the bench as committed):
+
+| Corner | Code 0: f (GHz) | Code 0: error (MHz) | Code 127: f (GHz) | Code 127: error (MHz) |
+|---|---|---|---|---|
+| tt, 0 C | 2.9661 | 0.094 | 2.5086 | 0.051 |
+| tt, 85 C | 2.9627 | 0.089 | 2.5086 | 0.050 |
+| ff, 0 C | 3.0118 | 0.117 | 2.5826 | 0.088 |
+| ff, 85 C | 3.0126 | 0.176 | 2.5852 | 0.056 |
+| ss, 0 C | 2.9149 | 0.058 | 2.4358 | 0.002 |
+| ss, 85 C | 2.9089 | 0.016 | 2.4341 | 0.019 |
+
+The worst case, 0.176 MHz at ff and 85 C, meets the row's 1.0 MHz with 0.82 MHz to spare, and the row stays pending until the extracted oscillator meets it. The errors are the spread of windows of 16 periods at a step of 20 ps, so the frequency is flat from 300 ns on; at a step of 12.5 ps the same bench gave at most 0.058 MHz (the item freq_settle/schematic of build/signoff/local1), and at code 0 and tt the frequency is flat within 0.02 MHz from 55 ns after EN. The settled frequencies at code 0 lie 0.6 to 1.4 MHz above the tuning bench's (2.9661 against 2.9653 GHz at tt and 0 C), the trapezoidal correction's residual at the coarser step. With the one-way follower of the fault one_way_bias the row fails (section Faults of the block).
 
 ## Start-up
 
-benches/startup.sp, written by benches/startup_plan.py and measured by benches/startup_post.py, starts the block powered down at the all-ones code, whose tank has the most capacitance and the least R_eq, and raises EN at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator: about 10 uV, a tenth of the tank's kT/C noise, where the symmetric schematic would otherwise start from the solver's rounding, some 1e-12 V. The run goes on in chunks of 2 ns and stops once the largest swing of a chunk is within 2 % of the chunk before, after at least 3 and at most 30 chunks; the time from EN's half-way point to the first sample at 80 % of the last chunk's swing is t80_ns. An oscillator that has not settled within 30 chunks, or whose swing is under 0.1 V, gives 1e6 ns.
+benches/startup.sp, written by benches/startup_plan.py and measured by benches/startup_post.py, runs from a VDD of 1.2 V, with IBIAS from the platform's mirror on a 1.2 V supply of its own, as every bench of the block does. It starts the block powered down at the all-ones code, whose tank has the most capacitance and the least R_eq, and raises EN at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator: about 10 uV, a tenth of the tank's kT/C noise, where the symmetric schematic would otherwise start from the solver's rounding, some 1e-12 V. The run goes on in chunks of 2 ns and stops once the largest swing of a chunk is within 2 % of the chunk before, after at least 3 and at most 30 chunks; the time from EN's half-way point to the first sample at 80 % of the last chunk's swing is t80_ns. An oscillator that has not settled within 30 chunks, or whose swing is under 0.1 V, gives 1e6 ns.
 
-The bench stops while the boost still conducts, so it takes the boosted swing as final. At ss and 0 C, run on past the boost (studies/core/startup_plateau.md), the swing is 1.13 V during the boost and 1.09 V after it, so 80 % of the boosted swing is reached later, not earlier, than 80 % of the true final one.
+The bench may stop while the boost still conducts, and then takes the boosted swing as final. With the earlier boost of 53 to 91 ns, at ss and 0 C, run on past the boost (studies/core/startup_plateau.md, not run again with the shorter boost), the swing was 1.13 V during the boost and 1.09 V after it, so 80 % of the boosted swing is reached later, not earlier, than 80 % of the true final one. The settling bench follows the frequency through the boost's end to 500 ns.
 
 tests/test_startup_bench.py checks growing sine waves against the hand figure of delay + tau ln 5, start-up times of 299.9 and 300.1 ns, an unsettled and a falling swing, a dead oscillator, too few chunks, and missing, garbled and edgeless files. On a recorded schematic run at ss and 0 C (tests/fixtures/startup) it compares the final swing and t80 with a reading of the waveform's listing.
 
-On the schematic (startup/schematic of the same run):
+On the schematic (startup/schematic of `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of the commit that adds the transmission gate):
 
 | Corner | 0 C: t80 (ns) | 0 C: final swing (V) | 85 C: t80 (ns) | 85 C: final swing (V) |
 |---|---|---|---|---|
-| tt | 8.4 | 1.132 | 8.0 | 1.052 |
-| ff | 4.8 | 1.176 | 5.0 | 1.101 |
-| ss | 18.8 | 1.067 | 17.0 | 0.975 |
+| tt | 7.7 | 1.147 | 7.3 | 1.067 |
+| ff | 4.6 | 1.181 | 4.6 | 1.108 |
+| ss | 16.0 | 1.100 | 14.2 | 1.004 |
 
-The worst case, 18.8 ns at ss and 0 C, meets the row's 300 ns with 281 ns to spare; the row stays pending until the extracted oscillator meets it. The power-down current of the same run is at most 0.406 uA (ff, 85 C) against 1.0 uA. With the copied units' bank the start-up took up to 20.8 ns (.ci/run at 4915dac).
+The worst case, 16.0 ns at ss and 0 C, meets the row's 300 ns with 284 ns to spare; the row stays pending until the extracted oscillator meets it. The power-down current of the same run is at most 0.321 uA (ff, 85 C) against 1.0 uA. Before the transmission gate the start-up took up to 18.8 ns (.ci/run at 1377165), and with the copied units' bank up to 20.8 ns (.ci/run at 4915dac).
 
 ## Faults of the block
 
-Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`.
+Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`, or with `make netlists` where the patch touches the schematics alone. Until wilo_osc has a layout, the sign-off judges each fault on the item ROW/schematic. The figures below come from the fault runs of `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of the commit that adds the settled benches, except where a row names another run.
 
 | Fault | What the patch does | Row | Schematic-level result |
 |---|---|---|---|
-| ungated_bias | MS and MG take their gates from VDD and MPD from VSS, so EN no longer turns the bias mirror off | powerdown | caught: the schematic draws 1452 to 1502 uA with EN low |
-| open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. The sign-off reports that band_high fails without the fault too, because the row waits for a layout; and on the schematic the core oscillates faster with the gate open, code 0 at 3.845 to 4.086 GHz against 3.643 to 3.912 GHz without the fault, so band_high/schematic would pass under it as well |
-| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the schematic's fresh-start steps miss the row. On the schematic at tt the fault raises the step to 5.08 to 5.16 MHz from 4.29 to 4.63 MHz, over both temperatures and the five samples (`signoff sim signoff/oscillator.toml tuning --schematic --corner tt` on a patched copy of commit 957a695), so the settled tuning bench must bring the step without the fault below 4.0 MHz before the row can catch it. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on the same copy) |
+| ungated_bias | MS and MG take their gates from VDD, MGP from VSS and MPD from VSS, so EN no longer turns the bias mirror off | powerdown | caught: the schematic draws 1452 to 1502 uA with EN low |
+| one_way_bias | every cell's bias pmos becomes the copied units' one-way nmos source follower, 0.3/5 um a unit of weight, gated by the bit's complement from an inverter that the patch adds in the cell; the cells' schematics and their generator change, not the layout, so the entry rebuilds with `make netlists` | freq_settle | caught by freq_settle/schematic: 2.99 to 5.41 MHz at the six corners and temperatures, worst at ss and 85 C, on a patched copy (`signoff sim signoff/oscillator.toml settling --schematic -j 3` after `patch -p1` and `make netlists`, the bench as committed; the sign-off's own fault run at a step of 12.5 ps gave 2.61 to 5.50 MHz) against 1.0 MHz, the off switch nodes charging up to the trough of the swing for the whole run (design review R16, R22) |
+| open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. On the settled tuning bench the core oscillates faster with the gate open, code 0 at 2.9688 to 3.1142 GHz against 2.9082 to 3.0112 GHz without the fault, so band_high/schematic passes under it, by 485 MHz at the nearest corner (ss, 85 C); the sign-off reports that band_high fails without the fault too, because the row waits for a layout |
+| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the bank's carries into D3 and D4 already miss the row (design review R24). On the settled tuning bench the fault raises the step to 4.54 to 5.86 MHz from 4.03 to 5.44 MHz; at the nearest corner, ff and 0 C, the step without the fault misses 4.0 MHz by 0.03 MHz and the fault raises it to 4.62 MHz. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on a patched copy of commit 957a695) |
 
-The figures of open_cross_gate come from its run in the sign-off of .ci/run on a clean clone of commit 4915dac, with the copied units' bank. tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Both faults run in every sign-off, and both stay on the pending list with their reasons.
+tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Every fault runs in every sign-off, and those not caught stay on the pending list with their reasons. Once wilo_osc has a layout, freq_settle runs on the extracted netlist, and one_way_bias must then patch the bank cells' layout generator as well.

@@ -1,60 +1,59 @@
 # Run budget
 
-CI must finish within 60 minutes on a machine with two cores, and the sign-off runs must stay within 45 minutes of that. Every run size is set by a count (corners, samples, codes, impulses, periods), never by elapsed time. Each configuration and bench is listed below with its run count and its time.
+CI must finish within 60 minutes on a machine with two cores, and the plan (architecture, Verification) asks that the oscillator's sign-off stay within 45 minutes of that on two cores, 5,400 seconds of one core. Every run size is set by a count (corners, samples, codes, holds of a fixed count of periods, impulses), never by elapsed time. The oscillator's budget is a tally (design review R23): for each bench, the simulated nanoseconds of one run, its runs, and the measured cost of a nanosecond in seconds of one core.
 
-## Measured
+## Tally of the oscillator's sign-off
 
-The times were measured on 2026-12-25 by .ci/run on a clean clone of commit d0974a6 (all 21 cells of the library), with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME. The stage times are those that the sign-off prints for its checks.
+studies/budget/tally.py reads a finished sign-off's run folders. For each bench of the spec stage and each fault's runs it counts the runs, takes each run's simulated nanoseconds from the last time of the waveforms it wrote, and its time from its deck to its log's last write, which is time of one core, since every deck runs one thread. The table below is its output for `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of the commit that adds the settled benches, run with seven workers on a machine of eight cores, with the settling bench then at a step of 12.5 ps (studies/budget/local1.md holds the same table).
 
-| Configuration | Stage or bench | Runs | Time on two cores |
-|---|---|---|---|
-| all | unit tests (`pytest tests`), including the ngspice hand checks, the generator refusals, the rule measure's layouts and the rebuild of wilo_caparray_s with and without the cut_cap_spacing fault | 221 tests | 29.4 s |
-| all | `make check-rules` on 24 GDS files | 24 | 32 s |
-| all | `make study-short`, the tail sweep's short form: five transients of the core and one AC run of its tank (measured on the working tree of a1d1155 on two cores) | 6 | 1 min 47 s |
-| primitives | drc, 21 cells | 21 | 22 s |
-| primitives | lvs, 21 cells | 21 | 42 s |
-| primitives | pex, extraction with wiring resistance | 21 | 47 s |
-| primitives | spec: pair and mirror at three corners, mirror again at ff and 85 C, pair_mismatch with 20 samples, caparray with 12 codes at three corners, npnpair at three corners | 3 + 4 + 20 + 3 + 3 | 182 s |
-| primitives | faults missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the 21 layouts | 3 | 56 s |
-| oscillator | drc, lvs and pex of wilo_coil, wilo_bank_unit and wilo_bank (measured at e07a9db) | 3 | 60 s |
-| oscillator | spec: the bank unit's, the bank's and the tank's benches at three corners and two temperatures (measured at e07a9db, with the tank bench at 561 frequencies; 284 s at 05ba388 with 2801); the oscillator's other rows and faults are listed as open and run nothing yet | 6 + 6 + 6 | 188 s |
-| all | whole .ci/run, including the Python environment, layouts and netlists | | 5 min 36 s |
+| Stage | Bench | Runs | Simulated ns of one run | Simulated ns, all runs | Seconds of one core, all runs | Seconds a nanosecond |
+|---|---|---|---|---|---|---|
+| spec | bank (AC) | 6 | | 0 | 10 | |
+| spec | bank_bias, extracted bank with its wiring's resistance | 6 | 120 | 720 | 372 | 0.516 |
+| spec | bank_unit (AC) | 6 | | 0 | 1 | |
+| spec | powerdown (operating point) | 6 | | 0 | 3 | |
+| spec | settling, codes 0 and 127, 500 ns each | 6 | 1002 | 6014 | 942 | 0.157 |
+| spec | startup | 6 | 14 | 84 | 31 | 0.374 |
+| spec | tank (AC) | 6 | | 0 | 58 | |
+| spec | tuning, 13 codes from EN, at three corners and two temperatures and in five samples | 6 + 5 | 723 | 7955 | 1703 | 0.214 |
+| spec | tuning_ends, codes 0 and 255, loaded and at both ends of the inductance tolerance | 6 | 462 | 2771 | 570 | 0.206 |
+| faults | one_way_bias: settling again | 6 | 1002 | 6014 | 1883 | 0.313 |
+| faults | open_cross_gate: tuning again, without the samples | 6 | 709 | 4251 | 1092 | 0.257 |
+| faults | swapped_code_bits: tuning again, without the samples | 6 | 724 | 4342 | 1409 | 0.324 |
+| faults | ungated_bias: powerdown again | 6 | | 0 | 5 | |
+| all | | 83 | | 32152 | 8079 | |
 
-The sign-off stages run side by side, so the stage times do not add up to the whole run. The caparray bench dominates the spec stage: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver. With the default sparse solver a first run had not finished the operating point of the l array after eight minutes.
+The run took 29 min 59 s on the seven cores, 110 min 35 s of processor time with the tools around the benches. The faults' nanoseconds cost 0.26 to 0.32 s where the spec stage's cost 0.16 to 0.21 s, because they ran while seven workers shared the machine; at the spec stage's cost the three transient faults take about 2,800 s of one core, and the whole tally about 6,500 s; with the settling bench at 20 ps since, about 6,100 s.
 
-The whole .ci/run took 10 min 29 s at 9d2d58c, with the block's schematic, its power-down bench and the fault ungated_bias added, where pytest took 43 s for 308 tests. It took 10 min 57 s at a1d1155, with the core's sizing, its lumped bank and the tail sweep's short form added, where pytest took 50 s for 305 tests. It took 8 min 59 s at e07a9db and 10 min 21 s at 05ba388, with the eight-bit bank and the tank bench added, where pytest took 36 to 38 s for 275 tests. It took 5 min 52 s at 3f644f4, with the coil, its model and the oscillator's configuration added, and 5 min 12 s at b18c260 with the bank unit, where pytest took 31 s for 256 tests. The corner crossings of studies/crossings run outside CI. With four cores, beside a CI run on two others, they took about 7 minutes at d0974a6.
+That is over the plan's 5,400 s by about 700 s, and the counts were chosen against it as follows, none of them by running a row at fewer corners than the specification names:
 
-Earlier measurements of the same kind: 49 s for the whole .ci/run with fifteen cells (clean clone of 0a44568), 3 min 48 s with eighteen cells (bf14e2c) and 3 min 58 s with 21 cells before the rule measure (54be68b).
+- The tuning bench steps its 13 codes within one run for each corner, temperature and sample, each code held 144 periods after the first 256, which is the least hold that keeps the drift of the codes whose bits turn off under the row's 0.5 MHz at ss and 85 C: with 128 periods it was 0.47 to 0.63 MHz there (a first run at a step of 10 ps, not kept).
+- The time step is 12.5 ps for the tuning benches and 20 ps for the settling bench, whose row judges only differences of frequency; the post scripts undo the trapezoidal rule's phase error at each window's own steps (wilo_osc datasheet, Tuning). At 20 ps the settling bench's six runs cost 743 s of one core, 0.124 s a nanosecond (`signoff sim signoff/oscillator.toml settling --schematic -j 3 --out build/signoff/fin_settling`, tallied the same way), against 942 s at 12.5 ps in the tally above.
+- The bank bias bench runs at a step of 10 ps, which gives the same time constants to four digits as 5 ps at ss and tt (10.239 and 14.284 ns) at 372 s for its six runs, against 1,096 s at 5 ps (.ci/run at 1377165).
+- A boost of half the length and a transmission gate to the tail gate let the oscillator settle about 50 ns after EN instead of about 150 ns (wilo_osc datasheet, Block), which shortened the first hold of every tuning run.
+
+What it would take to meet 5,400 s: the two tuning faults cost about 1,850 s at the spec stage's rate, and the sequencer's comparator events cut the solver's step twice a period, so a tuning run holds about 17 % more points than a run with the code held still (11,274 points in 120 ns of the tuning bench at tt and 27 C, against 9,599 of the settling bench at tt and 0 C, both at 12.5 ps). A sequencer whose events come once a clock, not every half period, or a bank bias that settles in half the time, so that a hold of about 96 periods meets tuning_drift, would bring the tally near the plan's figure; each is a change of the bench or of the bank, not of the counts.
+
+## CI time
+
+.ci/run on a clean clone of commit 1377165, before the settled benches, pinned to two cores (`taskset -c 0,1`) with an empty HOME, took 18 min 52 s (35 min 24 s of processor time), with pytest at 78 s for 345 tests and the oscillator's spec stage at 931 s. By the tally above, with the settling bench at 20 ps and the faults at the spec stage's cost, the oscillator's sign-off takes about 6,100 s of one core and the whole run about 6,400 s, about 53 minutes on two cores; the time of .ci/run on the commit that adds the settled benches is given in that issue's closing note.
 
 ## Cost of a simulated nanosecond
 
-A transient's cost grows with the MOS devices of its netlist, and the sign-off's extraction writes one device for each gate finger. The scaled bank cut both:
+A transient's cost grows with the MOS devices of its netlist, and the sign-off's extraction writes one device for each gate finger.
 
 | Netlist | MOS devices | Gate fingers | Cost of a simulated nanosecond, one core | Run |
 |---|---|---|---|---|
-| Schematic of wilo_osc with the bank of 311 copied units | 1,600, of which the bank 1,555 | | about 6 s, at a time step of 6 ps | the tuning bench at tt on the schematic, .ci/run at 4915dac (section below) |
-| Schematic of wilo_osc with the scaled bank | 132, of which the bank 60 | 282, of which the bank 113 | 0.218 s at code 0 and 0.217 s at code 255, at a time step of 6 ps | `python3 osc_cost.py --report osc_cost.md` in studies/core on the tree of commit fcf9a80, beside a sign-off run on the same machine |
-| Extraction of wilo_bank | 113 | 113 | | `signoff extract signoff/oscillator.toml wilo_bank` on the same tree |
+| Schematic of wilo_osc with the bank of 311 copied units | 1,600, of which the bank 1,555 | | about 6 s, at a time step of 6 ps | the tuning bench at tt on the schematic, .ci/run at 4915dac |
+| Schematic of wilo_osc with the scaled bank | 132, of which the bank 60 | 282, of which the bank 113 | 0.218 s at code 0 and 0.217 s at code 255, at a time step of 6 ps | `python3 osc_cost.py --report osc_cost.md` in studies/core on the tree of commit fcf9a80 |
+| The same, with the transmission gate, a code held still | 133 | 283 | 0.157 s at a time step of 12.5 ps | the settling bench of the tally above |
+| The same, with the tuning bench's sequencer | 133 | 283 | 0.214 s at a time step of 12.5 ps | the tuning bench of the tally above |
+| Extraction of wilo_bank | 113 | 113 | 0.516 s for the bank alone, driven by ideal sources, at 10 ps | the bank bias bench of the tally above |
 
-studies/core/osc_cost.py takes the processor time of a 30 ns run less that of a 10 ns run, each from the EN edge at tt and 27 degrees Celsius on one thread, so that the operating point and the set-up drop out, and counts the devices through every level of the netlist. It is a benchmark, run by hand, and not a timed test. The extracted oscillator will add the wiring's resistors and capacitors and one device for each finger of the pairs, the tail and the footer, so its nanosecond will cost more than the schematic's.
+studies/core/osc_cost.py takes the processor time of a 30 ns run less that of a 10 ns run, each from the EN edge at tt and 27 degrees Celsius on one thread, so that the operating point and the set-up drop out, and counts the devices through every level of the netlist. It is a benchmark, run by hand, and not a timed test. The extracted oscillator will add the wiring's resistors and capacitors and one device for each finger of the pairs, the tail and the footer, so its nanosecond will cost more than the schematic's; at the tally's counts the extracted sign-off needs a nanosecond of at most about 0.16 s of one core to fit 5,400 s, and about 0.2 s to fit CI's 60 minutes beside the rest, where the schematic's nanosecond with the sequencer already costs 0.214 s.
 
-With the scaled bank, .ci/run on a clean clone of commit c0ddd98, pinned to two cores (`taskset -c 0,1`) with an empty HOME, took 15 min 9 s, against 47 min 47 s at 4915dac with the copied units. pytest took 64 s for 341 tests, the oscillator's spec stage 735 s and its faults 70 s, and the primitives' spec stage 370 s, the two configurations side by side. The oscillator's benches are those of the section below in the same form (one transient per code, 1.6 ns each), now at a twenty-seventh of the cost, with the bank bias bench added: a transient of 120 ns of the extracted bank at six corners and temperatures, about 100 s each on one core.
+## Earlier measurements
 
-## Measured for the oscillator's schematic
+The primitives' configuration ran its drc, lvs, pex, spec (pair and mirror at three corners, the mirror again at ff and 85 C, pair_mismatch with 20 samples, caparray with 12 codes at three corners, npnpair at three corners) and faults (missing_guard_ring, missing_dummy and cut_cap_spacing, each rebuilding the 21 layouts) in 22, 42, 47, 182 and 56 s on two cores at d0974a6. Its caparray bench dominates: the extracted l array has about 54,000 coupling capacitors, and the deck uses ngspice's KLU solver.
 
-The oscillator's rows run on the schematic of wilo_osc, with the 311 units of its bank, until its layout exists. The times below come from .ci/run on a clean clone of commit 4915dac, with every process pinned to two cores (`taskset -c 0,1`) and an empty HOME; `make signoff` runs the two configurations side by side, so the primitives' sign-off (14:14 to 14:18 in that run) shared the cores with the oscillator's spec stage. Each time is from a run's deck to its log, summed over the runs of a bench; the runs of one stage overlap, so a stage's wall time is about half its sum.
-
-| Bench or stage | Runs | Sum of run times | Longest run |
-|---|---|---|---|
-| tuning: 13 codes, each 1.6 ns from its operating point, at three corners and two temperatures and in five mismatch samples | 6 + 5 | 2099 s | 315 s |
-| tuning_ends: codes 0 and 255, loaded and at both ends of the inductance tolerance | 6 | 422 s | 76 s |
-| startup: EN edge to a settled swing, 2 ns chunks | 6 | 449 s | 101 s |
-| bank, tank, bank unit and powerdown | 24 | 353 s | 40 s |
-| faults open_cross_gate and swapped_code_bits: a rebuild with `make`, then the tuning bench at six corners and temperatures each | 2 x 6 | 955 s and 1131 s | 262 s |
-| whole .ci/run, with pytest (329 tests, 61 s) and the primitives | | 47 min 47 s | |
-
-A transient of the schematic costs about 6 s of one core for each nanosecond at a time step of 6 ps, almost all of it in the 1,600 PSP devices of the bank, and each code's operating point about 2 s; a code of the tuning bench costs about 11 s alone on a core. The budget decided the bench's form: 13 codes of 1.6 ns, one transient per code, and a time step of 6 ps. A first version with windows of 2 ns took 1739 s, 29 minutes, for the spec stage alone on two cores (`signoff run signoff/oscillator.toml` with its default number of workers, on the working tree before 4915dac), which with the two faults would have left too little of the 60 minutes; `make signoff` now gives each configuration `-j` with the cores that nproc reports. The tuning faults run the whole bench again at six corners and temperatures: swapped_code_bits cannot be caught while the schematic misses code_step, and open_cross_gate is not caught, yet both run, because the gate runs a fixed list of faults.
-
-At cf695e6, where `make check` runs the tests, the layout checks, the tail sweep's short form and the sign-off side by side, .ci/run took 45 min 59 s on a clean clone under the same conditions, with the oscillator's spec stage at 1743 s and its faults at 904 s.
-
-The phase-noise bench, the comparator and the extracted oscillator are not built. The extracted bank adds the wiring's capacitors to the same devices, so its transients will cost somewhat more than the schematic's, and the phase-noise bench adds ISF runs; both must be paid for by count within what is left below 60 minutes.
+The whole .ci/run took 47 min 47 s at 4915dac, with the bank of 311 copied units, where the tuning bench of 13 one-transient codes cost 2,099 s of one core and its two faults 955 and 1,131 s; 15 min 9 s at c0ddd98 and 20 min 10 s at 57a678b with the scaled bank; 10 min 29 s at 9d2d58c; 10 min 57 s at a1d1155; 8 min 59 s at e07a9db; 5 min 52 s at 3f644f4; 5 min 36 s at d0974a6, each on a clean clone pinned to two cores. The corner crossings of studies/crossings run outside CI.
