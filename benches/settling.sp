@@ -38,7 +38,7 @@ alter vd5 dc=0
 alter vd6 dc=0
 alter vd7 dc=0
 save v(outp) v(outn) v(en)
-tran 20p 501.2n 0 20p
+tran 25p 501.2n 0 25p
 wrdata code_0.txt v(outp) v(outn) v(en)
 destroy all
 
@@ -53,7 +53,7 @@ alter vd5 dc=1.2
 alter vd6 dc=1.2
 alter vd7 dc=0
 save v(outp) v(outn) v(en)
-tran 20p 501.2n 0 20p
+tran 25p 501.2n 0 25p
 wrdata code_127.txt v(outp) v(outn) v(en)
 destroy all
 .endc

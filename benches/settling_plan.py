@@ -23,7 +23,7 @@ RUN_NS = 500.0          # from the edge to the end of each run
 AFTER_NS = 300.0        # from the edge to the first window that the row judges
 WINDOW = 16             # periods of each window
 FINAL = 64              # periods of the run's end, whose mean frequency is the settled one
-STEP_PS = 20            # largest time step; the post undoes the trapezoidal rule's phase error, and only differences are judged
+STEP_PS = 25            # largest time step; the post undoes the trapezoidal rule's phase error, and only differences are judged
 
 
 def wave_name(code):

@@ -4,7 +4,8 @@ WILO tuning: frequency, code step, band, supply current and drift over a fixed l
 * Codes 0 1 2 4 8 16 31 32 63 64 127 128 255, in one run from EN.
 * EN rises at 1 ns from a powered-down operating point. A comparator on the tank clocks a
 * divider by 16, whose clock steps a state machine through tuning.states: the first code
-* holds 256 periods, each later one 144, and the run stops at the last state.
+* holds 224 periods, each later one 144 where it turns bits off and 96 where
+* it only turns bits on, and the run stops at the last state.
 * The platform's reference, a pmos mirror from its own supply, drives IBIAS.
 XOSC vdd 0 en ibias d0 d1 d2 d3 d4 d5 d6 d7 outp outn wilo_osc
 VDD vdd 0 {vdd}
@@ -39,7 +40,7 @@ set wr_vecnames
 reset
 save v(outp) v(outn) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
 stop when v(done) > 0.5
-tran 12.5p 1112.11n 0 12.5p
+tran 12.5p 961n 0 12.5p
 let code = (1*v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7))/v(vdd)
 wrdata nominal.txt v(outp) v(outn) i(vdd) code v(done)
 destroy all

@@ -5,7 +5,8 @@ WILO tuning at both ends of the code range, loaded and at both ends of the induc
 * each with the coil's inductance 5 % high and 5 % low.
 * EN rises at 1 ns from a powered-down operating point. A comparator on the tank clocks a
 * divider by 16, whose clock steps a state machine through tuning_ends.states: the first code
-* holds 256 periods, each later one 144, and the run stops at the last state.
+* holds 224 periods, each later one 144 where it turns bits off and 96 where
+* it only turns bits on, and the run stops at the last state.
 * The platform's reference, a pmos mirror from its own supply, drives IBIAS.
 XOSC vdd 0 en ibias d0 d1 d2 d3 d4 d5 d6 d7 outp outn wilo_osc
 VDD vdd 0 {vdd}
@@ -44,7 +45,7 @@ alter clp 50f
 alter cln 50f
 save v(outp) v(outn) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
 stop when v(done) > 0.5
-tran 12.5p 232.111n 0 12.5p
+tran 12.5p 187.667n 0 12.5p
 let code = (1*v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7))/v(vdd)
 wrdata loaded.txt v(outp) v(outn) i(vdd) code v(done)
 destroy all
@@ -57,7 +58,7 @@ let l_end = l_nominal*1.05
 alter @l.xosc.xl.xl1.l1[inductance] = $&l_end
 save v(outp) v(outn) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
 stop when v(done) > 0.5
-tran 12.5p 232.111n 0 12.5p
+tran 12.5p 187.667n 0 12.5p
 let code = (1*v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7))/v(vdd)
 wrdata l_high.txt v(outp) v(outn) i(vdd) code v(done)
 destroy all
@@ -70,7 +71,7 @@ let l_end = l_nominal*0.95
 alter @l.xosc.xl.xl1.l1[inductance] = $&l_end
 save v(outp) v(outn) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
 stop when v(done) > 0.5
-tran 12.5p 232.111n 0 12.5p
+tran 12.5p 187.667n 0 12.5p
 let code = (1*v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7))/v(vdd)
 wrdata l_low.txt v(outp) v(outn) i(vdd) code v(done)
 destroy all

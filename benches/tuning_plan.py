@@ -9,8 +9,11 @@ and raises EN at EDGE_NS. A sequencer in the deck then steps the code through
 a fixed list within the one run: a comparator on the tank's differential
 voltage clocks a divider by DIVIDE, so that one clock is DIVIDE periods of the
 oscillator, and a state machine read from a table holds each code for a fixed
-count of clocks. The first code holds FIRST_CLOCKS clocks from EN, and each
-later code HOLD_CLOCKS. The last state raises DONE, and the run stops there.
+count of clocks. The first code holds FIRST_CLOCKS clocks from EN. A later
+code that turns bits off holds HOLD_CLOCKS, since the switch nodes of those
+bits charge through their bias pmos, and one that only turns bits on holds
+ON_CLOCKS, since its switches pull their nodes down at once. The last state
+raises DONE, and the run stops there.
 The post script measures the last WINDOW periods of each hold and the
 WINDOW periods before them, and the difference of the two is the code's drift.
 The sequencer, the comparator and the code's drivers are ideal parts of the
@@ -29,8 +32,9 @@ ENDS = (0, 255)
 BITS = 8
 EDGE_NS = 1.0           # EN rises here, from a powered-down operating point
 DIVIDE = 16             # periods of the oscillator per clock of the sequencer
-FIRST_CLOCKS = 16       # the first code's hold from EN: the start-up, the boost and the bias settle in it
-HOLD_CLOCKS = 9         # each later code's hold, 144 periods
+FIRST_CLOCKS = 14       # the first code's hold from EN: the start-up, the boost and the bias settle in it
+HOLD_CLOCKS = 9         # the hold of a later code that turns bits off, 144 periods: their switch nodes charge
+ON_CLOCKS = 6           # the hold of a later code that only turns bits on, 96 periods: their nodes are pulled down
 WINDOW = 32             # periods of each measured window; the drift compares the last two of a hold
 LEAST_GHZ = 1.8         # the run's stop time is the whole plan at this frequency, past which a run has failed
 STEP_PS = 12.5          # largest time step; the post undoes the trapezoidal rule's phase error (trapezoid)
@@ -49,14 +53,19 @@ def table_name(bench):
     return f"{bench}.states"
 
 
+def clocks(before, code):
+    """Clocks of a later code's hold: ON_CLOCKS where it keeps every bit of the code before it, else HOLD_CLOCKS."""
+    return ON_CLOCKS if before & code == before else HOLD_CLOCKS
+
+
 def holds(codes):
-    """Clocks of each code's hold, in the order of the list."""
+    """Clocks of each code's hold, in the order of the list, each a count fixed by the plan."""
     if not codes:
         raise ValueError("a plan needs at least one code")
     for code in codes:
         if not (isinstance(code, int) and 0 <= code < 1 << BITS):
             raise ValueError(f"code {code!r} is not a whole number from 0 to {(1 << BITS) - 1}")
-    return [(code, FIRST_CLOCKS if index == 0 else HOLD_CLOCKS) for index, code in enumerate(codes)]
+    return [(code, FIRST_CLOCKS if index == 0 else clocks(codes[index - 1], code)) for index, code in enumerate(codes)]
 
 
 def states(codes):
@@ -138,7 +147,8 @@ def deck(bench):
         *about,
         f"* EN rises at {EDGE_NS:g} ns from a powered-down operating point. A comparator on the tank clocks a",
         f"* divider by {DIVIDE}, whose clock steps a state machine through {table_name(bench)}: the first code",
-        f"* holds {FIRST_CLOCKS * DIVIDE} periods, each later one {HOLD_CLOCKS * DIVIDE}, and the run stops at the last state.",
+        f"* holds {FIRST_CLOCKS * DIVIDE} periods, each later one {HOLD_CLOCKS * DIVIDE} where it turns bits off and {ON_CLOCKS * DIVIDE} where",
+        "* it only turns bits on, and the run stops at the last state.",
         "* The platform's reference, a pmos mirror from its own supply, drives IBIAS.",
         *blockdeck.enabled_block("d0 d1 d2 d3 d4 d5 d6 d7", EDGE_NS)]
     if bench == "tuning_ends":

@@ -294,7 +294,7 @@ Findings
        one run from EN, each held a fixed count of periods by a sequencer
        in the bench, and measures the last 32 periods of each hold; the
        drift is at most 0.171 MHz (ss, 85 degrees Celsius) against 0.5 MHz (wilo_osc datasheet, Tuning). The superposed steps
-       now agree with the measured carries within 0.76 MHz, where the
+       now agree with the measured carries within 0.74 MHz, where the
        fresh-start windows missed them by up to 9.9 MHz, and code_step is
        set by the bank's weights (R24). tuning_drift stays pending until
        the extracted oscillator meets it.
@@ -376,11 +376,11 @@ Findings
      - freq_settle, and the fault one_way_bias.
      - Closed on the schematic. The settling bench runs codes 0 and 127
        for 500 ns from EN from a powered-down operating point, where the
-       switch nodes sit at VSS, and the frequency stays within 0.176 MHz
+       switch nodes sit at VSS, and the frequency stays within 0.262 MHz
        of its final mean from 300 ns on at every corner against 1.0 MHz
        (wilo_osc datasheet, Settling). The fault one_way_bias, which
        restores the copied units' follower in every cell's schematic,
-       fails the row on the schematic: 2.99 to 5.41 MHz at the six corners and
+       fails the row on the schematic: 2.41 to 5.26 MHz at the six corners and
        temperatures, on a patched copy (wilo_osc datasheet, Faults of the
        block). The row stays pending until
        the extracted oscillator meets it.
@@ -392,14 +392,15 @@ Findings
        measured cost of a nanosecond.
      - The tally in doc/run-budget.md and the time of .ci/run.
      - Half closed. doc/run-budget.md is a tally from
-       studies/budget/tally.py of a whole sign-off's run folders: about
-       32,000 simulated ns in 83 runs, about 6,500 s of one core at the
-       spec stage's cost of a nanosecond (0.16 to 0.21 s on the
-       schematic), over the plan's 5,400 s for the oscillator's sign-off
-       on two cores, while CI's 60 minutes hold. The tuning bench steps
-       its codes within one run, only freq_settle makes runs of 500 ns,
-       and the bias settling is measured on the bank alone. The run budget
-       names what would close the gap.
+       studies/budget/tally.py of a whole sign-off's run folders: 29,089
+       simulated ns in 83 runs, about 5,500 s of processor time for the
+       oscillator's sign-off, at the plan's 5,400 s. A first version of
+       the benches took .ci/run to 63 min 10 s on two cores, so the holds
+       of codes that only turn bits on, the settling bench's step and the
+       bank bias bench's length were cut. The tuning bench steps its codes
+       within one run, only freq_settle makes runs of 500 ns, and the bias
+       settling is measured on the bank alone. The run budget names what
+       would bring the sign-off well within the plan.
 
    * - R24 The carries into D3 and D4 are too large for code_step
      - code_step and code_step_mismatch, at the codes 143 to 144 and 135
@@ -418,7 +419,7 @@ Findings
        into D3 is 1.49 and 1.62 steps and into D4 1.75 and 1.89, against
        the D7 carry of 0.79 and 0.95 that bank_carry holds
        (studies/bank_unit/weights.md). The settled tuning bench gives the
-       same: code_step/schematic is 4.03 to 5.44 MHz at the carry into D4. A fix
+       same: code_step/schematic is 4.04 to 5.43 MHz at the carry into D4. A fix
        redraws the cells, and the bank unit's, bank's and bank bias's
        rows with them, so it is left to the next bank issue.
 

@@ -128,7 +128,10 @@ def test_the_table_holds_each_code_its_count_of_clocks():
     assert int(parsed[-1].group(4)) == len(parsed) - 1 and parsed[-1].group(3) == "1s"
     assert all(m.group(3) == "0s" for m in parsed[:-1])
     counts = [(code, sum(1 for _ in group)) for code, group in __import__("itertools").groupby(codes[:-1])]
-    assert counts == [(code, tuning_plan.FIRST_CLOCKS if i == 0 else tuning_plan.HOLD_CLOCKS)
+    # by hand: 1, 31, 63, 127 and 255 only turn bits on after the code before them, the rest turn some off
+    on_only = {1, 31, 63, 127, 255}
+    assert counts == [(code, tuning_plan.FIRST_CLOCKS if i == 0 else
+                       tuning_plan.ON_CLOCKS if code in on_only else tuning_plan.HOLD_CLOCKS)
                       for i, code in enumerate(tuning_plan.CODES)]
 
 
@@ -146,7 +149,8 @@ def test_the_plan_refuses_bad_input():
 
 
 def test_the_hold_covers_the_windows_it_measures():
-    assert tuning_plan.HOLD_CLOCKS * tuning_plan.DIVIDE >= 2 * tuning_plan.WINDOW + tuning_plan.DIVIDE
+    assert min(tuning_plan.HOLD_CLOCKS, tuning_plan.ON_CLOCKS) * tuning_plan.DIVIDE >= 2 * tuning_plan.WINDOW + tuning_plan.DIVIDE
+    assert tuning_plan.clocks(31, 32) == tuning_plan.HOLD_CLOCKS and tuning_plan.clocks(32, 63) == tuning_plan.ON_CLOCKS
     assert all(a != b for a, b in zip(tuning_plan.CODES, tuning_plan.CODES[1:]))
 
 

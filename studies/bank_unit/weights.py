@@ -55,7 +55,14 @@ def weights(view, corner, temperature, base):
     found = {int(k): float(v) for k, v in re.findall(r"^c(\d+)_ff = (\S+)", output, re.M)}
     if sorted(found) != sorted(CODES):
         raise SystemExit(f"weights: the {view} run at {corner} printed codes {sorted(found)}")
+    return reduce(found)
+
+
+def reduce(found):
+    """The mean step in fF, each bit's weight and the carry into each bit from D1 on, in mean steps."""
     lsb = (found[255] - found[0]) / 255
+    if lsb <= 0:
+        raise ValueError(f"the all-ones code holds {found[255]} fF against {found[0]} fF at code 0")
     bits = [(found[1 << k] - found[0]) / lsb for k in range(8)]
     carries = [(found[1 << k] - found[(1 << k) - 1]) / lsb for k in range(1, 8)]
     return lsb, bits, carries

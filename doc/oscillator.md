@@ -158,7 +158,7 @@ The bank's all-ones capacitance is 2.4 to 2.8 times its code-0 capacitance, wher
 
 ## Bank bias
 
-benches/bank_bias.sp drives the extracted bank's P and N with the tank's swing, 0.5 V in antiphase at 2.44 GHz around 0.6 V, holds D1 to D4, D6 and D7 low and turns D0 and D5 off at 5 ns, and follows the switch nodes of D0 (XC0) and of the segment XS5_1 to 120 ns. benches/bank_bias_post.py averages each node over whole periods from the off edge and takes the time at which the mean's distance from its final value falls to 1/e of its first value and stays below it (tau_d0_ns and tau_seg_ns, the worse of the cell's two nodes), and the exponential fitted from 1/e to 1/e^3 (tail_d0_ns and tail_seg_ns). The row bank_bias_settle holds the worse of the two time constants (settle_ns) to at most 20 ns. A node whose mean still moves more than 1 mV over the last ten periods, or never reaches 1/e, has not settled, and its time constant is printed as 1e6 ns. The deck also runs an AC analysis of one extracted cell of weight 1 and one segment with G low and prints their off-state capacitance and Q.
+benches/bank_bias.sp drives the extracted bank's P and N with the tank's swing, 0.5 V in antiphase at 2.44 GHz around 0.6 V, holds D1 to D4, D6 and D7 low and turns D0 and D5 off at 5 ns, and follows the switch nodes of D0 (XC0) and of the segment XS5_1 to 100 ns. benches/bank_bias_post.py averages each node over whole periods from the off edge and takes the time at which the mean's distance from its final value falls to 1/e of its first value and stays below it (tau_d0_ns and tau_seg_ns, the worse of the cell's two nodes), and the exponential fitted from 1/e to 1/e^3 (tail_d0_ns and tail_seg_ns). The row bank_bias_settle holds the worse of the two time constants (settle_ns) to at most 20 ns. A node whose mean still moves more than 1 mV over the last ten periods, or never reaches 1/e, has not settled, and its time constant is printed as 1e6 ns. The deck also runs an AC analysis of one extracted cell of weight 1 and one segment with G low and prints their off-state capacitance and Q.
 
 | Corner | tau, D0 (ns) | tau, segment (ns) | Tail, D0 (ns) | Tail, segment (ns) | Q off, D0 | Q off, segment |
 |---|---|---|---|---|---|---|
@@ -173,7 +173,7 @@ The row is met with 5.7 ns to spare at ss and 0 degrees Celsius. The node rises 
 
 tests/test_bank_bias.py runs the measurement on synthetic nodes: time constants of 19.5 and 20.5 ns on either side of the row, unequal nodes and cells in both orders, a node that never settles, and missing, garbled and short files. On the schematic of the cell of weight 1 at tt and 27 degrees Celsius it compares the tail with R times the node's capacitance, R taken from the shift of the settled mean under a 10 nA step with the swing applied, and the off-state Q from an AC run with omega R C_j (1 + C_j/C_p) at the quiet operating point, each within a factor of 1.5, so that a factor of 2 fails.
 
-The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again. The bank bias bench then ran at a time step of 5 ps; at 10 ps, its step since the settled benches were added, `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of that commit gives the same table to the digits shown but one, the segment's tail at ff and 85 C (3.73 against 3.74 ns), at a third of the cost (run budget).
+The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again. The bank bias bench then ran to 120 ns at a time step of 5 ps; to 100 ns at 10 ps, its run since the settled benches were added, `signoff sim signoff/oscillator.toml bank_bias -j 2 --out build/signoff/fin_bb` on the working tree of that commit gives the same table to the digits shown but one, the segment's tail at ff and 85 C (3.73 against 3.74 ns), at about a third of the cost (run budget).
 
 ## Tank budget
 
@@ -299,7 +299,7 @@ studies/core/block_startup.py previews start-up at schematic level, with the lum
 
 Every bench of the block runs from a supply of 1.2 V, the VDD of every corner of the specification, with IBIAS from the platform's mirror on a 1.2 V supply of its own. benches/tuning.sp and benches/tuning_ends.sp, and the tables of their code sequencer (benches/tuning.states and benches/tuning_ends.states), are written by benches/tuning_plan.py, and benches/tuning_post.py measures what the decks write with benches/oscmeasure.py.
 
-Each run starts powered down, with EN and every code input low, so every switch node of the bank sits at VSS as after a long power-down, and EN rises at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator, as in the start-up bench. A sequencer in the bench then steps the code through a fixed list within the one run: a comparator on the tank's differential voltage (an XSPICE adc_bridge with thresholds of plus and minus 50 mV) clocks a divider by 16, so that one clock is 16 periods of the oscillator, and a state machine read from the table holds each code for a fixed count of clocks, the first code 16 clocks (256 periods) from EN and each later one 9 clocks (144 periods). Ideal drivers put the code on D0 to D7, and the last state raises a flag that stops the run. The sequencer and its drivers belong to the bench, not to the block. Each code's frequency, swing and supply current are those of the last 32 whole periods of its hold: the mean of the rising and the falling zero crossings' counts over their spans. Its drift is that frequency less the frequency of the 32 periods before them.
+Each run starts powered down, with EN and every code input low, so every switch node of the bank sits at VSS as after a long power-down, and EN rises at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator, as in the start-up bench. A sequencer in the bench then steps the code through a fixed list within the one run: a comparator on the tank's differential voltage (an XSPICE adc_bridge with thresholds of plus and minus 50 mV) clocks a divider by 16, so that one clock is 16 periods of the oscillator, and a state machine read from the table holds each code for a count of clocks that the plan fixes: the first code 14 clocks (224 periods) from EN, a later code that turns bits off 9 clocks (144 periods), since the switch nodes of those bits charge through their bias pmos, and a later code that only turns bits on (1, 31, 63, 127 and 255 in the list's order) 6 clocks (96 periods), since its switches pull their nodes down at once. Ideal drivers put the code on D0 to D7, and the last state raises a flag that stops the run. The sequencer and its drivers belong to the bench, not to the block. Each code's frequency, swing and supply current are those of the last 32 whole periods of its hold: the mean of the rising and the falling zero crossings' counts over their spans. Its drift is that frequency less the frequency of the 32 periods before them.
 
 The time step is at most 12.5 ps. A trapezoidal step of h reads a frequency low by about (omega h)^2 / 12, 0.45 % at 2.95 GHz, and the sequencer's events cut the solver's step near each clock edge, so the post script reads the steps of each window from the waveform and undoes the error at their effective step, the root of the time-weighted mean of h^2 (benches/oscmeasure.py, effective_step and trapezoid). studies/core/step_check.md runs code 0 at tt from EN at steps of 6, 10 and 12.5 ps: the raw frequencies 2.96051, 2.95544 and 2.95100 GHz, 9.5 MHz apart, become 2.96359, 2.96396 and 2.96429 GHz, within 0.7 MHz, corrected (`CORES=3 python3 step_check.py --report step_check.md` in studies/core on the tree of the commit that adds it). The step of 12.5 ps was chosen for the run budget: in a first comparison at ss and 85 C with the fixed-step correction (runs of `signoff sim` on the working tree, not kept), a tuning run took 162 s of one core at 10 ps, 137 s at 12.5 ps and 149 s at 15 ps, and at 15 ps code 0 read 3.2 MHz higher than at 12.5 ps.
 
@@ -310,18 +310,18 @@ A code whose hold has fewer than 65 crossings either way or a swing under 0.1 V 
 
 tests/test_tuning_bench.py runs the post script on sequenced sine waves of known frequency, written as the deck writes them: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges, a carry step and a drift just past their limits, unequal steps, currents and drifts in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead hold, a run that stops early, codes out of the plan's order, a repeated time point, missing and garbled files, and the ends at both tolerance ends. It checks the table's count of clocks for each code, the trapezoid correction against a hand value and against studies/core/step_check.md, and the effective step of unequal steps by hand. On a window of a recorded run (tests/fixtures/tuning, tt and 0 C, with the rising crossings listed apart from the bench in its README) the frequency agrees with the count within 0.01 %; and the step from code 127 to 128 of that run, 2.595 MHz, is compared with the schematic bank's capacitance step from its AC bench (`signoff sim signoff/oscillator.toml bank --corner tt --schematic`, 0 C), 1.3585 fF, which by f moving by half the relative capacitance step, with the coil's 5.259 nH, gives 2.225 MHz: they agree within 17 %, where the core's own capacitance, which moves with the swing, is left out.
 
-On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of the commit that adds the settled benches):
+On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local2` on the working tree of the commit that adds the settled benches, with the holds as committed):
 
 | Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest step in the band (MHz) | Largest supply current (mA) | Superposition gap (MHz) | Largest drift (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 C | 2.2112 | 2.9653 | 4.69 | 1.105 | 0.44 | 0.021 | 2.1841 | 2.9011 |
-| tt, 85 C | 2.2129 | 2.9614 | 4.65 | 1.156 | 0.06 | 0.045 | 2.1856 | 2.8972 |
-| ff, 0 C | 2.2943 | 3.0104 | 4.03 | 1.212 | 0.37 | 0.094 | 2.2641 | 2.9429 |
-| ff, 85 C | 2.2981 | 3.0112 | 4.10 | 1.266 | 0.76 | 0.022 | 2.2677 | 2.9433 |
-| ss, 0 C | 2.1327 | 2.9143 | 5.44 | 1.006 | 0.49 | 0.119 | 2.1083 | 2.8533 |
-| ss, 85 C | 2.1328 | 2.9082 | 5.33 | 1.036 | 0.61 | 0.171 | 2.1083 | 2.8473 |
+| tt, 0 C | 2.2112 | 2.9653 | 4.68 | 1.105 | 0.44 | 0.024 | 2.1841 | 2.9011 |
+| tt, 85 C | 2.2128 | 2.9614 | 4.68 | 1.156 | 0.09 | 0.047 | 2.1856 | 2.8972 |
+| ff, 0 C | 2.2943 | 3.0104 | 4.04 | 1.212 | 0.34 | 0.018 | 2.2641 | 2.9429 |
+| ff, 85 C | 2.2981 | 3.0112 | 4.12 | 1.266 | 0.74 | 0.020 | 2.2677 | 2.9433 |
+| ss, 0 C | 2.1327 | 2.9143 | 5.43 | 1.005 | 0.48 | 0.118 | 2.1083 | 2.8533 |
+| ss, 85 C | 2.1328 | 2.9082 | 5.32 | 1.036 | 0.60 | 0.171 | 2.1083 | 2.8473 |
 
-The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 2.9645 to 2.9658 GHz at code 0, steps of 4.55 to 4.74 MHz, 1.117 to 1.126 mA and drifts of at most 0.031 MHz. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.49 to 3.22 MHz. The superposed codes now agree with the measured ones within 0.76 MHz, where the fresh-start windows of the earlier bench missed them by up to 9.9 MHz, and the largest drift is that of a code whose hold turned bits off (64 or 128 at ss), whose switch nodes charge through their bias pmos.
+The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 2.9645 to 2.9658 GHz at code 0, steps of 4.57 to 4.70 MHz, 1.117 to 1.126 mA and drifts of at most 0.039 MHz. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.49 to 3.22 MHz. The superposed codes now agree with the measured ones within 0.74 MHz, where the fresh-start windows of the earlier bench missed them by up to 9.9 MHz, and the largest drift is that of a code whose hold turned bits off (32, 64 or 128), whose switch nodes charge through their bias pmos: at ss and 85 C, -0.12, -0.17 and -0.17 MHz.
 
 | Row | Limit | Schematic, worst over corners and samples | Margin |
 |---|---|---|---|
@@ -332,10 +332,10 @@ The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 
 | band_inductance_tolerance | at most 4.0 MHz | 3.22 MHz (ss, 0 C) | 0.79 MHz |
 | core_current | at most 2.0 mA | 1.266 mA (ff, 85 C) | 0.734 mA |
 | tuning_drift | at most 0.5 MHz | 0.171 MHz (ss, 85 C) | 0.329 MHz |
-| code_step | at most 4.0 MHz | 5.44 MHz (ss, 0 C) | missed by 1.44 MHz |
-| code_step_mismatch | at most 4.0 MHz | 4.74 MHz (sample 1) | missed by 0.74 MHz |
+| code_step | at most 4.0 MHz | 5.43 MHz (ss, 0 C) | missed by 1.43 MHz |
+| code_step_mismatch | at most 4.0 MHz | 4.70 MHz (sample 5) | missed by 0.70 MHz |
 
-Every row stays pending until the extracted oscillator meets it. code_step misses because of the bank, not the bench: the largest step is at a carry into D4, from code 143 to 144 at tt and from 111 to 112 at ss, where D4 turns on and D0 to D3 off, and the single bits' weights of the same run put D0 to D4 at 0.88, 1.92, 3.84, 7.95 and 16.36 mean steps (tt, 0 C), so that carry is 1.76 steps of about 2.7 MHz. An AC run of the bank at 2.44 GHz gives the same on both views: the carry into D3 is 1.49 mean steps on the schematic and 1.62 on the extraction, and into D4 1.75 and 1.89, while the carry into D7 that bank_carry judges is 0.79 and 0.95 (studies/bank_unit/weights.md, `python3 weights.py --report weights.md` in studies/bank_unit on the same tree). The plates of the cells of weight 1 to 16 must be trimmed, as the segment's already are (design review R24).
+Every row stays pending until the extracted oscillator meets it. code_step misses because of the bank, not the bench: the largest step is at a carry into D4, from code 143 to 144 at tt and from 111 to 112 at ss, where D4 turns on and D0 to D3 off, and the single bits' weights of the run build/signoff/local1, with the first hold of 256 periods and every later one of 144, put D0 to D4 at 0.88, 1.92, 3.84, 7.95 and 16.36 mean steps (tt, 0 C), so that carry is 1.76 steps of about 2.7 MHz. An AC run of the bank at 2.44 GHz gives the same on both views: the carry into D3 is 1.49 mean steps on the schematic and 1.62 on the extraction, and into D4 1.75 and 1.89, while the carry into D7 that bank_carry judges is 0.79 and 0.95 (studies/bank_unit/weights.md, `python3 weights.py --report weights.md` in studies/bank_unit on the working tree of the commit that adds it). The plates of the cells of weight 1 to 16 must be trimmed, as the segment's already are (design review R24).
 
 With the bench of one transient per code, held 1.6 ns from the operating point, the same schematic gave 2.1237 to 2.3107 GHz at code 255, 2.9008 to 3.0060 GHz at code 0 and steps of 3.94 to 5.28 MHz (the sign-off of .ci/run at 1377165), figures of a start and not of the settled oscillator (design review R17).
 
@@ -343,22 +343,22 @@ A code change while the oscillator runs is studied outside CI by studies/core/co
 
 ## Settling
 
-benches/settling.sp, written by benches/settling_plan.py and measured by benches/settling_post.py, runs codes 0 and 127, each from a powered-down operating point, where every switch node of the bank sits at VSS as after a long power-down, with EN rising at 1 ns and the same kick as the tuning bench, for 500 ns after the edge at a step of at most 20 ps. The row judges only differences of frequency, so the coarser step of this bench costs little: its settled frequencies read within about 2 MHz of the tuning bench's after the same correction, and the windows' spread is a few tens of kHz. Code 0 has every bit off and code 127 the segments of D7, so both hold switch nodes that must charge (design review R16 and R22). The post script takes the frequency over windows of 16 whole periods between rising zero crossings, counted back from the run's last crossing, and judges every window that starts 300 ns or more after the edge against the mean over the run's last 64 periods; each frequency is corrected as in the tuning bench. settle_error_mhz is the larger distance of the two codes. A run with too few crossings, or a gap without crossings where the judged span starts, takes the empty set's value of 1e6 MHz.
+benches/settling.sp, written by benches/settling_plan.py and measured by benches/settling_post.py, runs codes 0 and 127, each from a powered-down operating point, where every switch node of the bank sits at VSS as after a long power-down, with EN rising at 1 ns and the same kick as the tuning bench, for 500 ns after the edge at a step of at most 25 ps. The row judges only differences of frequency, so the coarser step of this bench costs little: its settled frequencies read within about 2.5 MHz of the tuning bench's after the same correction, and the windows' spread is at most about 0.3 MHz. Code 0 has every bit off and code 127 the segments of D7, so both hold switch nodes that must charge (design review R16 and R22). The post script takes the frequency over windows of 16 whole periods between rising zero crossings, counted back from the run's last crossing, and judges every window that starts 300 ns or more after the edge against the mean over the run's last 64 periods; each frequency is corrected as in the tuning bench. settle_error_mhz is the larger distance of the two codes. A run with too few crossings, or a gap without crossings where the judged span starts, takes the empty set's value of 1e6 MHz.
 
 tests/test_settling_bench.py checks a run offset by 0.7 MHz against the hand figure, a frequency that settles just before and just after 300 ns, a gap without crossings, the worse of two codes in both orders, and missing, short, edgeless and garbled runs.
 
-On the schematic (`signoff sim signoff/oscillator.toml settling --schematic -j 3 --out build/signoff/fin_settling` on the working tree of the commit that adds the settled benches, the bench as committed):
+On the schematic (freq_settle/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local2` on the working tree of the commit that adds the settled benches, the bench as committed):
 
 | Corner | Code 0: f (GHz) | Code 0: error (MHz) | Code 127: f (GHz) | Code 127: error (MHz) |
 |---|---|---|---|---|
-| tt, 0 C | 2.9661 | 0.094 | 2.5086 | 0.051 |
-| tt, 85 C | 2.9627 | 0.089 | 2.5086 | 0.050 |
-| ff, 0 C | 3.0118 | 0.117 | 2.5826 | 0.088 |
-| ff, 85 C | 3.0126 | 0.176 | 2.5852 | 0.056 |
-| ss, 0 C | 2.9149 | 0.058 | 2.4358 | 0.002 |
-| ss, 85 C | 2.9089 | 0.016 | 2.4341 | 0.019 |
+| tt, 0 C | 2.9661 | 0.262 | 2.5090 | 0.064 |
+| tt, 85 C | 2.9637 | 0.226 | 2.5090 | 0.095 |
+| ff, 0 C | 3.0122 | 0.003 | 2.5834 | 0.004 |
+| ff, 85 C | 3.0135 | 0.229 | 2.5860 | 0.072 |
+| ss, 0 C | 2.9161 | 0.001 | 2.4360 | 0.026 |
+| ss, 85 C | 2.9096 | 0.244 | 2.4342 | 0.020 |
 
-The worst case, 0.176 MHz at ff and 85 C, meets the row's 1.0 MHz with 0.82 MHz to spare, and the row stays pending until the extracted oscillator meets it. The errors are the spread of windows of 16 periods at a step of 20 ps, so the frequency is flat from 300 ns on; at a step of 12.5 ps the same bench gave at most 0.058 MHz (the item freq_settle/schematic of build/signoff/local1), and at code 0 and tt the frequency is flat within 0.02 MHz from 55 ns after EN. The settled frequencies at code 0 lie 0.6 to 1.4 MHz above the tuning bench's (2.9661 against 2.9653 GHz at tt and 0 C), the trapezoidal correction's residual at the coarser step. With the one-way follower of the fault one_way_bias the row fails (section Faults of the block).
+The worst case, 0.262 MHz at tt and 0 C, meets the row's 1.0 MHz with 0.74 MHz to spare, and the row stays pending until the extracted oscillator meets it. The errors are the spread of windows of 16 periods at a step of 25 ps, so the frequency is flat from 300 ns on: at a step of 12.5 ps the same bench gave at most 0.058 MHz (freq_settle/schematic of build/signoff/local1), and in that run at code 0 and tt the frequency was flat within 0.02 MHz from 55 ns after EN. The settled frequencies at code 0 lie 0.8 to 2.3 MHz above the tuning bench's (2.9661 against 2.9653 GHz at tt and 0 C), the trapezoidal correction's residual at the coarser step. With the one-way follower of the fault one_way_bias the row fails (section Faults of the block).
 
 ## Start-up
 
@@ -368,7 +368,7 @@ The bench may stop while the boost still conducts, and then takes the boosted sw
 
 tests/test_startup_bench.py checks growing sine waves against the hand figure of delay + tau ln 5, start-up times of 299.9 and 300.1 ns, an unsettled and a falling swing, a dead oscillator, too few chunks, and missing, garbled and edgeless files. On a recorded schematic run at ss and 0 C (tests/fixtures/startup) it compares the final swing and t80 with a reading of the waveform's listing.
 
-On the schematic (startup/schematic of `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of the commit that adds the transmission gate):
+On the schematic (startup/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local2` on the working tree of the commit that adds the transmission gate):
 
 | Corner | 0 C: t80 (ns) | 0 C: final swing (V) | 85 C: t80 (ns) | 85 C: final swing (V) |
 |---|---|---|---|---|
@@ -380,13 +380,13 @@ The worst case, 16.0 ns at ss and 0 C, meets the row's 300 ns with 284 ns to spa
 
 ## Faults of the block
 
-Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`, or with `make netlists` where the patch touches the schematics alone. Until wilo_osc has a layout, the sign-off judges each fault on the item ROW/schematic. The figures below come from the fault runs of `signoff run signoff/oscillator.toml -j 7 --out build/signoff/local1` on the working tree of the commit that adds the settled benches, except where a row names another run.
+Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`, or with `make netlists` where the patch touches the schematics alone. Until wilo_osc has a layout, the sign-off judges each fault on the item ROW/schematic. The figures below come from the fault runs of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local2` on the working tree of the commit that adds the settled benches, except where a row names another run.
 
 | Fault | What the patch does | Row | Schematic-level result |
 |---|---|---|---|
 | ungated_bias | MS and MG take their gates from VDD, MGP from VSS and MPD from VSS, so EN no longer turns the bias mirror off | powerdown | caught: the schematic draws 1452 to 1502 uA with EN low |
-| one_way_bias | every cell's bias pmos becomes the copied units' one-way nmos source follower, 0.3/5 um a unit of weight, gated by the bit's complement from an inverter that the patch adds in the cell; the cells' schematics and their generator change, not the layout, so the entry rebuilds with `make netlists` | freq_settle | caught by freq_settle/schematic: 2.99 to 5.41 MHz at the six corners and temperatures, worst at ss and 85 C, on a patched copy (`signoff sim signoff/oscillator.toml settling --schematic -j 3` after `patch -p1` and `make netlists`, the bench as committed; the sign-off's own fault run at a step of 12.5 ps gave 2.61 to 5.50 MHz) against 1.0 MHz, the off switch nodes charging up to the trough of the swing for the whole run (design review R16, R22) |
+| one_way_bias | every cell's bias pmos becomes the copied units' one-way nmos source follower, 0.3/5 um a unit of weight, gated by the bit's complement from an inverter that the patch adds in the cell; the cells' schematics and their generator change, not the layout, so the entry rebuilds with `make netlists` | freq_settle | caught by freq_settle/schematic: 2.41 to 5.26 MHz against 1.0 MHz at the six corners and temperatures, worst at ss and 85 C, in the sign-off's own fault run against 1.0 MHz, the off switch nodes charging up to the trough of the swing for the whole run (design review R16, R22) |
 | open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. On the settled tuning bench the core oscillates faster with the gate open, code 0 at 2.9688 to 3.1142 GHz against 2.9082 to 3.0112 GHz without the fault, so band_high/schematic passes under it, by 485 MHz at the nearest corner (ss, 85 C); the sign-off reports that band_high fails without the fault too, because the row waits for a layout |
-| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the bank's carries into D3 and D4 already miss the row (design review R24). On the settled tuning bench the fault raises the step to 4.54 to 5.86 MHz from 4.03 to 5.44 MHz; at the nearest corner, ff and 0 C, the step without the fault misses 4.0 MHz by 0.03 MHz and the fault raises it to 4.62 MHz. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on a patched copy of commit 957a695) |
+| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the bank's carries into D3 and D4 already miss the row (design review R24). On the settled tuning bench the fault raises the step to 4.53 to 5.86 MHz from 4.04 to 5.43 MHz; at the nearest corner, ff and 0 C, the step without the fault misses 4.0 MHz by 0.04 MHz and the fault raises it to 4.62 MHz. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on a patched copy of commit 957a695) |
 
 tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Every fault runs in every sign-off, and those not caught stay on the pending list with their reasons. Once wilo_osc has a layout, freq_settle runs on the extracted netlist, and one_way_bias must then patch the bank cells' layout generator as well.
