@@ -33,6 +33,7 @@ AFLAG [qdone] [done] flag
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 

@@ -18,6 +18,14 @@ The post script measures the last WINDOW periods of each hold and the
 WINDOW periods before them, and the difference of the two is the code's drift.
 The sequencer, the comparator and the code's drivers are ideal parts of the
 bench, not of the block.
+
+With any XSPICE 'A' part in a circuit, ngspice lowers the truncation
+tolerance trtol of the whole circuit from its default of 7 to 1, and the
+sequencer is such a part. The decks set the control variable xtrtol, which
+overrides that, to TRTOL, the default under which the settling and start-up
+benches run. At ss and 0 C and a largest step of 12.5 ps this costs about
+30 % less processor time, and its frequency differences of neighbouring
+codes lie closer to those of a run at 5 ps (studies/core/trtol_check.md).
 """
 
 import pathlib
@@ -38,6 +46,7 @@ ON_CLOCKS = 6           # the hold of a later code that only turns bits on, 96 p
 WINDOW = 32             # periods of each measured window; the drift compares the last two of a hold
 LEAST_GHZ = 1.8         # the run's stop time is the whole plan at this frequency, past which a run has failed
 STEP_PS = 12.5          # largest time step; the post undoes the trapezoidal rule's phase error (trapezoid)
+TRTOL = 7               # ngspice's own truncation tolerance, which it would lower to 1 for the sequencer's parts
 LOAD_FF = 50            # on each tank node in the loaded run
 LTOL = 0.05             # inductance tolerance of the coil's model
 COMPARATOR_V = 0.05     # the sequencer's comparator switches at plus and minus this differential voltage
@@ -172,6 +181,7 @@ def deck(bench):
         "",
         ".control",
         "set num_threads=1",
+        f"set xtrtol={TRTOL}",
         "set wr_singlescale",
         "set wr_vecnames"]
     for variant, codes in RUNS[bench]:

@@ -293,8 +293,8 @@ Findings
      - Closed on the schematic. The tuning bench steps its 13 codes in
        one run from EN, each held a fixed count of periods by a sequencer
        in the bench, and measures the last 32 periods of each hold; the
-       drift is at most 0.171 MHz (ss, 85 degrees Celsius) against 0.5 MHz (wilo_osc datasheet, Tuning). The superposed steps
-       now agree with the measured carries within 0.74 MHz, where the
+       drift is at most 0.167 MHz (ss, 85 degrees Celsius) against 0.5 MHz (wilo_osc datasheet, Tuning). The superposed steps
+       now agree with the measured carries within 0.59 MHz, where the
        fresh-start windows missed them by up to 9.9 MHz, and code_step is
        set by the bank's weights (R24). tuning_drift stays pending until
        the extracted oscillator meets it.
@@ -419,7 +419,7 @@ Findings
        into D3 is 1.49 and 1.62 steps and into D4 1.75 and 1.89, against
        the D7 carry of 0.79 and 0.95 that bank_carry holds
        (studies/bank_unit/weights.md). The settled tuning bench gives the
-       same: code_step/schematic is 4.04 to 5.43 MHz at the carry into D4. A fix
+       same: code_step/schematic is 4.03 to 5.31 MHz at the carry into D4. A fix
        redraws the cells, and the bank unit's, bank's and bank bias's
        rows with them, so it is left to the next bank issue.
 

@@ -301,7 +301,7 @@ Every bench of the block runs from a supply of 1.2 V, the VDD of every corner of
 
 Each run starts powered down, with EN and every code input low, so every switch node of the bank sits at VSS as after a long power-down, and EN rises at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator, as in the start-up bench. A sequencer in the bench then steps the code through a fixed list within the one run: a comparator on the tank's differential voltage (an XSPICE adc_bridge with thresholds of plus and minus 50 mV) clocks a divider by 16, so that one clock is 16 periods of the oscillator, and a state machine read from the table holds each code for a count of clocks that the plan fixes: the first code 14 clocks (224 periods) from EN, a later code that turns bits off 9 clocks (144 periods), since the switch nodes of those bits charge through their bias pmos, and a later code that only turns bits on (1, 31, 63, 127 and 255 in the list's order) 6 clocks (96 periods), since its switches pull their nodes down at once. Ideal drivers put the code on D0 to D7, and the last state raises a flag that stops the run. The sequencer and its drivers belong to the bench, not to the block. Each code's frequency, swing and supply current are those of the last 32 whole periods of its hold: the mean of the rising and the falling zero crossings' counts over their spans. Its drift is that frequency less the frequency of the 32 periods before them.
 
-The time step is at most 12.5 ps. A trapezoidal step of h reads a frequency low by about (omega h)^2 / 12, 0.45 % at 2.95 GHz, and the sequencer's events cut the solver's step near each clock edge, so the post script reads the steps of each window from the waveform and undoes the error at their effective step, the root of the time-weighted mean of h^2 (benches/oscmeasure.py, effective_step and trapezoid). studies/core/step_check.md runs code 0 at tt from EN at steps of 6, 10 and 12.5 ps: the raw frequencies 2.96051, 2.95544 and 2.95100 GHz, 9.5 MHz apart, become 2.96359, 2.96396 and 2.96429 GHz, within 0.7 MHz, corrected (`CORES=3 python3 step_check.py --report step_check.md` in studies/core on the tree of the commit that adds it). The step of 12.5 ps was chosen for the run budget: in a first comparison at ss and 85 C with the fixed-step correction (runs of `signoff sim` on the working tree, not kept), a tuning run took 162 s of one core at 10 ps, 137 s at 12.5 ps and 149 s at 15 ps, and at 15 ps code 0 read 3.2 MHz higher than at 12.5 ps.
+The time step is at most 12.5 ps. A trapezoidal step of h reads a frequency low by about (omega h)^2 / 12, 0.45 % at 2.95 GHz, and the solver's step varies within a window, so the post script reads the steps of each window from the waveform and undoes the error at their effective step, the root of the time-weighted mean of h^2 (benches/oscmeasure.py, effective_step and trapezoid). studies/core/step_check.md runs code 0 at tt from EN at steps of 6, 10 and 12.5 ps: the raw frequencies 2.96051, 2.95544 and 2.95100 GHz, 9.5 MHz apart, become 2.96359, 2.96396 and 2.96429 GHz, within 0.7 MHz, corrected (`CORES=3 python3 step_check.py --report step_check.md` in studies/core on the tree of the commit that adds it). With the sequencer's XSPICE parts in the circuit, ngspice lowers the truncation tolerance trtol of the whole circuit from its default of 7 to 1, so the decks set it back to 7 (the control variable xtrtol), the value of every other bench. studies/core/trtol_check.md runs the tuning deck at ss and 0 C, where the code step is largest, against a run at 5 ps (`CORES=5 python3 trtol_check.py --report trtol_check.md` in studies/core): at 12.5 ps with trtol 7 the run took 106 s of one core and its code_step was within 0.005 MHz of the 5 ps run's 5.293 MHz, and every difference of neighbouring codes within 0.12 MHz; with ngspice's own trtol of 1 it took 139 s and read 0.137 MHz high, within 0.19 MHz; at 20 and 25 ps with trtol 7 it took 79 and 74 s but the differences were off by up to 0.35 and 0.68 MHz, so the step stays at 12.5 ps.
 
 - tuning runs code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7 (13 codes, in the order 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127, 128, 255). It prints f_low_ghz and f_high_ghz (the lowest and highest frequency of the codes run), idd_ma (the largest mean current into VDD; the reference into IBIAS is the platform's), step_mhz, drift_mhz (the largest drift of any code, either sense) and superposition_mhz. The step is taken over every pair of adjacent codes whose two frequencies span part of the band from 2.400 to 2.4835 GHz: the single bits' weights superpose in 1/f^2 to give every code, and a pair whose codes were both run, such as a carry, uses the frequencies measured. superposition_mhz is the largest gap between a measured multi-bit code and its superposed frequency.
 - tuning_ends runs codes 0 and 255 from EN in three runs: with 50 fF on each tank node (f_low_loaded_ghz and f_high_loaded_ghz), and unloaded with the coil's inductance 5 % high and 5 % low. Where codes 0 and 255 at an end of the tolerance cover the band, step_ltol_mhz is the largest step of a bank of exact binary weights between them; otherwise it takes its value over the empty set. It also prints drift_ends_mhz, which no row judges.
@@ -310,18 +310,18 @@ A code whose hold has fewer than 65 crossings either way or a swing under 0.1 V 
 
 tests/test_tuning_bench.py runs the post script on sequenced sine waves of known frequency, written as the deck writes them: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges, a carry step and a drift just past their limits, unequal steps, currents and drifts in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead hold, a run that stops early, codes out of the plan's order, a repeated time point, missing and garbled files, and the ends at both tolerance ends. It checks the table's count of clocks for each code, the trapezoid correction against a hand value and against studies/core/step_check.md, and the effective step of unequal steps by hand. On a window of a recorded run (tests/fixtures/tuning, tt and 0 C, with the rising crossings listed apart from the bench in its README) the frequency agrees with the count within 0.01 %; and the step from code 127 to 128 of that run, 2.595 MHz, is compared with the schematic bank's capacitance step from its AC bench (`signoff sim signoff/oscillator.toml bank --corner tt --schematic`, 0 C), 1.3585 fF, which by f moving by half the relative capacitance step, with the coil's 5.259 nH, gives 2.225 MHz: they agree within 17 %, where the core's own capacitance, which moves with the swing, is left out.
 
-On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local2` on the working tree of the commit that adds the settled benches, with the holds as committed):
+On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local3` on the working tree of the commit that sets the tuning decks' trtol, with the holds as committed):
 
 | Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest step in the band (MHz) | Largest supply current (mA) | Superposition gap (MHz) | Largest drift (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 C | 2.2112 | 2.9653 | 4.68 | 1.105 | 0.44 | 0.024 | 2.1841 | 2.9011 |
-| tt, 85 C | 2.2128 | 2.9614 | 4.68 | 1.156 | 0.09 | 0.047 | 2.1856 | 2.8972 |
-| ff, 0 C | 2.2943 | 3.0104 | 4.04 | 1.212 | 0.34 | 0.018 | 2.2641 | 2.9429 |
-| ff, 85 C | 2.2981 | 3.0112 | 4.12 | 1.266 | 0.74 | 0.020 | 2.2677 | 2.9433 |
-| ss, 0 C | 2.1327 | 2.9143 | 5.43 | 1.005 | 0.48 | 0.118 | 2.1083 | 2.8533 |
-| ss, 85 C | 2.1328 | 2.9082 | 5.32 | 1.036 | 0.60 | 0.171 | 2.1083 | 2.8473 |
+| tt, 0 C | 2.2112 | 2.9649 | 4.62 | 1.104 | 0.24 | 0.032 | 2.1841 | 2.9005 |
+| tt, 85 C | 2.2128 | 2.9614 | 4.66 | 1.156 | 0.07 | 0.033 | 2.1856 | 2.8972 |
+| ff, 0 C | 2.2943 | 3.0101 | 4.03 | 1.211 | 0.03 | 0.038 | 2.2641 | 2.9423 |
+| ff, 85 C | 2.2981 | 3.0105 | 4.10 | 1.266 | 0.21 | 0.054 | 2.2677 | 2.9428 |
+| ss, 0 C | 2.1327 | 2.9140 | 5.29 | 1.006 | 0.56 | 0.119 | 2.1083 | 2.8530 |
+| ss, 85 C | 2.1328 | 2.9082 | 5.31 | 1.036 | 0.59 | 0.167 | 2.1083 | 2.8473 |
 
-The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 2.9645 to 2.9658 GHz at code 0, steps of 4.57 to 4.70 MHz, 1.117 to 1.126 mA and drifts of at most 0.039 MHz. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.49 to 3.22 MHz. The superposed codes now agree with the measured ones within 0.74 MHz, where the fresh-start windows of the earlier bench missed them by up to 9.9 MHz, and the largest drift is that of a code whose hold turned bits off (32, 64 or 128), whose switch nodes charge through their bias pmos: at ss and 85 C, -0.12, -0.17 and -0.17 MHz.
+The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 2.9641 to 2.9655 GHz at code 0, steps of 4.57 to 4.73 MHz, 1.117 to 1.126 mA and drifts of at most 0.034 MHz. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.49 to 3.21 MHz. The superposed codes now agree with the measured ones within 0.59 MHz, where the fresh-start windows of the earlier bench missed them by up to 9.9 MHz, and the largest drift is that of a code whose hold turned bits off (32, 64 or 128), whose switch nodes charge through their bias pmos: at ss and 85 C, -0.12, -0.17 and -0.17 MHz. The earlier run of the same holds at ngspice's own trtol of 1 (build/signoff/local2) gave steps of 4.04 to 5.43 MHz, drifts of at most 0.171 MHz and superposition gaps of at most 0.74 MHz, the difference being that of the solver's tolerance (section Tuning, above).
 
 | Row | Limit | Schematic, worst over corners and samples | Margin |
 |---|---|---|---|
@@ -329,11 +329,11 @@ The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 
 | band_high | at least 2.4835 GHz | 2.9082 GHz (ss, 85 C) | 0.425 GHz |
 | band_low_loaded | at most 2.400 GHz | 2.2677 GHz (ff, 85 C) | 0.132 GHz |
 | band_high_loaded | at least 2.4835 GHz | 2.8473 GHz (ss, 85 C) | 0.364 GHz |
-| band_inductance_tolerance | at most 4.0 MHz | 3.22 MHz (ss, 0 C) | 0.79 MHz |
+| band_inductance_tolerance | at most 4.0 MHz | 3.21 MHz (ss, 0 C) | 0.79 MHz |
 | core_current | at most 2.0 mA | 1.266 mA (ff, 85 C) | 0.734 mA |
-| tuning_drift | at most 0.5 MHz | 0.171 MHz (ss, 85 C) | 0.329 MHz |
-| code_step | at most 4.0 MHz | 5.43 MHz (ss, 0 C) | missed by 1.43 MHz |
-| code_step_mismatch | at most 4.0 MHz | 4.70 MHz (sample 5) | missed by 0.70 MHz |
+| tuning_drift | at most 0.5 MHz | 0.167 MHz (ss, 85 C) | 0.333 MHz |
+| code_step | at most 4.0 MHz | 5.31 MHz (ss, 85 C) | missed by 1.31 MHz |
+| code_step_mismatch | at most 4.0 MHz | 4.73 MHz (sample 5) | missed by 0.73 MHz |
 
 Every row stays pending until the extracted oscillator meets it. code_step misses because of the bank, not the bench: the largest step is at a carry into D4, from code 143 to 144 at tt and from 111 to 112 at ss, where D4 turns on and D0 to D3 off, and the single bits' weights of the run build/signoff/local1, with the first hold of 256 periods and every later one of 144, put D0 to D4 at 0.88, 1.92, 3.84, 7.95 and 16.36 mean steps (tt, 0 C), so that carry is 1.76 steps of about 2.7 MHz. An AC run of the bank at 2.44 GHz gives the same on both views: the carry into D3 is 1.49 mean steps on the schematic and 1.62 on the extraction, and into D4 1.75 and 1.89, while the carry into D7 that bank_carry judges is 0.79 and 0.95 (studies/bank_unit/weights.md, `python3 weights.py --report weights.md` in studies/bank_unit on the working tree of the commit that adds it). The plates of the cells of weight 1 to 16 must be trimmed, as the segment's already are (design review R24).
 
@@ -380,13 +380,13 @@ The worst case, 16.0 ns at ss and 0 C, meets the row's 300 ns with 284 ns to spa
 
 ## Faults of the block
 
-Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`, or with `make netlists` where the patch touches the schematics alone. Until wilo_osc has a layout, the sign-off judges each fault on the item ROW/schematic. The figures below come from the fault runs of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local2` on the working tree of the commit that adds the settled benches, except where a row names another run.
+Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`, or with `make netlists` where the patch touches the schematics alone. Until wilo_osc has a layout, the sign-off judges each fault on the item ROW/schematic. The figures below come from the fault runs of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local3` on the working tree of the commit that sets the tuning decks' trtol, except where a row names another run.
 
 | Fault | What the patch does | Row | Schematic-level result |
 |---|---|---|---|
 | ungated_bias | MS and MG take their gates from VDD, MGP from VSS and MPD from VSS, so EN no longer turns the bias mirror off | powerdown | caught: the schematic draws 1452 to 1502 uA with EN low |
 | one_way_bias | every cell's bias pmos becomes the copied units' one-way nmos source follower, 0.3/5 um a unit of weight, gated by the bit's complement from an inverter that the patch adds in the cell; the cells' schematics and their generator change, not the layout, so the entry rebuilds with `make netlists` | freq_settle | caught by freq_settle/schematic: 2.41 to 5.26 MHz against 1.0 MHz at the six corners and temperatures, worst at ss and 85 C, in the sign-off's own fault run against 1.0 MHz, the off switch nodes charging up to the trough of the swing for the whole run (design review R16, R22) |
-| open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. On the settled tuning bench the core oscillates faster with the gate open, code 0 at 2.9688 to 3.1142 GHz against 2.9082 to 3.0112 GHz without the fault, so band_high/schematic passes under it, by 485 MHz at the nearest corner (ss, 85 C); the sign-off reports that band_high fails without the fault too, because the row waits for a layout |
-| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the bank's carries into D3 and D4 already miss the row (design review R24). On the settled tuning bench the fault raises the step to 4.53 to 5.86 MHz from 4.04 to 5.43 MHz; at the nearest corner, ff and 0 C, the step without the fault misses 4.0 MHz by 0.04 MHz and the fault raises it to 4.62 MHz. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on a patched copy of commit 957a695) |
+| open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. On the settled tuning bench the core oscillates faster with the gate open, code 0 at 2.9688 to 3.1140 GHz against 2.9082 to 3.0105 GHz without the fault, so band_high/schematic passes under it, by 485 MHz at the nearest corner (ss, 85 C); the sign-off reports that band_high fails without the fault too, because the row waits for a layout |
+| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the bank's carries into D3 and D4 already miss the row (design review R24). On the settled tuning bench the fault raises the step to 4.56 to 5.86 MHz from 4.03 to 5.31 MHz; at the nearest corner, ff and 0 C, the step without the fault misses 4.0 MHz by 0.03 MHz and the fault raises it to 4.63 MHz. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on a patched copy of commit 957a695) |
 
 tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Every fault runs in every sign-off, and those not caught stay on the pending list with their reasons. Once wilo_osc has a layout, freq_settle runs on the extracted netlist, and one_way_bias must then patch the bank cells' layout generator as well.
