@@ -28,8 +28,8 @@ set wr_vecnames
 * Keep the bits, the switch nodes and the currents of the AC runs
 save v(d0) v(d5) v(xb.xc0.a) v(xb.xc0.b) v(xb.xs5_1.a) v(xb.xs5_1.b) i(vp1) i(vp32)
 
-* Follow the switch nodes for about 40 points a period
-tran 10p 100n 0 10p
+* Follow the switch nodes for about 20 points a period
+tran 20p 100n 0 20p
 
 * Copy the nodes into vectors of fixed names, so that the table's columns do not
 * depend on how the sign-off maps the inner nets onto an extracted netlist.

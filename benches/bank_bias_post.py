@@ -6,7 +6,7 @@ import sys
 import numpy
 
 import oscmeasure
-from wrdata import BenchError, run_folder
+from wrdata import BenchError, print_figures, run_folder
 
 WAVE = "bank_bias.txt"
 FREQUENCY = 2.44e9
@@ -99,14 +99,7 @@ def figures(path):
 
 
 def main():
-    try:
-        found = figures(run_folder() / WAVE)
-    except BenchError as problem:
-        print(f"bank_bias_post: {problem}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+    return print_figures("bank_bias_post", lambda: figures(run_folder() / WAVE))
 
 
 if __name__ == "__main__":

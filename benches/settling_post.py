@@ -8,7 +8,7 @@ import sys
 
 import oscmeasure
 import settling_plan
-from wrdata import BenchError, run_folder
+from wrdata import BenchError, print_figures, run_folder
 
 NAMES = ("time", "v(outp)", "v(outn)", "v(en)")
 
@@ -43,14 +43,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: settling_post.py (no arguments; reads SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    try:
-        found = figures(run_folder())
-    except BenchError as problem:
-        print(f"settling_post: {problem}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+    return print_figures("settling_post", lambda: figures(run_folder()))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import oscmeasure
 import startup_plan
-from wrdata import BenchError, run_folder
+from wrdata import print_figures, run_folder
 
 NAMES = ("time", "v(outp)", "v(outn)", "v(en)")
 WAVE = "startup.txt"
@@ -21,14 +21,7 @@ def figures(path):
 
 
 def main():
-    try:
-        found = figures(run_folder() / WAVE)
-    except BenchError as problem:
-        print(f"startup_post: {problem}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+    return print_figures("startup_post", lambda: figures(run_folder() / WAVE))
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import sys
 
 import oscmeasure
 import tuning_plan
-from wrdata import BenchError, run_folder
+from wrdata import BenchError, print_figures, run_folder
 
 NAMES = ("time", "v(outp)", "v(outn)", "i(vdd)", "code", "v(done)")
 
@@ -53,14 +53,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in tuning_plan.RUNS:
         print(f"usage: tuning_post.py {'|'.join(tuning_plan.RUNS)}", file=sys.stderr)
         return 2
-    try:
-        found = figures(measure_folder(run_folder(), argv[1]), argv[1])
-    except BenchError as problem:
-        print(f"tuning_post: {problem}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+    return print_figures("tuning_post", lambda: figures(measure_folder(run_folder(), argv[1]), argv[1]))
 
 
 if __name__ == "__main__":

@@ -3,10 +3,23 @@
 import decimal
 import os
 import pathlib
+import sys
 
 
 class BenchError(Exception):
     pass
+
+
+def print_figures(program, measure):
+    """Print what measure() returns as 'name = value' lines and return 0, or name the BenchError it raised and return 1."""
+    try:
+        found = measure()
+    except BenchError as problem:
+        print(f"{program}: {problem}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.10g}")
+    return 0
 
 
 def run_folder():

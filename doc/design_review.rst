@@ -390,17 +390,20 @@ Findings
      - Medium
      - The run budget is a tally of simulated nanoseconds, runs and the
        measured cost of a nanosecond.
-     - The tally in doc/run-budget.md and the time of .ci/run.
-     - Half closed. doc/run-budget.md is a tally from
-       studies/budget/tally.py of a whole sign-off's run folders: 29,089
-       simulated ns in 83 runs, about 5,500 s of processor time for the
-       oscillator's sign-off, at the plan's 5,400 s. A first version of
+     - The tally of the run budget and the time of .ci/run.
+     - Half closed. The run budget is a tally from
+       studies/budget/tally.py of a whole sign-off's run folders: 29,097
+       simulated ns in 83 runs (build/signoff/local3). A first version of
        the benches took .ci/run to 63 min 10 s on two cores, so the holds
        of codes that only turn bits on, the settling bench's step and the
-       bank bias bench's length were cut. The tuning bench steps its codes
+       bank bias bench's length and step were cut, and the tuning decks
+       set ngspice's truncation tolerance back to its default, which the
+       sequencer's XSPICE parts had lowered for the whole circuit
+       (studies/core/trtol_check.md). The tuning bench steps its codes
        within one run, only freq_settle makes runs of 500 ns, and the bias
-       settling is measured on the bank alone. The run budget names what
-       would bring the sign-off well within the plan.
+       settling is measured on the bank alone. The time of .ci/run on the
+       commit that lands this is in issue 18's closing note; the run
+       budget names what would bring the sign-off further within the plan.
 
    * - R24 The carries into D3 and D4 are too large for code_step
      - code_step and code_step_mismatch, at the codes 143 to 144 and 135

@@ -173,7 +173,7 @@ The row is met with 5.7 ns to spare at ss and 0 degrees Celsius. The node rises 
 
 tests/test_bank_bias.py runs the measurement on synthetic nodes: time constants of 19.5 and 20.5 ns on either side of the row, unequal nodes and cells in both orders, a node that never settles, and missing, garbled and short files. On the schematic of the cell of weight 1 at tt and 27 degrees Celsius it compares the tail with R times the node's capacitance, R taken from the shift of the settled mean under a 10 nA step with the swing applied, and the off-state Q from an AC run with omega R C_j (1 + C_j/C_p) at the quiet operating point, each within a factor of 1.5, so that a factor of 2 fails.
 
-The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again. The bank bias bench then ran to 120 ns at a time step of 5 ps; to 100 ns at 10 ps, its run since the settled benches were added, `signoff sim signoff/oscillator.toml bank_bias -j 2 --out build/signoff/fin_bb` on the working tree of that commit gives the same table to the digits shown but one, the segment's tail at ff and 85 C (3.73 against 3.74 ns), at about a third of the cost (run budget).
+The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again. The bank bias bench then ran to 120 ns at a time step of 5 ps. It now runs to 100 ns at 20 ps, about 20 points a period: `signoff sim signoff/oscillator.toml bank_bias -j 6 --out build/signoff/bb20` on the working tree of the commit that sets that step gives the same table to the digits shown but two, D0's tau at ss and 0 C (8.59 against 8.58 ns) and the segment's tail at ff and 85 C (3.73 against 3.74 ns), with each node's mean moving at most 0.071 mV over the last ten periods, at 39 s of one core a run against about 180 s at 5 ps and 61 s at 10 ps (run budget).
 
 ## Tank budget
 
