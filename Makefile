@@ -41,12 +41,16 @@ build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/resistor_layers.py | kit .venv/r
 	@test -f $@ || { echo "layout $* wrote no GDS" >&2; exit 1; }
 	@$(PYTHON) layout/resistor_layers.py $@ > build/log/$*.layers.log 2>&1 || { cat build/log/$*.layers.log >&2; rm -f $@; exit 1; }
 
-# npn13G2 cells from the kit's PCells, which the npn pair generator reads
+# npn13G2 cells from the kit's PCells, which the npn pair generator reads.
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder, so each klayout run gets a folder of its own and
+# parallel runs of make do not remove each other's files.
 NPN_DEVICES := $(foreach count,1 2 4,build/gds/npn/wilo_npn13g2_nx$(count).gds)
 
 build/gds/npn/wilo_npn13g2_nx%.gds: layout/npn_devices.py layout/kit_pcells.py | kit
 	@mkdir -p build/gds/npn build/log
-	@WILO_NPN_NX=$* WILO_OUT=build/gds/npn klayout -b -r layout/npn_devices.py > build/log/npn_nx$*.log 2>&1 || { cat build/log/npn_nx$*.log >&2; exit 1; }
+	@mkdir -p build/tmp/npn_nx$*
+	@TMPDIR=build/tmp/npn_nx$* WILO_NPN_NX=$* WILO_OUT=build/gds/npn klayout -b -r layout/npn_devices.py > build/log/npn_nx$*.log 2>&1 || { cat build/log/npn_nx$*.log >&2; exit 1; }
 	@test -f $@ || { cat build/log/npn_nx$*.log >&2; echo "layout/npn_devices.py wrote no $@" >&2; exit 1; }
 
 build/gds/wilo_npnpair_s.gds build/gds/wilo_npnpair_m.gds build/gds/wilo_npnpair_l.gds: $(NPN_DEVICES)
@@ -55,7 +59,8 @@ build/gds/wilo_npnpair_s.gds build/gds/wilo_npnpair_m.gds build/gds/wilo_npnpair
 build/gds/wilo_coil.gds: layout/inductor2.py layout/kit_pcells.py layout/coil.json | kit
 	@mkdir -p build/gds build/log
 	@echo "layout wilo_coil"
-	@WILO_COIL=layout/coil.json WILO_OUT=build/gds klayout -b -r layout/inductor2.py > build/log/wilo_coil.log 2>&1 || { cat build/log/wilo_coil.log >&2; exit 1; }
+	@mkdir -p build/tmp/coil
+	@TMPDIR=build/tmp/coil WILO_COIL=layout/coil.json WILO_OUT=build/gds klayout -b -r layout/inductor2.py > build/log/wilo_coil.log 2>&1 || { cat build/log/wilo_coil.log >&2; exit 1; }
 	@test -f $@ || { cat build/log/wilo_coil.log >&2; echo "layout/inductor2.py wrote no $@" >&2; exit 1; }
 
 # Closed-form model of the coil, which the kit does not have, and the

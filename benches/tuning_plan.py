@@ -25,7 +25,8 @@ sequencer is such a part. The decks set the control variable xtrtol, which
 overrides that, to TRTOL, the default under which the settling and start-up
 benches run. At ss and 0 C and a largest step of 12.5 ps this costs about
 30 % less processor time, and its frequency differences of neighbouring
-codes lie closer to those of a run at 5 ps (studies/core/trtol_check.md).
+codes lie closer to those of a run at 5 ps (the study Time step, truncation
+tolerance and cost of the tuning bench).
 """
 
 import pathlib

@@ -237,7 +237,7 @@ Findings
        to 2.94, because the pmos channel of the two-way bias loads the
        switch nodes, and the cell's wiring takes it to 1.73. The row
        carries three attempts on this cell as out of reach
-       (studies/bank_unit/attempts), so the sign-off prints it as unmet and
+       (the bank unit's attempts), so the sign-off prints it as unmet and
        recorded (wilo_osc datasheet, Bank cells).
 
    * - R15 The bank's wiring holds a quarter of the tank
@@ -281,7 +281,7 @@ Findings
        corner (R22). At tt, code 0 held moves by 0.2 MHz from 20 to
        140 ns, and code 255 switched to code 0 runs within 0.1 MHz of
        code 0 held from 36 ns after the switch
-       (studies/core/code_switch.md).
+       (the study Code switch and frequency creep).
    * - R17 The tuning bench reads the oscillator before it settles
      - band_low, band_high, code_step and their loaded and tolerance
        rows. Each code is held from the operating point for 1.6 ns, while
@@ -338,7 +338,7 @@ Findings
        gate capacitance loads it, and the thick oxide loads it about four
        times less: on the cell's schematic at tt with 0.15 um bias devices,
        a thin-oxide pmos 5 um long gives a ratio of 2.03 and a thick-oxide
-       one 1.5 um long 3.36 (studies/bank_unit/report.md at fcf9a80). Neither bias device is narrower than 0.3 um, because the
+       one 1.5 um long 3.36 (the Bank unit study at fcf9a80). Neither bias device is narrower than 0.3 um, because the
        kit's generator draws a narrower device that the kit's deck
        refuses.
      - The bank bias bench for D0 and the segment (row bank_bias_settle),
@@ -399,7 +399,7 @@ Findings
        bank bias bench's length and step were cut, and the tuning decks
        set ngspice's truncation tolerance back to its default, which the
        sequencer's XSPICE parts had lowered for the whole circuit
-       (studies/core/trtol_check.md). The tuning bench steps its codes
+       (the study Time step, truncation tolerance and cost of the tuning bench). The tuning bench steps its codes
        within one run, only freq_settle makes runs of 500 ns, and the bias
        settling is measured on the bank alone. The time of .ci/run on the
        commit that lands this is in issue 18's closing note; the run
@@ -421,7 +421,7 @@ Findings
        0.81, 1.84, 3.83, 8.11 and 16.49 on the extraction, so the carry
        into D3 is 1.49 and 1.62 steps and into D4 1.75 and 1.89, against
        the D7 carry of 0.79 and 0.95 that bank_carry holds
-       (studies/bank_unit/weights.md). The settled tuning bench gives the
+       (the study Weights and carries of the bank). The settled tuning bench gives the
        same: code_step/schematic is 4.03 to 5.31 MHz at the carry into D4. A fix
        redraws the cells, and the bank unit's, bank's and bank bias's
        rows with them, so it is left to the next bank issue.

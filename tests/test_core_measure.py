@@ -114,3 +114,31 @@ def test_onset_refuses_bad_points():
         tail_sweep.onset([(0.2, 0.2), (0.4, 0.0), (0.8, 0.8), (1.0, 1.0)])
     with pytest.raises(tail_sweep.SweepError, match="current nan"):
         tail_sweep.onset([(0.2, 0.2), (float("nan"), 0.4), (0.8, 0.8), (1.0, 1.0)])
+
+
+CORE = """.subckt wilo_osc_core VDD VSS VBIAS D0 D1 D2 D3 D4 D5 D6 D7 OUTP OUTN
+XCT TAIL VSS cap_cmim w=18.7u l=18.7u m=1
+XB D0 D1 D2 D3 D4 D5 D6 D7 OUTP OUTN VDD VSS wilo_bank
+XCF1 OUTP OUTN cap_cmim w=9.95u l=9.95u m=1
+XCF2 OUTN OUTP cap_cmim w=9.95u l=9.95u m=1
+XM1 OUTP OUTN TAIL VSS sg13_lv_nmos w=18.5u l=0.13u ng=7 m=1
+.ends"""
+
+
+def test_fixed_caps_cross_the_tank_and_skip_the_tail():
+    lines = corelib.fixed_caps(CORE)
+    assert lines == ["XCF1F p n cap_cmim w=9.95u l=9.95u m=1", "XCF2F n p cap_cmim w=9.95u l=9.95u m=1"]
+
+
+def test_core_without_fixed_cap_is_refused():
+    bare = "\n".join(line for line in CORE.splitlines() if not line.startswith("XCF"))
+    with pytest.raises(corelib.CoreError, match="no cap_cmim from OUTP to OUTN"):
+        corelib.fixed_caps(bare)
+
+
+def test_tail_sweep_step_is_checked():
+    with pytest.raises(corelib.CoreError, match="time step"):
+        corelib.deck("tt", 27, 255, step_ps=0)
+    with pytest.raises(corelib.CoreError, match="time step"):
+        corelib.deck("tt", 27, 255, step_ps="6")
+    assert "tran 6p 60n 50n 6p" in corelib.deck("tt", 27, 255, stop_ns=60, step_ps=6)

@@ -60,8 +60,10 @@ def block_head(title, reference_ma):
             "XRM ibias rg vddp vddp sg13_lv_pmos w=100u l=0.5u ng=20 m=1"]
 
 
-def deck(corner, temperature, code, load=False, ltol=0.0, reference_ma=1.525, stop_ns=40, window_ns=10):
+def deck(corner, temperature, code, load=False, ltol=0.0, reference_ma=1.525, stop_ns=40, window_ns=10, step_ps=2):
     """A transient of the core with the lumped extracted bank, fed by an ideal reference into a tail mirror.
+
+    step_ps is both the print step and the largest time step of the transient.
 
     Returns the deck's text. The waveforms go to wave.txt: time, OUTP,
     OUTN, the supply current, the tail node and the tail's saturation voltage.
@@ -76,6 +78,8 @@ def deck(corner, temperature, code, load=False, ltol=0.0, reference_ma=1.525, st
         raise CoreError(f"ltol {ltol} is outside the model's stated tolerance of 0.05")
     if not 0 < window_ns < stop_ns:
         raise CoreError(f"a window of {window_ns} ns does not fit a run of {stop_ns} ns")
+    if not (isinstance(step_ps, (int, float)) and 0 < step_ps <= 20):
+        raise CoreError(f"a time step of {step_ps!r} ps is not above 0 and at most 20 ps, a tenth of a period at 5 GHz")
     tech = kit()
     coil = json.loads((ROOT / "layout" / "coil.json").read_text())
     core = block(ROOT / "build" / "netlist" / "wilo_osc_core.spice", "wilo_osc_core")
@@ -102,7 +106,7 @@ def deck(corner, temperature, code, load=False, ltol=0.0, reference_ma=1.525, st
               ".control",
               "set num_threads=1",
               "save v(outp) v(outn) i(vdd) v(xc.tail) @n.xc.xmt.nsg13_lv_nmos[vdss]",
-              f"tran 2p {stop_ns}n {stop_ns - window_ns}n 2p",
+              f"tran {step_ps:g}p {stop_ns}n {stop_ns - window_ns}n {step_ps:g}p",
               "wrdata wave.txt v(outp) v(outn) i(vdd) v(xc.tail) @n.xc.xmt.nsg13_lv_nmos[vdss]",
               ".endc",
               ".end", ""]
@@ -182,11 +186,33 @@ def measure(rows, least_cycles=5, least_amplitude=0.05):
             "v_dsat": mean(5)}
 
 
+def fixed_caps(core):
+    """The core's capacitors from OUTP to OUTN, as lines across the tank nodes p and n.
+
+    core is the text of the wilo_osc_core subcircuit. A core with no such
+    capacitor is refused, since the tank budget places one there.
+    """
+    found = []
+    for line in core.splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0].upper().startswith("X") and words[3] == "cap_cmim" \
+                and {words[1], words[2]} == {"OUTP", "OUTN"}:
+            nodes = ["p" if word == "OUTP" else "n" for word in words[1:3]]
+            found.append(" ".join([f"{words[0]}F", *nodes, *words[3:]]))
+    if not found:
+        raise CoreError("the core holds no cap_cmim from OUTP to OUTN, which the tank budget places there")
+    return found
+
+
 def tank_deck(corner, temperature, code, extra_ff=0.0):
-    """An AC run of the coil's model and the lumped bank, with extra_ff across them, printing the resonance and R_eq."""
+    """An AC run of the coil's model, the lumped bank and the core's fixed capacitors, with extra_ff across them.
+
+    It prints the resonance and R_eq.
+    """
     if corner not in PASSIVES:
         raise CoreError(f"unknown corner {corner!r}; use {', '.join(PASSIVES)}")
     tech = kit()
+    fixed = fixed_caps(block(ROOT / "build" / "netlist" / "wilo_osc_core.spice", "wilo_osc_core"))
     coil = json.loads((ROOT / "layout" / "coil.json").read_text())
     bits = " ".join("vdd" if code >> k & 1 else "0" for k in range(8))
     return "\n".join([
@@ -200,6 +226,7 @@ def tank_deck(corner, temperature, code, extra_ff=0.0):
         "VDD vdd 0 1.2",
         f"XL p n 0 inductor2 w={coil['w']}u s={coil['s']}u d={coil['d']}u nr_r={coil['nr_r']}",
         f"XB {bits} p n vdd 0 wilo_bank",
+        *fixed,
         f"CX p n {max(extra_ff, 1e-6)}f",
         "I1 n p dc 0 ac 1",
         ".control",

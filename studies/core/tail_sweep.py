@@ -19,6 +19,11 @@ SHORT_CURRENTS = [0.3, 0.4, 0.5, 0.8, 1.5]
 CORNERS = [("tt", 27), ("ss", 0)]
 SHORT_CORNERS = [("tt", 27)]
 CODE = 255
+# Time step in ps of the full study and of the short form run in CI; the
+# short form's amplitudes lie within 0.002 V of those at the full study's
+# step (wilo_osc datasheet, Tail sweep)
+STEP_PS = 2
+SHORT_STEP_PS = 6
 FIT_POINTS = 3
 LEAST = 0.2
 DROP = 0.10
@@ -63,11 +68,12 @@ def pairs_ff():
         raise SweepError(f"no pair capacitance in {path}: {problem}") from None
 
 
-def point(case, base):
+def point(case, base, step_ps=STEP_PS):
     corner, temperature, current = case
     folder = base / f"{corner}{temperature}_{current:g}"
     try:
-        wave = corelib.run(corelib.deck(corner, temperature, CODE, reference_ma=current, stop_ns=60), folder)
+        wave = corelib.run(corelib.deck(corner, temperature, CODE, reference_ma=current, stop_ns=60, step_ps=step_ps),
+                           folder)
         return case, corelib.measure(corelib.read_wave(wave))
     except corelib.CoreError as problem:
         text = str(problem).splitlines()[0]
@@ -117,7 +123,9 @@ def svg(series, width=640, height=420):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweep the tail current to the onset of the voltage limit.")
-    parser.add_argument("--short", action="store_true", help="four currents at tt only, for CI")
+    parser.add_argument("--short", action="store_true",
+                        help=f"{len(SHORT_CURRENTS)} currents at tt only, at a step of {SHORT_STEP_PS} ps, for CI")
+    parser.add_argument("--step", type=float, help="time step in ps, in place of the form's own")
     parser.add_argument("--report", help="Markdown file to write the table to, beside which the plot goes")
     parser.add_argument("--folder", help="run folder, a temporary one by default")
     options = parser.parse_args(argv)
@@ -125,10 +133,11 @@ def main(argv=None):
     cores = int(os.environ.get("CORES", "2"))
     currents = SHORT_CURRENTS if options.short else CURRENTS
     corners = SHORT_CORNERS if options.short else CORNERS
+    step_ps = options.step or (SHORT_STEP_PS if options.short else STEP_PS)
     cases = [(corner, temperature, current) for (corner, temperature), current in itertools.product(corners, currents)]
-    print(f"tail sweep: {len(cases)} runs on {cores} cores in {base}", flush=True)
+    print(f"tail sweep: {len(cases)} runs at a step of {step_ps:g} ps on {cores} cores in {base}", flush=True)
     with concurrent.futures.ProcessPoolExecutor(max_workers=cores) as pool:
-        results = list(pool.map(point, cases, itertools.repeat(base)))
+        results = list(pool.map(point, cases, itertools.repeat(base), itertools.repeat(step_ps)))
 
     # Fit each corner and compare its slope with the tank's R_eq
     lines = ["| Corner | Reference (mA) | Core current (mA) | Amplitude (V) | f (GHz) | Tail V_DS (V) | Tail V_DSsat (V) |",
@@ -169,11 +178,11 @@ def main(argv=None):
         heading = ["# Tail sweep", "",
                    "Written by studies/core/tail_sweep.py, which is edited in place of this file. The core schematic",
                    f"runs at code {CODE} with the lumped view of the extracted bank, the tail mirroring an ideal reference",
-                   "current, for 60 ns from a kick, and every figure is the mean over the whole periods of the last",
-                   f"10 ns. The current-limited slope is fitted through the origin over the {FIT_POINTS} smallest currents",
-                   f"whose amplitude is at least {LEAST} V, and the onset is the least current beyond them whose amplitude",
-                   f"lies more than {DROP:.0%} below it. The tank's R_eq is taken at resonance with the pairs' capacitance",
-                   "from the sizing report across it.",
+                   f"current, for 60 ns from a kick at a step of {step_ps:g} ps, and every figure is the mean over the",
+                   f"whole periods of the last 10 ns. The current-limited slope is fitted through the origin over the {FIT_POINTS}",
+                   f"smallest currents whose amplitude is at least {LEAST} V, and the onset is the least current beyond them",
+                   f"whose amplitude lies more than {DROP:.0%} below it. The tank's R_eq is taken at resonance with",
+                   "the pairs' capacitance from the sizing report across it.",
                    f"The plot is {plot.name}.", ""]
         report.write_text("\n".join(heading + [f"- {line}" for line in summary] + [""] + lines) + "\n")
     return status

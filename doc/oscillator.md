@@ -111,7 +111,7 @@ The bank is built from six cells of one generator, wilo::bankcell::draw in tcl/w
 | wilo_bank_w16 | D4 | 6.96 | 22.4/0.13 | 4 | 2.4/1.5 | 2.4/0.8 | 8 |
 | wilo_bank_w32 | D5, D6, D7 | 9.72 | 44.8/0.13 | 8 | 4.8/1.5 | 4.8/0.8 | 12 |
 
-The plate side s of weight w solves 1.5 s^2 + 0.16 s = w (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the area and edge capacitance of the kit's cmim_core model, so that each plate scales with its weight, edges included. The switch is 1.4 um wide for each unit of weight, folded into fingers of 5.6 um from weight 4 up. The bias devices are 0.15 um wide for each unit of weight and never narrower than 0.3 um, because the kit's Magic generator draws a narrower device, or an lv nmos shorter than about 0.8 um at 0.3 um, with its gate contact too close to its drain and source pads, which the kit's deck refuses (M1.b). The thick-oxide pmos loads the switch node about four times less than a thin-oxide one of the same resistance: on the cell's schematic with 0.15 um bias devices, a thick-oxide pmos 1.5 um long gives a ratio of 3.36 and an off-state Q of 10.5 at tt, and a thin-oxide pmos 5 um long 2.03 and 45.5 (studies/bank_unit/report.md, `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit fcf9a80).
+The plate side s of weight w solves 1.5 s^2 + 0.16 s = w (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the area and edge capacitance of the kit's cmim_core model, so that each plate scales with its weight, edges included. The switch is 1.4 um wide for each unit of weight, folded into fingers of 5.6 um from weight 4 up. The bias devices are 0.15 um wide for each unit of weight and never narrower than 0.3 um, because the kit's Magic generator draws a narrower device, or an lv nmos shorter than about 0.8 um at 0.3 um, with its gate contact too close to its drain and source pads, which the kit's deck refuses (M1.b). The thick-oxide pmos loads the switch node about four times less than a thin-oxide one of the same resistance: on the cell's schematic with 0.15 um bias devices, a thick-oxide pmos 1.5 um long gives a ratio of 3.36 and an off-state Q of 10.5 at tt, and a thin-oxide pmos 5 um long 2.03 and 45.5 (the Bank unit study, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit fcf9a80).
 
 The cells of weight 1 to 16 hold more junction and wiring for each unit of weight than the segment, so one segment stepped by more than 32/31 of the five smaller cells together, and on the first extraction the step from code 127 to 128 read 1.83 mean steps (signoff sim of the bank bench on the working tree before commit b95ba42). The generator therefore trims the segment's plate side by 0.14 um, from 9.86 to 9.72 um, which centres the carries of D5, D6 and D7 (section Bank).
 
@@ -128,7 +128,7 @@ benches/bank_unit.sp drives one cell of weight 1 on and one off with 0.5 V in an
 | ss, 0 C | 2.768 | 1.470 | 1.88 | 51.0 | 29.6 |
 | ss, 85 C | 2.768 | 1.473 | 1.88 | 43.8 | 35.0 |
 
-The on-state Q meets its target with 3.8 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner (design review R14). The cell's schematic reaches 2.60 to 2.94, because the conducting channel of the bias pmos adds to the switch node, and the extraction adds about 0.6 fF of wiring to each node. The row stays pending with 1.73 as its least figure and carries the records of three attempts on this cell (studies/bank_unit/attempts) as out of reach. tests/test_bank_unit_hand.py checks the on-state capacitance of the cell's schematic against the kit's 1.5 fF/um2 and 0.04 fF/um.
+The on-state Q meets its target with 3.8 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner (design review R14). The cell's schematic reaches 2.60 to 2.94, because the conducting channel of the bias pmos adds to the switch node, and the extraction adds about 0.6 fF of wiring to each node. The row stays pending with 1.73 as its least figure and carries the records of three attempts on this cell (the bank unit's attempts, in the folder attempts beside that study) as out of reach. tests/test_bank_unit_hand.py checks the on-state capacitance of the cell's schematic against the kit's 1.5 fF/um2 and 0.04 fF/um.
 
 ## Bank
 
@@ -236,7 +236,7 @@ xschem/wilo_osc_core.sch is the core: the cross-coupled NMOS and PMOS pairs and 
 | D0 to D7 | Bank code |
 | OUTP, OUTN | Tank nodes |
 
-For transient studies the bank is replaced by build/models/wilo_bank_lumped.spice (section Bank), which holds the twelve extracted cells and the bank's wiring outside them as three capacitors. The core runs and the tail sweep below were made with the view of the copied units' bank, whose all-ones code held 0.88 pF at tt, and are not yet run again on the scaled bank.
+For transient studies the bank is replaced by build/models/wilo_bank_lumped.spice (section Bank), which holds the twelve extracted cells and the bank's wiring outside them as three capacitors. The core runs below were made with the view of the copied units' bank, whose all-ones code held 0.88 pF at tt, and are not yet run again on the scaled bank; the tail sweep was run again on the scaled bank with the core's fixed capacitors.
 
 ### Core runs
 
@@ -255,14 +255,14 @@ The band is covered with about 70 MHz to spare at its top and 95 MHz at its bott
 
 ### Tail sweep
 
-studies/core/tail_sweep.py sweeps the tail's reference through twelve currents from 0.1 to 2.2 mA at tt, 27 degrees Celsius and at ss, 0 degrees Celsius, with the all-ones code, where R_eq is least. It fits the current-limited slope of the amplitude against the core's supply current through the origin over the three smallest currents with at least 0.2 V, and takes the onset of the voltage-limited regime as the least current beyond them whose amplitude lies more than 10 percent below that line. R_eq is that of the tank alone, with the pairs' capacitance from the sizing report across it so that it resonates near the core's frequency.
+studies/core/tail_sweep.py sweeps the tail's reference through twelve currents from 0.1 to 2.2 mA at tt, 27 degrees Celsius and at ss, 0 degrees Celsius, with the all-ones code, where R_eq is least. It fits the current-limited slope of the amplitude against the core's supply current through the origin over the three smallest currents with at least 0.2 V, and takes the onset of the voltage-limited regime as the least current beyond them whose amplitude lies more than 10 percent below that line. R_eq is that of the tank alone, the coil, the lumped bank and the core's fixed capacitors, with the pairs' capacitance from the sizing report across it so that it resonates near the core's frequency. An earlier version of the study left the fixed capacitors out of this tank, so that it resonated at 2.600 GHz with an R_eq of 859 ohm while the core ran at 2.19 GHz; the tank now takes them from the core's netlist and refuses a core without them.
 
 | Corner | Slope | R_eq | Slope over R_eq | Onset |
 |---|---|---|---|---|
-| tt, 27 C | 1086 ohm | 701 ohm at 2.194 GHz | 1.548 | 0.980 mA |
-| ss, 0 C | 1091 ohm | 699 ohm at 2.137 GHz | 1.560 | 1.064 mA |
+| tt, 27 C | 1068 ohm | 692 ohm at 2.180 GHz | 1.543 | 0.982 mA |
+| ss, 0 C | 1094 ohm | 677 ohm at 2.094 GHz | 1.618 | 1.032 mA |
 
-The slope is 1.55 times R_eq, above the 4/pi (1.273) of a rectangular current and below the 2 of a current that the tail capacitor gathers into short pulses, which the tail capacitor of 0.526 pF lets the pairs draw. Below 0.3 mA at ss and 0.2 mA at tt the core does not start. The reference of 1.525 mA that the sizing code chose gives a supply current of 1.08 mA at tt and 0.97 mA at ss, just past the onset at tt and just before it at ss, so the core sits at the edge of the current-limited regime at the all-ones code. At code 0, where R_eq is about twice as high, the same current puts it well into the voltage-limited regime. The report beside the study holds every point and the plot of amplitude against current (tail_sweep.svg), from `CORES=6 python3 studies/core/tail_sweep.py --report tail_sweep.md` in studies/core on the tree committed as a1d1155, on 2026-12-25. `make check` runs its short form (five currents at tt), which prints the slope against R_eq and the onset, and fails when a run fails or fewer than four of the five currents give at least 0.2 V.
+The slope is 1.54 to 1.62 times R_eq, above the 4/pi (1.273) of a rectangular current and below the 2 of a current that the tail capacitor gathers into short pulses, which the tail capacitor of 0.526 pF lets the pairs draw. Below 0.3 mA at ss and 0.2 mA at tt the core does not start. A reference of 1.5 mA, next to the 1.525 mA that the sizing code chose, gives a supply current of 1.09 mA at tt and 0.98 mA at ss, just past the onset at tt and just before it at ss, so the core sits at the edge of the current-limited regime at the all-ones code. At code 0, where R_eq is about twice as high, the same current puts it well into the voltage-limited regime. The report beside the study holds every point and the plot of amplitude against current (tail_sweep.svg), from `CORES=8 python3 tail_sweep.py --report tail_sweep.md` in studies/core on the working tree of the commit that adds the fixed capacitors to the study's tank, on 2026-12-26. `make check` runs its short form (five currents at tt, at a step of 6 ps against the full study's 2 ps), which prints the slope against R_eq and the onset, and fails when a run fails or fewer than four of the five currents give at least 0.2 V. At 6 ps the five amplitudes lie within 0.002 V and the frequencies within 1.2 MHz of the same currents at 2 ps, the slope is 1066 against 1068 ohm and the onset the same, 1.088 mA, for 146 s of processor time against 374 s, each on a pool of its own beside the other (`tail_sweep.py --short` with CORES=3 and `tail_sweep.py --short --step 2` with CORES=5, on the same tree but for the tank's fixed capacitors, which the runs of the core do not use). `make study-short` alone then took 72 s on two cores and 120 s of processor time.
 
 ## Block
 
@@ -301,14 +301,14 @@ Every bench of the block runs from a supply of 1.2 V, the VDD of every corner of
 
 Each run starts powered down, with EN and every code input low, so every switch node of the bank sits at VSS as after a long power-down, and EN rises at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator, as in the start-up bench. A sequencer in the bench then steps the code through a fixed list within the one run: a comparator on the tank's differential voltage (an XSPICE adc_bridge with thresholds of plus and minus 50 mV) clocks a divider by 16, so that one clock is 16 periods of the oscillator, and a state machine read from the table holds each code for a count of clocks that the plan fixes: the first code 14 clocks (224 periods) from EN, a later code that turns bits off 9 clocks (144 periods), since the switch nodes of those bits charge through their bias pmos, and a later code that only turns bits on (1, 31, 63, 127 and 255 in the list's order) 6 clocks (96 periods), since its switches pull their nodes down at once. Ideal drivers put the code on D0 to D7, and the last state raises a flag that stops the run. The sequencer and its drivers belong to the bench, not to the block. Each code's frequency, swing and supply current are those of the last 32 whole periods of its hold: the mean of the rising and the falling zero crossings' counts over their spans. Its drift is that frequency less the frequency of the 32 periods before them.
 
-The time step is at most 12.5 ps. A trapezoidal step of h reads a frequency low by about (omega h)^2 / 12, 0.45 % at 2.95 GHz, and the solver's step varies within a window, so the post script reads the steps of each window from the waveform and undoes the error at their effective step, the root of the time-weighted mean of h^2 (benches/oscmeasure.py, effective_step and trapezoid). studies/core/step_check.md runs code 0 at tt from EN at steps of 6, 10 and 12.5 ps: the raw frequencies 2.96051, 2.95544 and 2.95100 GHz, 9.5 MHz apart, become 2.96359, 2.96396 and 2.96429 GHz, within 0.7 MHz, corrected (`CORES=3 python3 step_check.py --report step_check.md` in studies/core on the tree of the commit that adds it). With the sequencer's XSPICE parts in the circuit, ngspice lowers the truncation tolerance trtol of the whole circuit from its default of 7 to 1, so the decks set it back to 7 (the control variable xtrtol), the value of every other bench. studies/core/trtol_check.md runs the tuning deck at ss and 0 C, where the code step is largest, against a run at 5 ps (`CORES=5 python3 trtol_check.py --report trtol_check.md` in studies/core): at 12.5 ps with trtol 7 the run took 106 s of one core and its code_step was within 0.005 MHz of the 5 ps run's 5.293 MHz, and every difference of neighbouring codes within 0.12 MHz; with ngspice's own trtol of 1 it took 139 s and read 0.137 MHz high, within 0.19 MHz; at 20 and 25 ps with trtol 7 it took 79 and 74 s but the differences were off by up to 0.35 and 0.68 MHz, so the step stays at 12.5 ps.
+The time step is at most 12.5 ps. A trapezoidal step of h reads a frequency low by about (omega h)^2 / 12, 0.45 % at 2.95 GHz, and the solver's step varies within a window, so the post script reads the steps of each window from the waveform and undoes the error at their effective step, the root of the time-weighted mean of h^2 (benches/oscmeasure.py, effective_step and trapezoid). The study Time step and frequency runs code 0 at tt from EN at steps of 6, 10 and 12.5 ps: the raw frequencies 2.96051, 2.95544 and 2.95100 GHz, 9.5 MHz apart, become 2.96359, 2.96396 and 2.96429 GHz, within 0.7 MHz, corrected (`CORES=3 python3 step_check.py --report step_check.md` in studies/core on the tree of the commit that adds it). With the sequencer's XSPICE parts in the circuit, ngspice lowers the truncation tolerance trtol of the whole circuit from its default of 7 to 1, so the decks set it back to 7 (the control variable xtrtol), the value of every other bench. The study Time step, truncation tolerance and cost of the tuning bench runs the tuning deck at ss and 0 C, where the code step is largest, against a run at 5 ps (`CORES=5 python3 trtol_check.py --report trtol_check.md` in studies/core): at 12.5 ps with trtol 7 the run took 106 s of one core and its code_step was within 0.005 MHz of the 5 ps run's 5.293 MHz, and every difference of neighbouring codes within 0.12 MHz; with ngspice's own trtol of 1 it took 139 s and read 0.137 MHz high, within 0.19 MHz; at 20 and 25 ps with trtol 7 it took 79 and 74 s but the differences were off by up to 0.35 and 0.68 MHz, so the step stays at 12.5 ps.
 
 - tuning runs code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7 (13 codes, in the order 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127, 128, 255). It prints f_low_ghz and f_high_ghz (the lowest and highest frequency of the codes run), idd_ma (the largest mean current into VDD; the reference into IBIAS is the platform's), step_mhz, drift_mhz (the largest drift of any code, either sense) and superposition_mhz. The step is taken over every pair of adjacent codes whose two frequencies span part of the band from 2.400 to 2.4835 GHz: the single bits' weights superpose in 1/f^2 to give every code, and a pair whose codes were both run, such as a carry, uses the frequencies measured. superposition_mhz is the largest gap between a measured multi-bit code and its superposed frequency.
 - tuning_ends runs codes 0 and 255 from EN in three runs: with 50 fF on each tank node (f_low_loaded_ghz and f_high_loaded_ghz), and unloaded with the coil's inductance 5 % high and 5 % low. Where codes 0 and 255 at an end of the tolerance cover the band, step_ltol_mhz is the largest step of a bank of exact binary weights between them; otherwise it takes its value over the empty set. It also prints drift_ends_mhz, which no row judges.
 
 A code whose hold has fewer than 65 crossings either way or a swing under 0.1 V in its last window counts as dead, and so does every code of the plan that a run did not reach; each figure that needs a dead code takes its value over the empty set, so that every row fails (design review R5): f_low_ghz 1e3, f_high_ghz 0, step_mhz 1e6, idd_ma 1e3 and drift_mhz 1e6. A run whose oscillator never starts holds code 0 to the run's bound, the whole plan at 1.8 GHz, and every code of it is dead, code 0 too, since its hold never ends.
 
-tests/test_tuning_bench.py runs the post script on sequenced sine waves of known frequency, written as the deck writes them: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges, a carry step and a drift just past their limits, unequal steps, currents and drifts in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead hold, a run that stops early, codes out of the plan's order, a repeated time point, missing and garbled files, and the ends at both tolerance ends. It checks the table's count of clocks for each code, the trapezoid correction against a hand value and against studies/core/step_check.md, and the effective step of unequal steps by hand. On a window of a recorded run (tests/fixtures/tuning, tt and 0 C, with the rising crossings listed apart from the bench in its README) the frequency agrees with the count within 0.01 %; and the step from code 127 to 128 of that run, 2.595 MHz, is compared with the schematic bank's capacitance step from its AC bench (`signoff sim signoff/oscillator.toml bank --corner tt --schematic`, 0 C), 1.3585 fF, which by f moving by half the relative capacitance step, with the coil's 5.259 nH, gives 2.225 MHz: they agree within 17 %, where the core's own capacitance, which moves with the swing, is left out.
+tests/test_tuning_bench.py runs the post script on sequenced sine waves of known frequency, written as the deck writes them: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges, a carry step and a drift just past their limits, unequal steps, currents and drifts in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead hold, a run that stops early, codes out of the plan's order, a repeated time point, missing and garbled files, and the ends at both tolerance ends. It checks the table's count of clocks for each code, the trapezoid correction against a hand value and against the study Time step and frequency, and the effective step of unequal steps by hand. On a window of a recorded run (tests/fixtures/tuning, tt and 0 C, with the rising crossings listed apart from the bench in its README) the frequency agrees with the count within 0.01 %; and the step from code 127 to 128 of that run, 2.595 MHz, is compared with the schematic bank's capacitance step from its AC bench (`signoff sim signoff/oscillator.toml bank --corner tt --schematic`, 0 C), 1.3585 fF, which by f moving by half the relative capacitance step, with the coil's 5.259 nH, gives 2.225 MHz: they agree within 17 %, where the core's own capacitance, which moves with the swing, is left out.
 
 On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local3` on the working tree of the commit that sets the tuning decks' trtol, with the holds as committed):
 
@@ -335,11 +335,11 @@ The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 
 | code_step | at most 4.0 MHz | 5.31 MHz (ss, 85 C) | missed by 1.31 MHz |
 | code_step_mismatch | at most 4.0 MHz | 4.73 MHz (sample 5) | missed by 0.73 MHz |
 
-Every row stays pending until the extracted oscillator meets it. code_step misses because of the bank, not the bench: the largest step is at a carry into D4, from code 143 to 144 at tt and from 111 to 112 at ss, where D4 turns on and D0 to D3 off, and the single bits' weights of the run build/signoff/local1, with the first hold of 256 periods and every later one of 144, put D0 to D4 at 0.88, 1.92, 3.84, 7.95 and 16.36 mean steps (tt, 0 C), so that carry is 1.76 steps of about 2.7 MHz. An AC run of the bank at 2.44 GHz gives the same on both views: the carry into D3 is 1.49 mean steps on the schematic and 1.62 on the extraction, and into D4 1.75 and 1.89, while the carry into D7 that bank_carry judges is 0.79 and 0.95 (studies/bank_unit/weights.md, `python3 weights.py --report weights.md` in studies/bank_unit on the working tree of the commit that adds it). The plates of the cells of weight 1 to 16 must be trimmed, as the segment's already are (design review R24).
+Every row stays pending until the extracted oscillator meets it. code_step misses because of the bank, not the bench: the largest step is at a carry into D4, from code 143 to 144 at tt and from 111 to 112 at ss, where D4 turns on and D0 to D3 off, and the single bits' weights of the run build/signoff/local1, with the first hold of 256 periods and every later one of 144, put D0 to D4 at 0.88, 1.92, 3.84, 7.95 and 16.36 mean steps (tt, 0 C), so that carry is 1.76 steps of about 2.7 MHz. An AC run of the bank at 2.44 GHz gives the same on both views: the carry into D3 is 1.49 mean steps on the schematic and 1.62 on the extraction, and into D4 1.75 and 1.89, while the carry into D7 that bank_carry judges is 0.79 and 0.95 (the study Weights and carries of the bank, `python3 weights.py --report weights.md` in studies/bank_unit on the working tree of the commit that adds it). The plates of the cells of weight 1 to 16 must be trimmed, as the segment's already are (design review R24).
 
 With the bench of one transient per code, held 1.6 ns from the operating point, the same schematic gave 2.1237 to 2.3107 GHz at code 255, 2.9008 to 3.0060 GHz at code 0 and steps of 3.94 to 5.28 MHz (the sign-off of .ci/run at 1377165), figures of a start and not of the settled oscillator (design review R17).
 
-A code change while the oscillator runs is studied outside CI by studies/core/code_switch.py: on the schematic at tt and 27 C, code 0 held from the operating point runs at 2.9484 GHz 1 ns after a kick, 2.9612 GHz at 20 ns and 2.9614 GHz from 40 to 140 ns, and code 255 switched to code 0 at 4 ns runs within 0.1 MHz of code 0 held from 40 ns on (studies/core/code_switch.md, `CORES=1 python3 code_switch.py --report code_switch.md` in studies/core on the tree of the commit that adds the transmission gate).
+A code change while the oscillator runs is studied outside CI by studies/core/code_switch.py: on the schematic at tt and 27 C, code 0 held from the operating point runs at 2.9484 GHz 1 ns after a kick, 2.9612 GHz at 20 ns and 2.9614 GHz from 40 to 140 ns, and code 255 switched to code 0 at 4 ns runs within 0.1 MHz of code 0 held from 40 ns on (the study Code switch and frequency creep, `CORES=1 python3 code_switch.py --report code_switch.md` in studies/core on the tree of the commit that adds the transmission gate).
 
 ## Settling
 
@@ -364,7 +364,7 @@ The worst case, 0.262 MHz at tt and 0 C, meets the row's 1.0 MHz with 0.74 MHz t
 
 benches/startup.sp, written by benches/startup_plan.py and measured by benches/startup_post.py, runs from a VDD of 1.2 V, with IBIAS from the platform's mirror on a 1.2 V supply of its own, as every bench of the block does. It starts the block powered down at the all-ones code, whose tank has the most capacitance and the least R_eq, and raises EN at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator: about 10 uV, a tenth of the tank's kT/C noise, where the symmetric schematic would otherwise start from the solver's rounding, some 1e-12 V. The run goes on in chunks of 2 ns and stops once the largest swing of a chunk is within 2 % of the chunk before, after at least 3 and at most 30 chunks; the time from EN's half-way point to the first sample at 80 % of the last chunk's swing is t80_ns. An oscillator that has not settled within 30 chunks, or whose swing is under 0.1 V, gives 1e6 ns.
 
-The bench may stop while the boost still conducts, and then takes the boosted swing as final. With the earlier boost of 53 to 91 ns, at ss and 0 C, run on past the boost (studies/core/startup_plateau.md, not run again with the shorter boost), the swing was 1.13 V during the boost and 1.09 V after it, so 80 % of the boosted swing is reached later, not earlier, than 80 % of the true final one. The settling bench follows the frequency through the boost's end to 500 ns.
+The bench may stop while the boost still conducts, and then takes the boosted swing as final. With the earlier boost of 53 to 91 ns, at ss and 0 C, run on past the boost (the study Start-up past the boost, not run again with the shorter boost), the swing was 1.13 V during the boost and 1.09 V after it, so 80 % of the boosted swing is reached later, not earlier, than 80 % of the true final one. The settling bench follows the frequency through the boost's end to 500 ns.
 
 tests/test_startup_bench.py checks growing sine waves against the hand figure of delay + tau ln 5, start-up times of 299.9 and 300.1 ns, an unsettled and a falling swing, a dead oscillator, too few chunks, and missing, garbled and edgeless files. On a recorded schematic run at ss and 0 C (tests/fixtures/startup) it compares the final swing and t80 with a reading of the waveform's listing.
 

@@ -303,7 +303,7 @@ The locked corners pair fast devices with cold and best-case passives, and slow 
 | ff_wcs | ff | wcs | 0 C and 85 C |
 | ss_bcs | ss | bcs | 0 C and 85 C |
 
-`bash studies/crossings/run.sh` runs them with `signoff sim` on studies/crossings/primitives.toml, which adds the corners ff_wcs and ss_bcs to the library's configuration, and writes studies/crossings/report.md. The worst magnitude of each row over every cell and temperature of a crossing is:
+`bash studies/crossings/run.sh` runs them with `signoff sim` on studies/crossings/primitives.toml, which adds the corners ff_wcs and ss_bcs to the library's configuration, and writes the report Corner crossings of the primitive benches. The worst magnitude of each row over every cell and temperature of a crossing is:
 
 | Row | Limit | ss_cold | ff_hot | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|

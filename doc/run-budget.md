@@ -4,7 +4,7 @@ CI must finish within 60 minutes on a machine with two cores, and the plan (arch
 
 ## Tally of the oscillator's sign-off
 
-studies/budget/tally.py reads a finished sign-off's run folders. For each bench of the spec stage and each fault's runs it counts the runs, takes each run's simulated nanoseconds from the last time of the waveforms it wrote, and its time from its deck to its log's last write. Every deck runs one thread, so that time is time of one core when no more runs than cores share the machine, and more than that when they do. The table below is its output for `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local3` on the working tree of the commit that sets the tuning decks' trtol, with the counts as committed, run with eight workers on a machine of eight cores (studies/budget/local3.md holds the same table, written by the script; studies/budget/local2.md holds that of the same counts before the trtol was set).
+studies/budget/tally.py reads a finished sign-off's run folders. For each bench of the spec stage and each fault's runs it counts the runs, takes each run's simulated nanoseconds from the last time of the waveforms it wrote, and its time from its deck to its log's last write. Every deck runs one thread, so that time is time of one core when no more runs than cores share the machine, and more than that when they do. The table below is its output for `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local3` on the working tree of the commit that sets the tuning decks' trtol, with the counts as committed, run with eight workers on a machine of eight cores (the script writes the same table beside itself for each run it reads, local3 for this one and local2 for the same counts before the trtol was set).
 
 | Stage | Bench | Runs | Simulated ns of one run | Simulated ns, all runs | Seconds, all runs | Seconds a nanosecond |
 |---|---|---|---|---|---|---|
@@ -23,13 +23,13 @@ studies/budget/tally.py reads a finished sign-off's run folders. For each bench 
 | faults | ungated_bias: powerdown again | 6 | | 0 | 8 | |
 | all | | 83 | | 29097 | 6521 | |
 
-The run took 21 min 39 s on the eight cores and 90 min 53 s of processor time, the tools around the benches included. With eight workers on eight cores a run's own time reads well above a lone run's, and by different amounts from one sign-off to the next: the settling bench and its fault, which did not change, read 761 and 1,283 s here against 653 and 1,053 s in build/signoff/local2. The tally's seconds are therefore an upper bound; the lone runs of studies/core/trtol_check.md and the time of .ci/run (section CI time) are the measures of cost.
+The run took 21 min 39 s on the eight cores and 90 min 53 s of processor time, the tools around the benches included. With eight workers on eight cores a run's own time reads well above a lone run's, and by different amounts from one sign-off to the next: the settling bench and its fault, which did not change, read 761 and 1,283 s here against 653 and 1,053 s in build/signoff/local2. The tally's seconds are therefore an upper bound; the lone runs of the study Time step, truncation tolerance and cost of the tuning bench and the time of .ci/run (section CI time) are the measures of cost.
 
 .ci/run on a clean clone of commit 8824fe3, with the first version of these benches (every later code held 144 periods, the first 256, the settling bench at 20 ps and the bank bias bench to 120 ns), pinned to two cores, took 63 min 10 s and 112 min 46 s of processor time, over CI's 60 minutes; its tally held 32,152 simulated ns in 83 runs. The cost was then cut as follows, none of it by running a row at fewer corners than the specification names:
 
 - A later code that only turns bits on (1, 31, 63, 127 and 255 in the list's order) holds 96 periods, since its switches pull their nodes down at once: in the first version, which held them 144, their drift was at most 0.04 MHz (build/signoff/local1). A code that turns bits off holds 144 periods, the least that keeps its drift under the row's 0.5 MHz at ss and 85 C, where its switch nodes charge through their bias pmos: with 128 periods it was 0.47 to 0.63 MHz there (a first run at a step of 10 ps, not kept), with 144 at most 0.167 MHz. The first code holds 224 periods from EN, after the boost of at most 47 ns has ended.
-- The tuning decks run at ngspice's default truncation tolerance. With any XSPICE 'A' part in a circuit, and the tuning bench's sequencer is one, ngspice lowers trtol from 7 to 1 for the whole circuit, which cut the solver's step across the oscillator, not only near the sequencer's events; the decks set it back to 7 with the control variable xtrtol. A lone tuning run at ss and 0 C then took 106 s of one core against 139 s, and its differences of neighbouring codes lie within 0.12 MHz of a run at 5 ps, against 0.19 MHz (studies/core/trtol_check.md). In a probe of 150 ns of the same deck (not kept) the run with the sequencer took 42,695 iterations at trtol 7 against 42,536 with the code held by sources, and 65,368 at ngspice's own trtol of 1: the sequencer's events themselves cost almost nothing. An earlier reading of this document put the cost on the events; it was the tolerance.
-- The time step stays 12.5 ps for the tuning benches: at trtol 7 a step of 20 or 25 ps is cheaper (79 and 74 s) but moves the differences of neighbouring codes by up to 0.35 and 0.68 MHz (studies/core/trtol_check.md). The settling bench, which has no XSPICE part and whose row judges only differences of frequency over a window of 16 periods, runs at 25 ps, 0.096 s of one core a nanosecond against about 0.157 s at 12.5 ps. The post scripts undo the trapezoidal rule's phase error at each window's own steps (wilo_osc datasheet, Tuning).
+- The tuning decks run at ngspice's default truncation tolerance. With any XSPICE 'A' part in a circuit, and the tuning bench's sequencer is one, ngspice lowers trtol from 7 to 1 for the whole circuit, which cut the solver's step across the oscillator, not only near the sequencer's events; the decks set it back to 7 with the control variable xtrtol. A lone tuning run at ss and 0 C then took 106 s of one core against 139 s, and its differences of neighbouring codes lie within 0.12 MHz of a run at 5 ps, against 0.19 MHz (the study Time step, truncation tolerance and cost of the tuning bench). In a probe of 150 ns of the same deck (not kept) the run with the sequencer took 42,695 iterations at trtol 7 against 42,536 with the code held by sources, and 65,368 at ngspice's own trtol of 1: the sequencer's events themselves cost almost nothing. An earlier reading of this document put the cost on the events; it was the tolerance.
+- The time step stays 12.5 ps for the tuning benches: at trtol 7 a step of 20 or 25 ps is cheaper (79 and 74 s) but moves the differences of neighbouring codes by up to 0.35 and 0.68 MHz (the same study). The settling bench, which has no XSPICE part and whose row judges only differences of frequency over a window of 16 periods, runs at 25 ps, 0.096 s of one core a nanosecond against about 0.157 s at 12.5 ps. The post scripts undo the trapezoidal rule's phase error at each window's own steps (wilo_osc datasheet, Tuning).
 - The bank bias bench runs to 100 ns at a step of 20 ps, which gives the same time constants to three digits as 120 ns at 5 ps (wilo_osc datasheet, Bank bias), at 236 s of processor time for its six runs (`signoff sim signoff/oscillator.toml bank_bias -j 6`) against 368 s at 10 ps (build/signoff/local2) and 1,096 s at 5 ps (.ci/run at 1377165).
 - A boost of half the length and a transmission gate to the tail gate let the oscillator settle about 50 ns after EN instead of about 150 ns (wilo_osc datasheet, Block), which shortened the first hold of every tuning run.
 
@@ -39,7 +39,7 @@ What would bring the sign-off further within the plan's 5,400 s: the two tuning 
 
 .ci/run on a clean clone of commit 1377165, before the settled benches, pinned to two cores (`taskset -c 0,1`) with an empty HOME, took 18 min 52 s (35 min 24 s of processor time), with pytest at 78 s for 345 tests and the oscillator's spec stage at 931 s. With the first version of the settled benches it took 63 min 10 s (8824fe3, above), and with the cut holds 60 min 30 s (055de3c) and 61 min 8 s with the tuning decks at trtol 7 (00554f2), both over the 60 minutes. Both shared the machine with other work on its other cores, which may have slowed them, and both lost time to idle cores: in the second, the oscillator's faults took 27 min 45 s, of which the last 15 min ran one_way_bias alone, two runs at a time, one core idle while the slower run of each pair ran on.
 
-The oscillator's sign-off is the bulk of .ci/run. In the run of 00554f2 its spec stage took 29 min 25 s beside the primitives' sign-off, pytest and the short tail sweep, and its faults 27 min 45 s; the tail sweep's short form alone takes 382 s of processor time (232 s on two cores). The sign-off runs two faults side by side, in the order of signoff/oscillator.toml, and each fault's runs a pair at a time, both temperatures of a corner together; one_way_bias now comes first so that the tuning faults fill the core that its shorter runs leave idle, and the bank bias bench runs at 20 ps. The time of .ci/run on the commit that lands the settled benches, with nothing else on the machine, is given in issue 18's closing note.
+The oscillator's sign-off is the bulk of .ci/run. In the run of 00554f2 its spec stage took 29 min 25 s beside the primitives' sign-off, pytest and the short tail sweep, and its faults 27 min 45 s; the tail sweep's short form alone then took 382 s of processor time (232 s on two cores), and at a step of 6 ps in place of 2 ps, which moves its amplitudes by at most 0.002 V (wilo_osc datasheet, Tail sweep), it takes 120 s (72 s on two cores). The sign-off runs two faults side by side, in the order of signoff/oscillator.toml, and each fault's runs a pair at a time, both temperatures of a corner together; one_way_bias now comes first so that the tuning faults fill the core that its shorter runs leave idle, and the bank bias bench runs at 20 ps. The time of .ci/run on the commit that lands the settled benches, with nothing else on the machine, is given in issue 18's closing note.
 
 ## Cost of a simulated nanosecond
 
@@ -50,7 +50,7 @@ A transient's cost grows with the MOS devices of its netlist, and the sign-off's
 | Schematic of wilo_osc with the bank of 311 copied units | 1,600, of which the bank 1,555 | | about 6 s, at a time step of 6 ps | the tuning bench at tt on the schematic, .ci/run at 4915dac |
 | Schematic of wilo_osc with the scaled bank | 132, of which the bank 60 | 282, of which the bank 113 | 0.218 s at code 0 and 0.217 s at code 255, at a time step of 6 ps | `python3 osc_cost.py --report osc_cost.md` in studies/core on the tree of commit fcf9a80 |
 | The same, with the transmission gate, a code held still | 133 | 283 | 0.157 s at a time step of 12.5 ps, 0.096 s at 25 ps | the settling bench in build/signoff/local1 at 12.5 ps, and `signoff sim signoff/oscillator.toml settling --schematic -j 3` at 25 ps |
-| The same, with the tuning bench's sequencer | 133 | 283 | 0.171 s at a time step of 12.5 ps and trtol 7, the whole run of 621 ns in 106 s; 0.214 s at ngspice's own trtol of 1 | a lone run at ss and 0 C in studies/core/trtol_check.md; at trtol 1, the tuning bench in build/signoff/local1, with seven workers on eight cores |
+| The same, with the tuning bench's sequencer | 133 | 283 | 0.171 s at a time step of 12.5 ps and trtol 7, the whole run of 621 ns in 106 s; 0.214 s at ngspice's own trtol of 1 | a lone run at ss and 0 C in the study Time step, truncation tolerance and cost of the tuning bench; at trtol 1, the tuning bench in build/signoff/local1, with seven workers on eight cores |
 | Extraction of wilo_bank | 113 | 113 | 0.516 s for the bank alone, driven by ideal sources, at 10 ps | the bank bias bench in build/signoff/local1 |
 
 studies/core/osc_cost.py takes the processor time of a 30 ns run less that of a 10 ns run, each from the EN edge at tt and 27 degrees Celsius on one thread, so that the operating point and the set-up drop out, and counts the devices through every level of the netlist. It is a benchmark, run by hand, and not a timed test. The extracted oscillator will add the wiring's resistors and capacitors and one device for each finger of the pairs, the tail and the footer, so its nanosecond will cost more than the schematic's; at the tally's counts the extracted sign-off needs a nanosecond of at most about 0.16 s of one core to fit 5,400 s, and about 0.2 s to fit CI's 60 minutes beside the rest, where the schematic's nanosecond with the sequencer costs 0.171 s.
