@@ -1,0 +1,81 @@
+"""The phase-noise bench's plan and its figures for a dead oscillator, without ngspice."""
+
+import math
+import sys
+
+import numpy
+import pytest
+
+from wilo_tools import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import phase_noise  # noqa: E402
+from wrdata import BenchError  # noqa: E402
+
+PERIOD = 0.4e-9
+
+
+def test_schedule_walks_a_period_per_site():
+    print("each site's impulses step one period over PHASES, each clear of the last's recovery")
+    plan, stop = phase_noise.schedule([(("outp", "outn"), 1e-15), (("0", "xosc.tail"), 2e-15)], PERIOD, 81.5e-9)
+    times = [time for _, site_times, _ in plan for time in site_times]
+    assert len(times) == 2 * phase_noise.PHASES
+    steps = numpy.diff(times)
+    assert numpy.allclose(steps, steps[0])
+    assert (steps[0] % PERIOD) == pytest.approx(PERIOD / phase_noise.PHASES, rel=1e-6)
+    assert steps[0] >= (phase_noise.RECOVER_NS + phase_noise.WINDOW_NS) * 1e-9 + 4 * phase_noise.PULSE_PS * 1e-12
+    assert stop > times[-1] + (phase_noise.RECOVER_NS + phase_noise.WINDOW_NS) * 1e-9
+
+
+def test_logic_sites_are_not_injected():
+    print("sites on the enable and code logic alone are listed, not injected")
+    assert phase_noise.counted(("outp", "xosc.tail"))
+    assert phase_noise.counted(("0", "xosc.xb.xc0.a"))
+    assert not phase_noise.counted(("0", "xosc.dn5"))
+    assert not phase_noise.counted(("xosc.dn0", "xosc.xg0_m"))
+
+
+def test_dead_probe_window():
+    print("a probe window with no swing is a dead oscillator")
+    times = numpy.arange(0.0, 5e-9, 12.5e-12)
+    with pytest.raises(phase_noise.Dead):
+        phase_noise.frequency(times, numpy.zeros_like(times))
+    with pytest.raises(phase_noise.Dead):
+        phase_noise.frequency(times, 0.05 * numpy.sin(2 * math.pi * 2.4e9 * times))
+
+
+def test_probe_frequency_undoes_the_trapezoid():
+    print("the probe's frequency at a 12.5 ps step reads back the frequency before the trapezoid's loss")
+    step = 12.5e-12
+    times = numpy.arange(0.0, 5e-9, step)
+    truth = 2.4e9
+    reads = math.atan(math.pi * truth * step) / (math.pi * step)
+    f_ghz, amplitude, _ = phase_noise.frequency(times, numpy.sin(2 * math.pi * reads * times))
+    assert f_ghz == pytest.approx(truth * 1e-9, rel=1e-5)
+    assert amplitude == pytest.approx(1.0, abs=0.01)
+
+
+def test_no_oscillation_prints_zero(monkeypatch, tmp_path):
+    print("a netlist that does not oscillate in band prints 0 dBc/Hz for both rows")
+
+    def dead(*_):
+        raise phase_noise.Dead("codes 0 and 255 run at 0 GHz")
+
+    monkeypatch.setattr(phase_noise, "edge_codes", dead)
+    figures, report = phase_noise.measure(tmp_path, "", ROOT / "build" / "netlist" / "wilo_osc.spice", 1.2, 27.0)
+    assert figures == {"pn_1mhz_dbc": 0.0, "pn_sources_1mhz_dbc": 0.0}
+    assert figures["pn_1mhz_dbc"] > -102.0
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    print("outside the sign-off and without --corner the bench fails")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert phase_noise.main([]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("a missing netlist fails")
+    with pytest.raises(BenchError, match="cannot read"):
+        phase_noise.find_sources(tmp_path / "none.spice")
