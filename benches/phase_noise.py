@@ -27,15 +27,18 @@ STEP_PS = 12.5
 PHASES = 8
 HARMONICS = 3
 RECOVER_NS = 2.0
+SLOW_RECOVER_NS = 10.0
 WINDOW_NS = 1.5
 PULSE_PS = 10.0
-KICK_V = 0.02
+KICK_V = 0.05
 LEAST_FC = 1.0
 MOST_FC = 20.0
 OFFSET_HZ = 1e6
 GRID = 256
 TRIES = 6
 REFERENCE_MA = 1.525
+# Nets of the core's pairs, tail and bias, whose sites recover slowly
+SLOW = ("xosc.tail", "xosc.foot", "ibias", "xosc.bsrc", "xosc.bias")
 # Nets of the enable and code logic, whose sources are listed but not injected
 LOGIC = ("dn", "dg", "xg", "enb", "dly", "endel", "boost", "xbo_m", "bst", "vddb")
 
@@ -50,6 +53,21 @@ def counted(nets):
         local = net.rsplit(".", 1)[-1]
         return net == "0" or (net.startswith("xosc.") and net.count(".") == 1 and local.startswith(LOGIC))
     return not all(logic(net) for net in nets)
+
+
+def recovery(nets):
+    """Recovery in ns after an impulse at a site.
+
+    An impulse at the pairs, the tail or the bias moves the amplitude, and the
+    phase goes on moving through the tank's amplitude-to-phase conversion for
+    several ns: the mean of the ISF of the tail, the pmos and the nmos, read
+    2 ns after the impulse, was 0.80 to 0.86 of the frequency pushing of a
+    direct current through the same site, and 0.93 to 0.97 read after 10 ns
+    (the study Frequency pushing against the mean of the ISF). That mean
+    carries the flicker noise, so these sites wait SLOW_RECOVER_NS; the bank's
+    and the coil's, whose flicker is nil or far below, wait RECOVER_NS.
+    """
+    return SLOW_RECOVER_NS if nets in (("0", "outp"), ("0", "outn")) or any(net in SLOW for net in nets) else RECOVER_NS
 
 
 def bench_lines(code, vdd):
@@ -102,7 +120,7 @@ def injection_deck(header, netlist, code, vdd, injections, stop):
     """
     lines = [f"* phase noise injections at code {code}", header, f".include {netlist}", *bench_lines(code, vdd)]
     width = PULSE_PS * 1e-12
-    for index, (nets, times, charge) in enumerate(injections):
+    for index, (nets, times, charge, _) in enumerate(injections):
         height = charge / (width * math.sqrt(2 * math.pi))
         pulses = " + ".join(f"exp(-((time-{time:.9e})/{width:.3e})^2/2)" for time in times)
         lines.append(f"BJ{index} {nets[0]} {nets[1]} I = {{{height:.6e}*({pulses})}}")
@@ -226,15 +244,16 @@ def summed(group, twin, along, name):
 
 
 def schedule(sites, period, start):
-    """Injection centres and charges: PHASES a site, one period's PHASES-th apart, each after the recovery of the last."""
-    spacing = math.ceil((RECOVER_NS + WINDOW_NS + 4 * PULSE_PS * 1e-3) * 1e-9 / period) * period + period / PHASES
+    """Impulse centres, charge and recovery of each site: PHASES a site, one period's PHASES-th apart, each after the recovery of the last."""
     plan = []
-    index = 0
+    cursor = start
     for nets, charge in sites:
-        times = [start + (index + k) * spacing for k in range(PHASES)]
-        plan.append((nets, times, charge))
-        index += PHASES
-    return plan, start + index * spacing + (RECOVER_NS + WINDOW_NS) * 1e-9 + 0.5e-9
+        wait = recovery(nets)
+        spacing = math.ceil((wait + WINDOW_NS + 4 * PULSE_PS * 1e-3) * 1e-9 / period) * period + period / PHASES
+        times = [cursor + k * spacing for k in range(PHASES)]
+        plan.append((nets, times, charge, wait))
+        cursor = times[-1] + spacing
+    return plan, cursor + 0.5e-9
 
 
 def site_charge(elements, nets, sources, along):
@@ -264,7 +283,7 @@ def code_noise(folder, header, netlist, vdd, temperature, elements, found, probe
     plan, stop = schedule(charges, period, start)
     crossing = probed["last_crossing_s"]
     double_time = crossing + math.ceil((stop - crossing) / period) * period
-    plan.append((("outp", "outn"), [double_time], 2 * tank_charge))
+    plan.append((("outp", "outn"), [double_time], 2 * tank_charge, recovery(("outp", "outn"))))
     stop = double_time + (RECOVER_NS + WINDOW_NS) * 1e-9 + 0.5e-9
     run_folder = folder / f"inject_{probed['code']}"
     run(injection_deck(header, netlist, probed["code"], vdd, plan, stop), run_folder)
@@ -275,17 +294,17 @@ def code_noise(folder, header, netlist, vdd, temperature, elements, found, probe
     grid = numpy.arange(GRID) * 2 * math.pi / GRID
     kelvin = temperature + 273.15
     fits = {}
-    for nets, times, charge in plan[:-1]:
-        shifts = isf.phase_shifts(crossings, times, RECOVER_NS * 1e-9, WINDOW_NS * 1e-9, guard=guard)
+    for nets, times, charge, wait in plan[:-1]:
+        shifts = isf.phase_shifts(crossings, times, wait * 1e-9, WINDOW_NS * 1e-9, guard=guard)
         phases = [phase for phase, _ in shifts]
         sensitivity = [shift / charge for _, shift in shifts]
         c0, amplitudes, angles = isf.fourier(phases, sensitivity, HARMONICS)
-        fits[nets] = ((c0, isf.unsmeared(amplitudes, angular, PULSE_PS * 1e-12), angles), charge, (c0, amplitudes, angles))
+        fits[nets] = ((c0, isf.unsmeared(amplitudes, angular, PULSE_PS * 1e-12), angles), charge, (c0, amplitudes, angles), wait)
 
     parts = []
     twin = twins(elements)
     for nets, sources in injected:
-        (c0, amplitudes, angles), charge, _ = fits[nets]
+        (c0, amplitudes, angles), charge, _, wait = fits[nets]
         sensitivity = isf.evaluate(c0, amplitudes, angles, grid)
         for name, group in sources.items():
             if group[0].kind == "mos":
@@ -298,10 +317,10 @@ def code_noise(folder, header, netlist, vdd, temperature, elements, found, probe
                     thermal = thermal + 4 * isf.BOLTZMANN * kelvin / (along[vector(own, "resistance")] * (1 + rise))
             white, pink = isf.contribution(sensitivity, numpy.clip(thermal, 0, None), numpy.clip(flicker, 0, None), OFFSET_HZ)
             parts.append({"source": name, "nets": list(nets), "count": len(group), "white": white,
-                          "flicker": pink, "c0": c0, "c": list(amplitudes), "charge": charge,
+                          "flicker": pink, "c0": c0, "c": list(amplitudes), "charge": charge, "recovery_ns": wait,
                           "thermal_density": float(numpy.mean(thermal)),
                           "flicker_density_1mhz": float(numpy.mean(flicker)) / OFFSET_HZ})
-    (c0, amplitudes, angles), tank_q, smeared = fits[("outp", "outn")]
+    (c0, amplitudes, angles), tank_q, smeared, _ = fits[("outp", "outn")]
     (double_phase, double_shift), = isf.phase_shifts(crossings, [double_time], RECOVER_NS * 1e-9, WINDOW_NS * 1e-9, guard=guard)
     single = tank_q * float(isf.evaluate(*smeared, [double_phase])[0])
     ratio, linear = isf.linearity(single, double_shift)

@@ -401,9 +401,10 @@ Findings
        sequencer's XSPICE parts had lowered for the whole circuit
        (the study Time step, truncation tolerance and cost of the tuning bench). The tuning bench steps its codes
        within one run, only freq_settle makes runs of 500 ns, and the bias
-       settling is measured on the bank alone. The time of .ci/run on the
-       commit that lands this is in issue 18's closing note; the run
-       budget names what would bring the sign-off further within the plan.
+       settling is measured on the bank alone. .ci/run on a clean clone of
+       commit 95e79a5, pinned to two cores with nothing else on the
+       machine, took 46 min 39 s; the run budget names what would bring the
+       sign-off further within the plan.
 
    * - R24 The carries into D3 and D4 are too large for code_step
      - code_step and code_step_mismatch, at the codes 143 to 144 and 135

@@ -17,14 +17,24 @@ PERIOD = 0.4e-9
 
 def test_schedule_walks_a_period_per_site():
     print("each site's impulses step one period over PHASES, each clear of the last's recovery")
-    plan, stop = phase_noise.schedule([(("outp", "outn"), 1e-15), (("0", "xosc.tail"), 2e-15)], PERIOD, 81.5e-9)
-    times = [time for _, site_times, _ in plan for time in site_times]
+    plan, stop = phase_noise.schedule([(("xosc.xb.xc0.a", "xosc.xb.xc0.b"), 1e-15), (("0", "xosc.tail"), 2e-15)],
+                                      PERIOD, 81.5e-9)
+    assert [wait for *_, wait in plan] == [phase_noise.RECOVER_NS, phase_noise.SLOW_RECOVER_NS]
+    times = [time for _, site_times, _, _ in plan for time in site_times]
     assert len(times) == 2 * phase_noise.PHASES
-    steps = numpy.diff(times)
-    assert numpy.allclose(steps, steps[0])
-    assert (steps[0] % PERIOD) == pytest.approx(PERIOD / phase_noise.PHASES, rel=1e-6)
-    assert steps[0] >= (phase_noise.RECOVER_NS + phase_noise.WINDOW_NS) * 1e-9 + 4 * phase_noise.PULSE_PS * 1e-12
-    assert stop > times[-1] + (phase_noise.RECOVER_NS + phase_noise.WINDOW_NS) * 1e-9
+    for (_, site_times, _, wait), following in zip(plan, [plan[1][1][0], stop]):
+        steps = numpy.diff(list(site_times) + [following])
+        assert numpy.allclose(steps[:-1], steps[0])
+        assert (steps[0] % PERIOD) == pytest.approx(PERIOD / phase_noise.PHASES, rel=1e-6)
+        assert min(steps) >= (wait + phase_noise.WINDOW_NS) * 1e-9 + 4 * phase_noise.PULSE_PS * 1e-12
+
+
+def test_core_and_bias_sites_wait_longer():
+    print("sites of the pairs, tail and bias wait the long recovery; the bank's and the coil's the short")
+    for nets in (("0", "outp"), ("outn", "xosc.tail"), ("xosc.foot", "xosc.tail"), ("ibias", "xosc.bsrc"), ("ibias", "xosc.bias")):
+        assert phase_noise.recovery(nets) == phase_noise.SLOW_RECOVER_NS
+    for nets in (("xosc.xb.xc0.a", "xosc.xb.xc0.b"), ("outn", "xosc.xl.xl1.mid"), ("outp", "outn")):
+        assert phase_noise.recovery(nets) == phase_noise.RECOVER_NS
 
 
 def test_logic_sites_are_not_injected():

@@ -39,7 +39,7 @@ What would bring the sign-off further within the plan's 5,400 s: the two tuning 
 
 .ci/run on a clean clone of commit 1377165, before the settled benches, pinned to two cores (`taskset -c 0,1`) with an empty HOME, took 18 min 52 s (35 min 24 s of processor time), with pytest at 78 s for 345 tests and the oscillator's spec stage at 931 s. With the first version of the settled benches it took 63 min 10 s (8824fe3, above), and with the cut holds 60 min 30 s (055de3c) and 61 min 8 s with the tuning decks at trtol 7 (00554f2), both over the 60 minutes. Both shared the machine with other work on its other cores, which may have slowed them, and both lost time to idle cores: in the second, the oscillator's faults took 27 min 45 s, of which the last 15 min ran one_way_bias alone, two runs at a time, one core idle while the slower run of each pair ran on.
 
-The oscillator's sign-off is the bulk of .ci/run. In the run of 00554f2 its spec stage took 29 min 25 s beside the primitives' sign-off, pytest and the short tail sweep, and its faults 27 min 45 s; the tail sweep's short form alone then took 382 s of processor time (232 s on two cores), and at a step of 6 ps in place of 2 ps, which moves its amplitudes by at most 0.002 V (wilo_osc datasheet, Tail sweep), it takes 120 s (72 s on two cores). The sign-off runs two faults side by side, in the order of signoff/oscillator.toml, and each fault's runs a pair at a time, both temperatures of a corner together; one_way_bias now comes first so that the tuning faults fill the core that its shorter runs leave idle, and the bank bias bench runs at 20 ps. The time of .ci/run on the commit that lands the settled benches, with nothing else on the machine, is given in issue 18's closing note.
+The oscillator's sign-off is the bulk of .ci/run. In the run of 00554f2 its spec stage took 29 min 25 s beside the primitives' sign-off, pytest and the short tail sweep, and its faults 27 min 45 s; the tail sweep's short form alone then took 382 s of processor time (232 s on two cores), and at a step of 6 ps in place of 2 ps, which moves its amplitudes by at most 0.002 V (wilo_osc datasheet, Tail sweep), it takes 120 s (72 s on two cores). The sign-off runs two faults side by side, in the order of signoff/oscillator.toml, and each fault's runs a pair at a time, both temperatures of a corner together; one_way_bias now comes first so that the tuning faults fill the core that its shorter runs leave idle, and the bank bias bench runs at 20 ps. On a clean clone of commit 95e79a5, which holds the settled benches with these counts and the tail sweep's short form at 6 ps, pinned to two cores with nothing else on the machine, .ci/run took 46 min 39 s and 82 min 31 s of processor time, and ended with exit status 0: the oscillator's spec stage took 1,414 s and its faults 1,228 s. The runs of 055de3c and 00554f2, at 60 min 30 s and 61 min 8 s, shared the machine with other work; this one did not, and its 13 minutes under the 60 are the room that CI has left.
 
 ## Cost of a simulated nanosecond
 
