@@ -48,10 +48,12 @@ def phase_shifts(crossings, injections, recover, window, least=3, guard=0.0):
     """Phase of each injection and the phase shift that it left, both in radians.
 
     The phase runs from 0 at a rising crossing of the differential voltage
-    to 2 pi at the next. A line through the crossings of the window before
-    an injection gives the period and where the crossings would have fallen;
-    the crossings from recover after it to recover + window after it give
-    where they fell. A shift is positive where the crossings came early.
+    to 2 pi at the next. The crossings of the window before an injection
+    and those from recover after it to recover + window after it are fitted
+    together with one period and a jump between the windows, so that the
+    period comes from the whole span and not from the window before alone,
+    whose line would carry its error across the recovery. The shift is the
+    jump in radians, positive where the crossings came early.
     The window before ends guard before the injection, clear of its pulse.
     """
     crossings = numpy.asarray(crossings, dtype=float)
@@ -68,12 +70,16 @@ def phase_shifts(crossings, injections, recover, window, least=3, guard=0.0):
             raise BenchError(f"the windows about the injection at {time * 1e9:.4g} ns hold {len(before)} and {len(after)} "
                              f"crossings, fewer than {least}: the oscillator is not running there")
 
-        # line through the crossings before
+        # count the crossings after from a line through those before
         slope, intercept = numpy.polyfit(numpy.arange(len(before)), before, 1)
-        counts = numpy.round((after - intercept) / slope)
-        late = numpy.mean(after - (intercept + slope * counts))
-        phase = 2 * math.pi * (((time - before[-1]) / slope) % 1.0)
-        found.append((phase, -2 * math.pi * late / slope))
+        counts = numpy.concatenate([numpy.arange(len(before)), numpy.round((after - intercept) / slope)])
+
+        # one period and one jump through both windows
+        design = numpy.column_stack([numpy.ones(len(counts)), counts,
+                                     numpy.concatenate([numpy.zeros(len(before)), numpy.ones(len(after))])])
+        (_, period, late), *_ = numpy.linalg.lstsq(design, numpy.concatenate([before, after]), rcond=None)
+        phase = 2 * math.pi * (((time - before[-1]) / period) % 1.0)
+        found.append((phase, -2 * math.pi * late / period))
     return found
 
 

@@ -37,10 +37,12 @@ OFFSET_HZ = 1e6
 GRID = 256
 TRIES = 6
 REFERENCE_MA = 1.525
+LOAD_FF = 50
+LOADED = False
 # Nets of the core's pairs, tail and bias, whose sites recover slowly
 SLOW = ("xosc.tail", "xosc.foot", "ibias", "xosc.bsrc", "xosc.bias")
 # Nets of the enable and code logic, whose sources are listed but not injected
-LOGIC = ("dn", "dg", "xg", "enb", "dly", "endel", "boost", "xbo_m", "bst", "vddb")
+LOGIC = ("dn", "xg", "enb", "dly", "endel", "boost", "xbo_m", "bst")
 
 
 class Dead(Exception):
@@ -71,9 +73,10 @@ def recovery(nets):
 
 
 def bench_lines(code, vdd):
-    """The bench around the oscillator: supply, EN edge, the platform's reference and the code."""
+    """The bench around the oscillator: supply, EN edge, the platform's reference, the code and the load."""
     bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(8))
-    return [f"XOSC vdd 0 en ibias {bits} outp outn wilo_osc",
+    load = [f"CLP outp 0 {LOAD_FF}f", f"CLN outn 0 {LOAD_FF}f"] if LOADED else []
+    return [*load, f"XOSC vdd 0 en ibias {bits} outp outn wilo_osc",
             f"VDD vdd 0 {vdd}",
             f"VDDP vddp 0 {vdd}",
             f"VEN en 0 pwl(0 0 {EDGE_NS}n 0 {EDGE_NS + 0.1}n {vdd})",
@@ -389,7 +392,10 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="temperature in degrees Celsius, with --corner")
     parser.add_argument("--netlist", type=pathlib.Path, default=ROOT / "build" / "netlist" / "wilo_osc.spice")
     parser.add_argument("--dir", type=pathlib.Path, help="run folder, with --corner")
+    parser.add_argument("--load", action="store_true", help=f"load each tank node with {LOAD_FF} fF")
     args = parser.parse_args(argv)
+    global LOADED
+    LOADED = args.load
     try:
         if args.corner:
             if args.temp is None or args.dir is None:

@@ -87,4 +87,5 @@ def test_schematic_sources():
     assert list(found[("outn", "xosc.xl.xl1.mid")]) == ["xosc.xl.xl1.r1"]
     assert len(found[("xosc.xb.xs7_1.a", "xosc.xb.xs7_1.b")]["xosc.xb.xs7_1.xm"]) == 4
     assert phase_noise.counted(("outp", "xosc.tail"))
-    assert not phase_noise.counted(("0", "xosc.dg3"))
+    assert phase_noise.counted(("0", "xosc.dg3"))
+    assert not phase_noise.counted(("0", "xosc.dn3"))

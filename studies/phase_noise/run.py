@@ -40,13 +40,14 @@ def fault_netlist(patch, folder):
     return netlist
 
 
-def one(corner, temperature, netlist, folder):
+def one(corner, temperature, netlist, folder, loaded=False):
     """One run of the bench; its figures and table, and its processor time."""
     run_folder = folder / f"{corner}_{temperature}"
     started = time.process_time()
     begun = time.time()
     result = subprocess.run([sys.executable, str(BENCH), "--corner", corner, "--temp", str(temperature),
-                             "--netlist", str(netlist), "--dir", str(run_folder)], capture_output=True, text=True)
+                             "--netlist", str(netlist), "--dir", str(run_folder), *(["--load"] if loaded else [])],
+                            capture_output=True, text=True)
     (run_folder / "bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise StudyError(f"the bench failed at {corner}, {temperature} C:\n{result.stderr[-1500:]}")
@@ -115,21 +116,31 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", type=pathlib.Path, default=ROOT / "build" / "netlist" / "wilo_osc.spice")
     parser.add_argument("--fault", type=pathlib.Path, help="a patch under tests/faults to apply to a copy first")
+    parser.add_argument("--load", action="store_true", help="load each tank node as the bench's --load does")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--temps", default=",".join(str(value) for value in TEMPERATURES))
     parser.add_argument("--cores", type=int, default=int(os.environ.get("CORES", "2")))
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "studies" / "phase_noise")
     parser.add_argument("--json", type=pathlib.Path, help="write every run's figures and table here")
     parser.add_argument("--report", type=pathlib.Path, help="write the report here")
+    parser.add_argument("--from-json", type=pathlib.Path, help="write the report from an earlier run's --json and run nothing")
+    parser.add_argument("--command", help="with --from-json, the command that made the runs, for the report")
     args = parser.parse_args()
-    folder = args.out / (args.fault.stem if args.fault else "schematic")
+    if args.from_json:
+        if not (args.report and args.command):
+            raise StudyError("--from-json needs --report and --command")
+        earlier = json.loads(args.from_json.read_text())
+        fault = pathlib.Path(earlier["fault"]).stem if earlier["fault"] else ""
+        args.report.write_text(report(earlier["runs"], args.command, fault))
+        return 0
+    folder = args.out / ((args.fault.stem if args.fault else "schematic") + ("_loaded" if args.load else ""))
     folder.mkdir(parents=True, exist_ok=True)
     netlist = fault_netlist(args.fault, folder) if args.fault else args.netlist
     plan = [(corner, int(temperature)) for corner in args.corners.split(",") for temperature in args.temps.split(",")]
     print(f"phase noise: {len(plan)} runs on {args.cores} cores from {netlist}")
     results = []
     with concurrent.futures.ThreadPoolExecutor(args.cores) as pool:
-        futures = {pool.submit(one, corner, temperature, netlist, folder): (corner, temperature)
+        futures = {pool.submit(one, corner, temperature, netlist, folder, args.load): (corner, temperature)
                    for corner, temperature in plan}
         for future in concurrent.futures.as_completed(futures):
             found = future.result()

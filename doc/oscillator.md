@@ -1,6 +1,6 @@
 # wilo_osc
 
-wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim cells, five scaled cells for D0 to D4 and seven copies of a segment cell for D5 to D7, each held by a two-way bias while it is off. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block exists as a schematic, on which the tuning, settling, start-up and power-down benches run; each of their rows waits for the extracted oscillator. Its layout and its phase-noise bench are not built yet, and this page also holds the rules that they must keep.
+wilo_osc is a complementary cross-coupled LC oscillator at 2.4 GHz. The tank is the kit's inductor2 between OUTP and OUTN with an eight-bit bank of switched cap_cmim cells, five scaled cells for D0 to D4 and seven copies of a segment cell for D5 to D7, each held by a two-way bias while it is off. An NMOS tail mirrors the reference current on IBIAS, and a tail capacitor shunts its noise near 2f0. The block exists as a schematic, on which the tuning, settling, start-up and power-down benches run in the sign-off and the phase-noise bench runs in a study outside it; each of their rows waits for the extracted oscillator. Its layout is not built yet, and this page also holds the rules that it must keep.
 
 ## Ports
 
@@ -24,6 +24,26 @@ The coil's lumped model comes from closed-form expressions, and Magic extracts n
 ## Phase noise
 
 The phase-noise bench takes the impulse sensitivity function of every noise source between its own terminals over a full period, not only across the tank. The tail, the bias diode and the flicker noise of every device are among the sources, and their contributions are summed. A common-mode injection has DC and even terms that a differential injection cannot show, and these carry flicker noise and tail noise near 2f0 into phase noise.
+
+### Bench
+
+benches/phase_noise.py is a command bench. It reads the netlist of wilo_osc, flattens it with ngspice's names, and finds every MOS device and resistor by the nets at its terminals (benches/pnsources.py); the inductor2 model's own resistors come from the model file when the netlist calls it. A source injects between the two nets of its channel, or of the resistor, and the bench's VDD and VSS, both ideal sources, are one AC ground. The fingers of one device share all four of its nets and are one source, and an element inside a copy of a subcircuit that has the same nets and parameters as an earlier copy (the segment cells of D6 and D7) joins the source of the first copy's element, whose waveforms it shares. The schematic gives 94 sites. The 30 sites whose nets all belong to the enable and code logic, or run from such a net to ground (the code gates' outputs DN and middle nodes, ENB, the delay line's DLY and ENDEL, and BOOST and its gate's middle node), are found but not injected: each is a logic node held at a rail, from which the next gate, with one device off and the other in triode, passes almost nothing on. The other 64, the code inverters' outputs DG at the bank's switch gates and the bank's supply VDDB among them, are injected, with one more site across the tank. The bench does not bound what the 30 add.
+
+Each run finds the in-band codes nearest the two band edges: probes of the settled oscillator at codes 0 and 255 give a line of 1/f^2 against the code, and the code that it names for each edge is probed with its neighbour until the code in band next to the edge is found. A probe runs from the EN edge to 80 ns, after the boost, and measures the last 5 ns at a largest step of 12.5 ps, with the trapezoidal rule's loss undone as in the tuning bench. It saves, along that window, sid, sfl and gds of every MOS device (PSP's white and flicker drain-current densities, the flicker one at 1 Hz) and the resistance of every resistor, and resamples them at 256 even phases of one period from a rising zero crossing of OUTP - OUTN. Those are the cyclostationary densities, so that the noise modulating function enters through them.
+
+At each edge code an injection run takes the oscillator from EN to the same settled state and then injects each site at 8 phases a period apart plus an eighth, a Gaussian charge pulse of 10 ps standard deviation from a B source. A pulse of a PWL source set breakpoints, after which ngspice restarts its integration at first order, and that alone moved the phase by about 1e-3 rad at every site whatever its charge; the Gaussian sets none. Each site's charge puts 50 mV on its nets' larger capacitance, counted from the netlist's capacitors, MIM plates and MOS widths, plus that of the conductance across it over the pulse, within 1 to 20 fC. The phase shift is read from the rising crossings, each the root of a cubic through the four points about it: the crossings of the 1.5 ns before an impulse and of the 1.5 ns after its recovery are fitted together with one period and a jump between them, and the jump is the shift. A line through the crossings before alone, carried across a recovery of 10 ns, put its own error on the shift: it read the mean of the bias diode's ISF at 1.7 times the pushing below, where the joint fit reads 1.0. Linear interpolation of the crossings left a floor of about 3e-4 rad at the bench's step; the cubic brings it to about 3e-5 rad. The recovery is 10 ns at the sites of the pairs, the tail and the bias, whose amplitude takes several ns to settle and whose phase goes on moving through the amplitude meanwhile, and 2 ns at the bank's and the coil's. A Fourier fit of the shifts over the charge, to the third harmonic, gives each site's sensitivity along the period in rad/C, which is its ISF over q_max; each harmonic n is restored by exp((n w sigma)^2/2) for the pulse's width.
+
+For each source, equation (1) of Design Issues in CMOS Differential LC Oscillators (Section I) takes the period's mean of its white density times the square of the sensitivity, and the flicker part is the square of the period's mean of the sensitivity times the root of its flicker density, over the offset, which is c0 of the ISF weighted by the noise modulating function, as in the general theory's c0^2/8 term. The bench sums both parts of every source at 1 MHz, for each edge code, and prints the worse as pn_1mhz_dbc and pn_sources_1mhz_dbc. It also prints each code and frequency, and the checks below. A run that finds no oscillation in band prints 0 dBc/Hz for both figures, which fails the rows.
+
+### Checks
+
+- Noise densities: studies/noise_densities holds an NMOS and a PMOS of the pairs at the bias of the tank's zero crossing and compares PSP's sid and sfl with ngspice's .noise of the same device (the study's report). `make check` runs its short form through tests/test_noise_densities.py.
+- Linearity: an impulse of twice the tank's charge at a rising crossing, against the fitted shift of the tank's own charge there.
+- Hand check: across the tank the ISF is close to a sinusoid, and the coil's series resistance, 4kT/R_p with R_p = (w L)^2 / r_s, q_max the differential amplitude times 1/(w^2 L) and Gamma_rms^2 of 0.5, gives a figure that the bench's own figure for the coil's resistor should meet within 1 dB.
+- Tail: the fit of the tail's site gives c0, c1 and c2, and c1 should lie near zero against c0 and c2, as Fig. 8 of the same paper shows for its tail.
+- Pushing: a direct current through a site moves the settled frequency by that current times the mean of the site's sensitivity, which is what carries flicker noise into phase noise. studies/phase_noise/pushing.py compares the two.
+
+PHASE_NOISE_FIGURES
 
 ## Coil
 
