@@ -11,6 +11,17 @@ LINEARITY = 0.05
 NO_OSCILLATION_DBC = 0.0
 
 
+def paired(first, second, what):
+    """Two arrays of one dimension, of equal length and finite values, or a BenchError naming what they are."""
+    first = numpy.asarray(first, dtype=float)
+    second = numpy.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1:
+        raise BenchError(f"{what} differ in length")
+    if not (numpy.all(numpy.isfinite(first)) and numpy.all(numpy.isfinite(second))):
+        raise BenchError(f"{what} hold a value that is not a finite number")
+    return first, second
+
+
 def rising(times, values):
     """Times at which values rise through zero, each the root of a cubic through the two points on either side.
 
@@ -18,12 +29,7 @@ def rising(times, values):
     about 1e-4 of a period at the benches' step, which is more than the
     phase shift of a weak injection; the cubic brings that below 1e-5.
     """
-    times = numpy.asarray(times, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if times.shape != values.shape or times.ndim != 1:
-        raise BenchError("times and values differ in length")
-    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
-        raise BenchError("a waveform holds a value that is not a finite number")
+    times, values = paired(times, values, "the waveform's times and values")
     if numpy.any(numpy.diff(times) <= 0):
         raise BenchError("the time column does not rise at every point")
     found = []
@@ -85,12 +91,7 @@ def phase_shifts(crossings, injections, recover, window, least=3, guard=0.0):
 
 def fourier(phases, values, harmonics):
     """c0, c_n and theta_n of f(x) = c0/2 + sum of c_n cos(n x + theta_n), n = 1 .. harmonics, by least squares."""
-    phases = numpy.asarray(phases, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if phases.shape != values.shape or phases.ndim != 1:
-        raise BenchError("phases and values differ in length")
-    if not (numpy.all(numpy.isfinite(phases)) and numpy.all(numpy.isfinite(values))):
-        raise BenchError("a phase or a value is not a finite number")
+    phases, values = paired(phases, values, "the phases and values of a fit")
     if len(phases) < 2 * harmonics + 1:
         raise BenchError(f"{len(phases)} phases cannot fit {harmonics} harmonics, which need {2 * harmonics + 1}")
     ordered = numpy.sort(numpy.mod(phases, 2 * math.pi))

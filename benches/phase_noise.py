@@ -62,12 +62,15 @@ def recovery(nets):
 
     An impulse at the pairs, the tail or the bias moves the amplitude, and the
     phase goes on moving through the tank's amplitude-to-phase conversion for
-    several ns: the mean of the ISF of the tail, the pmos and the nmos, read
-    2 ns after the impulse, was 0.80 to 0.86 of the frequency pushing of a
-    direct current through the same site, and 0.93 to 0.97 read after 10 ns
-    (the study Frequency pushing against the mean of the ISF). That mean
-    carries the flicker noise, so these sites wait SLOW_RECOVER_NS; the bank's
-    and the coil's, whose flicker is nil or far below, wait RECOVER_NS.
+    several ns. Read 2 ns after the impulse, the mean of the ISF of the tail,
+    the pmos and the nmos was 0.75 to 0.82 of the frequency pushing of a
+    direct current through the same site, in a probe at tt and 0 C that was
+    not kept and that read the shift against the window before alone; read
+    after 10 ns with the joint fit it is 0.90 to 1.06 of it, the bias
+    diode's included (the study Frequency pushing against the mean of the
+    ISF). That
+    mean carries the flicker noise, so these sites wait SLOW_RECOVER_NS; the
+    bank's and the coil's, whose flicker is nil or far below, wait RECOVER_NS.
     """
     return SLOW_RECOVER_NS if nets in (("0", "outp"), ("0", "outn")) or any(net in SLOW for net in nets) else RECOVER_NS
 

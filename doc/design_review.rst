@@ -143,7 +143,15 @@ Findings
        fault. Both figures are recorded, and a fault that is not caught
        stays listed as a miss.
      - The halved_tail fault run.
-     - Open. The phase-noise bench is not built.
+     - Open, as a listed miss. The study Phase noise of wilo_osc runs the
+       bench on the schematic with tests/faults/halved_tail.patch applied
+       to a copy: -118.94 to -114.24 dBc/Hz at the six corners and
+       temperatures against -119.24 to -115.39 without the fault, so the
+       row passes under it by 12.2 dB at the nearest point (ff, 0 C). The
+       fault moves the figure by -0.3 to +2.2 dB, not the 6 dB of the
+       estimate; the study did not measure the tail current under it. The
+       sign-off does not run the fault, because the bench is not in CI
+       (Run budget, Phase noise).
    * - R7 Stray band_low rows
      - Every run of the primitives and comparator configurations.
      - High
@@ -156,7 +164,16 @@ Findings
      - A command bench that finds the devices by their terminal nets.
      - phase_noise on the extracted netlist at tt, and a parser test with a
        garbled netlist.
-     - Open. The phase-noise bench is not built.
+     - Half closed. benches/phase_noise.py is a command bench that
+       flattens $SIGNOFF_NETLIST, finds the pairs by their nets to the
+       labelled TAIL and every other MOS device and resistor by the nets at
+       its terminals, groups fingers that share all four nets, and saves
+       the operating points under the names it found.
+       tests/test_pnsources.py runs it on a small netlist, on three garbled
+       copies, a missing file and a copy without the TAIL node, each of
+       which fails, and on the schematic. No extracted wilo_osc
+       exists yet, so the bench has not run on one; the row stays open
+       until it does.
    * - R9 CI time on two cores
      - About 200 core-minutes by estimate for the oscillator.
      - Medium

@@ -31,19 +31,124 @@ benches/phase_noise.py is a command bench. It reads the netlist of wilo_osc, fla
 
 Each run finds the in-band codes nearest the two band edges: probes of the settled oscillator at codes 0 and 255 give a line of 1/f^2 against the code, and the code that it names for each edge is probed with its neighbour until the code in band next to the edge is found. A probe runs from the EN edge to 80 ns, after the boost, and measures the last 5 ns at a largest step of 12.5 ps, with the trapezoidal rule's loss undone as in the tuning bench. It saves, along that window, sid, sfl and gds of every MOS device (PSP's white and flicker drain-current densities, the flicker one at 1 Hz) and the resistance of every resistor, and resamples them at 256 even phases of one period from a rising zero crossing of OUTP - OUTN. Those are the cyclostationary densities, so that the noise modulating function enters through them.
 
-At each edge code an injection run takes the oscillator from EN to the same settled state and then injects each site at 8 phases a period apart plus an eighth, a Gaussian charge pulse of 10 ps standard deviation from a B source. A pulse of a PWL source set breakpoints, after which ngspice restarts its integration at first order, and that alone moved the phase by about 1e-3 rad at every site whatever its charge; the Gaussian sets none. Each site's charge puts 50 mV on its nets' larger capacitance, counted from the netlist's capacitors, MIM plates and MOS widths, plus that of the conductance across it over the pulse, within 1 to 20 fC. The phase shift is read from the rising crossings, each the root of a cubic through the four points about it: the crossings of the 1.5 ns before an impulse and of the 1.5 ns after its recovery are fitted together with one period and a jump between them, and the jump is the shift. A line through the crossings before alone, carried across a recovery of 10 ns, put its own error on the shift: it read the mean of the bias diode's ISF at 1.7 times the pushing below, where the joint fit reads 1.0. Linear interpolation of the crossings left a floor of about 3e-4 rad at the bench's step; the cubic brings it to about 3e-5 rad. The recovery is 10 ns at the sites of the pairs, the tail and the bias, whose amplitude takes several ns to settle and whose phase goes on moving through the amplitude meanwhile, and 2 ns at the bank's and the coil's. A Fourier fit of the shifts over the charge, to the third harmonic, gives each site's sensitivity along the period in rad/C, which is its ISF over q_max; each harmonic n is restored by exp((n w sigma)^2/2) for the pulse's width.
+At each edge code an injection run takes the oscillator from EN to the same settled state and then injects each site at 8 phases a period apart plus an eighth, a Gaussian charge pulse of 10 ps standard deviation from a B source. A pulse of a PWL source set breakpoints, after which ngspice restarts its integration at first order, and that alone moved the phase by about 1e-3 rad at every site whatever its charge; the Gaussian sets none. Each site's charge puts 50 mV on its nets' larger capacitance, counted from the netlist's capacitors, MIM plates and MOS widths, plus that of the conductance across it over the pulse, within 1 to 20 fC. The phase shift is read from the rising crossings, each the root of a cubic through the four points about it: the crossings of the 1.5 ns before an impulse and of the 1.5 ns after its recovery are fitted together with one period and a jump between them, and the jump is the shift. A line through the crossings before alone, carried across a recovery of 10 ns, put its own error on the shift: it read the mean of the bias diode's ISF at 1.73 times the pushing below, where the joint fit reads 1.06. Linear interpolation of the crossings left a floor of about 3e-4 rad at the bench's step; the cubic brings it to about 3e-5 rad. The recovery is 10 ns at the sites of the pairs, the tail and the bias, whose amplitude takes several ns to settle and whose phase goes on moving through the amplitude meanwhile, and 2 ns at the bank's and the coil's. A Fourier fit of the shifts over the charge, to the third harmonic, gives each site's sensitivity along the period in rad/C, which is its ISF over q_max; each harmonic n is restored by exp((n w sigma)^2/2) for the pulse's width.
 
 For each source, equation (1) of Design Issues in CMOS Differential LC Oscillators (Section I) takes the period's mean of its white density times the square of the sensitivity, and the flicker part is the square of the period's mean of the sensitivity times the root of its flicker density, over the offset, which is c0 of the ISF weighted by the noise modulating function, as in the general theory's c0^2/8 term. The bench sums both parts of every source at 1 MHz, for each edge code, and prints the worse as pn_1mhz_dbc and pn_sources_1mhz_dbc. It also prints each code and frequency, and the checks below. A run that finds no oscillation in band prints 0 dBc/Hz for both figures, which fails the rows.
 
 ### Checks
 
-- Noise densities: studies/noise_densities holds an NMOS and a PMOS of the pairs at the bias of the tank's zero crossing and compares PSP's sid and sfl with ngspice's .noise of the same device (the study's report). `make check` runs its short form through tests/test_noise_densities.py.
+- Noise densities: studies/noise_densities holds an NMOS and a PMOS of the pairs at the bias of the tank's zero crossing and compares PSP's sid and sfl with ngspice's .noise of the same device (the study Noise densities of the operating point against .noise). `make check` runs its short form through tests/test_noise_densities.py.
 - Linearity: an impulse of twice the tank's charge at a rising crossing, against the fitted shift of the tank's own charge there.
 - Hand check: across the tank the ISF is close to a sinusoid, and the coil's series resistance, 4kT/R_p with R_p = (w L)^2 / r_s, q_max the differential amplitude times 1/(w^2 L) and Gamma_rms^2 of 0.5, gives a figure that the bench's own figure for the coil's resistor should meet within 1 dB.
 - Tail: the fit of the tail's site gives c0, c1 and c2, and c1 should lie near zero against c0 and c2, as Fig. 8 of the same paper shows for its tail.
 - Pushing: a direct current through a site moves the settled frequency by that current times the mean of the site's sensitivity, which is what carries flicker noise into phase noise. studies/phase_noise/pushing.py compares the two.
 
-PHASE_NOISE_FIGURES
+### Figures
+
+studies/phase_noise/run.py runs the bench on the schematic at tt, ss and ff, each at 0 and 85 degrees Celsius, the rows' corners and temperatures, with the platform's reference of 1.525 mA. Its report, from `python3 run.py --cores 3 --json ...` in studies/phase_noise on the tree of commit 9529227, gives every figure below; the study Frequency pushing against the mean of the ISF and the study of the noise densities stand beside it.
+
+| Corner | T (C) | Code and f at the 2.400 GHz edge | L at 1 MHz | Code and f at the 2.4835 GHz edge | L at 1 MHz |
+|---|---|---|---|---|---|
+| tt | 0 | 168, 2.4005 GHz | -118.30 dBc/Hz | 136, 2.4834 GHz | -117.79 dBc/Hz |
+| tt | 85 | 168, 2.4012 GHz | -117.32 dBc/Hz | 137, 2.4813 GHz | -116.62 dBc/Hz |
+| ss | 0 | 139, 2.4022 GHz | -119.80 dBc/Hz | 112, 2.4791 GHz | -119.24 dBc/Hz |
+| ss | 85 | 139, 2.4009 GHz | -118.78 dBc/Hz | 111, 2.4825 GHz | -118.14 dBc/Hz |
+| ff | 0 | 202, 2.4015 GHz | -117.02 dBc/Hz | 167, 2.4816 GHz | -116.44 dBc/Hz |
+| ff | 85 | 204, 2.4008 GHz | -115.96 dBc/Hz | 168, 2.4815 GHz | -115.39 dBc/Hz |
+
+The worst is -115.39 dBc/Hz at ff and 85 degrees Celsius, at the code next to the top of the band, 13.4 dB inside the specification's -102 dBc/Hz and 7.4 dB inside its stretch goal of -108. Every corner is 0.4 to 4.2 dB better than the -115 dBc/Hz that design review R6 estimated by hand for the planned tank. The code next to the top edge is worse than the one next to the bottom by 0.5 to 0.7 dB everywhere, and ff is worse than ss by 2.7 to 2.9 dB, mostly in the flicker part: at 85 degrees Celsius and the top code it is -120.3 dBc/Hz at ff against -126.6 at ss, while the amplitudes differ little, 1.042 and 1.010 V. With 50 fF on each tank node (the bench's --load) it gives -115.26 dBc/Hz at ff and 85 degrees Celsius, -116.32 at ff and 0 degrees and -116.61 at tt and 85 degrees, against -115.39, -116.44 and -116.62 unloaded; the other three corners and temperatures were not run loaded (the study Phase noise of wilo_osc with 50 fF on each tank node).
+
+At the worst point the white part is -117.1 and the flicker part -120.3 dBc/Hz (the report's source table, which lists all 73 sources at the 64 sites). The pmos of the pairs lead, -123.3 dBc/Hz white and -124.8 flicker each, then the nmos, -127.4 and -131.1 each, the coil's series resistance at -126.8, and the pmos of the transmission gate that passes IBIAS to the tail's gate at -127.0 white: no direct current flows through it, so the thermal noise of its channel resistance lands whole on the tail's gate, whose ISF is almost all c0 (-2.02 on q_max): it moves the tail current at low frequency, and the amplitude and the phase with it. The tail itself gives -130.0 white and -132.5 flicker, the bias diode -141.3 and -133.1, the largest switch of the bank -139.3 for its four copies, and every other source less.
+
+The table below is the source table of the study's report, as studies/phase_noise/run.py wrote it, for the worst point, ff and 85 degrees Celsius at code 168: every source with its elements, its ISF's Gamma_rms and c0 on the q_max of 0.825 pC, its mean white density and its flicker density at 1 MHz, and its white and flicker parts at 1 MHz.
+
+| Source | Nets | Elements | Gamma_rms | c0 | White density (A^2/Hz) | Flicker density at 1 MHz (A^2/Hz) | White (dBc/Hz) | Flicker (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|
+| xosc.xmp1 | 0 to outp | 1 | 0.382 | 0.15 | 3.46e-22 | 4.22e-21 | -123.3 | -124.8 |
+| xosc.xmp2 | 0 to outn | 1 | 0.381 | 0.149 | 3.46e-22 | 4.23e-21 | -123.3 | -124.9 |
+| xosc.xmn1 | outp to xosc.tail | 1 | 0.384 | 0.111 | 1.4e-22 | 8.37e-22 | -127.4 | -131.1 |
+| xosc.xmn2 | outn to xosc.tail | 1 | 0.382 | 0.113 | 1.4e-22 | 8.37e-22 | -127.5 | -131.3 |
+| xosc.xmgp | ibias to xosc.bias | 1 | 1.02 | -2.02 | 1.03e-23 | 1.41e-24 | -127.0 | -137.0 |
+| xosc.xl.xl1.r1 | outn to xosc.xl.xl1.mid | 1 | 0.0631 | -0.00059 | 2.85e-21 | 0 | -126.8 | below -300 |
+| xosc.xmt | xosc.foot to xosc.tail | 1 | 0.187 | 0.244 | 1.55e-22 | 2.52e-22 | -130.0 | -132.5 |
+| xosc.xmg | ibias to xosc.bias | 1 | 1.02 | -2.02 | 2.96e-24 | 2.13e-25 | -132.5 | -145.3 |
+| xosc.xmb | ibias to xosc.bsrc | 1 | 0.0578 | 0.115 | 1.2e-22 | 7.99e-22 | -141.3 | -133.1 |
+| xosc.xb.xs7_1.xm | xosc.xb.xs7_1.a to xosc.xb.xs7_1.b | 4 | 0.011 | 0.000688 | 5.25e-21 | 1.65e-22 | -139.3 | -183.8 |
+| xosc.xl.xl1.rsubm | 0 to xosc.xl.xl1.xm | 1 | 0.318 | -0.0136 | 5.41e-24 | 0 | -139.9 | below -300 |
+| xosc.xl.xl1.rsubp | 0 to xosc.xl.xl1.xp | 1 | 0.292 | -0.0142 | 5.41e-24 | 0 | -140.7 | below -300 |
+| xosc.xmf | 0 to xosc.foot | 1 | 0.0135 | 0.0193 | 2.32e-21 | 6.37e-23 | -141.1 | -160.4 |
+| xosc.xmtb | xosc.bst to xosc.tail | 1 | 0.0555 | -0.000289 | 1.03e-22 | 5.99e-25 | -142.3 | -180.9 |
+| xosc.xb.xs7_1.xmnb | 0 to xosc.xb.xs7_1.b | 4 | 0.0492 | 0.00231 | 1.26e-22 | 3.03e-25 | -142.5 | -185.7 |
+| xosc.xms | 0 to xosc.bsrc | 1 | 0.0178 | -0.0352 | 5.67e-22 | 3.93e-22 | -144.8 | -146.5 |
+| xosc.xb.xs7_1.xmna | 0 to xosc.xb.xs7_1.a | 4 | 0.0468 | 0.00128 | 1.26e-22 | 3.14e-25 | -142.9 | -186.0 |
+| xosc.xb.xs6_1.xmpa | xosc.vddb to xosc.xb.xs6_1.a | 2 | 0.292 | -0.12 | 2.95e-24 | 1.4e-24 | -143.4 | -167.2 |
+| xosc.xb.xs6_1.xmpb | xosc.vddb to xosc.xb.xs6_1.b | 2 | 0.284 | -0.0934 | 2.95e-24 | 1.38e-24 | -143.7 | -173.3 |
+| xosc.xb.xs5_1.xm | xosc.xb.xs5_1.a to xosc.xb.xs5_1.b | 1 | 0.0122 | -0.000291 | 1.31e-21 | 4.13e-23 | -144.4 | -223.0 |
+| xosc.xmh | 0 to xosc.vddb | 1 | 0.0185 | 0.0215 | 2.2e-22 | 9.33e-24 | -148.5 | -165.6 |
+| xosc.xb.xs5_1.xmnb | 0 to xosc.xb.xs5_1.b | 1 | 0.0473 | 0.00465 | 3.16e-23 | 7.31e-26 | -148.8 | -192.2 |
+| xosc.xb.xs5_1.xmna | 0 to xosc.xb.xs5_1.a | 1 | 0.0471 | 0.000288 | 3.16e-23 | 7.56e-26 | -148.9 | -193.3 |
+| xosc.xb.xc4.xmpa | xosc.vddb to xosc.xb.xc4.a | 1 | 0.296 | -0.116 | 7.52e-25 | 3.64e-25 | -149.2 | -173.3 |
+| xosc.xb.xc4.xmpb | xosc.vddb to xosc.xb.xc4.b | 1 | 0.277 | -0.0819 | 7.53e-25 | 3.57e-25 | -149.8 | -182.0 |
+| xosc.xxh7p | 0 to xosc.dg7 | 1 | 0.0331 | -0.0106 | 4.51e-23 | 8.63e-24 | -150.4 | -186.7 |
+| xosc.xb.xc3.xm | xosc.xb.xc3.a to xosc.xb.xc3.b | 1 | 0.0121 | -0.000345 | 3.28e-22 | 1.1e-23 | -150.5 | -194.5 |
+| xosc.xxh3p | 0 to xosc.dg3 | 1 | 0.03 | -0.0111 | 4.51e-23 | 4.36e-24 | -151.2 | -191.4 |
+| xosc.xxh5p | 0 to xosc.dg5 | 1 | 0.0288 | 0.00485 | 4.51e-23 | 7.82e-24 | -151.6 | -173.2 |
+| xosc.xxh6n | 0 to xosc.dg6 | 1 | 0.0303 | 0.0116 | 2.66e-23 | 1.25e-25 | -153.4 | -192.9 |
+| xosc.xxh2n | 0 to xosc.dg2 | 1 | 0.0267 | -0.0167 | 2.66e-23 | 2.52e-26 | -154.5 | -194.5 |
+| xosc.xxh4n | 0 to xosc.dg4 | 1 | 0.0261 | 0.00472 | 2.66e-23 | 9.14e-26 | -154.7 | -205.2 |
+| xosc.xxh1n | 0 to xosc.dg1 | 1 | 0.0261 | -0.0183 | 2.66e-23 | 8.45e-27 | -154.7 | -199.6 |
+| xosc.xb.xc3.xmnb | 0 to xosc.xb.xc3.b | 1 | 0.0476 | -0.00329 | 7.7e-24 | 1.49e-26 | -154.9 | -199.7 |
+| xosc.xb.xc3.xmna | 0 to xosc.xb.xc3.a | 1 | 0.0442 | 0.0031 | 7.7e-24 | 1.56e-26 | -155.5 | -200.3 |
+| xosc.xb.xc2.xmpb | xosc.vddb to xosc.xb.xc2.b | 1 | 0.262 | -0.0352 | 2.03e-25 | 9.68e-26 | -156.0 | -188.3 |
+| xosc.xb.xc2.xmpa | xosc.vddb to xosc.xb.xc2.a | 1 | 0.26 | -0.0463 | 2.03e-25 | 9.69e-26 | -156.1 | -195.8 |
+| xosc.xxh0n | 0 to xosc.dg0 | 1 | 0.0185 | 0.00547 | 2.66e-23 | 4.35e-27 | -157.7 | -210.1 |
+| xosc.xb.xc1.xmpb | xosc.vddb to xosc.xb.xc1.b | 1 | 0.259 | -0.0147 | 1.11e-25 | 5.63e-26 | -158.8 | -184.4 |
+| xosc.xb.xc1.xmpa | xosc.vddb to xosc.xb.xc1.a | 1 | 0.258 | -0.0173 | 1.11e-25 | 5.64e-26 | -158.8 | -185.4 |
+| xosc.xb.xc0.xmpa | xosc.vddb to xosc.xb.xc0.a | 1 | 0.233 | -0.0732 | 1.11e-25 | 4.86e-26 | -159.6 | -188.9 |
+| xosc.xb.xc0.xmpb | xosc.vddb to xosc.xb.xc0.b | 1 | 0.223 | -0.0631 | 1.11e-25 | 4.85e-26 | -160.0 | -193.2 |
+| xosc.xb.xs6_1.xmna | 0 to xosc.xb.xs6_1.a | 2 | 0.296 | -0.0931 | 4.71e-26 | 2.06e-28 | -161.4 | -200.0 |
+| xosc.xb.xs6_1.xmnb | 0 to xosc.xb.xs6_1.b | 2 | 0.282 | -0.0717 | 4.7e-26 | 2.05e-28 | -161.8 | -201.3 |
+| xosc.xb.xc4.xmna | 0 to xosc.xb.xc4.a | 1 | 0.293 | -0.097 | 9.42e-27 | 3.23e-29 | -168.3 | -207.8 |
+| xosc.xb.xc4.xmnb | 0 to xosc.xb.xc4.b | 1 | 0.282 | -0.0669 | 9.42e-27 | 3.22e-29 | -168.6 | -209.3 |
+| xosc.xmpd | 0 to xosc.bias | 1 | 1.09 | -2.17 | 3.12e-28 | 2.82e-31 | -171.6 | -202.1 |
+| xosc.xb.xc2.xmna | 0 to xosc.xb.xc2.a | 1 | 0.286 | -0.044 | 2.43e-27 | 9.1e-30 | -174.2 | -219.5 |
+| xosc.xb.xc2.xmnb | 0 to xosc.xb.xc2.b | 1 | 0.258 | -0.025 | 2.43e-27 | 9.1e-30 | -175.1 | -222.6 |
+| xosc.xb.xc1.xmna | 0 to xosc.xb.xc1.a | 1 | 0.269 | -0.0744 | 1.72e-27 | 1.04e-29 | -176.3 | -214.8 |
+| xosc.xb.xc0.xmnb | 0 to xosc.xb.xc0.b | 1 | 0.257 | -0.134 | 1.74e-27 | 1.05e-29 | -176.7 | -210.4 |
+| xosc.xb.xc1.xmnb | 0 to xosc.xb.xc1.b | 1 | 0.247 | -0.0484 | 1.72e-27 | 1.04e-29 | -177.1 | -218.5 |
+| xosc.xmbs | xosc.bst to xosc.foot | 1 | 0.164 | -0.248 | 3.73e-27 | 3.17e-30 | -177.5 | -210.8 |
+| xosc.xb.xc0.xmna | 0 to xosc.xb.xc0.a | 1 | 0.23 | -0.144 | 1.74e-27 | 1.05e-29 | -177.6 | -209.7 |
+| xosc.xxh6p | 0 to xosc.dg6 | 1 | 0.0303 | 0.0116 | 3.39e-27 | 5.92e-29 | -192.4 | -224.1 |
+| xosc.xxh2p | 0 to xosc.dg2 | 1 | 0.0267 | -0.0167 | 3.39e-27 | 5.92e-29 | -193.5 | -221.1 |
+| xosc.xxh1p | 0 to xosc.dg1 | 1 | 0.0261 | -0.0183 | 3.39e-27 | 5.92e-29 | -193.7 | -220.4 |
+| xosc.xxh4p | 0 to xosc.dg4 | 1 | 0.0261 | 0.00472 | 3.39e-27 | 5.92e-29 | -193.7 | -232.0 |
+| xosc.xxh0p | 0 to xosc.dg0 | 1 | 0.0185 | 0.00547 | 3.39e-27 | 5.92e-29 | -196.7 | -230.8 |
+| xosc.xxh7n | 0 to xosc.dg7 | 1 | 0.0331 | -0.0106 | 4.78e-28 | 4.74e-31 | -200.1 | -246.4 |
+| xosc.xxh3n | 0 to xosc.dg3 | 1 | 0.03 | -0.0111 | 4.78e-28 | 4.73e-31 | -201.0 | -246.3 |
+| xosc.xxh5n | 0 to xosc.dg5 | 1 | 0.0288 | 0.00485 | 4.78e-28 | 4.74e-31 | -201.3 | -251.8 |
+| xosc.xb.xs7_1.xmpa | xosc.vddb to xosc.xb.xs7_1.a | 4 | 0.0384 | -0.0158 | 7.85e-30 | 3.54e-36 | -216.9 | -302.8 |
+| xosc.xb.xs7_1.xmpb | xosc.vddb to xosc.xb.xs7_1.b | 4 | 0.0363 | -0.0176 | 7.85e-30 | 3.54e-36 | -217.4 | -299.4 |
+| xosc.xb.xs5_1.xmpa | xosc.vddb to xosc.xb.xs5_1.a | 1 | 0.0363 | -0.0151 | 1.96e-30 | 8.74e-37 | -223.4 | -306.5 |
+| xosc.xb.xs5_1.xmpb | xosc.vddb to xosc.xb.xs5_1.b | 1 | 0.0354 | -0.0173 | 1.96e-30 | 8.74e-37 | -223.6 | -304.0 |
+| xosc.xb.xc3.xmpa | xosc.vddb to xosc.xb.xc3.a | 1 | 0.0318 | -0.017 | 5.59e-31 | 2.8e-37 | -229.9 | -305.5 |
+| xosc.xb.xc3.xmpb | xosc.vddb to xosc.xb.xc3.b | 1 | 0.0309 | -0.0185 | 5.59e-31 | 2.8e-37 | -230.1 | -304.5 |
+| xosc.xb.xs6_1.xm | xosc.xb.xs6_1.a to xosc.xb.xs6_1.b | 2 | 0.564 | 0.0529 | 1.52e-34 | 2.06e-45 | -248.2 | -382.7 |
+| xosc.xb.xc4.xm | xosc.xb.xc4.a to xosc.xb.xc4.b | 1 | 0.566 | 0.0598 | 3.43e-35 | 4.2e-46 | -254.6 | -390.9 |
+| xosc.xb.xc2.xm | xosc.xb.xc2.a to xosc.xb.xc2.b | 1 | 0.534 | 0.0538 | 2.89e-36 | 1.17e-47 | -265.0 | -401.5 |
+| xosc.xb.xc1.xm | xosc.xb.xc1.a to xosc.xb.xc1.b | 1 | 0.516 | 0.0715 | 1.06e-36 | 3.14e-48 | -269.7 | -406.3 |
+| xosc.xb.xc0.xm | xosc.xb.xc0.a to xosc.xb.xc0.b | 1 | 0.466 | 0.133 | 1.04e-37 | 6.23e-50 | -280.9 | -418.5 |
+
+| Check | Figure | Bound |
+|---|---|---|
+| Noise densities, XMN1 and XMP1 at tt and 0, 27 and 85 C | sid within +0.13 dB of .noise at 1 GHz, sfl/f within +0.05 dB at 100 kHz | 1 dB |
+| Linearity, 2q against q across the tank | 1.951 to 2.015 in the twelve runs | 2 within 5 % |
+| Tank's Gamma_rms^2 | 0.511 to 0.549 | 0.5 within 10 % |
+| Coil's resistor, bench against hand | the bench 0.04 to 0.51 dB above the hand figure in the twelve runs | 1 dB |
+| Tail's c1 against c0 and c2 | c1 at most 0.0067, c0 0.116 to 0.248, c2 0.135 to 0.217 | c1 near zero |
+| Mean of the ISF against pushing, tail, bias diode, pmos and nmos at tt, 0 C | 0.978, 1.060, 0.933 and 0.898 | none set |
+
+The tank's Gamma_rms^2 lies 2 to 10 % above the sinusoid's 0.5. q_max is taken from the peak of the differential voltage, not from its fundamental, and the hand check takes the same q_max, so the coil's agreement does not rest on that choice. Each run took 1,043 to 1,142 s of one core (Run budget, Phase noise).
+
 
 ## Coil
 
@@ -408,5 +513,6 @@ Each fault is a patch in tests/faults that the sign-off applies to a copy of the
 | one_way_bias | every cell's bias pmos becomes the copied units' one-way nmos source follower, 0.3/5 um a unit of weight, gated by the bit's complement from an inverter that the patch adds in the cell; the cells' schematics and their generator change, not the layout, so the entry rebuilds with `make netlists` | freq_settle | caught by freq_settle/schematic: 2.41 to 5.26 MHz against 1.0 MHz at the six corners and temperatures, worst at ss and 85 C, in the sign-off's own fault run against 1.0 MHz, the off switch nodes charging up to the trough of the swing for the whole run (design review R16, R22) |
 | open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. On the settled tuning bench the core oscillates faster with the gate open, code 0 at 2.9688 to 3.1140 GHz against 2.9082 to 3.0105 GHz without the fault, so band_high/schematic passes under it, by 485 MHz at the nearest corner (ss, 85 C); the sign-off reports that band_high fails without the fault too, because the row waits for a layout |
 | swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the bank's carries into D3 and D4 already miss the row (design review R24). On the settled tuning bench the fault raises the step to 4.56 to 5.86 MHz from 4.03 to 5.31 MHz; at the nearest corner, ff and 0 C, the step without the fault misses 4.0 MHz by 0.03 MHz and the fault raises it to 4.63 MHz. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on a patched copy of commit 957a695) |
+| halved_tail | the tail transistor MT is drawn at 20 um in four fingers in place of 40 um in eight, in the core's drawing that wilo_osc and wilo_osc_core share; the entry rebuilds with `make netlists` | phase_noise | not caught, and not run by the sign-off, whose configuration does not hold the phase-noise bench (Run budget, Phase noise). In the study Phase noise of wilo_osc, on a patched copy of the tree of commit 9529227, the fault gives -118.94 to -114.24 dBc/Hz against -119.24 to -115.39 without it, so the row passes under it by 12.2 dB at the nearest point, ff and 0 C (design review R6) |
 
 tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Every fault runs in every sign-off, and those not caught stay on the pending list with their reasons. Once wilo_osc has a layout, freq_settle runs on the extracted netlist, and one_way_bias must then patch the bank cells' layout generator as well.

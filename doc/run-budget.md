@@ -41,6 +41,10 @@ What would bring the sign-off further within the plan's 5,400 s: the two tuning 
 
 The oscillator's sign-off is the bulk of .ci/run. In the run of 00554f2 its spec stage took 29 min 25 s beside the primitives' sign-off, pytest and the short tail sweep, and its faults 27 min 45 s; the tail sweep's short form alone then took 382 s of processor time (232 s on two cores), and at a step of 6 ps in place of 2 ps, which moves its amplitudes by at most 0.002 V (wilo_osc datasheet, Tail sweep), it takes 120 s (72 s on two cores). The sign-off runs two faults side by side, in the order of signoff/oscillator.toml, and each fault's runs a pair at a time, both temperatures of a corner together; one_way_bias now comes first so that the tuning faults fill the core that its shorter runs leave idle, and the bank bias bench runs at 20 ps. On a clean clone of commit 95e79a5, which holds the settled benches with these counts and the tail sweep's short form at 6 ps, pinned to two cores with nothing else on the machine, .ci/run took 46 min 39 s and 82 min 31 s of processor time, and ended with exit status 0: the oscillator's spec stage took 1,414 s and its faults 1,228 s. The runs of 055de3c and 00554f2, at 60 min 30 s and 61 min 8 s, shared the machine with other work; this one did not, and its 13 minutes under the 60 are the room that CI has left.
 
+## Phase noise
+
+The phase-noise bench is not in signoff/oscillator.toml, so CI does not run it, and its rows and the fault halved_tail stay on the pending list. One run of the bench at one corner and temperature simulates about 6,100 ns: six probes of 85 ns to find the edge codes, and at each of the two codes an injection run of about 2,800 ns, 80 ns to the settled state and then 8 impulses at each of 65 sites, 12 of them with a recovery of 10 ns and the rest with 2 ns. At a step of 12.5 ps it took 1,114 to 1,142 s of one core, about 0.185 s a simulated nanosecond, in the study Phase noise of wilo_osc, with seven runs on eight cores. The specification names six corners and temperatures, and the fault runs the bench again at each, so the sign-off would add 12 such runs, about 13,600 s of one core or 113 minutes on two, where .ci/run has about 13 minutes left of its 60 (section CI time). A short form would have to be about eleven times cheaper: 100 s of one core a run, some 540 simulated ns, which is fewer sites than the sources that carry the sum, or a method other than one impulse a phase a site. That short form is not built.
+
 ## Cost of a simulated nanosecond
 
 A transient's cost grows with the MOS devices of its netlist, and the sign-off's extraction writes one device for each gate finger.
@@ -51,6 +55,7 @@ A transient's cost grows with the MOS devices of its netlist, and the sign-off's
 | Schematic of wilo_osc with the scaled bank | 132, of which the bank 60 | 282, of which the bank 113 | 0.218 s at code 0 and 0.217 s at code 255, at a time step of 6 ps | `python3 osc_cost.py --report osc_cost.md` in studies/core on the tree of commit fcf9a80 |
 | The same, with the transmission gate, a code held still | 133 | 283 | 0.157 s at a time step of 12.5 ps, 0.096 s at 25 ps | the settling bench in build/signoff/local1 at 12.5 ps, and `signoff sim signoff/oscillator.toml settling --schematic -j 3` at 25 ps |
 | The same, with the tuning bench's sequencer | 133 | 283 | 0.171 s at a time step of 12.5 ps and trtol 7, the whole run of 621 ns in 106 s; 0.214 s at ngspice's own trtol of 1 | a lone run at ss and 0 C in the study Time step, truncation tolerance and cost of the tuning bench; at trtol 1, the tuning bench in build/signoff/local1, with seven workers on eight cores |
+| The same, with the phase-noise bench's 65 B sources of Gaussian pulses | 133 | 283 | about 0.185 s at a time step of 12.5 ps, 1,043 to 1,142 s for a run of about 6,100 ns | the study Phase noise of wilo_osc, seven runs on eight cores |
 | Extraction of wilo_bank | 113 | 113 | 0.516 s for the bank alone, driven by ideal sources, at 10 ps | the bank bias bench in build/signoff/local1 |
 
 studies/core/osc_cost.py takes the processor time of a 30 ns run less that of a 10 ns run, each from the EN edge at tt and 27 degrees Celsius on one thread, so that the operating point and the set-up drop out, and counts the devices through every level of the netlist. It is a benchmark, run by hand, and not a timed test. The extracted oscillator will add the wiring's resistors and capacitors and one device for each finger of the pairs, the tail and the footer, so its nanosecond will cost more than the schematic's; at the tally's counts the extracted sign-off needs a nanosecond of at most about 0.16 s of one core to fit 5,400 s, and about 0.2 s to fit CI's 60 minutes beside the rest, where the schematic's nanosecond with the sequencer costs 0.171 s.

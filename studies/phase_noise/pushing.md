@@ -6,7 +6,7 @@ A direct current I through a site moves the settled frequency by dw = I times th
 
 | Site | Recovery after each impulse (ns) | Pushing (rad/C) | ISF mean from the bench (rad/C) | ISF mean over pushing |
 |---|---|---|---|---|
-| xosc.foot to xosc.tail | 10 | 1.017e+11 | 9.761e+10 | 0.959 |
-| ibias to xosc.bsrc | 10 | 3.928e+10 | 6.787e+10 | 1.728 |
-| 0 to outp | 10 | 7.058e+10 | 6.806e+10 | 0.964 |
-| outp to xosc.tail | 10 | 3.955e+10 | 3.799e+10 | 0.961 |
+| xosc.foot to xosc.tail | 10 | 1.017e+11 | 9.948e+10 | 0.978 |
+| ibias to xosc.bsrc | 10 | 3.928e+10 | 4.163e+10 | 1.060 |
+| 0 to outp | 10 | 7.058e+10 | 6.585e+10 | 0.933 |
+| outp to xosc.tail | 10 | 3.955e+10 | 3.55e+10 | 0.898 |
