@@ -45,7 +45,7 @@ For each source, equation (1) of Design Issues in CMOS Differential LC Oscillato
 
 ### Figures
 
-studies/phase_noise/run.py runs the bench on the schematic at tt, ss and ff, each at 0 and 85 degrees Celsius, the rows' corners and temperatures, with the platform's reference of 1.525 mA. Its report, from `python3 run.py --cores 3 --json ...` in studies/phase_noise on the tree of commit 9529227, gives every figure below; the study Frequency pushing against the mean of the ISF and the study of the noise densities stand beside it.
+studies/phase_noise/run.py runs the bench on the schematic at tt, ss and ff, each at 0 and 85 degrees Celsius, the rows' corners and temperatures, with the platform's reference of 1.525 mA. Its report, from `python3 run.py --cores 3 --json ...` in studies/phase_noise on the tree of commit 9529227, gives every figure below (the runs at ss and ff at 85 C and at ff and 0 C started after benches/isf.py had gathered its input checks into one function, as committed in the next commit, which moves no computation); the study Frequency pushing against the mean of the ISF and the study of the noise densities stand beside it.
 
 | Corner | T (C) | Code and f at the 2.400 GHz edge | L at 1 MHz | Code and f at the 2.4835 GHz edge | L at 1 MHz |
 |---|---|---|---|---|---|
