@@ -321,7 +321,7 @@ def code_noise(folder, header, netlist, vdd, temperature, elements, found, probe
                     own = twin[element.path]
                     rise = along[vector(own, "tc1")] * (temperature - 27.0) if "tc1" in own.params else 0.0
                     thermal = thermal + 4 * isf.BOLTZMANN * kelvin / (along[vector(own, "resistance")] * (1 + rise))
-            white, pink = isf.contribution(sensitivity, numpy.clip(thermal, 0, None), numpy.clip(flicker, 0, None), OFFSET_HZ)
+            white, pink = isf.contribution(sensitivity, thermal, flicker, OFFSET_HZ)
             parts.append({"source": name, "nets": list(nets), "count": len(group), "white": white,
                           "flicker": pink, "c0": c0, "c": list(amplitudes), "charge": charge, "recovery_ns": wait,
                           "thermal_density": float(numpy.mean(thermal)),
@@ -345,6 +345,38 @@ def header_for(corner, temperature, vdd):
                       f".include {ROOT / 'build' / 'models' / 'inductor2.spice'}"])
 
 
+def edge_figures(label, probed, summed, parts, checks, temperature):
+    """Figures of one edge code: its code, frequency and sum, the linearity, and the checks that need q_max.
+
+    q_max is the differential amplitude on the tank's capacitance 1/(w^2 L),
+    with L the coil model's; a netlist without that model, or without the
+    schematic's tail and coil sites, leaves out the figures that need them.
+    """
+    found = {f"code_{label}": probed["code"], f"f_{label}_ghz": probed["f_ghz"], f"pn_{label}_dbc": summed,
+             f"linearity_{label}": checks["linearity_ratio"]}
+    angular = 2 * math.pi * probed["f_ghz"] * 1e9
+    inductance = probed.get("inductance_h", math.nan)
+    if not (math.isfinite(inductance) and inductance > 0):
+        print(f"phase_noise: no coil model's inductance, so no q_max and no figure that needs it at {label}", file=sys.stderr)
+        return found
+    q_max = probed["amplitude_v"] / (angular ** 2 * inductance)
+    c0, amplitudes = checks["tank"]
+    found[f"q_max_{label}_pc"] = q_max * 1e12
+    found[f"tank_gamma_rms2_{label}"] = (isf.rms(c0, amplitudes) * q_max) ** 2
+    tail = next((part for part in parts if part["nets"] == ["xosc.foot", "xosc.tail"]), None)
+    if tail:
+        found.update({f"tail_c{order}_{label}": value * q_max for order, value in enumerate([tail["c0"], *tail["c"][:2]])})
+    coil = next((part for part in parts if part["source"] == "xosc.xl.xl1.r1"), None)
+    if coil:
+        kelvin = temperature + 273.15
+        series = 4 * isf.BOLTZMANN * kelvin / coil["thermal_density"]
+        parallel = (angular * inductance) ** 2 / series
+        by_hand = 4 * isf.BOLTZMANN * kelvin / parallel * 0.5 / q_max ** 2 / (2 * (2 * math.pi * OFFSET_HZ) ** 2)
+        found[f"coil_{label}_dbc"] = isf.decibels(coil["white"])
+        found[f"coil_hand_{label}_dbc"] = isf.decibels(by_hand)
+    return found
+
+
 def measure(folder, header, netlist, vdd, temperature):
     """Figures of the bench, and the per-source table written beside them."""
     elements, found = find_sources(netlist)
@@ -362,27 +394,12 @@ def measure(folder, header, netlist, vdd, temperature):
     for label, probed in zip(("low_edge", "high_edge"), edges):
         print(f"phase_noise: code {probed['code']} at {probed['f_ghz']:.4f} GHz, injecting", file=sys.stderr)
         parts, checks = code_noise(folder, header, netlist, vdd, temperature, elements, found, probed)
-        summed, largest = isf.total([(part["source"], part["white"], part["flicker"]) for part in parts])
-        worst = max(worst, summed)
-        angular = 2 * math.pi * probed["f_ghz"] * 1e9
-        q_max = probed["amplitude_v"] / (angular ** 2 * probed.get("inductance_h", math.nan))
-        c0, amplitudes = checks["tank"]
-        tail = next(part for part in parts if part["nets"] == ["xosc.foot", "xosc.tail"])
-        coil = next((part for part in parts if part["source"] == "xosc.xl.xl1.r1"), None)
-        if coil:
-            kelvin = temperature + 273.15
-            series = 4 * isf.BOLTZMANN * kelvin / coil["thermal_density"]
-            parallel = (angular * probed["inductance_h"]) ** 2 / series
-            by_hand = 4 * isf.BOLTZMANN * kelvin / parallel * 0.5 / q_max ** 2 / (2 * (2 * math.pi * OFFSET_HZ) ** 2)
-            figures[f"coil_{label}_dbc"] = isf.decibels(coil["white"])
-            figures[f"coil_hand_{label}_dbc"] = isf.decibels(by_hand)
-        figures.update({f"code_{label}": probed["code"], f"f_{label}_ghz": probed["f_ghz"], f"pn_{label}_dbc": summed,
-                        f"linearity_{label}": checks["linearity_ratio"],
-                        f"tank_gamma_rms2_{label}": (isf.rms(c0, amplitudes) * q_max) ** 2,
-                        f"tail_c0_{label}": tail["c0"] * q_max, f"tail_c1_{label}": tail["c"][0] * q_max,
-                        f"tail_c2_{label}": tail["c"][1] * q_max})
+        level, largest = isf.total([(part["source"], part["white"], part["flicker"]) for part in parts])
+        worst = max(worst, level)
+        figures.update(edge_figures(label, probed, level, parts, checks, temperature))
+        q_max = figures.get(f"q_max_{label}_pc", math.nan) * 1e-12
         report["codes"].append({"edge": label, "code": probed["code"], "f_ghz": probed["f_ghz"],
-                                "amplitude_v": probed["amplitude_v"], "q_max_c": q_max, "pn_dbc": summed,
+                                "amplitude_v": probed["amplitude_v"], "q_max_c": q_max, "pn_dbc": level,
                                 "largest": largest, "checks": checks, "parts": parts})
     figures["pn_1mhz_dbc"] = worst
     figures["pn_sources_1mhz_dbc"] = worst

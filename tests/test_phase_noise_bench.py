@@ -89,3 +89,32 @@ def test_missing_netlist_fails(tmp_path):
     print("a missing netlist fails")
     with pytest.raises(BenchError, match="cannot read"):
         phase_noise.find_sources(tmp_path / "none.spice")
+
+
+def edge(inductance):
+    probed = {"code": 136, "f_ghz": 2.48, "amplitude_v": 1.0, "inductance_h": inductance}
+    q_max = 1.0 / ((2 * math.pi * 2.48e9) ** 2 * inductance) if inductance == inductance else 1e-12
+    kelvin = 300.0
+    series = 5.0
+    coil_white = (4 * 1.380649e-23 * kelvin * series / (2 * math.pi * 2.48e9 * inductance) ** 2 * 0.5 / q_max ** 2
+                  / (2 * (2 * math.pi * 1e6) ** 2)) if inductance == inductance else 1e-13
+    parts = [{"source": "xosc.xl.xl1.r1", "nets": ["outn", "xosc.xl.xl1.mid"], "white": coil_white, "flicker": 0.0,
+              "thermal_density": 4 * 1.380649e-23 * kelvin / series, "c0": 0.0, "c": [0.0, 0.0, 0.0]},
+             {"source": "xosc.xmt", "nets": ["xosc.foot", "xosc.tail"], "white": 1e-14, "flicker": 1e-14,
+              "thermal_density": 1e-22, "c0": 0.2 / q_max, "c": [0.01 / q_max, 0.3 / q_max, 0.0]}]
+    checks = {"tank": (0.0, [1.0 / q_max, 0.0, 0.0]), "linearity_ratio": 2.0}
+    return phase_noise.edge_figures("high_edge", probed, -117.0, parts, checks, kelvin - 273.15)
+
+
+def test_edge_figures_against_the_hand_form():
+    print("a coil whose part is 4kT/R_p on a sinusoidal ISF reads the same as the hand form; the tail's c on q_max")
+    found = edge(5e-9)
+    assert found["coil_high_edge_dbc"] == pytest.approx(found["coil_hand_high_edge_dbc"], abs=1e-9)
+    assert found["tank_gamma_rms2_high_edge"] == pytest.approx(0.5)
+    assert [found[f"tail_c{order}_high_edge"] for order in range(3)] == pytest.approx([0.2, 0.01, 0.3])
+
+
+def test_edge_figures_without_the_coil_model():
+    print("a netlist without the coil model's inductance prints no figure that needs q_max")
+    found = edge(math.nan)
+    assert set(found) == {"code_high_edge", "f_high_edge_ghz", "pn_high_edge_dbc", "linearity_high_edge"}

@@ -33,7 +33,7 @@ Each run finds the in-band codes nearest the two band edges: probes of the settl
 
 At each edge code an injection run takes the oscillator from EN to the same settled state and then injects each site at 8 phases a period apart plus an eighth, a Gaussian charge pulse of 10 ps standard deviation from a B source. A pulse of a PWL source set breakpoints, after which ngspice restarts its integration at first order, and that alone moved the phase by about 1e-3 rad at every site whatever its charge; the Gaussian sets none. Each site's charge puts 50 mV on its nets' larger capacitance, counted from the netlist's capacitors, MIM plates and MOS widths, plus that of the conductance across it over the pulse, within 1 to 20 fC. The phase shift is read from the rising crossings, each the root of a cubic through the four points about it: the crossings of the 1.5 ns before an impulse and of the 1.5 ns after its recovery are fitted together with one period and a jump between them, and the jump is the shift. A line through the crossings before alone, carried across a recovery of 10 ns, put its own error on the shift: it read the mean of the bias diode's ISF at 1.73 times the pushing below, where the joint fit reads 1.06. Linear interpolation of the crossings left a floor of about 3e-4 rad at the bench's step; the cubic brings it to about 3e-5 rad. The recovery is 10 ns at the sites of the pairs, the tail and the bias, whose amplitude takes several ns to settle and whose phase goes on moving through the amplitude meanwhile, and 2 ns at the bank's and the coil's. A Fourier fit of the shifts over the charge, to the third harmonic, gives each site's sensitivity along the period in rad/C, which is its ISF over q_max; each harmonic n is restored by exp((n w sigma)^2/2) for the pulse's width.
 
-For each source, equation (1) of Design Issues in CMOS Differential LC Oscillators (Section I) takes the period's mean of its white density times the square of the sensitivity, and the flicker part is the square of the period's mean of the sensitivity times the root of its flicker density, over the offset, which is c0 of the ISF weighted by the noise modulating function, as in the general theory's c0^2/8 term. The bench sums both parts of every source at 1 MHz, for each edge code, and prints the worse as pn_1mhz_dbc and pn_sources_1mhz_dbc. It also prints each code and frequency, and the checks below. A run that finds no oscillation in band prints 0 dBc/Hz for both figures, which fails the rows.
+For each source, equation (1) of Design Issues in CMOS Differential LC Oscillators (Section I) takes the period's mean of its white density times the square of the sensitivity, and the flicker part is the square of the period's mean of the sensitivity times the root of its flicker density, over the offset, which is c0 of the ISF weighted by the noise modulating function, as in the general theory's c0^2/8 term. The bench sums both parts of every source at 1 MHz, for each edge code, and prints the worse as pn_1mhz_dbc and pn_sources_1mhz_dbc. It also prints each code and frequency, q_max, and the checks below; a netlist without the coil model leaves out those that need q_max. A negative density fails the run. A run that finds no oscillation in band prints 0 dBc/Hz for both figures, which fails the rows.
 
 ### Checks
 
