@@ -115,9 +115,11 @@ check-rules: venv layouts $(NPN_DEVICES)
 	@mkdir -p build/rules
 	$(PYTHON) checks/rule_measure.py --json build/rules/rules.json $(GDS) $(NPN_DEVICES)
 
-# Tail sweep of the core in its short form: four currents at tt
+# Short forms of the tail sweep (four currents at tt) and of the virtual
+# damping (one level of four members against the recorded study)
 study-short: all
 	CORES=2 python3 studies/core/tail_sweep.py --short
+	$(PYTHON) studies/virtual_damping/run.py --short --cores 2 --dir build/studies/virtual_damping_short
 
 # Tests and sign-off
 test: all

@@ -149,6 +149,24 @@ The table below is the source table of the study's report, as studies/phase_nois
 
 The tank's Gamma_rms^2 lies 2 to 10 % above the sinusoid's 0.5. q_max is taken from the peak of the differential voltage, not from its fundamental, and the hand check takes the same q_max, so the coil's agreement does not rest on that choice. Each run took 1,043 to 1,142 s of one core (Run budget, Phase noise).
 
+### Virtual damping
+
+The virtual-damping study checks the bench by a second, independent simulation (Virtual Damping in Oscillators, Sections 2.2 and 4). studies/virtual_damping/run.py runs an ensemble of the settled oscillator with a white-noise current across the tank, enlarged so that the ensemble average decays within the run, and fits the damping rate D to the envelope. studies/virtual_damping/converter.py turns D into phase noise by L = 2D/(delta omega)^2, equation (5), and gives the linewidth narrowing ratio of equation (16). Because the transient holds no device noise, D comes from the injected current alone, and the ISF result that it meets is the bench's tank injection at the same density.
+
+The noise samples are drawn by NumPy from fixed seeds and joined by straight lines in a B source. In this ngspice, trnoise with the same seed gave a different waveform on every run, and its source took about four times the time points of the B source on an RC load, so trnoise is not used.
+
+| Figure | Value | Run |
+|---|---|---|
+| Corner, temperature and code | tt, 0 C, code 136 at 2.4834 GHz | the phase-noise bench at tt and 0 C on the tree of 18641cd |
+| Levels | 2.5e-18, 5e-18 and 1e-17 A^2/Hz, 16 members of 400 ns each | the study's report |
+| D | 4.17e5, 9.42e5 and 1.75e6 per s, each within 12 to 16 % | the study's report |
+| Linearity | 1.76e23 per s for each A^2/Hz through zero, residuals of -0.34, +0.45 and -0.01 sigma | the study's report |
+| L from D against L from the ISF at the injected densities | within 0.43 dB, each level's D within 0.48 to 0.65 dB | the study's report |
+| Coil's density through the fitted slope | -129.35 dBc/Hz against the bench's -129.49 for the coil's resistor, +0.14 dB | the study's report |
+| Largest move of the peak amplitude | 1.98 % rms at the highest level | the study's report |
+
+The report is the study Virtual damping of wilo_osc, from `python3 run.py --bench-json ... --corner tt --temp 0 --cores 6` in studies/virtual_damping, on the working tree of the commit that adds the study. `make check` runs its short form: the study's first four members of the highest level, with the same noise, for 200 ns, whose fit over those 200 ns the study records. The short form must repeat that D within 5 % and keep the peak amplitude within 5 % rms, so a change of the design or of the fit that moves D shows in CI, and the full study must then be run again.
+
 
 ## Coil
 

@@ -45,6 +45,10 @@ The oscillator's sign-off is the bulk of .ci/run. In the run of 00554f2 its spec
 
 The phase-noise bench is not in signoff/oscillator.toml, so CI does not run it, and its rows and the fault halved_tail stay on the pending list. One run of the bench at one corner and temperature simulates about 6,100 ns: six probes of 85 ns to find the edge codes, and at each of the two codes an injection run of about 2,800 ns, 80 ns to the settled state and then 8 impulses at each of 65 sites, 12 of them with a recovery of 10 ns and the rest with 2 ns. At a step of 12.5 ps it took 1,114 to 1,142 s of one core, about 0.185 s a simulated nanosecond, in the study Phase noise of wilo_osc, with seven runs on eight cores. The specification names six corners and temperatures, and the fault runs the bench again at each, so the sign-off would add 12 such runs, about 13,600 s of one core or 113 minutes on two, where .ci/run has about 13 minutes left of its 60 (section CI time). A short form would have to be about eleven times cheaper: 100 s of one core a run, some 540 simulated ns. In the study's twelve sums the eight largest sites, the two pmos, the two nmos, the tail, the bias diode, the transmission gate to the tail's gate and the coil's resistor, carry 95.4 to 97.3 % of the whole, so the other sites add 0.12 to 0.20 dB; but seven of the eight wait the long recovery, and those eight alone at both codes, with the probes, come to about 2,000 simulated ns, some 380 s a run and 38 minutes on two cores for the twelve. A short form therefore needs fewer runs than the specification's corners and the fault make, which the rules refuse, or a method other than one impulse a phase a site. It is not built.
 
+## Virtual damping
+
+The study Virtual damping of wilo_osc runs 49 members of 480 ns, one without noise and 16 at each of three levels, at 69 to 113 s of one core each with six runs on six cores, about 3,600 s in all; it runs outside CI. Its short form in `make check` runs four members of 280 ns at the highest level, two at a time, and took 90 s on two cores (176 s of processor time) alone: four runs of 41 to 46 s, about 0.16 s of one core a simulated nanosecond with the B source of 16,000 noise samples, against 0.157 s for the settling deck at the same step. Four members of 200 ns leave few phase steps to fit: in a probe of 30 synthetic ensembles of that size with lags of up to 25 ns (not kept) the fit spread by about 20 % of D, and the short form therefore repeats the recorded fit of the same four members instead of judging D on its own.
+
 ## Cost of a simulated nanosecond
 
 A transient's cost grows with the MOS devices of its netlist, and the sign-off's extraction writes one device for each gate finger.
