@@ -11,7 +11,7 @@ make          # builds every layout, netlist and view from source into build/
 make check    # runs the tests and every sign-off configuration
 ```
 
-`make` creates a Python environment in .venv with the packages of requirements.txt, draws every layout with the Magic Tcl generators under tcl/wilo (the coil from the kit's PCell), writes the coil's model, and exports every schematic under xschem/ to a SPICE netlist. `make layouts`, `make netlists`, `make models` and `make benches` run one stage each, `make check-layout` and `make check-rules` run the project's own layout checks, and `make study-short` runs the short form of the core's tail sweep. PDK_ROOT must name the folder that holds the ihp-sg13g2 kit.
+`make` creates a Python environment in .venv with the packages of requirements.txt, draws every layout with the Magic Tcl generators under tcl/wilo (the coil from the kit's PCell), writes the coil's model, and exports every schematic under xschem/ to a SPICE netlist. `make layouts`, `make netlists`, `make models` and `make benches` run one stage each, `make check-layout` and `make check-rules` run the project's own layout checks, and `make study-short` runs the short forms of the core's tail sweep and of the virtual-damping study. PDK_ROOT must name the folder that holds the ihp-sg13g2 kit.
 
 ## Tools
 

@@ -165,7 +165,7 @@ The noise samples are drawn by NumPy from fixed seeds and joined by straight lin
 | Coil's density through the fitted slope | -129.35 dBc/Hz against the bench's -129.49 for the coil's resistor, +0.14 dB | the study's report |
 | Largest move of the peak amplitude | 1.98 % rms at the highest level | the study's report |
 
-The report is the study Virtual damping of wilo_osc, from `python3 run.py --bench-json ... --corner tt --temp 0 --cores 6` in studies/virtual_damping, on the working tree of the commit that adds the study. `make check` runs its short form: the study's first four members of the highest level, with the same noise, for 200 ns, whose fit over those 200 ns the study records. The short form must repeat that D within 5 % and keep the peak amplitude within 5 % rms, so a change of the design or of the fit that moves D shows in CI, and the full study must then be run again.
+The report is the study Virtual damping of wilo_osc, from `python3 run.py --bench-json ... --corner tt --temp 0 --cores 6` in studies/virtual_damping, on the working tree of commit 19b9bc4, which adds the study. `make check` runs its short form: the study's first four members of the highest level, with the same noise, for 200 ns, whose fit over those 200 ns the study records. The short form must repeat that D within 5 % and keep the peak amplitude within 5 % rms, so a change of the design or of the fit that moves D shows in CI, and the full study must then be run again.
 
 
 ## Coil
