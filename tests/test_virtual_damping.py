@@ -77,6 +77,23 @@ def test_garbled_ensemble_is_refused(members):
         damping.damping(members, 5)
 
 
+def test_lags_stop_at_half_the_run():
+    print("asking for lags longer than the run")
+    table = damping.aligned(ensemble(1e6, 4, 40, 5))
+    times, squares = damping.by_lag(table, PERIOD, 10 * table.shape[1])
+    assert len(times) == table.shape[1] // 2
+    assert numpy.all(numpy.isfinite(squares))
+
+
+def test_wave_without_crossings_is_refused():
+    print("reading a run that stops before the noise")
+    times = numpy.linspace(0, 81e-9, 20000)
+    with pytest.raises(run.StudyError, match="too few crossings"):
+        run.shape(times, numpy.sin(2 * math.pi * 2.48e9 * times) * (times < 79e-9))
+    with pytest.raises(run.StudyError, match="too few crossings"):
+        run.shape(times, numpy.zeros_like(times))
+
+
 def test_linearity_does_not_depend_on_order():
     print("fitting two levels in both orders")
     forward = damping.linear([1e-18, 2e-18], [4e5, 9e5], [4e4, 9e4])

@@ -54,7 +54,7 @@ def from_start(table, period):
 
 
 def by_lag(table, period, most):
-    """Squared envelope of the ensemble's autocorrelation at lags of 1 to most periods.
+    """Squared envelope of the ensemble's autocorrelation at lags of 1 to most periods, and at most half the run.
 
     The phase steps over a lag are pooled over every member and every start
     in its run, which the phase's stationary increments allow. The square of
@@ -62,7 +62,7 @@ def by_lag(table, period, most):
     (1 - that) / n, with n the count of independent steps, about the
     members times the run over the lag, and that excess is taken off.
     """
-    lags = numpy.arange(1, min(most, table.shape[1] - 1) + 1)
+    lags = numpy.arange(1, min(most, table.shape[1] // 2) + 1)
     squares = []
     for lag in lags:
         steps = numpy.exp(2j * math.pi * (table[:, lag:] - table[:, :-lag]) / period)
