@@ -209,8 +209,10 @@ def test_command_line_refuses_missing_inputs(tmp_path, capsys):
     assert run.main(["--from-json", str(tmp_path / "none.json")]) == 1
 
 
-def test_committed_report_matches_its_figures():
-    print("writing the committed report again from its figures")
-    study = json.loads((STUDY / "virtual_damping.json").read_text())
-    text = (STUDY / "report.md").read_text()
+@pytest.mark.parametrize("figures, written", [("virtual_damping.json", "report.md"),
+                                               ("virtual_damping_ff85.json", "report_ff85.md")])
+def test_committed_report_matches_its_figures(figures, written):
+    print(f"writing {written} again from {figures}")
+    study = json.loads((STUDY / figures).read_text())
+    text = (STUDY / written).read_text()
     assert run.report(study, text.split("`")[1]) == text

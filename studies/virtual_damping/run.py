@@ -238,7 +238,7 @@ def judge(fit, recorded):
 
 def report(study, command):
     bench, scaled, line = study["bench"], study["scaled"], study["linearity"]
-    lines = ["# Virtual damping of wilo_osc", "",
+    lines = [f"# Virtual damping of wilo_osc at {bench['corner']}, {bench['temperature']:g} C", "",
              f"Written by `{command}` in studies/virtual_damping; each member is one ngspice run on one core.", "",
              f"The ensemble runs the schematic of wilo_osc at {bench['corner']}, {bench['temperature']:g} C and code {bench['code']} "
              f"({bench['f_ghz']:.4f} GHz, the in-band code next to the {bench['edge'].replace('_', ' ')} of the band), "

@@ -155,17 +155,20 @@ The virtual-damping study checks the bench by a second, independent simulation (
 
 The noise samples are drawn by NumPy from fixed seeds and joined by straight lines in a B source. In this ngspice, trnoise with the same seed gave a different waveform on every run, and its source took about four times the time points of the B source on an RC load, so trnoise is not used.
 
-| Figure | Value | Run |
+| Figure | tt, 0 C | ff, 85 C |
 |---|---|---|
-| Corner, temperature and code | tt, 0 C, code 136 at 2.4834 GHz | the phase-noise bench at tt and 0 C on the tree of 18641cd |
-| Levels | 2.5e-18, 5e-18 and 1e-17 A^2/Hz, 16 members of 400 ns each | the study's report |
-| D | 4.17e5, 9.42e5 and 1.75e6 per s, each within 12 to 16 % | the study's report |
-| Linearity | 1.76e23 per s for each A^2/Hz through zero, residuals of -0.34, +0.45 and -0.01 sigma | the study's report |
-| L from D against L from the ISF at the injected densities | within 0.43 dB, each level's D within 0.48 to 0.65 dB | the study's report |
-| Coil's density through the fitted slope | -129.35 dBc/Hz against the bench's -129.49 for the coil's resistor, +0.14 dB | the study's report |
-| Largest move of the peak amplitude | 1.98 % rms at the highest level | the study's report |
+| Code | 136 at 2.4834 GHz | 168 at 2.4815 GHz |
+| D at 2.5e-18, 5e-18 and 1e-17 A^2/Hz, 16 members of 400 ns each | 4.17e5, 9.42e5 and 1.75e6 per s | 5.11e5, 1.12e6 and 2.18e6 per s |
+| Error of D | 12 to 16 % | 12 to 16 % |
+| Slope through zero | 1.76e23 per s for each A^2/Hz | 2.19e23 per s for each A^2/Hz |
+| Residuals of the levels | -0.34, +0.45 and -0.01 sigma | -0.38, +0.27 and +0.03 sigma |
+| L from D against L from the ISF at the injected densities | -0.10, +0.43 and +0.10 dB | +0.13, +0.53 and +0.41 dB |
+| The coil's density through the slope, against the bench's coil | -129.35 against -129.49 dBc/Hz, +0.14 dB | -126.35 against -126.75 dBc/Hz, +0.40 dB |
+| Largest move of the peak amplitude | 1.98 % rms | 2.17 % rms |
 
-The report is the study Virtual damping of wilo_osc, from `python3 run.py --bench-json ... --corner tt --temp 0 --cores 6` in studies/virtual_damping, on the working tree of commit 19b9bc4, which adds the study. `make check` runs its short form: the study's first four members of the highest level, with the same noise, for 200 ns, whose fit over those 200 ns the study records. The short form must repeat that D within 5 % and keep the peak amplitude within 5 % rms, so a change of the design or of the fit that moves D shows in CI, and the full study must then be run again.
+Each level's D carries an error of about 0.5 to 0.65 dB, so the two methods agree within it at every level. D reads above the ISF at five of the six levels, by 0.25 dB on average, which is within the errors but is not ruled out as a small bias of one method.
+
+The figures are the reports Virtual damping of wilo_osc at tt, 0 C (`python3 run.py --bench-json ... --corner tt --temp 0 --cores 6` in studies/virtual_damping, on the working tree of commit 19b9bc4, against the bench at tt and 0 C on the tree of 18641cd) and at ff, 85 C (the same with --corner ff --temp 85, on the working tree of a674780, against the bench at ff and 85 C on the same tree). `make check` runs the short form of the study at tt, 0 C: its first four members of the highest level, with the same noise, for 200 ns, whose fit over those 200 ns the study records. The short form must repeat that D within 5 % and keep the peak amplitude within 5 % rms, so a change of the design or of the fit that moves D shows in CI, and the full study must then be run again.
 
 
 ## Coil

@@ -1,4 +1,4 @@
-# Virtual damping of wilo_osc
+# Virtual damping of wilo_osc at tt, 0 C
 
 Written by `python3 run.py --bench-json ../../build/studies/pn_tt0.json --corner tt --temp 0 --cores 6 --json virtual_damping.json --report report.md --bench-run ...` in studies/virtual_damping; each member is one ngspice run on one core.
 
