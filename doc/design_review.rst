@@ -96,10 +96,11 @@ Findings
        samples, superposes the single bits in 1/f^2 and prints the gap to
        each measured carry (superposition_mhz); tests/test_tuning_bench.py
        checks a heavy carry of D5 and the swapped bits of D0 and D1. On the
-       schematic no code lies in the band, so code_step fails over the
-       empty set, and the gaps of the superposition are 2.9 to 21.0 MHz
-       (wilo_osc datasheet, Tuning). Until R16 is fixed, the steps that a
-       1.6 ns window reads also depend on how the oscillator starts.
+       settled schematic with the trimmed bank cells of R24 the largest
+       step is 2.63 to 3.31 MHz over the corners and 2.94 to 3.01 MHz in
+       the samples, and the superposition agrees with the measured codes
+       within 0.58 MHz (wilo_osc datasheet, Tuning). Open until the
+       extracted oscillator meets code_step.
    * - R4 Power-down leakage of the lv tail
      - powerdown at ff and 85 degrees Celsius.
      - High
@@ -210,14 +211,13 @@ Findings
        unit's bench, and the tuning bench with and without the load.
      - Open. The eight-bit bank wilo_bank is built from scaled cells and
        a segment cell (R18, R19), whose cell of weight 1 reaches a ratio of
-       1.73 to 1.88 (R14). With the coil's model and the fixed capacitor of
+       1.78 to 1.94 (R14). With the coil's model and the fixed capacitor of
        R21 the tank leaves 136.6 fF for the core at code 0 and asks at most
-       55.8 fF at the all-ones code (rows tank_room and tank_need), and the
+       55.9 fF at the all-ones code (rows tank_room and tank_need), and the
        schematic covers the band at every corner, loaded, and at both ends
-       of the inductance tolerance. Its largest step on the schematic, 3.94
-       to 5.28 MHz, comes from the tuning bench's fresh-start windows
-       (R17), and code_step waits for the settled tuning bench (wilo_osc
-       datasheet, Tank budget and Tuning).
+       of the inductance tolerance. On the settled tuning bench its largest
+       step is 3.31 MHz with the trimmed cells of R24 (wilo_osc datasheet,
+       Tank budget and Tuning).
    * - R13 The cascode mirrors miss their ratio when fast and hot
      - mirror_ratio at ff and 85 degrees Celsius: 1.82 percent for
        wilo_mirror_s and wilo_mirror_m with VCAS held at 0.65 V.
@@ -243,16 +243,17 @@ Findings
        is 2.57 to 2.65.
      - High
      - The rows moved to the cell of weight 1 of the scaled bank (R18),
-       wilo_bank_w1, with 1.70 um plates, a 1.4 um switch and the two-way
+       wilo_bank_w1, with 1.76 um plates, a 1.4 um switch and the two-way
        bias of R20. The ratio is not reached, and the tank is closed with
        a fixed capacitor instead (R21).
      - The rows bank_unit_q_on and bank_unit_ratio of
        signoff/oscillator.toml on the extracted wilo_bank_w1.
-     - Open. The extracted cell meets bank_unit_q_on (least 43.8 at ss and
-       85 degrees Celsius) and reaches a ratio of 1.73 to 1.88, which stays
-       pending with its best figure. The schematic of the cell reaches 2.60
-       to 2.94, because the pmos channel of the two-way bias loads the
-       switch nodes, and the cell's wiring takes it to 1.73. The row
+     - Open. The extracted cell meets bank_unit_q_on (least 40.9 at ss and
+       85 degrees Celsius; the plate's trim of R24 took 2.9 of it) and
+       reaches a ratio of 1.78 to 1.94, which stays pending with its best
+       figure. The schematic of the cell reaches 2.71 to 3.08, because the
+       pmos channel of the two-way bias loads the switch nodes, and the
+       cell's wiring takes it to 1.78. The row
        carries three attempts on this cell as out of reach
        (the bank unit's attempts), so the sign-off prints it as unmet and
        recorded (wilo_osc datasheet, Bank cells).
@@ -310,8 +311,9 @@ Findings
      - Closed on the schematic. The tuning bench steps its 13 codes in
        one run from EN, each held a fixed count of periods by a sequencer
        in the bench, and measures the last 32 periods of each hold; the
-       drift is at most 0.167 MHz (ss, 85 degrees Celsius) against 0.5 MHz (wilo_osc datasheet, Tuning). The superposed steps
-       now agree with the measured carries within 0.59 MHz, where the
+       drift is at most 0.166 MHz (ss, 85 degrees Celsius) against 0.5 MHz
+       (wilo_osc datasheet, Tuning). The superposed steps
+       now agree with the measured carries within 0.58 MHz, where the
        fresh-start windows missed them by up to 9.9 MHz, and code_step is
        set by the bank's weights (R24). tuning_drift stays pending until
        the extracted oscillator meets it.
@@ -342,9 +344,10 @@ Findings
        carry at 1.83 steps on the first extraction, so the generator trims
        the segment's plate side by 0.14 um.
      - bank_carry at every corner and temperature, and code_step.
-     - Closed for the bank. bank_carry is 0.92 to 0.97 steps at every
-       corner against 0.5 to 1.5. code_step waits for the tuning bench on
-       the settled oscillator.
+     - Closed for the bank. bank_carry is 1.04 to 1.08 steps at every
+       corner against 0.5 to 1.5, with every cell trimmed (R24), and 0.92
+       to 0.97 with the segment's trim alone. code_step is met on the
+       settled schematic and waits for the extracted oscillator.
    * - R20 A bias resistor to VDD either settles slowly or draws current
      - core_current at the all-ones code, or freq_settle at code 0.
      - High
@@ -375,15 +378,15 @@ Findings
        364 fF meets tank_room and tank_need together, and wilo_osc holds
        two cap_cmim of 150 fF in antiparallel, CF1 and CF2.
      - tank_room, tank_need and code_step.
-     - Half closed. tank_room (136.6 fF), tank_need (55.8 fF),
+     - Half closed. tank_room (136.6 fF), tank_need (55.9 fF),
        tank_req (563 ohm) and tank_req_code0 (987 ohm) are met with the
        fixed capacitor in the tank bench, and the schematic of wilo_osc,
        which holds CF1 and CF2, covers the band at every corner on the
        settled tuning benches, loaded and at both ends of the inductance
        tolerance (wilo_osc datasheet, Tuning). The capacitor is not yet
-       drawn in a layout of wilo_osc. code_step misses on the schematic,
-       and the settled bench shows why: the carries into D3 and D4, not
-       the coil (R24).
+       drawn in a layout of wilo_osc. code_step missed on the schematic
+       because of the carries into D3 and D4, not the coil, and is met
+       since the cells were trimmed (R24).
    * - R22 A settling row at the all-ones code cannot see the creep
      - freq_settle measured at code 255, where every switch node is
        clamped.
@@ -393,11 +396,11 @@ Findings
      - freq_settle, and the fault one_way_bias.
      - Closed on the schematic. The settling bench runs codes 0 and 127
        for 500 ns from EN from a powered-down operating point, where the
-       switch nodes sit at VSS, and the frequency stays within 0.262 MHz
+       switch nodes sit at VSS, and the frequency stays within 0.287 MHz
        of its final mean from 300 ns on at every corner against 1.0 MHz
        (wilo_osc datasheet, Settling). The fault one_way_bias, which
        restores the copied units' follower in every cell's schematic,
-       fails the row on the schematic: 2.41 to 5.26 MHz at the six corners and
+       fails the row on the schematic: 2.65 to 5.30 MHz at the six corners and
        temperatures, on a patched copy (wilo_osc datasheet, Faults of the
        block). The row stays pending until
        the extracted oscillator meets it.
@@ -430,21 +433,30 @@ Findings
        to 136 of the band, found by the settled tuning bench.
      - High
      - Trim the plates of the cells of weight 1 to 16, as the generator
-       already trims the segment's, so that each carry lies within 1.5
-       mean steps: the cells of weight 1 and 2 read light and those of
-       weight 8 and 16 heavy, because each cell's switch junctions, bias
-       devices and wiring do not scale with its plates.
+       already trims the segment's, so that each carry lies near one mean
+       step: the cells of weight 1 and 2 read light and those of weight 8
+       and 16 heavy, because each cell's switch junctions, bias devices
+       and wiring do not scale with its plates. The generator trims the
+       sides of weights 1 to 16 by +0.06, +0.07, +0.06, -0.02 and
+       -0.07 um, beside the segment's -0.14 um. The cell of weight 1 is
+       held to +0.06 um, because a larger plate on its switch takes
+       bank_unit_q_on below 40, so D0 stays at about 0.9 mean steps.
      - studies/bank_unit/weights.py on both views, bank_carry, and
        code_step on the settled tuning bench.
-     - Open. By AC runs at 2.44 GHz the weights of D0 to D4 are 0.86,
-       1.92, 3.84, 8.10 and 16.47 mean steps on the schematic at tt and
-       0.81, 1.84, 3.83, 8.11 and 16.49 on the extraction, so the carry
-       into D3 is 1.49 and 1.62 steps and into D4 1.75 and 1.89, against
-       the D7 carry of 0.79 and 0.95 that bank_carry holds
-       (the study Weights and carries of the bank). The settled tuning bench gives the
-       same: code_step/schematic is 4.03 to 5.31 MHz at the carry into D4. A fix
-       redraws the cells, and the bank unit's, bank's and bank bias's
-       rows with them, so it is left to the next bank issue.
+     - Closed on the schematic. Before the trims, AC runs at 2.44 GHz
+       put the carry into D3 at 1.49 mean steps on the schematic and 1.62
+       on the extraction and into D4 at 1.75 and 1.89, and the settled
+       tuning bench gave code_step/schematic of 4.03 to 5.31 MHz at the
+       carry into D4. With the trims every carry into D1 to D7 lies within
+       0.88 to 1.13 mean steps on the schematic and 0.81 to 1.14 on the
+       extraction (the study Weights and carries of the bank), bank_carry
+       is 1.04 to 1.08, and the settled tuning bench gives a largest step
+       of 2.63 to 3.31 MHz, at the carry into D1, and 2.94 to 3.01 MHz in
+       the five samples (wilo_osc datasheet, Bank cells and Tuning). The
+       fault swapped_code_bits, which could not be caught while the row
+       missed, is caught (wilo_osc datasheet, Faults of the block).
+       code_step and code_step_mismatch stay pending until the extracted
+       oscillator meets them.
 
 Cases of the second review
 --------------------------

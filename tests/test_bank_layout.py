@@ -14,6 +14,8 @@ WEIGHTS = [1, 2, 4, 8, 16, 32]
 UNIT_SIDE = 1.7
 UNIT_SWITCH = 1.4
 FINGER_MOST = 5.6
+# A trim corrects a cell's weight by a few percent, not its plate
+TRIM_MOST = 0.15
 
 # Cells of weight 1 to 16 once each, and the segment seven times
 PLACED = {1: 1, 2: 1, 4: 1, 8: 1, 16: 1, 32: 7}
@@ -70,18 +72,15 @@ def micrometres(text):
 def test_plate_scales_with_the_weight(figures, weight):
     cells, trims = figures
     side = cells[weight][0]
-    trim = trims.get(weight, 0.0)
+    assert weight in trims, f"weight {weight} carries no trim in plate_trim ({trims})"
+    trim = trims[weight]
     untrimmed = side - trim
     ratio = plate(untrimmed) / (weight * plate(UNIT_SIDE))
     print(f"weight {weight}: side {side} um, trim {trim} um, untrimmed {untrimmed:.2f} um, "
           f"{ratio:.4f} of {weight} unit plates")
     assert ratio == pytest.approx(1.0, abs=0.005)
-    if weight == 32:
-        assert trim < 0, f"the segment carries no trim in plate_trim ({trims})"
-        assert side == pytest.approx(ideal_side(weight) + trim, abs=0.0051)
-        assert plate(side) < weight * plate(UNIT_SIDE)
-    else:
-        assert trim == 0.0, f"weight {weight} carries a trim of {trim} um"
+    assert side == pytest.approx(ideal_side(weight) + trim, abs=0.0051)
+    assert abs(trim) <= TRIM_MOST, f"weight {weight} is trimmed by {trim} um, more than {TRIM_MOST} um"
 
 
 @pytest.mark.parametrize("weight", WEIGHTS)

@@ -39,11 +39,11 @@ BANK_SEGMENT = 32
 
 # Bank cells by weight, each with its plate side, switch width and switch fingers
 BANK_CELLS = {
-    1: ("1.70u", "1.4u", 1),
-    2: ("2.43u", "2.8u", 1),
-    4: ("3.45u", "5.6u", 1),
-    8: ("4.90u", "11.2u", 2),
-    16: ("6.96u", "22.4u", 4),
+    1: ("1.76u", "1.4u", 1),
+    2: ("2.50u", "2.8u", 1),
+    4: ("3.51u", "5.6u", 1),
+    8: ("4.88u", "11.2u", 2),
+    16: ("6.89u", "22.4u", 4),
     32: ("9.72u", "44.8u", 8),
 }
 # Bias devices: width in um for each unit of weight and the least width,
@@ -447,8 +447,8 @@ def bank_cell_sch(cell, weight):
         f"Switched capacitor cell of the oscillator's bank, weight {weight}. The cmim capacitors C1 and C2, "
         f"{side} x {side} each, are in series through the nmos switch M of {switch} and L={SWITCH_L}",
         f"The side s solves 1.5 s^2 + 0.16 s = {weight} (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the kit's "
-        "1.5 fF/um2 and 40 aF/um of cmim_core, so each plate scales with the weight, its edge included. The "
-        "segment's side is less, as the layout generator trims it to centre the carries of D5 to D7",
+        "1.5 fF/um2 and 40 aF/um of cmim_core, so each plate scales with the weight, its edge included, and "
+        "then takes the layout generator's trim, which brings the bit near its binary weight of the bank",
         f"While G is low, the hv pmos MPA and MPB ({bias_w}/{BANK_PULLUP_L}) sit in triode and hold A and B "
         "near VDD through a path that conducts both ways. They are off while G is high",
         f"While G is high, MNA and MNB ({bias_w}/{BANK_PULLDOWN_L}) pull A and B to VSS. Both bias devices are "

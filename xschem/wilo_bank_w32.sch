@@ -6,7 +6,7 @@ S {}
 E {}
 T {wilo_bank_w32} -480 -320 0 0 0.6 0.6 {}
 T {Switched capacitor cell of the oscillator's bank, weight 32. The cmim capacitors C1 and C2, 9.72u x 9.72u each, are in series through the nmos switch M of W=44.8u in 8 fingers and L=0.13u} -480 -270 0 0 0.3 0.3 {}
-T {The side s solves 1.5 s^2 + 0.16 s = 32 (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the kit's 1.5 fF/um2 and 40 aF/um of cmim_core, so each plate scales with the weight, its edge included. The segment's side is less, as the layout generator trims it to centre the carries of D5 to D7} -480 -240 0 0 0.3 0.3 {}
+T {The side s solves 1.5 s^2 + 0.16 s = 32 (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the kit's 1.5 fF/um2 and 40 aF/um of cmim_core, so each plate scales with the weight, its edge included, and then takes the layout generator's trim, which brings the bit near its binary weight of the bank} -480 -240 0 0 0.3 0.3 {}
 T {While G is low, the hv pmos MPA and MPB (4.8u/1.5u) sit in triode and hold A and B near VDD through a path that conducts both ways. They are off while G is high} -480 -210 0 0 0.3 0.3 {}
 T {While G is high, MNA and MNB (4.8u/0.8u) pull A and B to VSS. Both bias devices are 0.15u wide for each unit of weight and never narrower than 0.3u} -480 -180 0 0 0.3 0.3 {}
 T {P and N take the top plates, and a high G turns the cell on} -480 -150 0 0 0.3 0.3 {}

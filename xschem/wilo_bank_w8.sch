@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {wilo_bank_w8} -480 -320 0 0 0.6 0.6 {}
-T {Switched capacitor cell of the oscillator's bank, weight 8. The cmim capacitors C1 and C2, 4.90u x 4.90u each, are in series through the nmos switch M of W=11.2u in 2 fingers and L=0.13u} -480 -270 0 0 0.3 0.3 {}
-T {The side s solves 1.5 s^2 + 0.16 s = 8 (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the kit's 1.5 fF/um2 and 40 aF/um of cmim_core, so each plate scales with the weight, its edge included. The segment's side is less, as the layout generator trims it to centre the carries of D5 to D7} -480 -240 0 0 0.3 0.3 {}
+T {Switched capacitor cell of the oscillator's bank, weight 8. The cmim capacitors C1 and C2, 4.88u x 4.88u each, are in series through the nmos switch M of W=11.2u in 2 fingers and L=0.13u} -480 -270 0 0 0.3 0.3 {}
+T {The side s solves 1.5 s^2 + 0.16 s = 8 (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the kit's 1.5 fF/um2 and 40 aF/um of cmim_core, so each plate scales with the weight, its edge included, and then takes the layout generator's trim, which brings the bit near its binary weight of the bank} -480 -240 0 0 0.3 0.3 {}
 T {While G is low, the hv pmos MPA and MPB (1.2u/1.5u) sit in triode and hold A and B near VDD through a path that conducts both ways. They are off while G is high} -480 -210 0 0 0.3 0.3 {}
 T {While G is high, MNA and MNB (1.2u/0.8u) pull A and B to VSS. Both bias devices are 0.15u wide for each unit of weight and never narrower than 0.3u} -480 -180 0 0 0.3 0.3 {}
 T {P and N take the top plates, and a high G turns the cell on} -480 -150 0 0 0.3 0.3 {}
@@ -18,8 +18,8 @@ C {iopin.sym} -460 80 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -460 120 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -100 60 0 0 {name=C1
 model=cap_cmim
-w=4.90u
-l=4.90u
+w=4.88u
+l=4.88u
 m=1
 spiceprefix=X
 }
@@ -29,8 +29,8 @@ N -100 90 -100 130 {lab=A}
 C {lab_pin.sym} -100 130 0 1 {name=l2 sig_type=std_logic lab=A}
 C {sg13g2_pr/cap_cmim.sym} 100 60 0 0 {name=C2
 model=cap_cmim
-w=4.90u
-l=4.90u
+w=4.88u
+l=4.88u
 m=1
 spiceprefix=X
 }

@@ -4,8 +4,9 @@ An AC run at 2.44 GHz of banks at code 0, 255, each single bit and each
 code 2^k - 1, every one driven differentially around 0.6 V as in the bank
 bench. A bit's weight is its capacitance over code 0 in steps of the mean
 step (C(255) - C(0)) / 255, and the carry into bit k is C(2^k) - C(2^k - 1)
-in the same steps. The tuning step at a carry is about that many steps of
-2.7 MHz near the band, so a carry above 1.5 steps misses code_step.
+in the same steps. The tuning step at a carry is about that many of the
+band's mean steps, 2.3 to 2.9 MHz over the corners, so a carry above
+about 1.4 steps misses code_step at ss.
 """
 
 import argparse

@@ -27,13 +27,16 @@ namespace eval wilo::bankcell {
     variable cap_area 1.5e-15
     variable cap_edge 40e-18
 
-    # Change of plate side by weight, in um. The cells of weight 1 to 16
-    # hold more junction and wiring for each unit of weight than the
-    # segment, so their steps fall short of the segment's; the segment's
-    # plate is trimmed so that one segment steps by 32/31 of the five
-    # smaller cells together, which centres the carries of D5 to D7
-    # (extracted bank at tt, 27 C).
-    variable plate_trim {32 -0.14}
+    # Change of plate side by weight, in um. A cell's switch junctions,
+    # bias devices and wiring do not scale with its plates, so untrimmed
+    # plates leave the cells of weight 1 and 2, whose bias devices are
+    # held at their least width, light and the larger cells heavy. The
+    # trims bring each bit near its binary weight, so that no carry into
+    # D1 to D7 exceeds about 1.14 mean steps (AC runs at 2.44 GHz of the
+    # schematic and the extracted bank at tt, ss and ff). The cell of
+    # weight 1 keeps about 0.9 of a step, because a larger plate on its
+    # switch would take its on-state Q below 40.
+    variable plate_trim {1 0.06 2 0.07 4 0.06 8 -0.02 16 -0.07 32 -0.14}
 
     # Gaps in um: switch to pull-down, pull-down to the pmos well, the
     # pmos active to its well tap, plate to plate, and cell to cell

@@ -250,16 +250,22 @@ The bank is built from six cells of one generator, wilo::bankcell::draw in tcl/w
 
 | Cell | Bits | Plate side (um) | Switch W/L (um) | Fingers | Bias pmos W/L (um) | Pull-down W/L (um) | MOS devices |
 |---|---|---|---|---|---|---|---|
-| wilo_bank_w1 | D0 | 1.70 | 1.4/0.13 | 1 | 0.3/1.5 | 0.3/0.8 | 5 |
-| wilo_bank_w2 | D1 | 2.43 | 2.8/0.13 | 1 | 0.3/1.5 | 0.3/0.8 | 5 |
-| wilo_bank_w4 | D2 | 3.45 | 5.6/0.13 | 1 | 0.6/1.5 | 0.6/0.8 | 5 |
-| wilo_bank_w8 | D3 | 4.90 | 11.2/0.13 | 2 | 1.2/1.5 | 1.2/0.8 | 6 |
-| wilo_bank_w16 | D4 | 6.96 | 22.4/0.13 | 4 | 2.4/1.5 | 2.4/0.8 | 8 |
+| wilo_bank_w1 | D0 | 1.76 | 1.4/0.13 | 1 | 0.3/1.5 | 0.3/0.8 | 5 |
+| wilo_bank_w2 | D1 | 2.50 | 2.8/0.13 | 1 | 0.3/1.5 | 0.3/0.8 | 5 |
+| wilo_bank_w4 | D2 | 3.51 | 5.6/0.13 | 1 | 0.6/1.5 | 0.6/0.8 | 5 |
+| wilo_bank_w8 | D3 | 4.88 | 11.2/0.13 | 2 | 1.2/1.5 | 1.2/0.8 | 6 |
+| wilo_bank_w16 | D4 | 6.89 | 22.4/0.13 | 4 | 2.4/1.5 | 2.4/0.8 | 8 |
 | wilo_bank_w32 | D5, D6, D7 | 9.72 | 44.8/0.13 | 8 | 4.8/1.5 | 4.8/0.8 | 12 |
 
-The plate side s of weight w solves 1.5 s^2 + 0.16 s = w (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the area and edge capacitance of the kit's cmim_core model, so that each plate scales with its weight, edges included. The switch is 1.4 um wide for each unit of weight, folded into fingers of 5.6 um from weight 4 up. The bias devices are 0.15 um wide for each unit of weight and never narrower than 0.3 um, because the kit's Magic generator draws a narrower device, or an lv nmos shorter than about 0.8 um at 0.3 um, with its gate contact too close to its drain and source pads, which the kit's deck refuses (M1.b). The thick-oxide pmos loads the switch node about four times less than a thin-oxide one of the same resistance: on the cell's schematic with 0.15 um bias devices, a thick-oxide pmos 1.5 um long gives a ratio of 3.36 and an off-state Q of 10.5 at tt, and a thin-oxide pmos 5 um long 2.03 and 45.5 (the Bank unit study, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit fcf9a80).
+The plate side s of weight w solves 1.5 s^2 + 0.16 s = w (1.5 x 1.7^2 + 0.16 x 1.7) in fF, from the area and edge capacitance of the kit's cmim_core model, so that each plate scales with its weight, edges included, and then takes its weight's trim (below). The switch is 1.4 um wide for each unit of weight, folded into fingers of 5.6 um from weight 4 up. The bias devices are 0.15 um wide for each unit of weight and never narrower than 0.3 um, because the kit's Magic generator draws a narrower device, or an lv nmos shorter than about 0.8 um at 0.3 um, with its gate contact too close to its drain and source pads, which the kit's deck refuses (M1.b). The thick-oxide pmos loads the switch node about four times less than a thin-oxide one of the same resistance: on the cell's schematic with 0.15 um bias devices, a thick-oxide pmos 1.5 um long gives a ratio of 3.36 and an off-state Q of 10.5 at tt, and a thin-oxide pmos 5 um long 2.03 and 45.5 (the Bank unit study, from `python3 studies/bank_unit/explore.py --report studies/bank_unit/report.md` at commit fcf9a80).
 
-The cells of weight 1 to 16 hold more junction and wiring for each unit of weight than the segment, so one segment stepped by more than 32/31 of the five smaller cells together, and on the first extraction the step from code 127 to 128 read 1.83 mean steps (signoff sim of the bank bench on the working tree before commit b95ba42). The generator therefore trims the segment's plate side by 0.14 um, from 9.86 to 9.72 um, which centres the carries of D5, D6 and D7 (section Bank).
+A cell's switch junctions, bias devices and wiring do not scale with its plates, so plates that scale alone leave the bits off their binary weights. The segment's plate was trimmed first: on the first extraction one segment stepped by more than 32/31 of the five smaller cells together, and the step from code 127 to 128 read 1.83 mean steps (signoff sim of the bank bench on the working tree before commit b95ba42), so the generator trims its side by 0.14 um, from 9.86 to 9.72 um. The smaller cells then read light at weights 1 and 2, whose bias devices are held at 0.3 um, and heavy at 8 and 16: by AC runs at 2.44 GHz the carries into D3 and D4 were 1.49 and 1.75 mean steps on the schematic and 1.62 and 1.89 on the extraction, and the settled tuning bench gave a largest step of 4.03 to 5.31 MHz at the carry into D4 (design review R24). The generator now trims every cell's side (wilo::bankcell::plate_trim):
+
+| Weight | 1 | 2 | 4 | 8 | 16 | 32 |
+|---|---|---|---|---|---|---|
+| Trim (um) | +0.06 | +0.07 | +0.06 | -0.02 | -0.07 | -0.14 |
+
+The trims were found from the study Weights and carries of the bank (studies/bank_unit/weights.py), which gives each bit's capacitance step and each carry on both views at tt, ss and ff. Two runs of the study on working trees (not kept), the cells as they were and every cell of weight 1 to 16 with a side 0.1 um larger, gave each bit's change with its plate side, 2.37, 3.49, 4.93, 7.07 and 10.0 fF/um for D0 to D4 on the schematic at tt and 1.98, 3.09, 4.43, 6.41 and 9.18 fF/um on the extraction. A search on the 0.01 um grid then took the trims whose largest carry, over both views and the three corners, is least, with the trim of weight 1 held to +0.06 um: a larger plate on the unit's 1.4 um switch takes its on-state Q below the row's 40 (37.9 at ss and 85 degrees Celsius in a sign-off run of a trial with +0.13 um, not kept, which brought D0 to 1.04 mean steps on the schematic). With these trims D0 is 0.93 to 0.94 mean steps on the schematic and 0.89 on the extraction, and every carry into D1 to D7 lies within 0.88 to 1.13 mean steps on the schematic and 0.81 to 1.14 on the extraction, the largest being the carry into D1 on the schematic and into D2 to D4 on the extraction (`python3 weights.py --report weights.md` in studies/bank_unit on the tree of the commit that sets the trims).
 
 The plates stand side by side above the devices. Each switch strip reaches its node's bus on Metal3 through a column of vias as tall as the bus, and each bus is lifted to its plate's bottom on Metal5 through 1.6 x 1.2 um arrays of Via3 and Via4. With single vias the extracted segment's on-state Q was 14.6 at tt, because each via of 9 ohm sat in series with a switch of about 15 ohm; with the arrays it is 40.9 (ngspice on the extracted cells at tt, 2.48 GHz, on the working tree before and after commit b95ba42). The A side's bias devices sit left of the switch and the B side's right of it, G runs on Metal4 above the devices, VDD on Metal4 below them, and a ptap strip carries VSS at the bottom. Every cell is DRC and LVS clean and extracted with wiring resistance in the sign-off.
 
@@ -267,14 +273,14 @@ benches/bank_unit.sp drives one cell of weight 1 on and one off with 0.5 V in an
 
 | Corner | C on (fF) | C off (fF) | Ratio | Q on | Q off |
 |---|---|---|---|---|---|
-| tt, 0 C | 2.551 | 1.412 | 1.81 | 58.7 | 27.2 |
-| tt, 85 C | 2.552 | 1.414 | 1.80 | 50.4 | 32.9 |
-| ff, 0 C | 2.335 | 1.350 | 1.73 | 66.2 | 25.4 |
-| ff, 85 C | 2.335 | 1.351 | 1.73 | 56.6 | 31.3 |
-| ss, 0 C | 2.768 | 1.470 | 1.88 | 51.0 | 29.6 |
-| ss, 85 C | 2.768 | 1.473 | 1.88 | 43.8 | 35.0 |
+| tt, 0 C | 2.709 | 1.455 | 1.86 | 54.8 | 26.2 |
+| tt, 85 C | 2.709 | 1.457 | 1.86 | 47.1 | 31.7 |
+| ff, 0 C | 2.477 | 1.391 | 1.78 | 61.8 | 24.5 |
+| ff, 85 C | 2.478 | 1.393 | 1.78 | 52.8 | 30.2 |
+| ss, 0 C | 2.941 | 1.513 | 1.94 | 47.6 | 28.6 |
+| ss, 85 C | 2.941 | 1.516 | 1.94 | 40.9 | 33.8 |
 
-The on-state Q meets its target with 3.8 to spare at ss and 85 degrees Celsius. The ratio misses 3 at every corner (design review R14). The cell's schematic reaches 2.60 to 2.94, because the conducting channel of the bias pmos adds to the switch node, and the extraction adds about 0.6 fF of wiring to each node. The row stays pending with 1.73 as its least figure and carries the records of three attempts on this cell (the bank unit's attempts, in the folder attempts beside that study) as out of reach. tests/test_bank_unit_hand.py checks the on-state capacitance of the cell's schematic against the kit's 1.5 fF/um2 and 0.04 fF/um.
+The on-state Q meets its target with 0.9 to spare at ss and 85 degrees Celsius, where the untrimmed 1.70 um plate left 3.8. The ratio misses 3 at every corner (design review R14). The cell's schematic reaches 2.71 to 3.08 (`signoff sim signoff/oscillator.toml bank_unit --schematic`), because the conducting channel of the bias pmos adds to the switch node, and the extraction adds about 0.6 fF of wiring to each node. The row stays pending with 1.78 as its least figure and carries the records of three attempts on this cell, made on its untrimmed 1.70 um plates (the bank unit's attempts, in the folder attempts beside that study), as out of reach. tests/test_bank_unit_hand.py checks the on-state capacitance of the cell's schematic against the kit's 1.5 fF/um2 and 0.04 fF/um.
 
 ## Bank
 
@@ -287,20 +293,20 @@ wilo_bank is the oscillator's eight-bit bank, drawn by wilo::bankcell::bank_draw
 | VDD | Bias pmos of every cell, on Metal4 |
 | VSS | Tap strip, on Metal1 |
 
-The twelve cells stand in one row on one tap line, in the order D7, D6, D7, D0, D1, D2, D3, D4, D5, D7, D6, D7, so that D6 and D7 take both halves of the row. The VDD rail and the tap strip run through the row. Each cell's G line drops in the gap to its left to its bit's code track below the row, and TopMetal2 straps join the P plates to the P rail above the row and the N plates to the N rail below the tracks. The bank is 10,922 um2. It holds 113 MOS devices in its extraction, one for each gate finger (at most 128), where the bank of 311 copied units held 1,555. Its wiring outside its cells is 4.8 fF between P and N and 24.4 and 36.8 fF from P and N to VSS (models/bank_view.py on the sign-off's extraction), where the buses of the copied units put 131, 200 and 225 fF there.
+The twelve cells stand in one row on one tap line, in the order D7, D6, D7, D0, D1, D2, D3, D4, D5, D7, D6, D7, so that D6 and D7 take both halves of the row. The VDD rail and the tap strip run through the row. Each cell's G line drops in the gap to its left to its bit's code track below the row, and TopMetal2 straps join the P plates to the P rail above the row and the N plates to the N rail below the tracks. The bank is 10,916 um2. It holds 113 MOS devices in its extraction, one for each gate finger (at most 128), where the bank of 311 copied units held 1,555. Its wiring outside its cells is 4.8 fF between P and N and 24.3 and 36.8 fF from P and N to VSS (models/bank_view.py on the sign-off's extraction), where the buses of the copied units put 131, 200 and 225 fF there.
 
 benches/bank.sp drives the bank at codes 0, 127, 128 and 255 with 0.5 V in antiphase around 0.6 V and takes C and Q of the current into P at 2.48 GHz, on the extraction with wiring resistance. The row bank_carry holds the step from code 127 to code 128 to between 0.5 and 1.5 times the mean step:
 
 | Corner | Code 0 (fF) | All-ones (fF) | Swing (fF) | Mean step (fF) | Step 127 to 128 (steps) | Q, code 0 | Q, all-ones |
 |---|---|---|---|---|---|---|---|
-| tt, 0 C | 232.2 | 602.0 | 369.8 | 1.450 | 0.950 | 22.9 | 37.5 |
-| tt, 85 C | 232.6 | 602.0 | 369.4 | 1.449 | 0.954 | 25.5 | 34.1 |
-| ff, 0 C | 224.3 | 545.5 | 321.2 | 1.260 | 0.921 | 21.3 | 41.8 |
-| ff, 85 C | 224.7 | 545.6 | 320.9 | 1.258 | 0.926 | 24.2 | 38.0 |
-| ss, 0 C | 239.2 | 658.4 | 419.2 | 1.644 | 0.966 | 25.0 | 33.3 |
-| ss, 85 C | 239.7 | 658.4 | 418.6 | 1.642 | 0.971 | 27.3 | 30.2 |
+| tt, 0 C | 232.2 | 601.8 | 369.6 | 1.450 | 1.064 | 22.9 | 37.5 |
+| tt, 85 C | 232.6 | 601.9 | 369.2 | 1.448 | 1.069 | 25.5 | 34.1 |
+| ff, 0 C | 224.3 | 545.4 | 321.0 | 1.259 | 1.039 | 21.3 | 41.9 |
+| ff, 85 C | 224.7 | 545.4 | 320.7 | 1.258 | 1.044 | 24.2 | 38.0 |
+| ss, 0 C | 239.2 | 658.2 | 419.0 | 1.643 | 1.078 | 25.0 | 33.3 |
+| ss, 85 C | 239.8 | 658.2 | 418.5 | 1.641 | 1.082 | 27.3 | 30.3 |
 
-The bank's all-ones capacitance is 2.4 to 2.8 times its code-0 capacitance, where the copied units' bank with its buses reached 1.6 to 1.7 times. The mean step is at most 1.64 fF (ss). For transient studies, models/bank_view.py writes build/models/wilo_bank_lumped.spice from the sign-off's extractions: the twelve extracted cells as they are, and the bank's wiring outside them as three capacitors. tests/test_bank_view.py holds the view to the extracted bank within 2 percent at codes 0 and 255 at tt (230.7 against 232.3 fF and 600.9 against 602.0 fF); the view's Q at the all-ones code reads 43.4 against 36.5, because the wiring resistance outside the cells is left out.
+The bank's all-ones capacitance is 2.4 to 2.8 times its code-0 capacitance, where the copied units' bank with its buses reached 1.6 to 1.7 times. The mean step is at most 1.64 fF (ss). For transient studies, models/bank_view.py writes build/models/wilo_bank_lumped.spice from the sign-off's extractions: the twelve extracted cells as they are, and the bank's wiring outside them as three capacitors. tests/test_bank_view.py holds the view to the extracted bank within 2 percent at codes 0 and 255 at tt (230.7 against 232.3 fF and 600.7 against 601.8 fF); the view's Q at the all-ones code reads 43.4 against 36.5, because the wiring resistance outside the cells is left out.
 
 ## Bank bias
 
@@ -308,18 +314,18 @@ benches/bank_bias.sp drives the extracted bank's P and N with the tank's swing, 
 
 | Corner | tau, D0 (ns) | tau, segment (ns) | Tail, D0 (ns) | Tail, segment (ns) | Q off, D0 | Q off, segment |
 |---|---|---|---|---|---|---|
-| tt, 0 C | 6.20 | 10.24 | 2.37 | 4.43 | 26.8 | 20.9 |
-| tt, 85 C | 6.55 | 9.93 | 2.80 | 4.65 | 32.5 | 23.3 |
-| ff, 0 C | 4.52 | 7.51 | 1.85 | 3.38 | 25.1 | 19.3 |
-| ff, 85 C | 4.95 | 7.64 | 2.21 | 3.74 | 31.0 | 22.0 |
-| ss, 0 C | 8.58 | 14.28 | 3.16 | 5.78 | 29.2 | 22.9 |
-| ss, 85 C | 8.83 | 13.26 | 3.45 | 5.87 | 34.6 | 25.1 |
+| tt, 0 C | 6.39 | 10.24 | 2.49 | 4.43 | 25.9 | 20.9 |
+| tt, 85 C | 6.76 | 9.93 | 2.88 | 4.65 | 31.4 | 23.3 |
+| ff, 0 C | 4.66 | 7.51 | 1.94 | 3.38 | 24.2 | 19.3 |
+| ff, 85 C | 5.09 | 7.64 | 2.34 | 3.73 | 29.8 | 22.0 |
+| ss, 0 C | 8.86 | 14.28 | 3.20 | 5.78 | 28.2 | 22.9 |
+| ss, 85 C | 9.13 | 13.26 | 3.64 | 5.87 | 33.4 | 25.1 |
 
 The row is met with 5.7 ns to spare at ss and 0 degrees Celsius. The node rises from about 0 V to near VDD, so the first part of the rise is a large signal in which the pmos leaves triode, and the time constant to 1/e is about twice the tail's. The segment settles about 1.6 times more slowly than D0: its pmos is 16 times as wide, not 32, because D0's is held at 0.3 um, and a narrow pmos conducts more for each micrometre of width than a wide one. The off-state Q of 19 to 35 is that of the node's conductance across its junctions, about omega R C_j (1 + C_j/C_p) for a plate C_p, a channel resistance R and a node capacitance C_j.
 
 tests/test_bank_bias.py runs the measurement on synthetic nodes: time constants of 19.5 and 20.5 ns on either side of the row, unequal nodes and cells in both orders, a node that never settles, and missing, garbled and short files. On the schematic of the cell of weight 1 at tt and 27 degrees Celsius it compares the tail with R times the node's capacitance, R taken from the shift of the settled mean under a 10 nA step with the swing applied, and the off-state Q from an AC run with omega R C_j (1 + C_j/C_p) at the quiet operating point, each within a factor of 1.5, so that a factor of 2 fails.
 
-The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml` in `make check` on commit f26cce1 on 2026-12-25, and every CI run prints them again. The bank bias bench then ran to 120 ns at a time step of 5 ps. It now runs to 100 ns at 20 ps, about 20 points a period: `signoff sim signoff/oscillator.toml bank_bias -j 6 --out build/signoff/bb20` on the working tree of the commit that sets that step gives the same table to the digits shown but two, D0's tau at ss and 0 C (8.59 against 8.58 ns) and the segment's tail at ff and 85 C (3.73 against 3.74 ns), with each node's mean moving at most 0.071 mV over the last ten periods, at 39 s of one core a run against about 180 s at 5 ps and 61 s at 10 ps (run budget).
+The tables of the bank cells, the bank and the bank bias come from `signoff run signoff/oscillator.toml -j 8 --out build/signoff/t3` on the working tree of the commit that trims the bank's cells, and every CI run prints them again. The bank bias bench runs to 100 ns at a time step of 20 ps, about 20 points a period. On the cells before their trims, `signoff sim signoff/oscillator.toml bank_bias -j 6 --out build/signoff/bb20` on the working tree of the commit that sets that step gave the same table as a run to 120 ns at 5 ps (`signoff run signoff/oscillator.toml` in `make check` on commit f26cce1) to the digits shown but two, D0's tau at ss and 0 C (8.59 against 8.58 ns) and the segment's tail at ff and 85 C (3.73 against 3.74 ns), with each node's mean moving at most 0.071 mV over the last ten periods, at 39 s of one core a run against about 180 s at 5 ps and 61 s at 10 ps (run budget).
 
 ## Tank budget
 
@@ -327,17 +333,17 @@ The tank must reach 2.4835 GHz with code 0 at every corner, with the inductance 
 
 | Corner | f, code 0 (GHz) | f, all-ones (GHz) | R_eq, code 0 (ohm) | R_eq, all-ones (ohm) | room_ff | need_ff |
 |---|---|---|---|---|---|---|
-| tt, 0 C | 2.8411 | 2.3596 | 1169 | 729 | 175.9 | -30.3 |
-| tt, 85 C | 2.8372 | 2.3559 | 1028 | 615 | 173.8 | -32.9 |
-| ff, 0 C | 2.9402 | 2.4800 | 1215 | 801 | 213.8 | 55.8 |
-| ff, 85 C | 2.9366 | 2.4764 | 1077 | 676 | 211.8 | 53.1 |
-| ss, 0 C | 2.7532 | 2.2552 | 1131 | 668 | 138.9 | -116.3 |
-| ss, 85 C | 2.7492 | 2.2514 | 987 | 563 | 136.6 | -118.8 |
+| tt, 0 C | 2.8410 | 2.3598 | 1169 | 730 | 175.9 | -30.2 |
+| tt, 85 C | 2.8372 | 2.3561 | 1028 | 615 | 173.7 | -32.8 |
+| ff, 0 C | 2.9401 | 2.4802 | 1215 | 801 | 213.8 | 55.9 |
+| ff, 85 C | 2.9365 | 2.4766 | 1077 | 676 | 211.7 | 53.3 |
+| ss, 0 C | 2.7532 | 2.2554 | 1131 | 668 | 138.9 | -116.1 |
+| ss, 85 C | 2.7492 | 2.2515 | 987 | 563 | 136.6 | -118.7 |
 
 | Row | Limit | Worst | Margin |
 |---|---|---|---|
 | tank_room | at least 104 fF | 136.6 fF (ss, 85 C) | 32.6 fF |
-| tank_need | at most 78.9 fF | 55.8 fF (ff, 0 C) | 23.1 fF |
+| tank_need | at most 78.9 fF | 55.9 fF (ff, 0 C) | 23.0 fF |
 | tank_req, all-ones code | at least 500 ohm | 563 ohm (ss, 85 C) | 63 ohm |
 | tank_req_code0 | at least 500 ohm | 987 ohm (ss, 85 C) | 487 ohm |
 
@@ -347,7 +353,7 @@ tests/test_tank_bench.py runs the bank and tank benches on an ideal coil and an 
 
 The core's sizing (section Core sizing) was made on the copied units' bank, with 0.939 pF and a Q of 48.8 at the all-ones code at ss and 85 degrees Celsius, and is not yet redone for the scaled bank and its fixed capacitor.
 
-The tank table comes from `signoff run signoff/oscillator.toml --only spec,faults` on the tree of commit 957a695 on 2026-12-25, and every CI run prints it again.
+The tank table comes from `signoff run signoff/oscillator.toml -j 8 --out build/signoff/t3` on the working tree of the commit that trims the bank's cells, and every CI run prints it again.
 
 ## Core sizing
 
@@ -447,7 +453,7 @@ Every bench of the block runs from a supply of 1.2 V, the VDD of every corner of
 
 Each run starts powered down, with EN and every code input low, so every switch node of the bank sits at VSS as after a long power-down, and EN rises at 1 ns. A current pulse of 50 nA for 0.11 ns across the tank at the edge stands for the thermal noise that starts a real oscillator, as in the start-up bench. A sequencer in the bench then steps the code through a fixed list within the one run: a comparator on the tank's differential voltage (an XSPICE adc_bridge with thresholds of plus and minus 50 mV) clocks a divider by 16, so that one clock is 16 periods of the oscillator, and a state machine read from the table holds each code for a count of clocks that the plan fixes: the first code 14 clocks (224 periods) from EN, a later code that turns bits off 9 clocks (144 periods), since the switch nodes of those bits charge through their bias pmos, and a later code that only turns bits on (1, 31, 63, 127 and 255 in the list's order) 6 clocks (96 periods), since its switches pull their nodes down at once. Ideal drivers put the code on D0 to D7, and the last state raises a flag that stops the run. The sequencer and its drivers belong to the bench, not to the block. Each code's frequency, swing and supply current are those of the last 32 whole periods of its hold: the mean of the rising and the falling zero crossings' counts over their spans. Its drift is that frequency less the frequency of the 32 periods before them.
 
-The time step is at most 12.5 ps. A trapezoidal step of h reads a frequency low by about (omega h)^2 / 12, 0.45 % at 2.95 GHz, and the solver's step varies within a window, so the post script reads the steps of each window from the waveform and undoes the error at their effective step, the root of the time-weighted mean of h^2 (benches/oscmeasure.py, effective_step and trapezoid). The study Time step and frequency runs code 0 at tt from EN at steps of 6, 10 and 12.5 ps: the raw frequencies 2.96051, 2.95544 and 2.95100 GHz, 9.5 MHz apart, become 2.96359, 2.96396 and 2.96429 GHz, within 0.7 MHz, corrected (`CORES=3 python3 step_check.py --report step_check.md` in studies/core on the tree of the commit that adds it). With the sequencer's XSPICE parts in the circuit, ngspice lowers the truncation tolerance trtol of the whole circuit from its default of 7 to 1, so the decks set it back to 7 (the control variable xtrtol), the value of every other bench. The study Time step, truncation tolerance and cost of the tuning bench runs the tuning deck at ss and 0 C, where the code step is largest, against a run at 5 ps (`CORES=5 python3 trtol_check.py --report trtol_check.md` in studies/core): at 12.5 ps with trtol 7 the run took 106 s of one core and its code_step was within 0.005 MHz of the 5 ps run's 5.293 MHz, and every difference of neighbouring codes within 0.12 MHz; with ngspice's own trtol of 1 it took 139 s and read 0.137 MHz high, within 0.19 MHz; at 20 and 25 ps with trtol 7 it took 79 and 74 s but the differences were off by up to 0.35 and 0.68 MHz, so the step stays at 12.5 ps.
+The time step is at most 12.5 ps. A trapezoidal step of h reads a frequency low by about (omega h)^2 / 12, 0.45 % at 2.95 GHz, and the solver's step varies within a window, so the post script reads the steps of each window from the waveform and undoes the error at their effective step, the root of the time-weighted mean of h^2 (benches/oscmeasure.py, effective_step and trapezoid). The study Time step and frequency runs code 0 at tt from EN at steps of 6, 10 and 12.5 ps: the raw frequencies 2.96051, 2.95544 and 2.95100 GHz, 9.5 MHz apart, become 2.96359, 2.96396 and 2.96429 GHz, within 0.7 MHz, corrected (`CORES=3 python3 step_check.py --report step_check.md` in studies/core on the tree of the commit that adds it). With the sequencer's XSPICE parts in the circuit, ngspice lowers the truncation tolerance trtol of the whole circuit from its default of 7 to 1, so the decks set it back to 7 (the control variable xtrtol), the value of every other bench. The study Time step, truncation tolerance and cost of the tuning bench runs the tuning deck at ss and 0 C, where the code step is largest, against a run at 5 ps, on the bank before its cells were trimmed (`CORES=5 python3 trtol_check.py --report trtol_check.md` in studies/core): at 12.5 ps with trtol 7 the run took 106 s of one core and its code_step was within 0.005 MHz of the 5 ps run's 5.293 MHz, and every difference of neighbouring codes within 0.12 MHz; with ngspice's own trtol of 1 it took 139 s and read 0.137 MHz high, within 0.19 MHz; at 20 and 25 ps with trtol 7 it took 79 and 74 s but the differences were off by up to 0.35 and 0.68 MHz, so the step stays at 12.5 ps.
 
 - tuning runs code 0, each single bit, the all-ones code and both sides of the carries of D5, D6 and D7 (13 codes, in the order 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127, 128, 255). It prints f_low_ghz and f_high_ghz (the lowest and highest frequency of the codes run), idd_ma (the largest mean current into VDD; the reference into IBIAS is the platform's), step_mhz, drift_mhz (the largest drift of any code, either sense) and superposition_mhz. The step is taken over every pair of adjacent codes whose two frequencies span part of the band from 2.400 to 2.4835 GHz: the single bits' weights superpose in 1/f^2 to give every code, and a pair whose codes were both run, such as a carry, uses the frequencies measured. superposition_mhz is the largest gap between a measured multi-bit code and its superposed frequency.
 - tuning_ends runs codes 0 and 255 from EN in three runs: with 50 fF on each tank node (f_low_loaded_ghz and f_high_loaded_ghz), and unloaded with the coil's inductance 5 % high and 5 % low. Where codes 0 and 255 at an end of the tolerance cover the band, step_ltol_mhz is the largest step of a bank of exact binary weights between them; otherwise it takes its value over the empty set. It also prints drift_ends_mhz, which no row judges.
@@ -456,55 +462,55 @@ A code whose hold has fewer than 65 crossings either way or a swing under 0.1 V 
 
 tests/test_tuning_bench.py runs the post script on sequenced sine waves of known frequency, written as the deck writes them: an ideal bank against the step of f^3/2 times its 1/f^2 step at 2.4835 GHz, band edges, a carry step and a drift just past their limits, unequal steps, currents and drifts in both orders, a heavy carry of D5, the swapped bits of the fault swapped_code_bits (twice the step), a band out of reach, a dead oscillator, a dead hold, a run that stops early, codes out of the plan's order, a repeated time point, missing and garbled files, and the ends at both tolerance ends. It checks the table's count of clocks for each code, the trapezoid correction against a hand value and against the study Time step and frequency, and the effective step of unequal steps by hand. On a window of a recorded run (tests/fixtures/tuning, tt and 0 C, with the rising crossings listed apart from the bench in its README) the frequency agrees with the count within 0.01 %; and the step from code 127 to 128 of that run, 2.595 MHz, is compared with the schematic bank's capacitance step from its AC bench (`signoff sim signoff/oscillator.toml bank --corner tt --schematic`, 0 C), 1.3585 fF, which by f moving by half the relative capacitance step, with the coil's 5.259 nH, gives 2.225 MHz: they agree within 17 %, where the core's own capacitance, which moves with the swing, is left out.
 
-On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local3` on the working tree of the commit that sets the tuning decks' trtol, with the holds as committed):
+On the schematic (the items ROW/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/t3` on the working tree of the commit that trims the bank's cells):
 
 | Corner | f, code 255 (GHz) | f, code 0 (GHz) | Largest step in the band (MHz) | Largest supply current (mA) | Superposition gap (MHz) | Largest drift (MHz) | f, code 255, loaded (GHz) | f, code 0, loaded (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 C | 2.2112 | 2.9649 | 4.62 | 1.104 | 0.24 | 0.032 | 2.1841 | 2.9005 |
-| tt, 85 C | 2.2128 | 2.9614 | 4.66 | 1.156 | 0.07 | 0.033 | 2.1856 | 2.8972 |
-| ff, 0 C | 2.2943 | 3.0101 | 4.03 | 1.211 | 0.03 | 0.038 | 2.2641 | 2.9423 |
-| ff, 85 C | 2.2981 | 3.0105 | 4.10 | 1.266 | 0.21 | 0.054 | 2.2677 | 2.9428 |
-| ss, 0 C | 2.1327 | 2.9140 | 5.29 | 1.006 | 0.56 | 0.119 | 2.1083 | 2.8530 |
-| ss, 85 C | 2.1328 | 2.9082 | 5.31 | 1.036 | 0.59 | 0.167 | 2.1083 | 2.8473 |
+| tt, 0 C | 2.2113 | 2.9649 | 2.99 | 1.104 | 0.25 | 0.027 | 2.1843 | 2.9005 |
+| tt, 85 C | 2.2130 | 2.9613 | 2.99 | 1.156 | 0.07 | 0.035 | 2.1858 | 2.8972 |
+| ff, 0 C | 2.2944 | 3.0101 | 2.66 | 1.211 | 0.03 | 0.026 | 2.2642 | 2.9423 |
+| ff, 85 C | 2.2982 | 3.0104 | 2.63 | 1.266 | 0.23 | 0.040 | 2.2678 | 2.9427 |
+| ss, 0 C | 2.1328 | 2.9140 | 3.31 | 1.005 | 0.55 | 0.117 | 2.1085 | 2.8530 |
+| ss, 85 C | 2.1330 | 2.9082 | 3.31 | 1.036 | 0.58 | 0.166 | 2.1085 | 2.8473 |
 
-The five mismatch samples at tt and 27 C give 2.2118 to 2.2127 GHz at code 255, 2.9641 to 2.9655 GHz at code 0, steps of 4.57 to 4.73 MHz, 1.117 to 1.126 mA and drifts of at most 0.034 MHz. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.49 to 3.21 MHz. The superposed codes now agree with the measured ones within 0.59 MHz, where the fresh-start windows of the earlier bench missed them by up to 9.9 MHz, and the largest drift is that of a code whose hold turned bits off (32, 64 or 128), whose switch nodes charge through their bias pmos: at ss and 85 C, -0.12, -0.17 and -0.17 MHz. The earlier run of the same holds at ngspice's own trtol of 1 (build/signoff/local2) gave steps of 4.04 to 5.43 MHz, drifts of at most 0.171 MHz and superposition gaps of at most 0.74 MHz, the difference being that of the solver's tolerance (section Tuning, above).
+The five mismatch samples at tt and 27 C give 2.2119 to 2.2129 GHz at code 255, 2.9641 to 2.9654 GHz at code 0, steps of 2.94 to 3.01 MHz, 1.117 to 1.126 mA and drifts of at most 0.035 MHz. The band is covered at every corner, loaded and unloaded, and at both ends of the inductance tolerance, where step_ltol_mhz is 2.49 to 3.21 MHz. The superposed codes agree with the measured ones within 0.58 MHz, and the largest drift is that of a code whose hold turned bits off (32, 64 or 128), whose switch nodes charge through their bias pmos: at ss and 85 C, -0.12, -0.16 and -0.17 MHz. The earlier run of the untrimmed bank at ngspice's own trtol of 1 (build/signoff/local2) gave drifts of at most 0.171 MHz and superposition gaps of at most 0.74 MHz, the difference being that of the solver's tolerance (section Tuning, above).
 
 | Row | Limit | Schematic, worst over corners and samples | Margin |
 |---|---|---|---|
-| band_low | at most 2.400 GHz | 2.2981 GHz (ff, 85 C) | 0.102 GHz |
+| band_low | at most 2.400 GHz | 2.2982 GHz (ff, 85 C) | 0.102 GHz |
 | band_high | at least 2.4835 GHz | 2.9082 GHz (ss, 85 C) | 0.425 GHz |
-| band_low_loaded | at most 2.400 GHz | 2.2677 GHz (ff, 85 C) | 0.132 GHz |
+| band_low_loaded | at most 2.400 GHz | 2.2678 GHz (ff, 85 C) | 0.132 GHz |
 | band_high_loaded | at least 2.4835 GHz | 2.8473 GHz (ss, 85 C) | 0.364 GHz |
 | band_inductance_tolerance | at most 4.0 MHz | 3.21 MHz (ss, 0 C) | 0.79 MHz |
 | core_current | at most 2.0 mA | 1.266 mA (ff, 85 C) | 0.734 mA |
-| tuning_drift | at most 0.5 MHz | 0.167 MHz (ss, 85 C) | 0.333 MHz |
-| code_step | at most 4.0 MHz | 5.31 MHz (ss, 85 C) | missed by 1.31 MHz |
-| code_step_mismatch | at most 4.0 MHz | 4.73 MHz (sample 5) | missed by 0.73 MHz |
+| tuning_drift | at most 0.5 MHz | 0.166 MHz (ss, 85 C) | 0.334 MHz |
+| code_step | at most 4.0 MHz | 3.31 MHz (ss, 0 C) | 0.69 MHz |
+| code_step_mismatch | at most 4.0 MHz | 3.01 MHz (sample 3) | 0.99 MHz |
 
-Every row stays pending until the extracted oscillator meets it. code_step misses because of the bank, not the bench: the largest step is at a carry into D4, from code 143 to 144 at tt and from 111 to 112 at ss, where D4 turns on and D0 to D3 off, and the single bits' weights of the run build/signoff/local1, with the first hold of 256 periods and every later one of 144, put D0 to D4 at 0.88, 1.92, 3.84, 7.95 and 16.36 mean steps (tt, 0 C), so that carry is 1.76 steps of about 2.7 MHz. An AC run of the bank at 2.44 GHz gives the same on both views: the carry into D3 is 1.49 mean steps on the schematic and 1.62 on the extraction, and into D4 1.75 and 1.89, while the carry into D7 that bank_carry judges is 0.79 and 0.95 (the study Weights and carries of the bank, `python3 weights.py --report weights.md` in studies/bank_unit on the working tree of the commit that adds it). The plates of the cells of weight 1 to 16 must be trimmed, as the segment's already are (design review R24).
+Every row stays pending until the extracted oscillator meets it. The largest step lies at a carry into D1 at every corner, from code 113 to 114 at ss, 137 to 138 at tt and 165 to 166 or 169 to 170 at ff, and is 1.14 to 1.18 times the mean step of the codes in the band, which is 2.90 MHz at ss, 2.58 MHz at tt and 2.25 MHz at ff (the superposed frequencies of the same runs), as the carry into D1 of 1.11 to 1.13 mean steps in the study Weights and carries of the bank leads one to expect. Before the bank's cells were trimmed (section Bank cells), the largest step was 4.03 to 5.31 MHz, at a carry into D4, from code 143 to 144 at tt and 111 to 112 at ss, and code_step and code_step_mismatch missed (4.57 to 4.73 MHz in the samples; `signoff run signoff/oscillator.toml -j 6 --out build/signoff/base` on commit e428c0e; design review R24).
 
-With the bench of one transient per code, held 1.6 ns from the operating point, the same schematic gave 2.1237 to 2.3107 GHz at code 255, 2.9008 to 3.0060 GHz at code 0 and steps of 3.94 to 5.28 MHz (the sign-off of .ci/run at 1377165), figures of a start and not of the settled oscillator (design review R17).
+With the bench of one transient per code, held 1.6 ns from the operating point, the schematic with the bank's first cells gave 2.1237 to 2.3107 GHz at code 255, 2.9008 to 3.0060 GHz at code 0 and steps of 3.94 to 5.28 MHz (the sign-off of .ci/run at 1377165), figures of a start and not of the settled oscillator (design review R17).
 
 A code change while the oscillator runs is studied outside CI by studies/core/code_switch.py: on the schematic at tt and 27 C, code 0 held from the operating point runs at 2.9484 GHz 1 ns after a kick, 2.9612 GHz at 20 ns and 2.9614 GHz from 40 to 140 ns, and code 255 switched to code 0 at 4 ns runs within 0.1 MHz of code 0 held from 40 ns on (the study Code switch and frequency creep, `CORES=1 python3 code_switch.py --report code_switch.md` in studies/core on the tree of the commit that adds the transmission gate).
 
 ## Settling
 
-benches/settling.sp, written by benches/settling_plan.py and measured by benches/settling_post.py, runs codes 0 and 127, each from a powered-down operating point, where every switch node of the bank sits at VSS as after a long power-down, with EN rising at 1 ns and the same kick as the tuning bench, for 500 ns after the edge at a step of at most 25 ps. The row judges only differences of frequency, so the coarser step of this bench costs little: its settled frequencies read within about 2.5 MHz of the tuning bench's after the same correction, and the windows' spread is at most about 0.3 MHz. Code 0 has every bit off and code 127 the segments of D7, so both hold switch nodes that must charge (design review R16 and R22). The post script takes the frequency over windows of 16 whole periods between rising zero crossings, counted back from the run's last crossing, and judges every window that starts 300 ns or more after the edge against the mean over the run's last 64 periods; each frequency is corrected as in the tuning bench. settle_error_mhz is the larger distance of the two codes. A run with too few crossings, or a gap without crossings where the judged span starts, takes the empty set's value of 1e6 MHz.
+benches/settling.sp, written by benches/settling_plan.py and measured by benches/settling_post.py, runs codes 0 and 127, each from a powered-down operating point, where every switch node of the bank sits at VSS as after a long power-down, with EN rising at 1 ns and the same kick as the tuning bench, for 500 ns after the edge at a step of at most 25 ps. The row judges only differences of frequency, so the coarser step of this bench costs little: its settled frequencies read within about 3 MHz of the tuning bench's after the same correction, and the windows' spread is at most about 0.3 MHz. Code 0 has every bit off and code 127 the segments of D7, so both hold switch nodes that must charge (design review R16 and R22). The post script takes the frequency over windows of 16 whole periods between rising zero crossings, counted back from the run's last crossing, and judges every window that starts 300 ns or more after the edge against the mean over the run's last 64 periods; each frequency is corrected as in the tuning bench. settle_error_mhz is the larger distance of the two codes. A run with too few crossings, or a gap without crossings where the judged span starts, takes the empty set's value of 1e6 MHz.
 
 tests/test_settling_bench.py checks a run offset by 0.7 MHz against the hand figure, a frequency that settles just before and just after 300 ns, a gap without crossings, the worse of two codes in both orders, and missing, short, edgeless and garbled runs.
 
-On the schematic (freq_settle/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local2` on the working tree of the commit that adds the settled benches, the bench as committed):
+On the schematic (freq_settle/schematic of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/t3` on the working tree of the commit that trims the bank's cells):
 
 | Corner | Code 0: f (GHz) | Code 0: error (MHz) | Code 127: f (GHz) | Code 127: error (MHz) |
 |---|---|---|---|---|
-| tt, 0 C | 2.9661 | 0.262 | 2.5090 | 0.064 |
-| tt, 85 C | 2.9637 | 0.226 | 2.5090 | 0.095 |
-| ff, 0 C | 3.0122 | 0.003 | 2.5834 | 0.004 |
-| ff, 85 C | 3.0135 | 0.229 | 2.5860 | 0.072 |
-| ss, 0 C | 2.9161 | 0.001 | 2.4360 | 0.026 |
-| ss, 85 C | 2.9096 | 0.244 | 2.4342 | 0.020 |
+| tt, 0 C | 2.9660 | 0.266 | 2.5093 | 0.078 |
+| tt, 85 C | 2.9637 | 0.272 | 2.5092 | 0.094 |
+| ff, 0 C | 3.0121 | 0.028 | 2.5836 | 0.004 |
+| ff, 85 C | 3.0136 | 0.287 | 2.5862 | 0.096 |
+| ss, 0 C | 2.9160 | 0.001 | 2.4362 | 0.021 |
+| ss, 85 C | 2.9096 | 0.229 | 2.4345 | 0.014 |
 
-The worst case, 0.262 MHz at tt and 0 C, meets the row's 1.0 MHz with 0.74 MHz to spare, and the row stays pending until the extracted oscillator meets it. The errors are the spread of windows of 16 periods at a step of 25 ps, so the frequency is flat from 300 ns on: at a step of 12.5 ps the same bench gave at most 0.058 MHz (freq_settle/schematic of build/signoff/local1), and in that run at code 0 and tt the frequency was flat within 0.02 MHz from 55 ns after EN. The settled frequencies at code 0 lie 0.8 to 2.3 MHz above the tuning bench's (2.9661 against 2.9653 GHz at tt and 0 C), the trapezoidal correction's residual at the coarser step. With the one-way follower of the fault one_way_bias the row fails (section Faults of the block).
+The worst case, 0.287 MHz at ff and 85 C, meets the row's 1.0 MHz with 0.71 MHz to spare, and the row stays pending until the extracted oscillator meets it. The errors are the spread of windows of 16 periods at a step of 25 ps, so the frequency is flat from 300 ns on: at a step of 12.5 ps the same bench gave at most 0.058 MHz on the untrimmed bank (freq_settle/schematic of build/signoff/local1), and in that run at code 0 and tt the frequency was flat within 0.02 MHz from 55 ns after EN. The settled frequencies at code 0 lie 1.2 to 3.1 MHz above the tuning bench's (2.9660 against 2.9649 GHz at tt and 0 C), the trapezoidal correction's residual at the coarser step. With the one-way follower of the fault one_way_bias the row fails (section Faults of the block).
 
 ## Start-up
 
@@ -526,14 +532,14 @@ The worst case, 16.0 ns at ss and 0 C, meets the row's 300 ns with 284 ns to spa
 
 ## Faults of the block
 
-Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`, or with `make netlists` where the patch touches the schematics alone. Until wilo_osc has a layout, the sign-off judges each fault on the item ROW/schematic. The figures below come from the fault runs of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local3` on the working tree of the commit that sets the tuning decks' trtol, except where a row names another run.
+Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds it with `make`, or with `make netlists` where the patch touches the schematics alone. Until wilo_osc has a layout, the sign-off judges each fault on the item ROW/schematic. The figures below come from the fault runs of `signoff run signoff/oscillator.toml -j 8 --out build/signoff/local3` on the working tree of the commit that sets the tuning decks' trtol, except where a row names another run; in the sign-off of the commit that trims the bank's cells, which the row of swapped_code_bits names, ungated_bias and open_cross_gate give the same figures to the digits shown, but for 2.9687 in place of 2.9688 GHz.
 
 | Fault | What the patch does | Row | Schematic-level result |
 |---|---|---|---|
 | ungated_bias | MS and MG take their gates from VDD, MGP from VSS and MPD from VSS, so EN no longer turns the bias mirror off | powerdown | caught: the schematic draws 1452 to 1502 uA with EN low |
-| one_way_bias | every cell's bias pmos becomes the copied units' one-way nmos source follower, 0.3/5 um a unit of weight, gated by the bit's complement from an inverter that the patch adds in the cell; the cells' schematics and their generator change, not the layout, so the entry rebuilds with `make netlists` | freq_settle | caught by freq_settle/schematic: 2.41 to 5.26 MHz against 1.0 MHz at the six corners and temperatures, worst at ss and 85 C, in the sign-off's own fault run against 1.0 MHz, the off switch nodes charging up to the trough of the swing for the whole run (design review R16, R22) |
+| one_way_bias | every cell's bias pmos becomes the copied units' one-way nmos source follower, 0.3/5 um a unit of weight, gated by the bit's complement from an inverter that the patch adds in the cell; the cells' schematics and their generator change, not the layout, so the entry rebuilds with `make netlists` | freq_settle | caught by freq_settle/schematic: 2.65 to 5.30 MHz against 1.0 MHz at the six corners and temperatures, worst at ss and 85 C, in the sign-off's own fault run (`signoff run signoff/oscillator.toml --only faults -j 8 --out build/signoff/t3f` on the working tree of the commit that trims the bank's cells; 2.41 to 5.26 MHz before the trims), the off switch nodes charging up to the trough of the swing for the whole run (design review R16, R22) |
 | open_cross_gate | the gate of MN1 is cut off OUTN and left open, in the core's drawing that wilo_osc and wilo_osc_core share | band_high | not caught. On the settled tuning bench the core oscillates faster with the gate open, code 0 at 2.9688 to 3.1140 GHz against 2.9082 to 3.0105 GHz without the fault, so band_high/schematic passes under it, by 485 MHz at the nearest corner (ss, 85 C); the sign-off reports that band_high fails without the fault too, because the row waits for a layout |
-| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | cannot be caught yet: code_step fails without the fault, because the bank's carries into D3 and D4 already miss the row (design review R24). On the settled tuning bench the fault raises the step to 4.56 to 5.86 MHz from 4.03 to 5.31 MHz; at the nearest corner, ff and 0 C, the step without the fault misses 4.0 MHz by 0.03 MHz and the fault raises it to 4.63 MHz. The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on a patched copy of commit 957a695) |
+| swapped_code_bits | the cell of weight 1 is wired to the line of D1 and the cell of weight 2 to that of D0, in the bank's schematic and in its layout generator, whose G drops take each other's code track | code_step | caught by code_step/schematic: 4.88 to 6.28 MHz against 4.0 MHz at the six corners and temperatures, worst at ss and 85 C, where the trimmed bank gives 2.63 to 3.31 MHz. Code 1 switches the cell of weight 2 and code 2 that of weight 1, so each step from an even code to the next is about two mean steps, from code 112 to 113 at ss and 136 to 137 at tt (`signoff run signoff/oscillator.toml -j 8 --out build/signoff/t3` on the working tree of the commit that trims the bank's cells). Before the trims the row failed without the fault too, so the fault could not be caught (design review R24). The patched cells and bank pass LVS against their patched schematics (`signoff run signoff/oscillator.toml --only lvs` on a patched copy of commit 957a695) |
 | halved_tail | the tail transistor MT is drawn at 20 um in four fingers in place of 40 um in eight, in the core's drawing that wilo_osc and wilo_osc_core share; the entry rebuilds with `make netlists` | phase_noise | not caught, and not run by the sign-off, whose configuration does not hold the phase-noise bench (Run budget, Phase noise). In the study Phase noise of wilo_osc, on a patched copy of the tree of commit 9529227, the fault gives -118.94 to -114.24 dBc/Hz against -119.24 to -115.39 without it, so the row passes under it by 12.2 dB at the nearest point, ff and 0 C (design review R6) |
 
 tests/test_tuning_bench.py checks the bench's side of swapped_code_bits: with D0 and D1 swapped, the step doubles. Every fault runs in every sign-off, and those not caught stay on the pending list with their reasons. Once wilo_osc has a layout, freq_settle runs on the extracted netlist, and one_way_bias must then patch the bank cells' layout generator as well.

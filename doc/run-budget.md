@@ -1,6 +1,6 @@
 # Run budget
 
-CI must finish within 60 minutes on a machine with two cores, and the plan (architecture, Verification) asks that the oscillator's sign-off stay within 45 minutes of that on two cores, 5,400 seconds of one core. Every run size is set by a count (corners, samples, codes, holds of a fixed count of periods, impulses), never by elapsed time. The oscillator's budget is a tally (design review R23): for each bench, the simulated nanoseconds of one run, its runs, and the measured cost of a nanosecond in seconds of one core.
+CI must finish within 90 minutes on a machine with two cores, and the plan (WILO architecture, Build and CI) asks that the oscillator's sign-off, its drawn checks, phase noise and every fault's build and runs included, stay within 70 minutes of that on two cores, 8,400 seconds of one core. The runs below were planned against the earlier budget of 60 minutes for CI and 45 minutes, 5,400 seconds of one core, for the oscillator's sign-off, which the figures of this page still name where they were measured against it. Every run size is set by a count (corners, samples, codes, holds of a fixed count of periods, impulses), never by elapsed time. The oscillator's budget is a tally (design review R23): for each bench, the simulated nanoseconds of one run, its runs, and the measured cost of a nanosecond in seconds of one core.
 
 ## Tally of the oscillator's sign-off
 
@@ -33,7 +33,7 @@ The run took 21 min 39 s on the eight cores and 90 min 53 s of processor time, t
 - The bank bias bench runs to 100 ns at a step of 20 ps, which gives the same time constants to three digits as 120 ns at 5 ps (wilo_osc datasheet, Bank bias), at 236 s of processor time for its six runs (`signoff sim signoff/oscillator.toml bank_bias -j 6`) against 368 s at 10 ps (build/signoff/local2) and 1,096 s at 5 ps (.ci/run at 1377165).
 - A boost of half the length and a transmission gate to the tail gate let the oscillator settle about 50 ns after EN instead of about 150 ns (wilo_osc datasheet, Block), which shortened the first hold of every tuning run.
 
-What would bring the sign-off further within the plan's 5,400 s: the two tuning faults, which cannot catch their faults until the bank is trimmed (design review R24) or the layout exists, cost about a third of the tuning runs' time, and a bank bias that settles in half the time would let a code that turns bits off hold 96 periods, about 15 % of each tuning run. Each is a change of the bank, not of the counts.
+The two tuning faults cost about a third of the tuning runs' time, and open_cross_gate cannot catch its fault until the layout exists (swapped_code_bits is caught since the bank's cells were trimmed, design review R24). A bank bias that settles in half the time would let a code that turns bits off hold 96 periods, about 15 % of each tuning run, which is a change of the bank and not of the counts.
 
 ## CI time
 
