@@ -425,8 +425,9 @@ Findings
        commit 95e79a5, pinned to two cores with nothing else on the
        machine, took 46 min 39 s, and 51 min 49 s at 19b9bc4 and 57 min
        1 s at 64584ea with the virtual-damping study's short form beside
-       the sign-off and the same work; the run budget names what would
-       bring the sign-off further within the plan.
+       the sign-off and the same work, and 64 min 14 s at 25361cd with the
+       trimmed bank; the run budget names what would bring the sign-off
+       further within the plan.
 
    * - R24 The carries into D3 and D4 are too large for code_step
      - code_step and code_step_mismatch, at the codes 143 to 144 and 135

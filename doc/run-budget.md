@@ -39,11 +39,11 @@ The two tuning faults cost about a third of the tuning runs' time, and open_cros
 
 .ci/run on a clean clone of commit 1377165, before the settled benches, pinned to two cores (`taskset -c 0,1`) with an empty HOME, took 18 min 52 s (35 min 24 s of processor time), with pytest at 78 s for 345 tests and the oscillator's spec stage at 931 s. With the first version of the settled benches it took 63 min 10 s (8824fe3, above), and with the cut holds 60 min 30 s (055de3c) and 61 min 8 s with the tuning decks at trtol 7 (00554f2), both over the 60 minutes. Both shared the machine with other work on its other cores, which may have slowed them, and both lost time to idle cores: in the second, the oscillator's faults took 27 min 45 s, of which the last 15 min ran one_way_bias alone, two runs at a time, one core idle while the slower run of each pair ran on.
 
-The oscillator's sign-off is the bulk of .ci/run. In the run of 00554f2 its spec stage took 29 min 25 s beside the primitives' sign-off, pytest and the short tail sweep, and its faults 27 min 45 s; the tail sweep's short form alone then took 382 s of processor time (232 s on two cores), and at a step of 6 ps in place of 2 ps, which moves its amplitudes by at most 0.002 V (wilo_osc datasheet, Tail sweep), it takes 120 s (72 s on two cores). The sign-off runs two faults side by side, in the order of signoff/oscillator.toml, and each fault's runs a pair at a time, both temperatures of a corner together; one_way_bias now comes first so that the tuning faults fill the core that its shorter runs leave idle, and the bank bias bench runs at 20 ps. On a clean clone of commit 95e79a5, which holds the settled benches with these counts and the tail sweep's short form at 6 ps, pinned to two cores with nothing else on the machine, .ci/run took 46 min 39 s and 82 min 31 s of processor time, and ended with exit status 0: the oscillator's spec stage took 1,414 s and its faults 1,228 s. The runs of 055de3c and 00554f2, at 60 min 30 s and 61 min 8 s, shared the machine with other work; this one did not, and it left 13 minutes under the 60. On a clean clone of 19b9bc4, which adds the virtual-damping study's short form to `make check`, .ci/run took 51 min 49 s and 92 min 9 s of processor time under the same conditions, with exit status 0: the short form's four runs shared the two cores with the sign-off, whose spec stage took 1,627 s and faults 1,327 s, so CI took 5 min 10 s longer than at 95e79a5 and 3 min 44 s longer than at 18641cd (48 min 5 s), where the short form takes 90 s alone. On a clean clone of 64584ea, with the same work and nothing else on the machine, it took 57 min 1 s (101 min 7 s of processor time): the oscillator's drc, pex, spec and faults ran 8 to 18 % slower than at 19b9bc4 (372, 376, 1,763 and 1,473 s against 331, 318, 1,627 and 1,327 s), so the machine's own speed moves CI by about 5 minutes from run to run, and CI has about 3 to 8 minutes left.
+The oscillator's sign-off is the bulk of .ci/run. In the run of 00554f2 its spec stage took 29 min 25 s beside the primitives' sign-off, pytest and the short tail sweep, and its faults 27 min 45 s; the tail sweep's short form alone then took 382 s of processor time (232 s on two cores), and at a step of 6 ps in place of 2 ps, which moves its amplitudes by at most 0.002 V (wilo_osc datasheet, Tail sweep), it takes 120 s (72 s on two cores). The sign-off runs two faults side by side, in the order of signoff/oscillator.toml, and each fault's runs a pair at a time, both temperatures of a corner together; one_way_bias now comes first so that the tuning faults fill the core that its shorter runs leave idle, and the bank bias bench runs at 20 ps. On a clean clone of commit 95e79a5, which holds the settled benches with these counts and the tail sweep's short form at 6 ps, pinned to two cores with nothing else on the machine, .ci/run took 46 min 39 s and 82 min 31 s of processor time, and ended with exit status 0: the oscillator's spec stage took 1,414 s and its faults 1,228 s. The runs of 055de3c and 00554f2, at 60 min 30 s and 61 min 8 s, shared the machine with other work; this one did not, and it left 13 minutes under the 60. On a clean clone of 19b9bc4, which adds the virtual-damping study's short form to `make check`, .ci/run took 51 min 49 s and 92 min 9 s of processor time under the same conditions, with exit status 0: the short form's four runs shared the two cores with the sign-off, whose spec stage took 1,627 s and faults 1,327 s, so CI took 5 min 10 s longer than at 95e79a5 and 3 min 44 s longer than at 18641cd (48 min 5 s), where the short form takes 90 s alone. On a clean clone of 64584ea, with the same work and nothing else on the machine, it took 57 min 1 s (101 min 7 s of processor time): the oscillator's drc, pex, spec and faults ran 8 to 18 % slower than at 19b9bc4 (372, 376, 1,763 and 1,473 s against 331, 318, 1,627 and 1,327 s), so the machine's own speed moves CI by about 5 minutes from run to run. On a clean clone of 25361cd, which trims the bank's cells and runs the same benches with the same counts, .ci/run took 64 min 14 s (114 min 17 s of processor time) under the same conditions, with exit status 0: the oscillator's drc, pex, spec and faults took 136, 142, 2,043 and 1,557 s, and pytest 171 s for 479 tests. The spec stage read 16 % above that of 64584ea; whether the machine's speed or the solver's steps on the trimmed bank made the difference was not measured apart. CI leaves about 26 minutes of the plan's 90.
 
 ## Phase noise
 
-The phase-noise bench is not in signoff/oscillator.toml, so CI does not run it, and its rows and the fault halved_tail stay on the pending list. One run of the bench at one corner and temperature simulates about 6,100 ns: six probes of 85 ns to find the edge codes, and at each of the two codes an injection run of about 2,800 ns, 80 ns to the settled state and then 8 impulses at each of 65 sites, 12 of them with a recovery of 10 ns and the rest with 2 ns. At a step of 12.5 ps it took 1,114 to 1,142 s of one core, about 0.185 s a simulated nanosecond, in the study Phase noise of wilo_osc, with seven runs on eight cores. The specification names six corners and temperatures, and the fault runs the bench again at each, so the sign-off would add 12 such runs, about 13,600 s of one core or 113 minutes on two, where .ci/run has about 3 to 8 minutes left of its 60 (section CI time). A short form would have to be about fourteen times cheaper: 80 s of one core a run, some 430 simulated ns. In the study's twelve sums the eight largest sites, the two pmos, the two nmos, the tail, the bias diode, the transmission gate to the tail's gate and the coil's resistor, carry 95.4 to 97.3 % of the whole, so the other sites add 0.12 to 0.20 dB; but seven of the eight wait the long recovery, and those eight alone at both codes, with the probes, come to about 2,000 simulated ns, some 380 s a run and 38 minutes on two cores for the twelve. A short form therefore needs fewer runs than the specification's corners and the fault make, which the rules refuse, or a method other than one impulse a phase a site. It is not built.
+The phase-noise bench is not in signoff/oscillator.toml, so CI does not run it, and its rows and the fault halved_tail stay on the pending list. One run of the bench at one corner and temperature simulates about 6,100 ns: six probes of 85 ns to find the edge codes, and at each of the two codes an injection run of about 2,800 ns, 80 ns to the settled state and then 8 impulses at each of 65 sites, 12 of them with a recovery of 10 ns and the rest with 2 ns. At a step of 12.5 ps it took 1,114 to 1,142 s of one core, about 0.185 s a simulated nanosecond, in the study Phase noise of wilo_osc, with seven runs on eight cores. The specification names six corners and temperatures, and the fault runs the bench again at each, so the sign-off would add 12 such runs, about 13,600 s of one core or 113 minutes on two, where .ci/run leaves about 26 minutes of the plan's 90 (section CI time). A short form would have to be about fourteen times cheaper: 80 s of one core a run, some 430 simulated ns. In the study's twelve sums the eight largest sites, the two pmos, the two nmos, the tail, the bias diode, the transmission gate to the tail's gate and the coil's resistor, carry 95.4 to 97.3 % of the whole, so the other sites add 0.12 to 0.20 dB; but seven of the eight wait the long recovery, and those eight alone at both codes, with the probes, come to about 2,000 simulated ns, some 380 s a run and 38 minutes on two cores for the twelve. A short form therefore needs fewer runs than the specification's corners and the fault make, which the rules refuse, or a method other than one impulse a phase a site. It is not built.
 
 ## Virtual damping
 
